@@ -1,0 +1,87 @@
+* witra ac_0v5: 0.5 V loop gain broken at the OTA input, zero and full load, after trim
+.options method=gear reltol=1e-4
+.include $ROOT/netlist/ldo_0v5.sp
+.include $ROOT/netlist/ldo_1v0.sp
+.include $ROOT/benches/fixture.inc
+
+* MACRO WITH ONE LOOP OPEN
+* witra_core as drawn, with the OTA input of the 0.5 V rail brought out to inp so the
+* bench can break the loop there.
+.subckt witra_core_open vin vka vss vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 unused inp
+xref vka vss ref_en trim0 trim1 trim2 trim3 vref vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 vout_1v0 ib_cmp1 ib_cmp2 ref
+xls1 vka vin vss en_1v0 en_h1 en_h1b lvlshift
+xls5 vka vin vss en_0v5 en_h5 en_h5b lvlshift
+xota5 vin vss inp vref gate5 en_h5 ib_ota2 ota
+xpass5 vin vss gate5 vout_0v5 en_h5 ib_pass2 pass_0v5
+xldo1 vin vss vref vout_1v0 vfb en_h1 ib_ota1 ib_pass1 ldo_1v0
+xpg1 vka vss vfb vtap pg_1v0 ref_en ib_cmp1 pgcmp
+xpg5 vka vss vout_0v5 vtap pg_0v5 ref_en ib_cmp2 pgcmp
+.ends witra_core_open
+
+xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 vout_0v5 inp witra_core_open
+cready ready 0 5f
+cpg1 pg_1v0 0 5f
+cpg5 pg_0v5 0 5f
+
+* LOOP BREAK
+* lbreak closes the loop at DC, cinj drives inp alone at AC
+lbreak vout_0v5 inp 1e6
+cinj inp ac_src 1
+vac ac_src 0 dc 0 ac 1
+.include $ROOT/benches/trim_search.ctl
+
+.control
+foreach load 0 50u
+  alter iout5 dc = $load
+  op
+  let vref_op = v(xdut.vref)
+  let v1 = v(vout_1v0)
+  let v5 = v(vout_0v5)
+  if vref_op < 0.35 | vref_op > 0.65 | v1 < 0.8 | v1 > 1.2 | v5 < 0.4 | v5 > 0.6
+    echo "ERROR: reference or rail out of range at the operating point, $&vref_op V, $&v1 V, $&v5 V"
+    quit 1
+  end
+
+  ac dec 40 1m 100meg
+  let loop = -v(vout_0v5) / v(inp)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac ugf when loop_db=0 fall=1
+  meas ac phase_at_ugf find loop_phase at=ugf
+  let pm = 180 + phase_at_ugf
+  while pm > 360
+    let pm = pm - 360
+  end
+  while pm < 0
+    let pm = pm + 360
+  end
+  * loop gain at 1 mHz, which is the DC loop gain
+  let gain = loop_db[0]
+
+  * GATE POLE
+  * 3 dB below the gm_ota x R_z plateau of the gate response, found where it is flattest
+  let gate_db = db(v(xdut.gate5) / v(inp))
+  let n = length(frequency)
+  let flat_index = 0
+  let flat_slope = 1e3
+  let j = 1
+  while j < n - 1
+    if real(frequency[j]) > ugf / 20
+      let slope = abs(gate_db[j+1] - gate_db[j-1])
+      if slope < flat_slope
+        let flat_slope = slope
+        let flat_index = j
+      end
+    end
+    let j = j + 1
+  end
+  let plateau_db = gate_db[flat_index] - 3
+  let plateau_hz = real(frequency[flat_index])
+  meas ac gate_pole when gate_db=plateau_db fall=1 from=plateau_hz
+  echo "pm_deg = $&pm"
+  echo "gain_db = $&gain"
+  echo "ugf_hz = $&ugf"
+  echo "gate_pole_hz = $&gate_pole"
+end
+.endc
+.end

@@ -1,0 +1,112 @@
+ldo_0v5 loop gain, broken at the OTA input, zero and full load
+
+* SUPPLY AND REFERENCE STAND-INS
+vsup sup 0 {vdd}
+rsup sup vin 1
+vvref vref_src 0 0.5
+rvref vref_src vref 10k
+ven en_src 0 {vdd}
+ren en_src en_h 1k
+iota ib_ota 0 0.5u
+ipass ib_pass 0 0.25u
+
+* LOOP
+* The OTA input sees the AC drive through cinj and the DC loop through lbreak. A dummy OTA
+* loads vout in place of the broken input.
+xota vin 0 inp vref gate en_h ib_ota ota
+xpass vin 0 gate vout en_h ib_pass pass_0v5
+lbreak vout inp 1e6
+cinj inp ac_src 1
+vac ac_src 0 dc 0 ac 1
+xdummy vin 0 vout vref gate_dummy en_h ib_dummy ota
+idummy ib_dummy 0 0.5u
+
+* LOAD
+iload vout 0 0
+cload vout 0 10n
+
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+let loads = vector(2)
+let loads[1] = 50u
+let k = 0
+while k < 2
+  let il = loads[k]
+  alter iload dc = il
+  op
+  let vo = v(vout)
+  let vr = v(vref)
+  let vibo = v(ib_ota)
+  let vibp = v(ib_pass)
+  if (vr < 0.45) or (vr > 0.55)
+    echo "ERROR: vref out of range at the operating point"
+    quit 1
+  end
+  if (vo < 0.45) or (vo > 0.55)
+    echo "ERROR: vout_0v5 out of range at the operating point"
+    quit 1
+  end
+  if vibo < 0.3
+    echo "ERROR: ib_ota sink below its compliance"
+    quit 1
+  end
+  let err = (vo - vr)*1000
+  echo "vout = $&vo"
+  echo "err_mv = $&err"
+
+  ac dec 40 1m 100meg
+  let t = -v(vout)/v(inp)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0 fall=1
+  if ugf > 0
+    meas ac phu find tph at=ugf
+    let pm = 180 + phu
+    while pm > 360
+      let pm = pm - 360
+    end
+    while pm < 0
+      let pm = pm + 360
+    end
+  else
+    echo "ERROR: no crossover"
+    quit 1
+  end
+  * loop gain at 1 mHz, which is the DC loop gain
+  let g0 = tdb[0]
+  * gate pole: 3 dB below the gm_ota x R_z plateau of the gate response
+  let hg = db(v(gate)/v(inp))
+  let n = length(frequency)
+  let iflat = 0
+  let smin = 1e3
+  let j = 1
+  while j < n - 1
+    if real(frequency[j]) > ugf/20
+      let sj = abs(hg[j+1] - hg[j-1])
+      if sj < smin
+        let smin = sj
+        let iflat = j
+      end
+    end
+    let j = j + 1
+  end
+  let hplat = hg[iflat]
+  let fplat = real(frequency[iflat])
+  let hpole = hplat - 3
+  meas ac fgp when hg=hpole fall=1 from=fplat
+  if fgp > 0
+    echo "pm_deg = $&pm"
+    echo "gain_db = $&g0"
+    echo "ugf_hz = $&ugf"
+    echo "gate_pole_hz = $&fgp"
+  else
+    echo "ERROR: no gate pole found"
+    quit 1
+  end
+  destroy all
+  let k = k + 1
+end
+quit 0
+.endc
+.end

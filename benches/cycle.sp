@@ -1,0 +1,92 @@
+* witra cycle: enable, wake at light load, load steps on both rails, power-down
+.options method=gear reltol=1e-4
+.include $ROOT/netlist/ldo_1v0.sp
+.include $ROOT/netlist/ldo_0v5.sp
+.include $ROOT/netlist/witra_core.sp
+.include $ROOT/netlist/witra.sp
+.include $STDCELLS
+.include $SEQ_NETLIST
+
+* SUPPLIES
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vkasrc vka 0 {vka}
+
+* TRIM CODE FROM THE SEARCH
+vtrim0 trim0_s 0 {trim0*vka}
+vtrim1 trim1_s 0 {trim1*vka}
+vtrim2 trim2_s 0 {trim2*vka}
+vtrim3 trim3_s 0 {trim3*vka}
+rtrim0 trim0_s trim0 1k
+rtrim1 trim1_s trim1 1k
+rtrim2 trim2_s trim2 1k
+rtrim3 trim3_s trim3 1k
+
+* CLOCK, RESET AND ENABLE
+* 1.28 MHz bench clock with 5 ns edges through 100 ohm
+vclk clk_s 0 pulse(0 {vka} 100n 5n 5n 385.6n 781.25n)
+rclk clk_s clk 100
+vrst rst_s 0 pwl(0 0 2u 0 2.01u {vka})
+rrst rst_s rst_n 1k
+ven en_s 0 pwl(0 0 10u 0 10.01u {vka} 900u {vka} 900.01u 0)
+ren en_s en 1k
+
+* MACRO
+xdut vin vka 0 vout_1v0 vout_0v5 en clk rst_n trim0 trim1 trim2 trim3 power_good witra
+cpg power_good 0 5f
+
+* LOADS
+* 0 to 500 uA and 0 to 50 uA in 100 ns at 300 us, back at 600 us
+cout1 vout_1v0 esr1 100n
+resr1 esr1 0 50m
+iout1 vout_1v0 0 pwl(0 0 300u 0 300.1u 500u 600u 500u 600.1u 0)
+cout5 vout_0v5 0 10n
+iout5 vout_0v5 0 pwl(0 0 300u 0 300.1u 50u 600u 50u 600.1u 0)
+
+.control
+optran 1 1 1 0 0 0
+save v(en) v(power_good) v(vout_1v0) v(vout_0v5) i(vsup) i(vkasrc) v(xdut.ref_en) v(xdut.pg_1v0) v(xdut.pg_0v5) v(xdut.ready)
+tran 20n 915u
+
+* WAKE
+meas tran t_en when v(en)=$VKAHALF rise=1
+meas tran t_pg when v(power_good)=$VKAHALF rise=1
+meas tran v1_pg find v(vout_1v0) when v(power_good)=$VKAHALF rise=1
+meas tran v5_pg find v(vout_0v5) when v(power_good)=$VKAHALF rise=1
+let iin = -i(vsup)
+meas tran iin_peak max iin from=10u to=250u
+
+* SETTLED READINGS
+meas tran v1_light find v(vout_1v0) at=299.5u
+meas tran v5_light find v(vout_0v5) at=299.5u
+meas tran v1_full find v(vout_1v0) at=599.5u
+meas tran v5_full find v(vout_0v5) at=599.5u
+meas tran v1_back find v(vout_1v0) at=899.5u
+meas tran v5_back find v(vout_0v5) at=899.5u
+
+* OFF AND POWER-DOWN
+let ika = -i(vkasrc)
+meas tran ika_off avg ika from=3u to=9u
+meas tran t_ref_off when v(xdut.ref_en)=$VKAHALF fall=last
+meas tran t_pg1_low when v(xdut.pg_1v0)=$VKAHALF fall=last
+meas tran t_pg5_low when v(xdut.pg_0v5)=$VKAHALF fall=last
+meas tran pg_after_off max v(power_good) from=905u to=915u
+
+echo "raw_t_en = $&t_en"
+echo "raw_t_pg = $&t_pg"
+echo "raw_v1_pg = $&v1_pg"
+echo "raw_v5_pg = $&v5_pg"
+echo "raw_iin_peak = $&iin_peak"
+echo "raw_v1_light = $&v1_light"
+echo "raw_v5_light = $&v5_light"
+echo "raw_v1_full = $&v1_full"
+echo "raw_v5_full = $&v5_full"
+echo "raw_v1_back = $&v1_back"
+echo "raw_v5_back = $&v5_back"
+echo "raw_ika_off = $&ika_off"
+echo "raw_t_ref_off = $&t_ref_off"
+echo "raw_t_pg1_low = $&t_pg1_low"
+echo "raw_t_pg5_low = $&t_pg5_low"
+echo "raw_pg_after_off = $&pg_after_off"
+.endc
+.end

@@ -1,0 +1,59 @@
+* witra dc: both rails after trim at no load and full load
+.options method=gear reltol=1e-4
+.include $ROOT/netlist/ldo_1v0.sp
+.include $ROOT/netlist/ldo_0v5.sp
+.include $ROOT/netlist/witra_core.sp
+.include $ROOT/benches/fixture.inc
+xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 witra_core
+cready ready 0 5f
+cpg1 pg_1v0 0 5f
+cpg5 pg_0v5 0 5f
+.include $ROOT/benches/trim_search.ctl
+
+.control
+* NO LOAD
+op
+let vref_op = v(xdut.vref)
+let iref_op = -i(vkasrc)
+if vref_op < 0.35 | vref_op > 0.65 | iref_op < 1e-7
+  echo "ERROR: reference dead at the operating point, vref $&vref_op V"
+  quit 1
+end
+let v1 = v(vout_1v0)
+let v5 = v(vout_0v5)
+if v1 < 0.8 | v1 > 1.2 | v5 < 0.4 | v5 > 0.6
+  echo "ERROR: a rail is out of range at the operating point, $&v1 V and $&v5 V"
+  quit 1
+end
+echo "vout_1v0 = $&v1"
+echo "vout_0v5 = $&v5"
+
+* FULL LOAD
+* Swept up from no load, because each point starts from the one before.
+dc iout1 0 500u 100u iout5 0 50u 50u
+let last = length(v(vout_1v0)) - 1
+let vref_op = v(xdut.vref)[last]
+let v1 = v(vout_1v0)[last]
+let v5 = v(vout_0v5)[last]
+if vref_op < 0.35 | vref_op > 0.65 | v1 < 0.8 | v1 > 1.2 | v5 < 0.4 | v5 > 0.6
+  echo "ERROR: reference or rail out of range at full load, $&vref_op V, $&v1 V, $&v5 V"
+  quit 1
+end
+echo "vout_1v0 = $&v1"
+echo "vout_0v5 = $&v5"
+
+* MIDDLE CODE
+alterparam trim3 = 1
+alterparam trim2 = 0
+alterparam trim1 = 0
+alterparam trim0 = 0
+reset
+op
+let v1 = v(vout_1v0)
+if v1 < 0.8 | v1 > 1.2
+  echo "ERROR: 1.0 V rail out of range at the middle code, $&v1 V"
+  quit 1
+end
+echo "vout_untrimmed = $&v1"
+.endc
+.end

@@ -1,0 +1,38 @@
+* SUPPLIES
+* The input rail comes through 1 ohm of source resistance.
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vkasrc vka 0 {vka}
+
+* CONTROL PINS
+* vka logic through 1 kohm, as the sequencer's standard-cell drivers would give
+.param trim0=0 trim1=0 trim2=0 trim3=1
+.param ref_on=1 en1_on=1 en5_on=1
+vtrim0 trim0_s 0 {trim0*vka}
+vtrim1 trim1_s 0 {trim1*vka}
+vtrim2 trim2_s 0 {trim2*vka}
+vtrim3 trim3_s 0 {trim3*vka}
+rtrim0 trim0_s trim0 1k
+rtrim1 trim1_s trim1 1k
+rtrim2 trim2_s trim2 1k
+rtrim3 trim3_s trim3 1k
+vrefen ref_en_s 0 {ref_on*vka}
+ven1 en_1v0_s 0 {en1_on*vka}
+ven5 en_0v5_s 0 {en5_on*vka}
+rrefen ref_en_s ref_en 1k
+ren1 en_1v0_s en_1v0 1k
+ren5 en_0v5_s en_0v5 1k
+
+* LOADS
+* 100 nF with 50 mohm ESR on the 1.0 V rail, 10 nF on the 0.5 V rail
+.param iload1=0 iload5=0
+cout1 vout_1v0 esr1 100n
+resr1 esr1 0 50m
+iout1 vout_1v0 0 {iload1}
+cout5 vout_0v5 0 10n
+iout5 vout_0v5 0 {iload5}
+
+* STARTING POINT
+* The macro's operating point fails from zero on some mismatch samples, so every deck
+* starts Newton near the regulated point.
+.nodeset v(vout_1v0)=1 v(vout_0v5)=0.5

@@ -1,0 +1,72 @@
+* witra iq: quiescent current after wake, no load, sequencer as standard-cell transistors
+.options method=gear reltol=1e-4
+.include $ROOT/netlist/ldo_1v0.sp
+.include $ROOT/netlist/ldo_0v5.sp
+.include $ROOT/netlist/witra_core.sp
+.include $STDCELLS
+.include $SEQ_NETLIST
+
+* SUPPLIES
+* The sequencer gets its own keep-alive source, so its current is read apart.
+vsup vsup 0 {vdd}
+rsup vsup vin 1
+vkasrc vka 0 {vka}
+vkalogic vka vka_logic 0
+
+* TRIM CODE FROM THE SEARCH
+vtrim0 trim0_s 0 {trim0*vka}
+vtrim1 trim1_s 0 {trim1*vka}
+vtrim2 trim2_s 0 {trim2*vka}
+vtrim3 trim3_s 0 {trim3*vka}
+rtrim0 trim0_s trim0 1k
+rtrim1 trim1_s trim1 1k
+rtrim2 trim2_s trim2 1k
+rtrim3 trim3_s trim3 1k
+
+* CLOCK, RESET AND ENABLE
+vclk clk_s 0 pulse(0 {vka} 100n 5n 5n 385.6n 781.25n)
+rclk clk_s clk 100
+vrst rst_s 0 pwl(0 0 2u 0 2.01u {vka})
+rrst rst_s rst_n 1k
+ven en_s 0 pwl(0 0 5u 0 5.01u {vka})
+ren en_s en 1k
+
+* MACRO
+xcore vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 witra_core
+xseq vka_logic 0 clk rst_n en ready pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
+cpg power_good 0 5f
+
+* LOADS
+cout1 vout_1v0 esr1 100n
+resr1 esr1 0 50m
+cout5 vout_0v5 0 10n
+
+.control
+optran 1 1 1 0 0 0
+save v(power_good) v(vout_1v0) v(vout_0v5) i(vsup) i(vkasrc) i(vkalogic)
+tran 20n 350u
+meas tran t_pg when v(power_good)=$VKAHALF rise=1
+meas tran v1_end find v(vout_1v0) at=350u
+meas tran v5_end find v(vout_0v5) at=350u
+let iin = -i(vsup)
+let ika_all = -i(vkasrc)
+let ika_logic = i(vkalogic)
+* 50 whole clock periods, well after power_good
+meas tran i_vin avg iin from=310.9375u to=349.9999u
+meas tran i_vka_all avg ika_all from=310.9375u to=349.9999u
+meas tran i_vka_logic avg ika_logic from=310.9375u to=349.9999u
+if t_pg > 300u
+  echo "ERROR: power_good rose too late for the averaging window"
+  quit 1
+end
+if v1_end < 0.9 | v1_end > 1.1 | v5_end < 0.45 | v5_end > 0.55
+  echo "ERROR: a rail is out of range in the averaging window, $&v1_end V and $&v5_end V"
+  quit 1
+end
+let i_vka_analog = i_vka_all - i_vka_logic
+echo "raw_t_pg = $&t_pg"
+echo "raw_i_vin = $&i_vin"
+echo "raw_i_vka_analog = $&i_vka_analog"
+echo "raw_i_vka_logic = $&i_vka_logic"
+.endc
+.end

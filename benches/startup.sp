@@ -1,0 +1,114 @@
+reference start-up from enable and from keep-alive ramps
+
+* ONE CASE: ref with its loads
+.subckt startup_case rail en vref vtap ready
+xref rail 0 en_pin low low low high vref vtap ready ota1 ota2 pass1 pass2 bleed cmp1 cmp2 ref
+ren en en_pin 1k
+rlow low 0 10k
+rhigh high rail 10k
+
+* consumers' inputs: two OTA input pairs on vref, two comparator inputs on vtap, a flop on ready
+cvref vref 0 1p
+cvtap vtap 0 50f
+cready ready 0 5f
+
+* each sink into a node held at 1.0 V
+vload load 0 1.0
+rota1 load ota1 10k
+rota2 load ota2 10k
+rpass1 load pass1 10k
+rpass2 load pass2 10k
+rbleed load bleed 10k
+rcmp1 load cmp1 10k
+rcmp2 load cmp2 10k
+.ends startup_case
+
+* CASE 1: en rises at 20 us, vka steady
+vka1 rail1 0 {vka}
+ven1 en1 0 pwl(0 0 20u 0 20.1u {vka})
+x1 rail1 en1 vref1 vtap1 ready1 startup_case
+
+* CASE 2: vka ramps in 1 us, en tied high
+vka2 supply2 0 pwl(0 0 1u {vka})
+rka2 supply2 rail2 10
+ren2 rail2 en2 10k
+x2 rail2 en2 vref2 vtap2 ready2 startup_case
+
+* CASE 3: vka ramps in 1 ms, en tied high
+vka3 supply3 0 pwl(0 0 1m {vka})
+rka3 supply3 rail3 10
+ren3 rail3 en3 10k
+x3 rail3 en3 vref3 vtap3 ready3 startup_case
+
+.csparam vk={vka}
+.options method=gear reltol=1e-4 vntol=1e-7
+.save v(vref1) v(vref2) v(vref3) v(ready1) v(ready2) v(ready3) v(x1.load) i(vka1) v(x1.ota1) v(x1.bleed)
+
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+
+* OFF STATE AT THE OPERATING POINT
+op
+let vref_off = max(abs(v(vref1)), max(abs(v(vref2)), abs(v(vref3))))
+let ready_off = max(v(ready1), max(v(ready2), v(ready3)))
+let sink_off = (v(x1.load) - v(x1.bleed)) / 10e3
+if vref_off > 0.05 or ready_off > vk/2 or abs(sink_off) > 1e-9
+  echo "ERROR: reference not off at the operating point (vref $&vref_off V, ready $&ready_off V, bleed sink $&sink_off A)"
+  quit 1
+end
+
+tran 20n 1.2m 0 2u
+let half = vk/2
+let failed = 0
+
+* enable case, sinks must stay off and ready low until en rises
+meas tran ready_pre max v(ready1) from=1u to=20u
+meas tran bleed_pre max v(x1.load) from=1u to=20u
+if ready_pre > half
+  echo "ERROR: ready high while en is low"
+  let failed = 1
+end
+
+let t_ready = -1
+meas tran t_ready when v(ready1)=$&half rise=1
+if t_ready > 20.05u
+  let vref_at_ready = -1
+  meas tran vref_at_ready find v(vref1) at=$&t_ready
+  let ready_delay_us = (t_ready - 20.05u) * 1e6
+  print vref_at_ready ready_delay_us
+else
+  echo "ERROR: ready never rose after en"
+  let failed = 1
+end
+
+let t_ready = -1
+meas tran t_ready when v(ready2)=$&half rise=1
+if t_ready > 0
+  let vref_at_ready = -1
+  meas tran vref_at_ready find v(vref2) at=$&t_ready
+  let ready_delay_us = t_ready * 1e6
+  print vref_at_ready ready_delay_us
+else
+  echo "ERROR: ready never rose after the 1 us vka ramp"
+  let failed = 1
+end
+
+let t_ready = -1
+meas tran t_ready when v(ready3)=$&half rise=1
+if t_ready > 0
+  let vref_at_ready = -1
+  meas tran vref_at_ready find v(vref3) at=$&t_ready
+  let ready_delay_us = t_ready * 1e6
+  print vref_at_ready ready_delay_us
+else
+  echo "ERROR: ready never rose after the 1 ms vka ramp"
+  let failed = 1
+end
+
+if failed > 0
+  quit 1
+end
+quit 0
+.endc
+.end

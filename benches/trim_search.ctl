@@ -1,0 +1,73 @@
+.control
+* TRIM SEARCH
+* Binary search on vout_1v0 at 27 C, vin 2.5 V and vka 1.2 V, at this run's own process and
+* sample, then the code is applied with alterparam and the circuit is reset to the run's own
+* supplies and temperature. Needs vsup, vkasrc, vrefen, ven1, ven5 and vtrim0..3 in the deck.
+optran 1 1 1 0 0 0
+option temp=27
+alter vsup dc = 2.5
+alter vkasrc dc = 1.2
+alter vrefen dc = 1.2
+alter ven1 dc = 1.2
+alter ven5 dc = 1.2
+let trim_code = 0
+let trim_step = 8
+let trim_below = -1
+let trim_pass = 0
+while trim_pass < 5
+  if trim_pass < 4
+    let trim_try = trim_code + trim_step
+  else
+    let trim_try = trim_code + 1
+  end
+  if trim_try > 15
+    * code 15 is still below target, nothing above it to compare
+    let trim_try = 15
+  end
+  let trim_b3 = 1.2 * floor(trim_try / 8)
+  let trim_b2 = 1.2 * (floor(trim_try / 4) - 2 * floor(trim_try / 8))
+  let trim_b1 = 1.2 * (floor(trim_try / 2) - 2 * floor(trim_try / 4))
+  let trim_b0 = 1.2 * (trim_try - 2 * floor(trim_try / 2))
+  alter vtrim3 dc=$&trim_b3
+  alter vtrim2 dc=$&trim_b2
+  alter vtrim1 dc=$&trim_b1
+  alter vtrim0 dc=$&trim_b0
+  op
+  let trim_vref = v(xdut.vref)
+  let trim_iref = -i(vkasrc)
+  if trim_vref < 0.35 | trim_vref > 0.65 | trim_iref < 1e-7
+    echo "ERROR: reference dead during trim search, vref $&trim_vref V, vka current $&trim_iref A"
+    quit 1
+  end
+  let trim_vout = v(vout_1v0)
+  if trim_vout < 0.8 | trim_vout > 1.2
+    echo "ERROR: 1.0 V rail out of range during trim search, $&trim_vout V"
+    quit 1
+  end
+  if trim_pass < 4
+    if trim_vout <= 1.0
+      let trim_code = trim_try
+      let trim_below = trim_vout
+    end
+    let trim_step = trim_step / 2
+  else
+    * nearer of the last code below target and the next one up
+    if trim_below > 0 & abs(trim_vout - 1.0) < abs(trim_below - 1.0)
+      let trim_code = trim_try
+    end
+  end
+  let trim_pass = trim_pass + 1
+end
+
+* APPLY CODE
+let trim_b3 = floor(trim_code / 8)
+let trim_b2 = floor(trim_code / 4) - 2 * floor(trim_code / 8)
+let trim_b1 = floor(trim_code / 2) - 2 * floor(trim_code / 4)
+let trim_b0 = trim_code - 2 * floor(trim_code / 2)
+alterparam trim3=$&trim_b3
+alterparam trim2=$&trim_b2
+alterparam trim1=$&trim_b1
+alterparam trim0=$&trim_b0
+reset
+echo "trim_code = $&trim_code"
+.endc

@@ -1,0 +1,5 @@
+.subckt ldo_1v0 vin vss vref vout vfb en_h ib_ota ib_pass
+xota vin vss vfb vref gate en_h ib_ota ota
+xpass vin vss gate vout en_h ib_pass pass_1v0
+xdiv vout vfb vss div
+.ends ldo_1v0

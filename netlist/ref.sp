@@ -1,0 +1,156 @@
+.subckt ref vka vss en trim0 trim1 trim2 trim3 vref vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2
+
+* ENABLE
+xmen_p en_b en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmen_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmoff_p pbias en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ core off: pmos gates high
+xmoff_n nbias en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ core off: nmos gates low
+
+* CORE
+xmp1 nbias pbias vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp2 pbias pbias vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmn1 nbias nbias vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ thick oxide for low leakage
+xmn2 pbias nbias core_src vss sg13_hv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ 8 units of mn1
+xrc1 core_src core_mid vss rhigh w=0.5u l=200u $ 2 units, about 1.3 Mohm
+xrc2 core_mid vss vss rhigh w=0.5u l=200u
+xmleak nbias vss vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ sinks the pmos leakage so that the zero-current state holds
+cw1 nbias vss 10f
+cw2 pbias vss 10f
+cw3 core_src vss 3f
+
+* START-UP
+xmkick_en kick_src en_b vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmkick nbias kick kick_src vka sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ injects into nbias until kick is pulled up
+xmkick_up kick pbias vka vka sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmkick_rst kick en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmidle_p idle kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmidle_n idle kick vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmclamp vref idle vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds vref low until the core runs
+cw4 kick vss 3f
+
+* BIAS VOLTAGE
+xmp3 vcore pbias vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrb1 vcore bias_1 vss rhigh w=0.5u l=237u $ 5 units, ptat term
+xrb2 bias_1 bias_2 vss rhigh w=0.5u l=237u
+xrb3 bias_2 bias_3 vss rhigh w=0.5u l=237u
+xrb4 bias_3 bias_4 vss rhigh w=0.5u l=237u
+xrb5 bias_4 core_diode vss rhigh w=0.5u l=237u
+xmn3 core_diode core_diode vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ctat term
+cw5 vcore vss 5f
+
+* BUFFER
+xmtail amp_tail nbias vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmin_fb amp_mirror fb amp_tail vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmin_ref amp_out vcore amp_tail vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmload_a amp_mirror amp_mirror vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmload_b amp_out amp_mirror vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmout vref amp_out vka vka sg13_lv_pmos w=7u l=4u ad=2.38p as=2.38p pd=14.68u ps=14.68u $ 3.5 units at string current
+xmout_off amp_out en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmout_hold amp_out kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrz amp_out comp_mid vss rhigh w=0.5u l=400u $ nulling resistor, zero near the output pole
+xcc comp_mid vref cap_cmim w=25u l=25u $ about 0.95 pF
+cw6 amp_tail vss 3f
+cw7 amp_mirror vss 5f
+cw8 amp_out vss 5f
+cw9 fb vss 10f
+cw10 vref vss 30f
+
+* STRING
+* vtap at 95 %, ready tap at 85 %, and the feedback tap of code k at 0.5 V x (1 + 0.0125 (k - 8)) for the tt core
+xrs0 vref vtap vss rhigh w=0.5u l=77.11u
+xrs1 vtap ready_tap vss rhigh w=0.5u l=154.31u
+xrs2 ready_tap tap0 vss rhigh w=0.5u l=70.98u
+xrs3 tap0 tap1 vss rhigh w=0.5u l=16.91u
+xrs4 tap1 tap2 vss rhigh w=0.5u l=16.45u
+xrs5 tap2 tap3 vss rhigh w=0.5u l=16.01u
+xrs6 tap3 tap4 vss rhigh w=0.5u l=15.58u
+xrs7 tap4 tap5 vss rhigh w=0.5u l=15.17u
+xrs8 tap5 tap6 vss rhigh w=0.5u l=14.78u
+xrs9 tap6 tap7 vss rhigh w=0.5u l=14.41u
+xrs10 tap7 tap8 vss rhigh w=0.5u l=14.04u
+xrs11 tap8 tap9 vss rhigh w=0.5u l=13.69u
+xrs12 tap9 tap10 vss rhigh w=0.5u l=13.36u
+xrs13 tap10 tap11 vss rhigh w=0.5u l=13.03u
+xrs14 tap11 tap12 vss rhigh w=0.5u l=12.72u
+xrs15 tap12 tap13 vss rhigh w=0.5u l=12.42u
+xrs16 tap13 tap14 vss rhigh w=0.5u l=12.13u
+xrs17 tap14 tap15 vss rhigh w=0.5u l=11.85u
+xrs18 tap15 vss vss rhigh w=0.5u l=1027.28u
+
+* TRIM MUX
+* the taps carry no dc current, so the switch resistance adds no error
+xmtinv0_p trim0_b trim0 vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtinv0_n trim0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtinv1_p trim1_b trim1 vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtinv1_n trim1_b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtinv2_p trim2_b trim2 vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtinv2_n trim2_b trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtinv3_p trim3_b trim3 vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtinv3_n trim3_b trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_0 mux0_0 trim0_b tap0 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_1 mux0_0 trim0 tap1 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_2 mux0_1 trim0_b tap2 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_3 mux0_1 trim0 tap3 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_4 mux0_2 trim0_b tap4 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_5 mux0_2 trim0 tap5 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_6 mux0_3 trim0_b tap6 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_7 mux0_3 trim0 tap7 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_8 mux0_4 trim0_b tap8 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_9 mux0_4 trim0 tap9 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_10 mux0_5 trim0_b tap10 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_11 mux0_5 trim0 tap11 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_12 mux0_6 trim0_b tap12 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_13 mux0_6 trim0 tap13 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_14 mux0_7 trim0_b tap14 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel0_15 mux0_7 trim0 tap15 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_0 mux1_0 trim1_b mux0_0 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_1 mux1_0 trim1 mux0_1 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_2 mux1_1 trim1_b mux0_2 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_3 mux1_1 trim1 mux0_3 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_4 mux1_2 trim1_b mux0_4 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_5 mux1_2 trim1 mux0_5 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_6 mux1_3 trim1_b mux0_6 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel1_7 mux1_3 trim1 mux0_7 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel2_0 mux2_0 trim2_b mux1_0 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel2_1 mux2_0 trim2 mux1_1 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel2_2 mux2_1 trim2_b mux1_2 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel2_3 mux2_1 trim2 mux1_3 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel3_0 fb trim3_b mux2_0 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsel3_1 fb trim3 mux2_1 vss sg13_lv_nmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* SINKS
+xmmir sink_gate amp_out vka vka sg13_lv_pmos w=6.9u l=4u ad=2.346p as=2.346p pd=14.48u ps=14.48u $ string current, trimmed for 1.0 V on the sink drains
+xmsink_ref sink_gate sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmsink_off sink_gate en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmota1 ib_ota1 sink_gate vss vss sg13_hv_nmos w=20u l=4u ng=20 ad=3.8p as=4.1p pd=27.6u ps=30.2u
+xmota2 ib_ota2 sink_gate vss vss sg13_hv_nmos w=10u l=4u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+xmpass1 ib_pass1 sink_gate vss vss sg13_hv_nmos w=10u l=4u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+xmpass2 ib_pass2 sink_gate vss vss sg13_hv_nmos w=5u l=4u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
+xmbleed ib_bleed sink_gate vss vss sg13_hv_nmos w=80u l=4u ng=80 ad=15.2p as=15.5p pd=110.4u ps=113u
+xmcmp1 ib_cmp1 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmcmp2 ib_cmp2 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+cw11 sink_gate vss 60f
+
+* READY
+xmcmp_tail cmp_tail pbias vka vka sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcmp_tap cmp_a ready_tap cmp_tail vka sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmcmp_core cmp_b vcore cmp_tail vka sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmcmp_ma cmp_a cmp_a vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcmp_mb cmp_b cmp_a vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcmp_off cmp_b en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmlow_n settle_b cmp_b vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmlow_p settle_b pbias vka vka sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmlow_off settle_b en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmdly_src dly_src pbias vka vka sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdly_sw delay settle_b dly_src vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmdly_rst delay settle_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcdly delay vss cap_cmim w=14u l=14u $ about 0.3 pF
+xmrdy1_p ready_b delay vka vka sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmrdy1_n ready_b delay vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmrdy2_p ready ready_b vka vka sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmrdy2_n ready ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+cw12 cmp_b vss 3f
+cw13 settle_b vss 3f
+cw14 ready vss 5f
+
+.ends ref

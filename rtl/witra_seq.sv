@@ -1,0 +1,135 @@
+// Power sequencer for the witra reference and its two rails, clocked from the keep-alive domain.
+`timescale 1ns / 1ps
+
+module witra_seq (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  input  logic ready,
+  input  logic pg_1v0,
+  input  logic pg_0v5,
+  output logic ref_en,
+  output logic en_1v0,
+  output logic en_0v5,
+  output logic power_good
+);
+
+  // STATES
+  typedef enum logic [2:0] {
+    OFF      = 3'd0,
+    REF      = 3'd1,
+    RAIL_1V0 = 3'd2,
+    RAIL_0V5 = 3'd3,
+    SETTLE   = 3'd4,
+    ON       = 3'd5,
+    SHUTDOWN = 3'd6
+  } state_t;
+
+  localparam int REF_CYCLES    = 32;
+  localparam int SETTLE_CYCLES = 16;
+
+  state_t     state;
+  logic [4:0] count;
+  logic       gap;      // spaces the shutdown steps two cycles apart
+
+  // SYNCHRONISERS
+  logic en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta;
+  logic en_s, ready_s, pg_1v0_s, pg_0v5_s;
+  logic both_good;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      {en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta} <= '0;
+      {en_s, ready_s, pg_1v0_s, pg_0v5_s}             <= '0;
+    end else begin
+      {en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta} <= {en, ready, pg_1v0, pg_0v5};
+      {en_s, ready_s, pg_1v0_s, pg_0v5_s}             <= {en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta};
+    end
+  end
+
+  assign both_good = pg_1v0_s && pg_0v5_s;
+
+  // STATE MACHINE
+  // Every output is a flop of its own, set and cleared on the state transitions.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= OFF;
+      count      <= '0;
+      gap        <= 1'b0;
+      ref_en     <= 1'b0;
+      en_1v0     <= 1'b0;
+      en_0v5     <= 1'b0;
+      power_good <= 1'b0;
+    end else if (!en_s && state != OFF && state != SHUTDOWN) begin
+      state      <= SHUTDOWN;
+      gap        <= 1'b0;
+      power_good <= 1'b0;
+    end else begin
+      case (state)
+        OFF: begin
+          count <= '0;
+          if (en_s) begin
+            state  <= REF;
+            ref_en <= 1'b1;
+          end
+        end
+
+        REF: begin
+          if (!ready_s) begin
+            count <= '0;
+          end else if (count == 5'(REF_CYCLES - 1)) begin
+            state  <= RAIL_1V0;
+            en_1v0 <= 1'b1;
+          end else begin
+            count <= count + 5'd1;
+          end
+        end
+
+        RAIL_1V0: begin
+          if (pg_1v0_s) begin
+            state  <= RAIL_0V5;
+            en_0v5 <= 1'b1;
+          end
+        end
+
+        RAIL_0V5: begin
+          count <= '0;
+          if (pg_0v5_s) state <= SETTLE;
+        end
+
+        SETTLE: begin
+          if (!both_good) begin
+            count <= '0;
+          end else if (count == 5'(SETTLE_CYCLES - 1)) begin
+            state      <= ON;
+            power_good <= 1'b1;
+          end else begin
+            count <= count + 5'd1;
+          end
+        end
+
+        ON: begin
+          count <= '0;
+          if (!both_good) begin
+            state      <= SETTLE;
+            power_good <= 1'b0;
+          end
+        end
+
+        // Clear the highest enable still set every second cycle, then fall back to OFF.
+        SHUTDOWN: begin
+          gap <= ~gap;
+          if (gap) begin
+            if (en_0v5)      en_0v5 <= 1'b0;
+            else if (en_1v0) en_1v0 <= 1'b0;
+            else if (ref_en) ref_en <= 1'b0;
+            if (!en_1v0) state <= OFF;
+          end
+        end
+
+        default: state <= OFF;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,99 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import benchrun  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+class ParseFigures(unittest.TestCase):
+    def test_reads_prefixed_lines_only(self):
+        text = "raw_a = 1.5\nvbefore = 9.9e-01 from= 4e-05 to= 5e-05\nraw_b = -2e-3\n"
+        figures = benchrun.parse_figures(text, "raw_")
+        self.assertEqual(figures, {"raw_a": [1.5], "raw_b": [-0.002]})
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.parse_figures("raw_t_pg = failed\n", "raw_")
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.single({"raw_a": [1.0]}, "raw_b")
+
+    def test_repeated_figure_fails(self):
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.single({"raw_a": [1.0, 2.0]}, "raw_a")
+
+
+class TrimBits(unittest.TestCase):
+    def test_known_codes(self):
+        self.assertEqual(benchrun.trim_bits(8), [0, 0, 0, 1])
+        self.assertEqual(benchrun.trim_bits(1), [1, 0, 0, 0])
+        self.assertEqual(benchrun.trim_bits(13), [1, 0, 1, 1])
+
+    def test_out_of_range_fails(self):
+        for code in (-1, 16, 2.5):
+            with self.assertRaises(benchrun.BenchError):
+                benchrun.trim_bits(code)
+
+
+class RailError(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(benchrun.rail_error_pct(0.97, 1.0), 3.0)
+        self.assertAlmostEqual(benchrun.rail_error_pct(0.51, 0.5), 2.0)
+
+    def test_worst_in_both_orders(self):
+        low = (0.99, 1.0)
+        high = (0.485, 0.5)
+        self.assertAlmostEqual(benchrun.worst_rail_error_pct([low, high]), 3.0)
+        self.assertAlmostEqual(benchrun.worst_rail_error_pct([high, low]), 3.0)
+
+    def test_empty_fails(self):
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.worst_rail_error_pct([])
+
+
+class CycleFigures(unittest.TestCase):
+    def test_known_cycle(self):
+        raw = benchrun.parse_figures(read_case("cycle_good.log"), "raw_")
+        figures = benchrun.cycle_figures(raw)
+        self.assertAlmostEqual(figures["wake_us"], 120.0, places=6)
+        # the 0.5 V rail sits 10 mV low at power_good: 2 %, against 1 % on the 1.0 V rail
+        self.assertAlmostEqual(figures["pg_err_pct"], 2.0, places=6)
+        # worst settled reading is the 1.0 V rail at full load, 15 mV low
+        self.assertAlmostEqual(figures["settled_err_pct"], 1.5, places=6)
+        self.assertAlmostEqual(figures["iin_peak_ma"], 3.2, places=6)
+        self.assertAlmostEqual(figures["ika_off_ua"], 0.05, places=6)
+        self.assertAlmostEqual(figures["pg_fall_cycles"], 0.5 * 1.28, places=6)
+
+    def test_power_good_before_enable_fails(self):
+        raw = benchrun.parse_figures(read_case("cycle_good.log"), "raw_")
+        raw["raw_t_pg"] = [5e-6]
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.cycle_figures(raw)
+
+    def test_truncated_log_fails(self):
+        raw = benchrun.parse_figures(read_case("cycle_truncated.log"), "raw_")
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.cycle_figures(raw)
+
+
+class IqFigures(unittest.TestCase):
+    def test_sum_of_parts(self):
+        raw = {"raw_i_vin": [12e-6], "raw_i_vka_analog": [1e-6], "raw_i_vka_logic": [0.8e-6]}
+        figures = benchrun.iq_figures(raw)
+        self.assertAlmostEqual(figures["iq_ua"], 13.8)
+        self.assertAlmostEqual(figures["iq_analog_ua"], 13.0)
+        self.assertAlmostEqual(figures["iq_logic_ua"], 0.8)
+
+
+if __name__ == "__main__":
+    unittest.main()
