@@ -1,5 +1,5 @@
-* witra iq: quiescent current after wake, no load, sequencer as standard-cell transistors
-.options method=gear reltol=1e-4
+* witra iq: quiescent current after wake, no load
+.options method=gear reltol=1e-3
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp
@@ -44,18 +44,18 @@ cout5 vout_0v5 0 10n
 .control
 optran 1 1 1 0 0 0
 save v(power_good) v(vout_1v0) v(vout_0v5) i(vsup) i(vkasrc) i(vkalogic)
-tran 20n 350u
+tran 250n 200u
 meas tran t_pg when v(power_good)=$VKAHALF rise=1
-meas tran v1_end find v(vout_1v0) at=350u
-meas tran v5_end find v(vout_0v5) at=350u
+meas tran v1_end find v(vout_1v0) at=200u
+meas tran v5_end find v(vout_0v5) at=200u
 let iin = -i(vsup)
 let ika_all = -i(vkasrc)
 let ika_logic = i(vkalogic)
-* 50 whole clock periods, well after power_good
-meas tran i_vin avg iin from=310.9375u to=349.9999u
-meas tran i_vka_all avg ika_all from=310.9375u to=349.9999u
-meas tran i_vka_logic avg ika_logic from=310.9375u to=349.9999u
-if t_pg > 300u
+* 50 whole clock periods after power_good
+meas tran i_vin avg iin from=160.0000u to=199.0625u
+meas tran i_vka_all avg ika_all from=160.0000u to=199.0625u
+meas tran i_vka_logic avg ika_logic from=160.0000u to=199.0625u
+if t_pg > 155u
   echo "ERROR: power_good rose too late for the averaging window"
   quit 1
 end

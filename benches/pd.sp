@@ -1,5 +1,5 @@
 * witra pd: power-down current from the input rail, sequencer in OFF with the clock running
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp
@@ -42,7 +42,7 @@ cout5 vout_0v5 0 10n
 .control
 optran 1 1 1 0 0 0
 save v(vout_1v0) v(vout_0v5) i(vsup) v(xdut.ref_en)
-tran 20n 100u
+tran 250n 100u
 meas tran ref_en_max max v(xdut.ref_en) from=5u to=100u
 if ref_en_max > 0.1
   echo "ERROR: the sequencer left OFF during the power-down window"

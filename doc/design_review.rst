@@ -87,3 +87,24 @@ and signoff/pending lists the open part.
      - worst cases off the locked corners
      - ``make crossings`` runs each block's shortest bench at these crossings.
      - not built yet; listed in signoff/pending
+   * - R2-1
+     - OFF at vin 3.3 V with no load: nothing holds vout_0v5 down, pass leakage charges 10 nF
+       toward vin over minutes, and pg_0v5 is already high at the next enable.
+     - rail and comparator overstress, false power_good
+     - The 0.5 uA bleed of the 0.5 V rail is a permanent rhigh resistor of about 1 Mohm to vss
+       in pass_0v5, so the leakage-settled rail sits near zero.
+     - pd prints vout_0v5_off_mv from the leakage-settled power-down state (row
+       vout_0v5_power_down)
+   * - R2-2
+     - Wake with 50 uA on vout_0v5: C_z is precharged for light load, so the rail sits about
+       2 % low until the lag tail decays, and power_good accepts it.
+     - risks wake_rails at full load
+     - Wake-up at zero and full load on both rails, worst reported.
+     - not built yet: cycle wakes at light load only; listed in signoff/pending
+   * - R2-3
+     - Trimming the 1.0 V rail moves vref by the 1.0 V OTA's offset, which the 0.5 V rail then
+       carries beside its own, and no mismatch run looked at vout_0v5.
+     - risks the 0.5 V rail beyond 3 %
+     - dc prints vout_0v5 in the same trimmed mismatch samples, held to 3 % by the row
+       vout_0v5_mismatch.
+     - dc (row vout_0v5_mismatch)

@@ -15,34 +15,42 @@ xmsbnc vbnc enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.6
 xmpb pb pb vin vin sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=10.72u
 xrp pb ib vss rhigh w=0.5u l=68u
 cbp ib vss 3f
-* NMOS bias leg at ib/2; rn lifts vbnc for the folding sinks' headroom
-xmpl vbnc pb vin vin sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrn vbnc vbn vss rhigh w=0.5u l=216u
-xmnb vbn vbn vss vss sg13_hv_nmos w=1.35u l=2u ng=1 ad=0.46p as=0.46p pd=3.38u ps=3.38u
-cbn vbn vss 3f
+* NMOS bias leg at ib/4; rn lifts vbnc by about 0.3 V at 1 uA for the folding sinks' headroom
+xmpl vbnc pb vin vin sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrn vbnc vbn vss rhigh w=0.5u l=432u
+* the sinks' length, at 1/7.5 of their current, so that each cascode gets 0.37 ib
+xmnb vbn vbn vss vss sg13_hv_nmos w=1.5u l=15u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+cbn vbn vss 5f
 
 * INPUT PAIR
-* tail 3 ib; pair in separate wells tied to the tail, 20 um2 each for offset
+* tail 3 ib; pair in separate wells tied to the tail
+* 80 um2 each (0.5 mV Vth sigma) at W/L 5. Four 5 um fingers per side for a 2-D common centroid.
+* At 40u/4u the macro's operating point fell into the dead reference state on some mismatch
+* samples, so the pair stays at this size.
 xmpt tail pb vin vin sg13_hv_pmos w=24u l=2u ng=6 ad=4.56p as=5.92p pd=25.5u ps=27.4u
-xmp1 f1 inp tail tail sg13_hv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.8u ps=13.4u
-xmp2 f2 inn tail tail sg13_hv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.8u ps=13.4u
-ctail tail vss 3f
+xmp1 f1 inp tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+xmp2 f2 inn tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+ctail tail vss 8f
 
 * FOLDING SINKS AND CASCODES
-* sinks carry 2 ib, cascodes 0.5 ib at balance
-xmn1 f1 vbn vss vss sg13_hv_nmos w=5.4u l=2u ng=1 ad=1.84p as=1.84p pd=11.5u ps=11.5u
-xmn2 f2 vbn vss vss sg13_hv_nmos w=5.4u l=2u ng=1 ad=1.84p as=1.84p pd=11.5u ps=11.5u
+* sinks carry 1.87 ib, cascodes 0.37 ib at balance
+* The sinks dominated the offset at W/L 2.7 and 11 um2. At W/L 0.67 and 150 um2 they sit in
+* strong inversion (gm about 0.8 of the pair's, 0.57 mV Vth sigma) with f1 under 0.55 V at ss.
+xmn1 f1 vbn vss vss sg13_hv_nmos w=10u l=15u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xmn2 f2 vbn vss vss sg13_hv_nmos w=10u l=15u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xmn3 x vbnc f1 vss sg13_hv_nmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn4 out vbnc f2 vss sg13_hv_nmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cf1 f1 vss 3f
-cf2 f2 vss 3f
+cf1 f1 vss 8f
+cf2 f2 vss 8f
 
 * PMOS MIRROR
-xmp5 p5 x vin vin sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmp6 p6 x vin vin sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* L = 8 um puts the mirror in strong inversion (gm/Id near 5), so its 0.8 mV Vth sigma adds
+* little. It runs close to triode at 0.5 uA of ib, which the cascodes' gain covers.
+xmp5 p5 x vin vin sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp6 p6 x vin vin sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp7 x ib p5 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp8 out ib p6 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cx x vss 3f
+cx x vss 5f
 cout out vss 3f
 
 .ends ota

@@ -18,11 +18,12 @@ xmpu gate en_h vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * The gate end of rz opens while disabled, so the precharge of cz carries no rz current.
 xmtgn gate en_h rza vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtgp gate enb rza vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrz rza inner vss rhigh w=0.5u l=926u
-* rz 3 Mohm. cz is an hv PMOS in accumulation (gate to vin, well at inner), 12500 um2, about 30 pF
-* at 0.55 V. Cg is about 90 fF and gm_pass(50 uA)/gm_pass(0.5 uA) about 21, so cz/cg = 330
-* against 9 x 21 x 1.3 = 250.
-xcz inner vin inner inner sg13_hv_pmos w=50u l=50u ng=5 m=5 ad=85p as=85p pd=108u ps=108u
+* rz 2.56 Mohm puts the gate pole 4.3x above the full-load crossover at ss.
+xrz rza inner vss rhigh w=0.5u l=790u
+* cz is an hv PMOS in accumulation (gate to vin, well at inner), 15000 um2, about 36 pF at 0.55 V.
+* Cg is about 90 fF and gm_pass(50 uA)/gm_pass(0.5 uA) about 21. The crossover spreads 1.46x over
+* corners, so cz/cg = 400 against 9 x 21 x 1.46 = 276.
+xcz inner vin inner inner sg13_hv_pmos w=50u l=50u ng=5 m=6 ad=85p as=85p pd=108u ps=108u
 cinner inner vss 15f
 
 * PRECHARGE

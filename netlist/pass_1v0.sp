@@ -14,11 +14,12 @@ xmpu gate en_h vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * The gate end of rz opens while disabled, so the precharge of cz carries no rz current.
 xmtgn gate en_h rza vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtgp gate enb rza vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrz rza inner vss rhigh w=0.5u l=494u
-* rz 1.6 Mohm. cz is an hv PMOS in accumulation (gate to vin, well at inner), 50000 um2, about 120 pF
-* at 0.55 V. Cg is about 0.34 pF and gm_pass(500 uA)/gm_pass(5 uA) about 24, so cz/cg = 350
-* against 9 x 24 x 1.3 = 283.
-xcz inner vin inner inner sg13_hv_pmos w=50u l=50u ng=5 m=20 ad=85p as=85p pd=108u ps=108u
+* rz 1.36 Mohm puts the gate pole 4.3x above the full-load crossover at ss.
+xrz rza inner vss rhigh w=0.5u l=420u
+* cz is an hv PMOS in accumulation (gate to vin, well at inner), 60000 um2, about 144 pF at 0.55 V.
+* Cg is about 0.34 pF and gm_pass(500 uA)/gm_pass(5 uA) about 24. The crossover spreads 1.5x over
+* corners with the OTA bias following rhigh, so cz/cg = 420 against 9 x 24 x 1.5 = 324.
+xcz inner vin inner inner sg13_hv_pmos w=50u l=50u ng=5 m=24 ad=85p as=85p pd=108u ps=108u
 cinner inner vss 30f
 
 * PRECHARGE

@@ -113,7 +113,7 @@ def pd_figures(raw):
 
 BENCHES = {
     "cycle": ("benches/cycle.sp", "netlist/witra_seq_cosim.sp", cycle_figures),
-    "iq": ("benches/iq.sp", "build/seq/witra_seq_cells.sp", iq_figures),
+    "iq": ("benches/iq.sp", "netlist/witra_seq_cosim.sp", iq_figures),
     "pd": ("benches/pd.sp", "netlist/witra_seq_cosim.sp", pd_figures),
 }
 

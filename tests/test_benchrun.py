@@ -95,5 +95,18 @@ class IqFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["iq_logic_ua"], 0.8)
 
 
+class PdFigures(unittest.TestCase):
+    def test_units(self):
+        raw = {"raw_i_vin": [5e-8], "raw_v1_off": [2e-3], "raw_v5_off": [1e-4]}
+        figures = benchrun.pd_figures(raw)
+        self.assertAlmostEqual(figures["ipd_ua"], 0.05)
+        self.assertAlmostEqual(figures["vout_1v0_off_mv"], 2.0)
+        self.assertAlmostEqual(figures["vout_0v5_off_mv"], 0.1)
+
+    def test_missing_fails(self):
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.pd_figures({"raw_i_vin": [5e-8]})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -7,10 +7,18 @@ vvref vref_src 0 0.5
 rvref vref_src vref 10k
 ven en_src 0 {vdd}
 ren en_src en_h 1k
-iota ib_ota 0 1u
-ipass ib_pass 0 0.5u
+
+* REFERENCE SINK STAND-INS
+* The reference's sinks mirror the current of its rhigh string held at 0.5 V, so every bias
+* here follows that string over the resistor corners and temperature, as it does in the macro.
+vstr str 0 0.5
+xrstr str str_sense 0 rhigh w=0.5u l=1546u
+vstr_sense str_sense 0 0
+.param istr_tt = 99.87n
+fota ib_ota 0 vstr_sense {1u / istr_tt}
+fpass ib_pass 0 vstr_sense {0.5u / istr_tt}
 * the 4 uA bleed sink cannot pull below vss
-bbleed vout 0 i = 4u * (1 - exp(-max(v(vout), 0) / 0.05))
+bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.05))
 
 * LOOP
 * The OTA input sees the AC drive through cinj and the DC loop through lbreak. A dummy OTA
@@ -22,7 +30,7 @@ lbreak vfb inp 1e6
 cinj inp ac_src 1
 vac ac_src 0 dc 0 ac 1
 xdummy vin 0 vfb vref gate_dummy en_h ib_dummy ota
-idummy ib_dummy 0 1u
+fdummy ib_dummy 0 vstr_sense {1u / istr_tt}
 
 * LOAD
 iload vout 0 0
@@ -79,6 +87,10 @@ while k < 2
   end
   * loop gain at 1 mHz, which is the DC loop gain
   let g0 = tdb[0]
+  * OTA gain into the gate network at 1 mHz
+  let gate_gain = db(v(gate)/v(inp))
+  let ota0 = gate_gain[0]
+  echo "ota_gain_db = $&ota0"
   * gate pole: 3 dB below the gm_ota x R_z plateau of the gate response
   let hg = db(v(gate)/v(inp))
   let n = length(frequency)

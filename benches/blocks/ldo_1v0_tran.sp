@@ -8,10 +8,18 @@ rvref vref_src vref 10k
 vctl ctl 0 dc 1 pulse(0 1 10u 100n 100n 1 2)
 ben en_src 0 v = v(sup) * v(ctl)
 ren en_src en_h 1k
-iota ib_ota 0 1u
-ipass ib_pass 0 0.5u
+
+* REFERENCE SINK STAND-INS
+* The reference's sinks mirror the current of its rhigh string held at 0.5 V, so every bias
+* here follows that string over the resistor corners and temperature, as it does in the macro.
+vstr str 0 0.5
+xrstr str str_sense 0 rhigh w=0.5u l=1546u
+vstr_sense str_sense 0 0
+.param istr_tt = 99.87n
+fota ib_ota 0 vstr_sense {1u / istr_tt}
+fpass ib_pass 0 vstr_sense {0.5u / istr_tt}
 * the 4 uA bleed sink cannot pull below vss
-bbleed vout 0 i = 4u * (1 - exp(-max(v(vout), 0) / 0.05))
+bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.05))
 
 * REGULATOR
 xldo vin 0 vref vout vfb en_h ib_ota ib_pass ldo_1v0

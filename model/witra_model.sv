@@ -1,0 +1,127 @@
+// Real-number model of the witra reference, rails, comparators and level shifters.
+`timescale 1ns / 1ps
+
+module witra_model (
+  input  logic ref_en,
+  input  logic en_1v0,
+  input  logic en_0v5,
+  output logic ready,
+  output logic pg_1v0,
+  output logic pg_0v5,
+  output real  vref_v,
+  output real  vout_1v0_v,
+  output real  vout_0v5_v
+);
+
+  `include "params.svh"
+
+  localparam real STEP_S = 10e-9;       // integration step
+  localparam real NS_PER_S = 1e9;
+
+  // REFERENCE
+  // vref steps to its final value once the core has started, and ready follows after its
+  // own delay. Both drop at once when ref_en falls.
+  logic ref_started;
+
+  always @(ref_en) begin
+    if (ref_en) begin
+      ref_started <= #(REF_START_S * NS_PER_S) 1'b1;
+      ready       <= #(REF_READY_DELAY_S * NS_PER_S) 1'b1;
+    end else begin
+      ref_started <= 1'b0;
+      ready       <= 1'b0;
+    end
+  end
+
+  initial begin
+    ref_started = 1'b0;
+    ready       = 1'b0;
+  end
+
+  real vtap_v;
+  always_comb vref_v = ref_started ? REF_VREF_V : 0.0;
+  always_comb vtap_v = REF_TAP_RATIO * vref_v;
+
+  // LEVEL SHIFTERS
+  logic en_h_1v0, en_h_0v5;
+  initial {en_h_1v0, en_h_0v5} = 2'b00;
+  always @(en_1v0) en_h_1v0 <= #(SHIFT_DELAY_1V0_S * NS_PER_S) en_1v0;
+  always @(en_0v5) en_h_0v5 <= #(SHIFT_DELAY_0V5_S * NS_PER_S) en_0v5;
+
+  // RAILS
+  // Once the gate has slewed (the start delay), the pass device charges the load capacitor at
+  // its limit less the load current, up to the knee. From there the rail settles to its final
+  // value with one time constant.
+  logic charging_1v0, charging_0v5;
+  initial {charging_1v0, charging_0v5} = 2'b00;
+
+  always @(en_h_1v0) begin
+    if (en_h_1v0) charging_1v0 <= #(RAIL_1V0_START_S * NS_PER_S) 1'b1;
+    else          charging_1v0 <= 1'b0;
+  end
+
+  always @(en_h_0v5) begin
+    if (en_h_0v5) charging_0v5 <= #(RAIL_0V5_START_S * NS_PER_S) 1'b1;
+    else          charging_0v5 <= 1'b0;
+  end
+
+  function automatic real rail_step(input logic charging, input real volts, input real charge_a,
+                                    input real load_a, input real cap_f, input real knee_v,
+                                    input real final_v, input real tau_s);
+    real next_v;
+    if (!charging)
+      next_v = volts - load_a / cap_f * STEP_S;
+    else if (volts < knee_v)
+      next_v = volts + (charge_a - load_a) / cap_f * STEP_S;
+    else
+      next_v = final_v - (final_v - volts) * $exp(-STEP_S / tau_s);
+    return next_v > 0.0 ? next_v : 0.0;
+  endfunction
+
+  initial begin
+    vout_1v0_v = 0.0;
+    vout_0v5_v = 0.0;
+    forever begin
+      #(STEP_S * NS_PER_S);
+      vout_1v0_v = rail_step(charging_1v0, vout_1v0_v, RAIL_1V0_CHARGE_A, RAIL_1V0_LOAD_A,
+                             RAIL_1V0_CAP_F, RAIL_1V0_KNEE_V, RAIL_1V0_FINAL_V, RAIL_1V0_TAU_S);
+      vout_0v5_v = rail_step(charging_0v5, vout_0v5_v, RAIL_0V5_CHARGE_A, RAIL_0V5_LOAD_A,
+                             RAIL_0V5_CAP_F, RAIL_0V5_KNEE_V, RAIL_0V5_FINAL_V, RAIL_0V5_TAU_S);
+    end
+  end
+
+  // COMPARATORS
+  // Both compare against the tap and are enabled with the reference. The 1.0 V rail is seen
+  // through the divider, the 0.5 V rail directly.
+  logic above_1v0, above_0v5;
+  initial {above_1v0, above_0v5, pg_1v0, pg_0v5} = 4'b0000;
+
+  always @(vout_1v0_v or vtap_v or ref_en) begin
+    if (!ref_en)
+      above_1v0 = 1'b0;
+    else if (DIVIDER_RATIO * vout_1v0_v > CMP_RISE_RATIO * vtap_v)
+      above_1v0 = 1'b1;
+    else if (DIVIDER_RATIO * vout_1v0_v < CMP_FALL_RATIO * vtap_v)
+      above_1v0 = 1'b0;
+  end
+
+  always @(vout_0v5_v or vtap_v or ref_en) begin
+    if (!ref_en)
+      above_0v5 = 1'b0;
+    else if (vout_0v5_v > CMP_RISE_RATIO * vtap_v)
+      above_0v5 = 1'b1;
+    else if (vout_0v5_v < CMP_FALL_RATIO * vtap_v)
+      above_0v5 = 1'b0;
+  end
+
+  always @(above_1v0) begin
+    if (above_1v0) pg_1v0 <= #(CMP_RISE_DELAY_S * NS_PER_S) 1'b1;
+    else           pg_1v0 <= #(CMP_FALL_DELAY_S * NS_PER_S) 1'b0;
+  end
+
+  always @(above_0v5) begin
+    if (above_0v5) pg_0v5 <= #(CMP_RISE_DELAY_S * NS_PER_S) 1'b1;
+    else           pg_0v5 <= #(CMP_FALL_DELAY_S * NS_PER_S) 1'b0;
+  end
+
+endmodule

@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import benchrun  # noqa: E402
+from benchrun import BenchError, parse_figures, single  # noqa: E402
+
+CELLS = ("ref", "ota", "pass_1v0", "pass_0v5", "div", "pgcmp", "lvlshift")
+MODEL_SOURCES = ("tests/model/tb_witra_model.sv", "model/witra_model.sv", "rtl/witra_seq.sv")
+
+# bench loads, the same in benches/model/rails.sp and benches/model/wake.sp
+LOAD_1V0_F = 100e-9
+LOAD_0V5_F = 10e-9
+WAKE_LOAD_A = 0.0
+
+# crossing levels of benches/model/rails.sp, as fractions of the final value
+RAMP_LOW = 0.1
+RAMP_HIGH = 0.7
+TAIL_FRACTION = 0.3
+
+WAKE_LIMIT_US = 200.0
+RAIL_LIMIT_PCT = 3.0
+SWEEP_TEMPS = range(0, 75, 5)
+
+
+# BLOCK FIGURES
+
+def ordered(names_and_times):
+    """Raise unless the (name, seconds) pairs are in strictly rising time order."""
+    for (first, early), (second, late) in zip(names_and_times, names_and_times[1:]):
+        if not late > early:
+            raise BenchError(f"{second} at {late} s does not follow {first} at {early} s")
+
+
+def ref_parameters(raw):
+    vref = single(raw, "raw_vref")
+    vtap = single(raw, "raw_vtap")
+    if not 0.35 < vref < 0.65 or not 0 < vtap < vref:
+        raise BenchError(f"reference out of range, vref {vref} V, vtap {vtap} V")
+    t_en = single(raw, "raw_t_en")
+    ordered([("enable", t_en), ("vref at 90 %", single(raw, "raw_t_vref"))])
+    ordered([("enable", t_en), ("ready", single(raw, "raw_t_ready"))])
+    ordered([("enable", t_en), ("triangle trip", single(raw, "raw_t_rise")),
+             ("triangle release", single(raw, "raw_t_fall"))])
+    ordered([("step up", single(raw, "raw_t_step_up")),
+             ("comparator rise", single(raw, "raw_t_step_rise")),
+             ("step down", single(raw, "raw_t_step_down")),
+             ("comparator fall", single(raw, "raw_t_step_fall"))])
+    rise_ratio = single(raw, "raw_vinp_rise") / single(raw, "raw_vtap_rise")
+    fall_ratio = single(raw, "raw_vinp_fall") / single(raw, "raw_vtap_fall")
+    if not 0.8 < fall_ratio < rise_ratio < 1.2:
+        raise BenchError(f"comparator trips out of order, rising {rise_ratio}, falling {fall_ratio}")
+    return {
+        "REF_VREF_V": vref,
+        "REF_TAP_RATIO": vtap / vref,
+        "REF_START_S": single(raw, "raw_t_vref") - t_en,
+        "REF_READY_DELAY_S": single(raw, "raw_t_ready") - t_en,
+        "CMP_RISE_RATIO": rise_ratio,
+        "CMP_FALL_RATIO": fall_ratio,
+        "CMP_RISE_DELAY_S": single(raw, "raw_t_step_rise") - single(raw, "raw_t_step_up"),
+        "CMP_FALL_DELAY_S": single(raw, "raw_t_step_fall") - single(raw, "raw_t_step_down"),
+    }
+
+
+def rail_parameters(raw, rail, cap_f, load_a):
+    """Start delay, charging current, knee and settling of one rail from its crossings.
+
+    rail is 1 or 5, as in the names of benches/model/rails.sp. The charging current is net of
+    the rail's own bleed, because the bench has no other load.
+    """
+    final = single(raw, f"raw_v{rail}_end")
+    knee = single(raw, f"raw_v{rail}_knee")
+    if not RAMP_HIGH * final < knee < final:
+        raise BenchError(f"rail v{rail} knee {knee} V outside {RAMP_HIGH} to 1 of {final} V")
+    times = [(name, single(raw, f"raw_t{rail}_{name}")) for name in ("en", "h", "10", "70", "knee", "tail")]
+    ordered(times)
+    t_en, t_shifted, t_low, t_high, t_knee, t_tail = (value for _, value in times)
+    slope = (RAMP_HIGH - RAMP_LOW) * final / (t_high - t_low)
+    start = t_low - RAMP_LOW * final / slope - t_shifted
+    if start < 0:
+        raise BenchError(f"rail v{rail} rises {-start} s before its level shifter switches")
+    name = {1: "RAIL_1V0", 5: "RAIL_0V5"}[rail]
+    return {
+        f"SHIFT_DELAY_{name[5:]}_S": t_shifted - t_en,
+        f"{name}_START_S": start,
+        f"{name}_CHARGE_A": slope * cap_f,
+        f"{name}_KNEE_V": knee,
+        f"{name}_TAU_S": (t_tail - t_knee) / math.log(1 / (1 - TAIL_FRACTION)),
+        f"{name}_FINAL_V": final,
+        f"{name}_CAP_F": cap_f,
+        f"{name}_LOAD_A": load_a,
+    }
+
+
+def rails_parameters(raw):
+    params = rail_parameters(raw, 1, LOAD_1V0_F, WAKE_LOAD_A)
+    params.update(rail_parameters(raw, 5, LOAD_0V5_F, WAKE_LOAD_A))
+    ratio = single(raw, "raw_vfb_end") / single(raw, "raw_v1_end")
+    if not 0.4 < ratio < 0.6:
+        raise BenchError(f"divider ratio {ratio} out of range")
+    params["DIVIDER_RATIO"] = ratio
+    return params
+
+
+# WAKE FIGURES
+
+def transistor_wake(raw):
+    t_en = single(raw, "raw_t_en")
+    t_pg = single(raw, "raw_t_pg")
+    ordered([("enable", t_en), ("power_good", t_pg)])
+    return {
+        "wake_us": (t_pg - t_en) * 1e6,
+        "vout_1v0": single(raw, "raw_v1_pg"),
+        "vout_0v5": single(raw, "raw_v5_pg"),
+    }
+
+
+def model_wake(text):
+    figures = parse_figures(text, "wake_us")
+    figures.update(parse_figures(text, "vout_"))
+    wake = {name: single(figures, name) for name in ("wake_us", "vout_1v0", "vout_0v5")}
+    if wake["wake_us"] <= 0:
+        raise BenchError(f"model wake of {wake['wake_us']} us is not after enable")
+    return wake
+
+
+def wake_error_pct(model_us, transistor_us):
+    if not transistor_us > 0:
+        raise BenchError(f"transistor wake of {transistor_us} us is not after enable")
+    return abs(model_us - transistor_us) / transistor_us * 100
+
+
+def wake_failures(wake):
+    """Reasons why a model wake misses the wake-up rows, empty when it meets them."""
+    reasons = []
+    if wake["wake_us"] > WAKE_LIMIT_US:
+        reasons.append(f"wake {wake['wake_us']:.4g} us over {WAKE_LIMIT_US:g} us")
+    for name, nominal in (("vout_1v0", benchrun.NOMINAL_1V0), ("vout_0v5", benchrun.NOMINAL_0V5)):
+        error = benchrun.rail_error_pct(wake[name], nominal)
+        if error > RAIL_LIMIT_PCT:
+            reasons.append(f"{name} {wake[name]:.4g} V at power_good, {error:.3g} % off")
+    return reasons
+
+
+# FILES
+
+def params_text(params, origin):
+    lines = [f"// {origin}"]
+    for name in sorted(params):
+        value = params[name]
+        if not math.isfinite(value):
+            raise BenchError(f"parameter {name} is not finite")
+        lines.append(f"localparam real {name} = {value:.9g};")
+    return "\n".join(lines) + "\n"
+
+
+def local_header(process, vdd, temp, vka):
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    passive = {"tt": "typ", "ss": "wcs", "ff": "bcs"}[process]
+    sections = [
+        ("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+        ("cornerRES.lib", f"res_{passive}"), ("cornerCAP.lib", f"cap_{passive}"),
+        ("cornerHBT.lib", f"hbt_{passive}"), ("cornerDIO.lib", f"dio_{process}"),
+    ]
+    lines = [f".lib {os.path.join(models, name)} {section}" for name, section in sections]
+    lines.append(f".include {os.path.join(models, 'sg13g2_bondpad.lib')}")
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}", f".param vka={vka:g}"]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+class Run:
+    def __init__(self, root, header, netlist, folder, vka, corner):
+        self.root = root
+        self.header = header
+        self.netlist = netlist
+        self.folder = folder
+        self.corner = corner
+        self.values = {"$VKAHALF": f"{vka / 2:.6g}"}
+        benchrun.write_spiceinit(folder)
+
+    def simulate(self, deck, name, params=None):
+        with open(os.path.join(self.root, deck)) as handle:
+            body = benchrun.expand(handle.read(), self.root, self.values)
+        text = benchrun.compose(f"witra model {name} at {self.corner}", self.header, self.netlist,
+                                body, params or {})
+        return benchrun.run_ngspice(text, self.folder, name)
+
+    def trim(self):
+        log = self.simulate("benches/trim.sp", "trim")
+        code = single(parse_figures(log, "trim_code"), "trim_code")
+        if code != int(code):
+            raise BenchError(f"trim code {code} is not whole")
+        bits = benchrun.trim_bits(int(code))
+        return int(code), {f"trim{bit}": bits[bit] for bit in range(4)}
+
+    def block_parameters(self, trim):
+        params = ref_parameters(parse_figures(self.simulate("benches/model/ref.sp", "ref", trim), "raw_"))
+        rails = self.simulate("benches/model/rails.sp", "rails", trim)
+        params.update(rails_parameters(parse_figures(rails, "raw_")))
+        return params
+
+    def model(self, params, origin):
+        with open(os.path.join(self.folder, "params.svh"), "w") as handle:
+            handle.write(params_text(params, origin))
+        binary = os.path.join(self.folder, "tb_witra_model.vvp")
+        sources = [os.path.join(self.root, path) for path in MODEL_SOURCES]
+        steps = [
+            ["iverilog", "-g2012", "-I", self.folder, "-o", binary] + sources,
+            ["vvp", "-n", binary],
+        ]
+        for command in steps:
+            result = subprocess.run(command, capture_output=True, text=True, check=False)
+            log = result.stdout + result.stderr
+            if result.returncode != 0 or "ERROR" in log:
+                raise BenchError(f"{command[0]} failed (exit {result.returncode}):\n{log[-1500:]}")
+        with open(os.path.join(self.folder, "model.log"), "w") as handle:
+            handle.write(log)
+        return model_wake(log)
+
+    def transistors(self, trim):
+        sequencer = os.path.join(self.root, "netlist/witra_seq_cosim.sp")
+        if not os.path.exists(os.path.join(self.root, "build/seq/witra_seq_cosim.so")):
+            raise BenchError("build/seq/witra_seq_cosim.so missing; build it with make seq-models")
+        with open(sequencer) as handle:
+            text = benchrun.expand(handle.read(), self.root, {})
+        copy = os.path.join(self.folder, "sequencer.sp")
+        with open(copy, "w") as handle:
+            handle.write(text)
+        self.values["$SEQ_NETLIST"] = copy
+        self.values["$STDCELLS"] = os.path.join(
+            os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+            "sg13g2_stdcell.spice",
+        )
+        log = self.simulate("benches/model/wake.sp", "wake", trim)
+        return transistor_wake(parse_figures(log, "raw_"))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def signoff_run(root):
+    """One corner as signoff runs it: the model against the transistors."""
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ.get("SIGNOFF_CORNER", "run")
+    run = Run(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+              float(os.environ["SIGNOFF_VKA"]), corner)
+    code, trim = run.trim()
+    params = run.block_parameters(trim)
+    origin = (f"schematic block benches at {corner}, {os.environ['SIGNOFF_TEMP']} C, "
+              f"vdd {os.environ['SIGNOFF_VDD']} V, vka {os.environ['SIGNOFF_VKA']} V, trim code {code}, "
+              f"run {folder}")
+    model = run.model(params, origin)
+    schematic = run.transistors(trim)
+    return {
+        "trim_code": code,
+        "model_wake_us": model["wake_us"],
+        "transistor_wake_us": schematic["wake_us"],
+        "wake_err_pct": wake_error_pct(model["wake_us"], schematic["wake_us"]),
+        "model_vout_1v0": model["vout_1v0"],
+        "model_vout_0v5": model["vout_0v5"],
+        "transistor_vout_1v0": schematic["vout_1v0"],
+        "transistor_vout_0v5": schematic["vout_0v5"],
+    }
+
+
+def local_run(root, folder, process, vdd, temp, vka, transistors):
+    """The same outside signoff, with the project's own header and leaf cells."""
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.sp")
+    with open(header, "w") as handle:
+        handle.write(local_header(process, vdd, temp, vka))
+    netlist = os.path.join(folder, "cells.sp")
+    with open(netlist, "w") as handle:
+        handle.writelines(f".include {os.path.join(root, 'netlist', cell + '.sp')}\n" for cell in CELLS)
+    corner = f"{process} {temp:g} C"
+    run = Run(root, header, netlist, folder, vka, corner)
+    code, trim = run.trim()
+    params = run.block_parameters(trim)
+    origin = (f"schematic block benches at {process}, {temp:g} C, vdd {vdd:g} V, vka {vka:g} V, "
+              f"trim code {code}, run {folder}")
+    model = run.model(params, origin)
+    figures = {"trim_code": code, "model_wake_us": model["wake_us"],
+               "model_vout_1v0": model["vout_1v0"], "model_vout_0v5": model["vout_0v5"]}
+    if transistors:
+        schematic = run.transistors(trim)
+        figures.update({
+            "transistor_wake_us": schematic["wake_us"],
+            "wake_err_pct": wake_error_pct(model["wake_us"], schematic["wake_us"]),
+            "transistor_vout_1v0": schematic["vout_1v0"],
+            "transistor_vout_0v5": schematic["vout_0v5"],
+        })
+    return figures
+
+
+def sweep(root, folder, process, vdd, vka):
+    """The model at every temperature, two at a time. Returns the number of failures."""
+    os.makedirs(folder, exist_ok=True)
+
+    def one(temp):
+        try:
+            figures = local_run(root, os.path.join(folder, f"t{temp}"), process, vdd, temp, vka, False)
+        except (BenchError, KeyError, OSError, ValueError) as error:
+            return temp, None, [f"run failed: {str(error).splitlines()[0]}"]
+        wake = {"wake_us": figures["model_wake_us"], "vout_1v0": figures["model_vout_1v0"],
+                "vout_0v5": figures["model_vout_0v5"]}
+        return temp, figures, wake_failures(wake)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = sorted(pool.map(one, SWEEP_TEMPS), key=lambda result: result[0])
+
+    rows = ["temp_c,trim_code,model_wake_us,model_vout_1v0,model_vout_0v5,status"]
+    failures = []
+    for temp, figures, reasons in results:
+        status = "fail" if reasons else "pass"
+        if figures:
+            rows.append(f"{temp},{figures['trim_code']},{figures['model_wake_us']:.6g},"
+                        f"{figures['model_vout_1v0']:.6g},{figures['model_vout_0v5']:.6g},{status}")
+        else:
+            rows.append(f"{temp},,,,,{status}")
+        failures += [f"{temp} C: {reason}" for reason in reasons]
+    origin = f"model with schematic block-bench parameters at {process}, vdd {vdd:g} V, vka {vka:g} V"
+    with open(os.path.join(folder, "results.csv"), "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+    with open(os.path.join(folder, "failures.txt"), "w") as handle:
+        handle.write(f"# {origin}\n" + "".join(line + "\n" for line in failures))
+    print("\n".join(rows))
+    for line in failures:
+        print(f"FAIL {line}")
+    return len(failures)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="witra real-number model against its transistors")
+    parser.add_argument("--local", metavar="FOLDER", help="run outside signoff, in FOLDER")
+    parser.add_argument("--sweep", metavar="FOLDER", help="model alone over temperature, in FOLDER")
+    parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"))
+    parser.add_argument("--vdd", type=float, default=2.5)
+    parser.add_argument("--vka", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=27.0)
+    args = parser.parse_args(argv[1:])
+    root = os.getcwd()
+    try:
+        if args.sweep:
+            return 1 if sweep(root, os.path.abspath(args.sweep), args.process, args.vdd, args.vka) else 0
+        if args.local:
+            figures = local_run(root, os.path.abspath(args.local), args.process, args.vdd, args.temp,
+                                args.vka, True)
+        else:
+            figures = signoff_run(root)
+        print_figures(figures)
+    except (BenchError, KeyError, OSError, ValueError) as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,6 +1,8 @@
 # Lag compensation over corners
 
-Both loops use the lag network of the architecture. At tt they meet 55 deg with margin, but the first cut was sized at tt with k_corner taken as 1.3, and ff light load comes out short. All figures are from the schematic.
+Both loops use the lag network of the architecture. The first cut was sized at tt with k_corner taken as 1.3, and ff light load came out short. All figures are from the schematic.
+
+## First cut
 
 | Run | Rail | PM zero load | PM full load | Crossover zero / full | Gate pole at full load |
 |---|---|---|---|---|---|
@@ -11,7 +13,29 @@ Both loops use the lag network of the architecture. At tt they meet 55 deg with 
 | `sim.sh ss benches/blocks/ldo_0v5_ac.sp` | 0.5 V | 78.0 deg | 69.4 deg | 6.47 kHz / 163 kHz | 466 kHz (2.9x) |
 | `sim.sh ff benches/blocks/ldo_0v5_ac.sp` | 0.5 V | 59.0 deg | 83.5 deg | 4.53 kHz / 67.9 kHz | 864 kHz (13x) |
 
-- At ff the light-load crossover falls (weaker OTA gm from the higher ib and lower rhigh, lower pass gm/Id at the light load), while the lag zero barely moves, so the zero sits at about half the crossover instead of a third. ldo_1v0 misses 55 deg by 1.1 deg there.
-- At ss the gate pole is only 2.7 to 2.9 times the full-load crossover, below the 4x budget, although the margin is still 69 to 71 deg because the other poles are far out.
-- The corner spread of crossover is about 2.2x (ss full load against ff full load), well above the 1.3 assumed for k_corner. The next cut should take the bound at about 1.8 to 2, which puts cz near 170 pF for the 1.0 V rail, or spread less by tying the OTA bias more tightly to rhigh.
-- ff also leaves the 1.0 V wake with a slow tail: `sim.sh ff benches/blocks/ldo_1v0_tran.sp` settles within 1% only after 302 us, against 35 us at tt.
+- ldo_1v0 missed 55 deg by 1.1 deg at ff light load, and at ss both gate poles sat below the 4x budget.
+- Part of the ff shortfall came from the testbench. It fed the OTAs, the pass cells and the 4 uA bleed from fixed currents, so R_z fell by about 1.9x from ss to ff while gm_ota did not rise, and the crossover spread was 2.2x. In the macro every bias is mirrored from the reference's rhigh string at vref, so ib rises as rhigh falls and gm_ota x R_z holds apart from the temperature term. `signoff sim signoff/witra.toml ac_1v0 --corner ff` gave 64.9 deg at zero load (crossover 2.79 kHz) on that first cut, against 53.9 deg in the block testbench.
+
+## Fix
+
+- The block testbenches now derive every bias from a 0.5 V source across an rhigh string of the reference's length, scaled to the tt currents, so they spread over corners as the macro does. The crossover now spreads about 1.5x (full load, ss against ff).
+- R_z was cut so that the gate pole sits 4.3x above the full-load crossover at ss: 1.36 Mohm (l = 420 um) for 1.0 V and 2.56 Mohm (l = 790 um) for 0.5 V. The resized OTA (see the note on the 0.5 V rail offset) has the first cut's gm within a few percent.
+- C_z went up to keep the lag zero under the ff light-load crossover: 24 units (60000 um2, about 144 pF) for 1.0 V and 6 units (15000 um2, about 36 pF) for 0.5 V. The 170 pF of a k_corner near 2 was not needed once the bias tracks rhigh.
+
+Schematic, `sim.sh CORNER benches/blocks/ldo_RAIL_ac.sp`:
+
+| Rail | Corner | PM zero load | PM full load | Crossover zero / full | Gate pole at full load | OTA DC gain |
+|---|---|---|---|---|---|---|
+| 1.0 V | tt | 69.5 deg | 79.3 deg | 2.25 kHz / 53.7 kHz | 342 kHz (6.4x) | 99 dB |
+| 1.0 V | ss | 74.1 deg | 75.2 deg | 2.14 kHz / 61.8 kHz | 265 kHz (4.3x) | 100 dB |
+| 1.0 V | ff | 61.9 deg | 83.1 deg | 2.41 kHz / 41.7 kHz | 488 kHz (11.7x) | 77 dB |
+| 0.5 V | tt | 70.3 deg | 78.0 deg | 4.97 kHz / 106 kHz | 619 kHz (5.9x) | 87 dB |
+| 0.5 V | ss | 74.6 deg | 74.2 deg | 4.70 kHz / 121 kHz | 518 kHz (4.3x) | 90 dB |
+| 0.5 V | ff | 63.1 deg | 81.8 deg | 5.30 kHz / 83.0 kHz | 802 kHz (9.7x) | 73 dB |
+
+The OTA gain is read into the gate network at 1 mHz, at zero load, which is the lower of the two loads.
+
+## Open points
+
+- ff light load is still the tightest case (61.9 deg on 1.0 V). The crossings with fast MOS and slow rhigh have not been run on this cut.
+- The wake tail at ff (302 us to 1 % on the first cut, `sim.sh ff benches/blocks/ldo_1v0_tran.sp`) has not been rerun. R_z x C_z is 196 us against 192 us before, so we expect a similar tail.
