@@ -10,8 +10,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/seq.mk
+include mk/model.mk
 
-.PHONY: all test unit sim ac seq seq-models lock layout drc lvs pex model-check sweep-temp crossings clean
+.PHONY: all test unit sim ac seq seq-models lock layout drc lvs pex crossings clean
 
 all: seq-models
 
@@ -39,8 +40,21 @@ ac:
 lock:
 	signoff lock
 
+# CROSSINGS
+# Block benches at the crossings of the ranges, outside CI; each run prints its figures.
+CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passives shifter_worst
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in ac_1v0 ac_0v5 startup pgcmp lvlshift; do \
+			signoff sim crossings/witra.toml $$bench --corner $$corner \
+				--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1 & \
+		done; wait; \
+	done
+	@cat build/crossings/*.txt
+
 # NOT BUILT YET
-layout drc lvs pex model-check sweep-temp crossings:
+layout drc lvs pex:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

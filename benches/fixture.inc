@@ -33,6 +33,11 @@ cout5 vout_0v5 0 10n
 iout5 vout_0v5 0 {iload5}
 
 * STARTING POINT
-* The macro's operating point fails from zero on some mismatch samples, so every deck
-* starts Newton near the regulated point.
+* The reference's zero-current state is also a DC solution while en is high, because its
+* start-up injector is released by a node that only a transient pulls low. Every deck that
+* takes an operating point therefore starts Newton near the running core and the regulated
+* rails, and voids its run if it still lands in the dead state.
+.nodeset v(xdut.xref.nbias)=0.56 v(xdut.xref.pbias)=0.86 v(xdut.xref.kick)=1.2 v(xdut.xref.idle)=0
+.nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36
+.nodeset v(xdut.vref)=0.5
 .nodeset v(vout_1v0)=1 v(vout_0v5)=0.5

@@ -1,15 +1,11 @@
 .control
 * TRIM SEARCH
 * Binary search on vout_1v0 at 27 C, vin 2.5 V and vka 1.2 V, at this run's own process and
-* sample, then the code is applied with alterparam and the circuit is reset to the run's own
-* supplies and temperature. Needs vsup, vkasrc, vrefen, ven1, ven5 and vtrim0..3 in the deck.
+* sample. Every trial is a fresh operating point after alterparam and reset, so that Newton
+* starts from the deck's nodesets: from the previous code's solution it can fall into the
+* reference's dead state. The final reset restores the run's own supplies and temperature.
+* Needs vsup, vkasrc, vrefen, ven1 and ven5 in the deck, and the trim sources on trim0..3.
 optran 1 1 1 0 0 0
-option temp=27
-alter vsup dc = 2.5
-alter vkasrc dc = 1.2
-alter vrefen dc = 1.2
-alter ven1 dc = 1.2
-alter ven5 dc = 1.2
 let trim_code = 0
 let trim_step = 8
 let trim_below = -1
@@ -24,14 +20,21 @@ while trim_pass < 5
     * code 15 is still below target, nothing above it to compare
     let trim_try = 15
   end
-  let trim_b3 = 1.2 * floor(trim_try / 8)
-  let trim_b2 = 1.2 * (floor(trim_try / 4) - 2 * floor(trim_try / 8))
-  let trim_b1 = 1.2 * (floor(trim_try / 2) - 2 * floor(trim_try / 4))
-  let trim_b0 = 1.2 * (trim_try - 2 * floor(trim_try / 2))
-  alter vtrim3 dc=$&trim_b3
-  alter vtrim2 dc=$&trim_b2
-  alter vtrim1 dc=$&trim_b1
-  alter vtrim0 dc=$&trim_b0
+  let trim_b3 = floor(trim_try / 8)
+  let trim_b2 = floor(trim_try / 4) - 2 * floor(trim_try / 8)
+  let trim_b1 = floor(trim_try / 2) - 2 * floor(trim_try / 4)
+  let trim_b0 = trim_try - 2 * floor(trim_try / 2)
+  alterparam trim3=$&trim_b3
+  alterparam trim2=$&trim_b2
+  alterparam trim1=$&trim_b1
+  alterparam trim0=$&trim_b0
+  reset
+  alter vsup dc = 2.5
+  alter vkasrc dc = 1.2
+  alter vrefen dc = 1.2
+  alter ven1 dc = 1.2
+  alter ven5 dc = 1.2
+  option temp=27
   op
   let trim_vref = v(xdut.vref)
   let trim_iref = -i(vkasrc)

@@ -25,8 +25,6 @@ cbn vbn vss 5f
 * INPUT PAIR
 * tail 3 ib; pair in separate wells tied to the tail
 * 80 um2 each (0.5 mV Vth sigma) at W/L 5. Four 5 um fingers per side for a 2-D common centroid.
-* At 40u/4u the macro's operating point fell into the dead reference state on some mismatch
-* samples, so the pair stays at this size.
 xmpt tail pb vin vin sg13_hv_pmos w=24u l=2u ng=6 ad=4.56p as=5.92p pd=25.5u ps=27.4u
 xmp1 f1 inp tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 xmp2 f2 inn tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
@@ -44,10 +42,10 @@ cf1 f1 vss 8f
 cf2 f2 vss 8f
 
 * PMOS MIRROR
-* L = 8 um puts the mirror in strong inversion (gm/Id near 5), so its 0.8 mV Vth sigma adds
-* little. It runs close to triode at 0.5 uA of ib, which the cascodes' gain covers.
-xmp5 p5 x vin vin sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmp6 p6 x vin vin sg13_hv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 4u/2u adds about 0.6 mV of offset. L = 8 um cuts that by 3x and was left out only while the
+* dc testbench's operating point is unreliable.
+xmp5 p5 x vin vin sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmp6 p6 x vin vin sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp7 x ib p5 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp8 out ib p6 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cx x vss 5f

@@ -18,7 +18,7 @@ xmpu gate en_h vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * The gate end of rz opens while disabled, so the precharge of cz carries no rz current.
 xmtgn gate en_h rza vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtgp gate enb rza vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* rz 2.56 Mohm puts the gate pole 4.3x above the full-load crossover at ss.
+* rz 2.56 Mohm puts the gate pole 4.8x above the full-load crossover at ss.
 xrz rza inner vss rhigh w=0.5u l=790u
 * cz is an hv PMOS in accumulation (gate to vin, well at inner), 15000 um2, about 36 pF at 0.55 V.
 * Cg is about 90 fF and gm_pass(50 uA)/gm_pass(0.5 uA) about 21. The crossover spreads 1.46x over

@@ -21,7 +21,8 @@ cw3 core_src vss 3f
 * START-UP
 xmkick_en kick_src en_b vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmkick nbias kick kick_src vka sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ injects into nbias until kick is pulled up
-xmkick_up kick pbias vka vka sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmkick_up kick pbias vka vka sg13_lv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=9.76u ps=13.44u $ 4 units of mp2, wins over rkick once the core runs
+xrkick kick vss vss rhigh w=0.5u l=3086u $ 10 Mohm, holds kick low in DC while the core is dead
 xmkick_rst kick en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmidle_p idle kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmidle_n idle kick vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

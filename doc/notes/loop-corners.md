@@ -19,23 +19,23 @@ Both loops use the lag network of the architecture. The first cut was sized at t
 ## Fix
 
 - The block testbenches now derive every bias from a 0.5 V source across an rhigh string of the reference's length, scaled to the tt currents, so they spread over corners as the macro does. The crossover now spreads about 1.5x (full load, ss against ff).
-- R_z was cut so that the gate pole sits 4.3x above the full-load crossover at ss: 1.36 Mohm (l = 420 um) for 1.0 V and 2.56 Mohm (l = 790 um) for 0.5 V. The resized OTA (see the note on the 0.5 V rail offset) has the first cut's gm within a few percent.
+- R_z was cut so that the gate pole sits at least 4.3x above the full-load crossover at ss: 1.36 Mohm (l = 420 um) for 1.0 V and 2.56 Mohm (l = 790 um) for 0.5 V. The resized OTA (see the note on the 0.5 V rail offset) has the first cut's gm within a few percent.
 - C_z went up to keep the lag zero under the ff light-load crossover: 24 units (60000 um2, about 144 pF) for 1.0 V and 6 units (15000 um2, about 36 pF) for 0.5 V. The 170 pF of a k_corner near 2 was not needed once the bias tracks rhigh.
 
 Schematic, `sim.sh CORNER benches/blocks/ldo_RAIL_ac.sp`:
 
 | Rail | Corner | PM zero load | PM full load | Crossover zero / full | Gate pole at full load | OTA DC gain |
 |---|---|---|---|---|---|---|
-| 1.0 V | tt | 69.5 deg | 79.3 deg | 2.25 kHz / 53.7 kHz | 342 kHz (6.4x) | 99 dB |
-| 1.0 V | ss | 74.1 deg | 75.2 deg | 2.14 kHz / 61.8 kHz | 265 kHz (4.3x) | 100 dB |
-| 1.0 V | ff | 61.9 deg | 83.1 deg | 2.41 kHz / 41.7 kHz | 488 kHz (11.7x) | 77 dB |
-| 0.5 V | tt | 70.3 deg | 78.0 deg | 4.97 kHz / 106 kHz | 619 kHz (5.9x) | 87 dB |
-| 0.5 V | ss | 74.6 deg | 74.2 deg | 4.70 kHz / 121 kHz | 518 kHz (4.3x) | 90 dB |
-| 0.5 V | ff | 63.1 deg | 81.8 deg | 5.30 kHz / 83.0 kHz | 802 kHz (9.7x) | 73 dB |
+| 1.0 V | tt | 69.5 deg | 80.0 deg | 2.25 kHz / 53.7 kHz | 348 kHz (6.5x) | 104 dB |
+| 1.0 V | ss | 74.1 deg | 76.0 deg | 2.14 kHz / 61.8 kHz | 268 kHz (4.3x) | 101 dB |
+| 1.0 V | ff | 62.0 deg | 83.5 deg | 2.41 kHz / 41.7 kHz | 504 kHz (12x) | 81 dB |
+| 0.5 V | tt | 70.4 deg | 80.3 deg | 4.98 kHz / 106 kHz | 735 kHz (6.9x) | 95 dB |
+| 0.5 V | ss | 74.7 deg | 76.8 deg | 4.70 kHz / 121 kHz | 587 kHz (4.8x) | 96 dB |
+| 0.5 V | ff | 63.3 deg | 83.7 deg | 5.31 kHz / 83.2 kHz | 1.09 MHz (13x) | 76 dB |
 
-The OTA gain is read into the gate network at 1 mHz, at zero load, which is the lower of the two loads.
+The OTA gain is read into the gate network at 1 mHz, as the lower of the two loads.
 
 ## Open points
 
-- ff light load is still the tightest case (61.9 deg on 1.0 V). The crossings with fast MOS and slow rhigh have not been run on this cut.
+- ff light load is still the tightest case (62.0 deg on 1.0 V). The crossings with fast MOS and slow rhigh have not been run on this cut.
 - The wake tail at ff (302 us to 1 % on the first cut, `sim.sh ff benches/blocks/ldo_1v0_tran.sp`) has not been rerun. R_z x C_z is 196 us against 192 us before, so we expect a similar tail.
