@@ -32,6 +32,13 @@ iout1 vout_1v0 0 {iload1}
 cout5 vout_0v5 0 10n
 iout5 vout_0v5 0 {iload5}
 
+* CONVERGENCE
+* 1 Tohm from every node to ground. Without it gmin and source stepping both failed on some
+* operating points at 0 C and 3.3 V, where the nA-level nodes of the reference and the lag
+* networks leave the matrix near singular. It moved vout_1v0 by 0.2 mV on the case that
+* failed (tt, 0 C, 3.3 V, vka 1.26 V, schematic).
+.options rshunt=1e12
+
 * STARTING POINT
 * The reference's zero-current state is also a DC solution while en is high, because its
 * start-up injector is released by a node that only a transient pulls low. Every deck that
