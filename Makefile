@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 include mk/model.mk
 
-.PHONY: all test unit sim ac seq seq-models lock layout drc lvs pex crossings clean
+.PHONY: all test unit sim ac seq seq-models lock layout drc lvs pex crossings plots clean
 
 all: seq-models
 
@@ -39,6 +39,11 @@ ac:
 
 lock:
 	signoff lock
+
+# DATASHEET PLOTS
+# Generated PNGs are committed; this target remakes them.
+plots:
+	python3 scripts/plot_trim.py
 
 # CROSSINGS
 # Block benches at the crossings of the ranges, outside CI; each run prints its figures.

@@ -33,11 +33,12 @@ cout5 vout_0v5 0 10n
 iout5 vout_0v5 0 {iload5}
 
 * CONVERGENCE
-* 1 Tohm from every node to ground. Without it gmin and source stepping both failed on some
-* operating points at 0 C and 3.3 V, where the nA-level nodes of the reference and the lag
-* networks leave the matrix near singular. It moved vout_1v0 by 0.2 mV on the case that
-* failed (tt, 0 C, 3.3 V, vka 1.26 V, schematic).
-.options rshunt=1e12
+* 1 Tohm from every node to ground and a 100 uV voltage tolerance. Without them gmin and source
+* stepping both failed on some operating points (0 C, vka 1.14 V at ff, one mismatch sample),
+* where the nA-level nodes of the reference and the lag networks leave the matrix near
+* singular. The tolerance matches reltol on a 1 V rail, and the shunt moved vout_1v0 by
+* 0.2 mV on the case that failed first.
+.options rshunt=1e12 vntol=1e-4
 
 * STARTING POINT
 * The reference's zero-current state is also a DC solution while en is high, because its

@@ -12,8 +12,9 @@ cvref vref 0 1p
 cvtap vtap 0 50f
 cready ready 0 5f
 
-* each sink into a node held at 1.0 V
-vload load 0 1.0
+* each sink into a node a diode drop below the input rail, where the OTAs' and pass cells'
+* bias diodes hold it
+vload load 0 {vdd - 1.0}
 rota1 load ota1 10k
 rota2 load ota2 10k
 rpass1 load pass1 10k

@@ -41,7 +41,9 @@ and signoff/pending lists the open part.
      - risks vout_1v0 at ss and ff
      - The trim step is set from the measured untrimmed spread plus 3 sigma of mismatch, so that
        no corner or sample ends on code 0 or 15.
-     - dc prints trim_code and vout_untrimmed; the step is not yet set from a measured spread
+     - dc prints trim_code and vout_untrimmed. The step (1.25 %) is not yet set from the
+       measured spread: at ss the search lands on code 3, so three sigma of mismatch there would
+       reach code 0. Listed in signoff/pending
    * - DR5
      - cycle at ff, light-load wake: C_z is empty after power-down and the lag tail leaves the
        1.0 V rail 1 to 4 % low at power_good.
@@ -62,7 +64,8 @@ and signoff/pending lists the open part.
      - The transient fallback is switched off (``optran 1 1 1 0 0 0``) and every deck voids
        its run when vref, the reference current or an enabled rail is out of range. A planted
        fault cuts the start-up branch.
-     - the fault on startup; tests/cases/nonconvergent.sp must fail
+     - the fault tests/faults/ref_startup_cut.patch on startup; tests/cases/nonconvergent.sp
+       must give no figure (tests/test_decks.py)
    * - DR8
      - OFF with the clock running: the comparators and ready float into the first synchroniser
        flop; the bridges sense and drive at ideal levels.
@@ -75,7 +78,8 @@ and signoff/pending lists the open part.
      - quiescent figure low by about 1 uA
      - iq runs witra_seq as its synthesised netlist on the kit's standard-cell SPICE and prints
        the analog and logic parts beside their sum.
-     - iq prints iq_analog_ua, iq_logic_ua and iq_ua
+     - iq prints iq_analog_ua, iq_logic_ua and iq_ua, but with the sequencer co-simulated: its
+       synthesised netlist stops in ngspice with 'timestep too small'. Listed in signoff/pending
    * - DR10
      - The CPU table left out the faults, the drawn core and the build.
      - CI time at risk
@@ -85,8 +89,9 @@ and signoff/pending lists the open part.
      - ac_1v0 at full load with ff MOS and wcs rhigh at 0 C; the level shifter at ss, 0 C,
        vka 1.14 V with vin 3.3 V.
      - worst cases off the locked corners
-     - ``make crossings`` runs each block's shortest bench at these crossings.
-     - not built yet; listed in signoff/pending
+     - ``make crossings`` runs each block's shortest bench at these crossings
+       (crossings/witra.toml).
+     - results in doc/crossings.md
    * - R2-1
      - OFF at vin 3.3 V with no load: nothing holds vout_0v5 down, pass leakage charges 10 nF
        toward vin over minutes, and pg_0v5 is already high at the next enable.
@@ -99,8 +104,9 @@ and signoff/pending lists the open part.
      - Wake with 50 uA on vout_0v5: C_z is precharged for light load, so the rail sits about
        2 % low until the lag tail decays, and power_good accepts it.
      - risks wake_rails at full load
-     - Wake-up at zero and full load on both rails, worst reported.
-     - not built yet: cycle wakes at light load only; listed in signoff/pending
+     - Wake-up is also run with both rails at full load from the start, and the rails are held
+       to 3 % at power_good there too.
+     - wake_full (rows wake_rails_full_load and wake_up_full_load)
    * - R2-3
      - Trimming the 1.0 V rail moves vref by the 1.0 V OTA's offset, which the 0.5 V rail then
        carries beside its own, and no mismatch run looked at vout_0v5.

@@ -93,6 +93,23 @@ def cycle_figures(raw):
     }
 
 
+def wake_figures(raw):
+    t_en = single(raw, "raw_t_en")
+    t_pg = single(raw, "raw_t_pg")
+    if t_pg <= t_en:
+        raise BenchError(f"power_good rose at {t_pg} s, before enable at {t_en} s")
+    return {
+        "wake_us": (t_pg - t_en) * 1e6,
+        "pg_err_pct": worst_rail_error_pct(
+            [(single(raw, "raw_v1_pg"), NOMINAL_1V0), (single(raw, "raw_v5_pg"), NOMINAL_0V5)]
+        ),
+        "settled_err_pct": worst_rail_error_pct(
+            [(single(raw, "raw_v1_end"), NOMINAL_1V0), (single(raw, "raw_v5_end"), NOMINAL_0V5)]
+        ),
+        "iin_peak_ma": single(raw, "raw_iin_peak") * 1e3,
+    }
+
+
 def iq_figures(raw):
     analog = single(raw, "raw_i_vin") + single(raw, "raw_i_vka_analog")
     logic = single(raw, "raw_i_vka_logic")
@@ -115,6 +132,7 @@ BENCHES = {
     "cycle": ("benches/cycle.sp", "netlist/witra_seq_cosim.sp", cycle_figures),
     "iq": ("benches/iq.sp", "netlist/witra_seq_cosim.sp", iq_figures),
     "pd": ("benches/pd.sp", "netlist/witra_seq_cosim.sp", pd_figures),
+    "wake_full": ("benches/wake_full.sp", "netlist/witra_seq_cosim.sp", wake_figures),
 }
 
 
@@ -155,7 +173,9 @@ def run_ngspice(deck, folder, name):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or re.search(r"^ERROR:", log, re.MULTILINE):
+    # A failed operating point leaves the previous plot current, so a deck that goes on would
+    # read stale vectors: any error line of ngspice's fails the run.
+    if result.returncode != 0 or re.search(r"^(ERROR|Error)\b", log, re.MULTILINE):
         tail = "\n".join(log.splitlines()[-15:])
         raise BenchError(f"ngspice run {name} failed (exit {result.returncode}):\n{tail}")
     return log

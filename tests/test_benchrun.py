@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -84,6 +85,35 @@ class CycleFigures(unittest.TestCase):
         raw = benchrun.parse_figures(read_case("cycle_truncated.log"), "raw_")
         with self.assertRaises(benchrun.BenchError):
             benchrun.cycle_figures(raw)
+
+
+class WakeFigures(unittest.TestCase):
+    RAW = {
+        "raw_t_en": [10e-6], "raw_t_pg": [150e-6], "raw_v1_pg": [0.975], "raw_v5_pg": [0.505],
+        "raw_iin_peak": [3.5e-3], "raw_v1_end": [1.004], "raw_v5_end": [0.4975],
+    }
+
+    def test_known_wake(self):
+        figures = benchrun.wake_figures(self.RAW)
+        self.assertAlmostEqual(figures["wake_us"], 140.0)
+        self.assertAlmostEqual(figures["pg_err_pct"], 2.5)
+        self.assertAlmostEqual(figures["settled_err_pct"], 0.5)
+        self.assertAlmostEqual(figures["iin_peak_ma"], 3.5)
+
+    def test_missing_rail_fails(self):
+        raw = dict(self.RAW)
+        del raw["raw_v5_end"]
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.wake_figures(raw)
+
+
+class RunNgspice(unittest.TestCase):
+    def test_failed_operating_point_fails(self):
+        with open(os.path.join(CASES, "nonconvergent.sp")) as handle:
+            deck = handle.read()
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(benchrun.BenchError):
+                benchrun.run_ngspice(deck, folder, "nonconvergent")
 
 
 class IqFigures(unittest.TestCase):

@@ -1,5 +1,7 @@
 * witra model: reference start-up and ready delay, comparator trips and delays
-.options method=gear reltol=1e-4
+* At reltol 1e-4 the ff run crawled in 6 ns steps after start-up and took over 15 minutes of
+* CPU; at 1e-3 it takes about a minute.
+.options method=gear reltol=1e-3
 
 * SUPPLY AND PINS
 * vka logic through 1 kohm, as the sequencer's standard-cell drivers would give

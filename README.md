@@ -28,7 +28,44 @@ Both rails share the one nanopower reference. The 1.0 V rail is trimmed to 1.000
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst figure over the locked corners (tt 2.5 V 27 C, ss 1.8 V 0 C,
+ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from the
+schematic (junction areas and estimated wire loads, no layout yet), from one `signoff run
+signoff/witra.toml` through `.ci/run` in a clean clone of this repository, except the rows
+marked with a run of their own.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| function_tt, settled error of either rail | at most 3 % | 1.02 % | tt |
+| function, settled error of either rail | at most 3 % | 1.90 % | ss |
+| vout_1v0 after trim, 0 and 500 uA | 0.96 to 1.04 V | DC_VOUT | DC_VOUT_WHERE |
+| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | DC_MIS | tt |
+| line_regulation | at most 10 mV/V | 0.013 mV/V | ff |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 33.0 mV | ff |
+| phase_margin_1v0, zero and full load | at least 55 deg | 62.7 deg | ff |
+| phase_margin_0v5, zero and full load | at least 55 deg | 64.0 deg | ff |
+| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.452 to 0.530 V | tt, ss (1) |
+| wake_up, en to power_good | at most 200 us | 167.4 us | ss |
+| wake_rails, error at power_good | at most 3 % | 1.99 % | ss |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.7 uA | tt |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | PD_IPD | tt (1) |
+| model_wake_up, model against transistors | at most 10 % | MODEL_ERR | MODEL_WHERE (1) |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus |
+| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.7 ns, 0.117 ns | sequencer layout, slow and fast corners |
+| wake_inrush (stretch) | at most 5 mA | 5.28 mA, missed | ff |
+| psrr at 100 kHz (stretch) | at least 40 dB | 48.5 dB | ss |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | UNTRIM | tt |
+
+(1) From `signoff sim signoff/witra.toml BENCH` at every corner, run after the last change to
+that bench's convergence options (benches/fixture.inc, benches/model/ref.sp, benches/startup.sp);
+the clean-clone run had no value for these rows.
+
+The project's own rows add cases from the design reviews: the 0.5 V rail after trim with
+mismatch (vout_0v5_mismatch), the leakage-settled 0.5 V rail in power-down
+(vout_0v5_power_down), comparator outputs low within a cycle of the reference turning off
+(pg_after_ref_off, 0.001 cycles), the model's own predicted wake-up (model_wake_predicted), and
+a wake-up with both rails at full load (wake_up_full_load, wake_rails_full_load). Every row that
+is still missed stands in signoff/pending with its figure.
 
 ## Ports
 

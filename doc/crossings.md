@@ -1,0 +1,37 @@
+# Crossings
+
+The locked corners pair slow MOS with slow passives, low supply and cold, and the reverse. The
+worst cases of some blocks lie between them, so `make crossings` runs each block's shortest
+bench at five crossings of the specification's ranges (crossings/witra.toml). The loop benches
+here use bench sources for vref and the bias sinks, so they show the loops alone; the
+whole-macro margins with the real reference are sign-off rows.
+
+| Crossing | MOS | Passives | vin | vka | Temperature |
+|---|---|---|---|---|---|
+| slow_cold | ss | wcs | 1.8 V | 1.14 V | 0 C |
+| fast_hot_low | ff | bcs | 1.8 V | 1.14 V | 70 C |
+| fast_mos_slow_passives | ff | wcs | 3.3 V | 1.26 V | 0 C |
+| slow_mos_fast_passives | ss | bcs | 1.8 V | 1.14 V | 70 C |
+| shifter_worst | ss | wcs | 3.3 V | 1.14 V | 0 C |
+
+## Results
+
+All figures are from the schematic, one `signoff sim crossings/witra.toml BENCH --corner
+CROSSING` run each, as `make crossings` runs them.
+
+| Crossing | PM 1.0 V, lower / higher of both loads | PM 0.5 V, lower / higher of both loads | vref at ready, worst | pgcmp trips, rise / fall | lvlshift delay |
+|---|---|---|---|---|---|
+| slow_cold | 74.15 / 75.96 deg | 74.67 / 76.84 deg | 0.530 V | -0.50 / -2.69 % | 5.2 ns |
+| fast_hot_low | 62.15 / 83.46 deg | 63.26 / 83.79 deg | 0.438 V | +1.34 / -1.58 % | 4.8 ns |
+| fast_mos_slow_passives | 73.79 / 73.97 deg | 74.47 / 74.97 deg | 0.425 V | +0.09 / -2.45 % | 1.7 ns |
+| slow_mos_fast_passives | 62.45 / 84.12 deg | 63.43 / 84.32 deg | 0.582 V | -0.24 / -3.11 % | 6.3 ns |
+| shifter_worst | 73.84 / 75.90 deg | 74.53 / 76.26 deg | 0.530 V | -0.50 / -2.69 % | 2.2 ns |
+
+- Every loop keeps at least 62 degrees, and the level shifter flips everywhere, including
+  ss with vka 1.14 V against vin 3.3 V, with no static current above 0.05 nA.
+- The reference starts at every crossing, but vref at ready comes within 25 mV of the row's
+  limits: 0.425 V with fast MOS and slow passives, 0.582 V with slow MOS and fast passives.
+  These are untrimmed values (code 8), and ready rises before the buffer has fully settled on
+  the slow keep-alive ramp.
+- The comparator's hysteresis leaves its 2 to 3 % window at fast_hot_low (falling trip
+  -1.58 %) and at slow_mos_fast_passives (-3.11 %). The rising trip stays within 1.4 % of vtap.
