@@ -106,7 +106,9 @@ and signoff/pending lists the open part.
      - risks wake_rails at full load
      - Wake-up is also run with both rails at full load from the start, and the rails are held
        to 3 % at power_good there too.
-     - wake_full (rows wake_rails_full_load and wake_up_full_load)
+     - wake_full (rows wake_rails_full_load and wake_up_full_load). The case holds: the 1.0 V
+       rail is 3.5 % low at power_good at tt and 3.7 % at ss, so wake_rails_full_load is listed
+       in signoff/pending
    * - R2-3
      - Trimming the 1.0 V rail moves vref by the 1.0 V OTA's offset, which the 0.5 V rail then
        carries beside its own, and no mismatch run looked at vout_0v5.

@@ -10,4 +10,9 @@ at its first operating point (code 8, 27 C, vin 2.5 V, vka 1.2 V). The same sear
 
 ## Fix
 
-Not fixed in the model bench, because it runs the shared trim deck unchanged, as the cycle bench does. The cycle bench runs the same trim deck at tt, so it stops there as well. A `.nodeset` on the reference core (xdut.xref.nbias, xdut.xref.pbias) in benches/fixture.inc, next to the rails' nodeset, is the likely fix and must be checked on the mismatch samples of the dc bench as well.
+The shared trim deck was fixed for every bench that runs it. The reference got a 10 Mohm
+pull-down on its start-up node, which removes the dead state from DC (ref-dc-zero-state.md),
+and benches/fixture.inc starts Newton near the running state and sets the convergence options
+of bench-convergence.md. With the nodesets alone, before the pull-down, the model bench already
+ran at tt (trim code 8, model 126.0 us against 124.5 us for the transistors, 1.3 %,
+`signoff sim signoff/witra.toml model --corner tt`, schematic).
