@@ -28,44 +28,52 @@ Both rails share the one nanopower reference. The 1.0 V rail is trimmed to 1.000
 
 ## Results
 
-The table gives the worst figure over the locked corners (tt 2.5 V 27 C, ss 1.8 V 0 C,
-ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from the
-schematic (junction areas and estimated wire loads, no layout yet), from one `signoff run
-signoff/witra.toml` through `.ci/run` in a clean clone of this repository, except the rows
-marked with a run of their own.
+The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
+0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from
+the schematic (junction areas and estimated wire loads, no layout yet) in one `signoff run
+signoff/witra.toml` through `.ci/run` in a clean clone of this repository. That run had not
+reached two benches when these tables were written: the model at ff comes from `signoff sim
+signoff/witra.toml model --corner ff` on the same files, and the wake_full rows from `signoff
+sim signoff/witra.toml wake_full` at each corner, run before the last change to the trim deck's
+convergence options (the trim codes, 8, 3 and 12, are the same).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | function_tt, settled error of either rail | at most 3 % | 1.02 % | tt |
 | function, settled error of either rail | at most 3 % | 1.90 % | ss |
-| vout_1v0 after trim, 0 and 500 uA | 0.96 to 1.04 V | DC_VOUT | DC_VOUT_WHERE |
-| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | DC_MIS | tt |
+| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.993 to 1.004 V | ss |
+| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.993 to 1.008 V | tt |
 | line_regulation | at most 10 mV/V | 0.013 mV/V | ff |
-| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 33.0 mV | ff |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 26.8 mV at tt, 23.6 mV at ss; no value at ff (pending) | |
 | phase_margin_1v0, zero and full load | at least 55 deg | 62.7 deg | ff |
-| phase_margin_0v5, zero and full load | at least 55 deg | 64.0 deg | ff |
-| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.452 to 0.530 V | tt, ss (1) |
+| phase_margin_0v5, zero and full load | at least 55 deg | 70.7 deg at tt, 74.7 deg at ss; no value at ff (pending) | |
+| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.452 to 0.530 V | tt, ss |
 | wake_up, en to power_good | at most 200 us | 167.4 us | ss |
 | wake_rails, error at power_good | at most 3 % | 1.99 % | ss |
 | quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.7 uA | tt |
-| power_down_current, 3.3 V, 27 C | at most 0.2 uA | PD_IPD | tt (1) |
-| model_wake_up, model against transistors | at most 10 % | MODEL_ERR | MODEL_WHERE (1) |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 38.5 pA | tt |
+| model_wake_up, model against transistors | at most 10 % | 7.56 % (4.42 % at tt, 3.73 % at ss) | ff |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.7 ns, 0.117 ns | sequencer layout, slow and fast corners |
 | wake_inrush (stretch) | at most 5 mA | 5.28 mA, missed | ff |
-| psrr at 100 kHz (stretch) | at least 40 dB | 48.5 dB | ss |
-| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | UNTRIM | tt |
+| psrr at 100 kHz (stretch) | at least 40 dB | 48.5 dB | ss, full load |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.004 V mean, 30 mV sigma | tt |
 
-(1) From `signoff sim signoff/witra.toml BENCH` at every corner, run after the last change to
-that bench's convergence options (benches/fixture.inc, benches/model/ref.sp, benches/startup.sp);
-the clean-clone run had no value for these rows.
+The project's own rows add cases from the design reviews:
 
-The project's own rows add cases from the design reviews: the 0.5 V rail after trim with
-mismatch (vout_0v5_mismatch), the leakage-settled 0.5 V rail in power-down
-(vout_0v5_power_down), comparator outputs low within a cycle of the reference turning off
-(pg_after_ref_off, 0.001 cycles), the model's own predicted wake-up (model_wake_predicted), and
-a wake-up with both rails at full load (wake_up_full_load, wake_rails_full_load). Every row that
-is still missed stands in signoff/pending with its figure.
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.495 to 0.503 V | tt |
+| vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV | ff |
+| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles | tt |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 161.2 us | ss |
+| wake_up_full_load | at most 200 us | 173.7 us | ss |
+| wake_rails_full_load | at most 3 % | 3.70 %, missed (pending) | ss |
+
+Every row that is still missed or gave no value stands in signoff/pending with its figures and
+the reason. The clean-clone run took about 70 minutes on 8 cores, over the 30 minutes the
+specification aims at: each whole-macro transient costs about 1.7 s of CPU per clock cycle of the
+co-simulated sequencer, and cycle and wake_full run 1,000 and 330 cycles at every corner.
 
 ## Ports
 
@@ -105,6 +113,13 @@ Verilog, Yosys and signoff. The kit is found through PDK_ROOT (default /opt/pdk)
 | `make sim CORNER=ss TEMP=0` | the whole macro through enable, wake-up, load steps and power-down, with the sequencer co-simulated through Verilator |
 | `make ac RAIL=1v0` | breaks that rail's loop at the OTA input and prints gain, crossover, gate pole and phase margin |
 | `make seq` | the sequencer testbench in Icarus Verilog |
+| `make seq-flow` | the stock OpenROAD flow on the sequencer, with its routing and slack figures |
+
+Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and
+`make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md).
+`make model-check` and `make sweep-temp` run the real-number model (model/witra_model.sv), and
+`make plots` remakes the datasheet's plot. The datasheet is doc/datasheet.md, the design review
+doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
 
 `signoff` is a tool the project needs: it runs the benches at the typical, slow and fast corners
 and holds every figure to the specification's limits. Only a last line of SIGNOFF PASS is signed
