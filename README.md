@@ -31,11 +31,8 @@ Both rails share the one nanopower reference. The 1.0 V rail is trimmed to 1.000
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from
 the schematic (junction areas and estimated wire loads, no layout yet) in one `signoff run
-signoff/witra.toml` through `.ci/run` in a clean clone of this repository. That run had not
-reached two benches when these tables were written: the model at ff comes from `signoff sim
-signoff/witra.toml model --corner ff` on the same files, and the wake_full rows from `signoff
-sim signoff/witra.toml wake_full` at each corner, run before the last change to the trim deck's
-convergence options (the trim codes, 8, 3 and 12, are the same).
+signoff/witra.toml` through `.ci/run` in a clean clone of this repository (commit ab39c0e,
+whose files differ from this one only in the pending list and the documents).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -71,7 +68,7 @@ The project's own rows add cases from the design reviews:
 | wake_rails_full_load | at most 3 % | 3.70 %, missed (pending) | ss |
 
 Every row that is still missed or gave no value stands in signoff/pending with its figures and
-the reason. The clean-clone run took about 70 minutes on 8 cores, over the 30 minutes the
+the reason. The clean-clone run took about an hour on 8 cores (its spec check 41 minutes), over the 30 minutes the
 specification aims at: each whole-macro transient costs about 1.7 s of CPU per clock cycle of the
 co-simulated sequencer, and cycle and wake_full run 1,000 and 330 cycles at every corner.
 
