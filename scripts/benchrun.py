@@ -69,11 +69,21 @@ def worst_rail_error_pct(readings):
     return max(rail_error_pct(volts, nominal) for volts, nominal in readings)
 
 
-def cycle_figures(raw):
+def wake_at_power_good(raw):
     t_en = single(raw, "raw_t_en")
     t_pg = single(raw, "raw_t_pg")
     if t_pg <= t_en:
         raise BenchError(f"power_good rose at {t_pg} s, before enable at {t_en} s")
+    return {
+        "wake_us": (t_pg - t_en) * 1e6,
+        "pg_err_pct": worst_rail_error_pct(
+            [(single(raw, "raw_v1_pg"), NOMINAL_1V0), (single(raw, "raw_v5_pg"), NOMINAL_0V5)]
+        ),
+    }
+
+
+def cycle_figures(raw):
+    figures = wake_at_power_good(raw)
     settled = [
         (single(raw, f"raw_v1_{point}"), NOMINAL_1V0) for point in ("light", "full", "back")
     ] + [
@@ -81,33 +91,22 @@ def cycle_figures(raw):
     ]
     t_ref_off = single(raw, "raw_t_ref_off")
     pg_low = max(single(raw, "raw_t_pg1_low"), single(raw, "raw_t_pg5_low"))
-    return {
-        "wake_us": (t_pg - t_en) * 1e6,
-        "pg_err_pct": worst_rail_error_pct(
-            [(single(raw, "raw_v1_pg"), NOMINAL_1V0), (single(raw, "raw_v5_pg"), NOMINAL_0V5)]
-        ),
+    figures.update({
         "settled_err_pct": worst_rail_error_pct(settled),
         "iin_peak_ma": single(raw, "raw_iin_peak") * 1e3,
         "ika_off_ua": single(raw, "raw_ika_off") * 1e6,
         "pg_fall_cycles": max(pg_low - t_ref_off, 0.0) / CLOCK_PERIOD_S,
-    }
+    })
+    return figures
 
 
 def wake_figures(raw):
-    t_en = single(raw, "raw_t_en")
-    t_pg = single(raw, "raw_t_pg")
-    if t_pg <= t_en:
-        raise BenchError(f"power_good rose at {t_pg} s, before enable at {t_en} s")
-    return {
-        "wake_us": (t_pg - t_en) * 1e6,
-        "pg_err_pct": worst_rail_error_pct(
-            [(single(raw, "raw_v1_pg"), NOMINAL_1V0), (single(raw, "raw_v5_pg"), NOMINAL_0V5)]
-        ),
-        "settled_err_pct": worst_rail_error_pct(
-            [(single(raw, "raw_v1_end"), NOMINAL_1V0), (single(raw, "raw_v5_end"), NOMINAL_0V5)]
-        ),
-        "iin_peak_ma": single(raw, "raw_iin_peak") * 1e3,
-    }
+    figures = wake_at_power_good(raw)
+    figures["settled_err_pct"] = worst_rail_error_pct(
+        [(single(raw, "raw_v1_end"), NOMINAL_1V0), (single(raw, "raw_v5_end"), NOMINAL_0V5)]
+    )
+    figures["iin_peak_ma"] = single(raw, "raw_iin_peak") * 1e3
+    return figures
 
 
 def iq_figures(raw):
@@ -173,8 +172,8 @@ def run_ngspice(deck, folder, name):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    # A failed operating point leaves the previous plot current, so a deck that goes on would
-    # read stale vectors: any error line of ngspice's fails the run.
+    # After a failed operating point a deck goes on with its readings missing, and a search can
+    # take that for an answer, so any error line of ngspice's fails the run.
     if result.returncode != 0 or re.search(r"^(ERROR|Error)\b", log, re.MULTILINE):
         tail = "\n".join(log.splitlines()[-15:])
         raise BenchError(f"ngspice run {name} failed (exit {result.returncode}):\n{tail}")
