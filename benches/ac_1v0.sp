@@ -45,15 +45,29 @@ foreach load 0 500u
 
   ac dec 40 1m 100meg
   let loop = -v(ret) / v(inp)
+
+  * LOOP MARGIN
+  * A loop with negative feedback starts near 0 degrees at 1 mHz. The margin is folded into
+  * -180 to 180 degrees, so a loop 20 degrees past -180 at crossover prints -20.
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
+  let phase_start = loop_phase[0]
+  if abs(phase_start) > 30
+    echo "ERROR: loop phase at the lowest frequency is $&phase_start deg, not near 0"
+    quit 1
+  end
+  let ugf = -1
   meas ac ugf when loop_db=0 fall=1
+  if ugf <= 0
+    echo "ERROR: the loop gain never falls through 0 dB"
+    quit 1
+  end
   meas ac phase_at_ugf find loop_phase at=ugf
   let pm = 180 + phase_at_ugf
-  while pm > 360
+  while pm > 180
     let pm = pm - 360
   end
-  while pm < 0
+  while pm <= -180
     let pm = pm + 360
   end
   * loop gain at 1 mHz, which is the DC loop gain

@@ -1,4 +1,6 @@
+import cmath
 import glob
+import math
 import os
 import re
 import shutil
@@ -25,6 +27,92 @@ class OperatingPointFallback(unittest.TestCase):
         self.assertIn("operating point could not be simulated", log)
         self.assertNotIn("Transient op", log)
         self.assertIsNone(FIGURE.search(log))
+
+
+def margin_lines(deck):
+    """The LOOP MARGIN lines of an ac bench, up to the next section label."""
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        lines = handle.read().splitlines()
+    start = next(k for k, line in enumerate(lines) if line.strip() == "* LOOP MARGIN")
+    end = next(
+        k for k in range(start + 1, len(lines)) if re.match(r"^\s*\* [A-Z][A-Z ]+$", lines[k])
+    )
+    return lines[start:end]
+
+
+def analytic_margin(gain, poles):
+    """Crossover and margin of gain / prod(1 + j f / p), by bisection on the magnitude."""
+    def loop(frequency):
+        value = complex(gain)
+        for pole in poles:
+            value /= 1 + 1j * frequency / pole
+        return value
+
+    low, high = 1e-3, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    phase = sum(-math.degrees(math.atan(low / pole)) for pole in poles)
+    return low, 180 + phase
+
+
+class LoopMargin(unittest.TestCase):
+    """The margin lines of benches/ac_1v0.sp spliced into a loop of known poles."""
+
+    def run_case(self, gain, sign, pole2, pole3):
+        if shutil.which("ngspice") is None:
+            self.fail("ngspice missing")
+        with open(os.path.join(ROOT, "tests", "cases", "loop_margin.sp")) as handle:
+            template = handle.read()
+        self.assertIn("  * LOOP MARGIN BLOCK", template)
+        deck = template.replace("  * LOOP MARGIN BLOCK", "\n".join(margin_lines("ac_1v0.sp")))
+        deck = re.sub(
+            r"^\.param .*$",
+            f".param gain={gain} sign={sign} pole2={pole2} pole3={pole3}",
+            deck, count=1, flags=re.MULTILINE,
+        )
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "loop_margin.sp")
+            with open(path, "w") as handle:
+                handle.write(deck)
+            result = subprocess.run(
+                ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                timeout=300, check=False,
+            )
+        log = result.stdout + result.stderr
+        figures = dict(re.findall(r"^(pm_deg|ugf_hz) = (\S+)$", log, re.MULTILINE))
+        return result.returncode, log, {name: float(value) for name, value in figures.items()}
+
+    def test_both_benches_share_the_lines(self):
+        self.assertEqual(margin_lines("ac_1v0.sp"), margin_lines("ac_0v5.sp"))
+
+    def test_stable_loop(self):
+        code, log, figures = self.run_case(1000, -1, 1e3, 1e12)
+        ugf, pm = analytic_margin(1000, [1, 1e3, 1e12])
+        self.assertEqual(code, 0, log[-2000:])
+        self.assertAlmostEqual(figures["ugf_hz"] / ugf, 1, delta=0.01)
+        self.assertAlmostEqual(figures["pm_deg"], pm, delta=0.3)
+
+    def test_unstable_loop_prints_a_negative_margin(self):
+        code, log, figures = self.run_case(1e5, -1, 1e3, 1e3)
+        ugf, pm = analytic_margin(1e5, [1, 1e3, 1e3])
+        self.assertLess(pm, -60)
+        self.assertEqual(code, 0, log[-2000:])
+        self.assertAlmostEqual(figures["pm_deg"], pm, delta=0.5)
+
+    def test_positive_feedback_fails(self):
+        code, log, figures = self.run_case(1000, 1, 1e3, 1e12)
+        self.assertNotEqual(code, 0)
+        self.assertIn("not near 0", log)
+        self.assertNotIn("pm_deg", figures)
+
+    def test_loop_without_crossover_fails(self):
+        code, log, figures = self.run_case(0.5, -1, 1e3, 1e12)
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("pm_deg", figures)
 
 
 class IncludedControl(unittest.TestCase):
