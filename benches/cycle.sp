@@ -7,48 +7,26 @@
 .include $STDCELLS
 .include $SEQ_NETLIST
 
-* SUPPLIES
+* SUPPLIES, TRIM, CLOCK AND RESET
+.include $ROOT/benches/macro.inc
 vsup vsup 0 {vdd}
-rsup vsup vin 1
-vkasrc vka 0 {vka}
-
-* TRIM CODE FROM THE SEARCH
-vtrim0 trim0_s 0 {trim0*vka}
-vtrim1 trim1_s 0 {trim1*vka}
-vtrim2 trim2_s 0 {trim2*vka}
-vtrim3 trim3_s 0 {trim3*vka}
-rtrim0 trim0_s trim0 1k
-rtrim1 trim1_s trim1 1k
-rtrim2 trim2_s trim2 1k
-rtrim3 trim3_s trim3 1k
-
-* CLOCK, RESET AND ENABLE
-* 1.28 MHz bench clock with 5 ns edges through 100 ohm
-vclk clk_s 0 pulse(0 {vka} 100n 5n 5n 385.6n 781.25n)
-rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 2u 0 2.01u {vka})
-rrst rst_s rst_n 1k
-ven en_s 0 pwl(0 0 10u 0 10.01u {vka} 800u {vka} 800.01u 0)
-ren en_s en 1k
+ven en_s 0 pwl(0 0 10u 0 10.01u {vka} 400u {vka} 400.01u 0)
 
 * MACRO
 xdut vin vka 0 vout_1v0 vout_0v5 en clk rst_n trim0 trim1 trim2 trim3 power_good witra
 cpg power_good 0 5f
 
 * LOADS
-* 0 to 500 uA and 0 to 50 uA in 100 ns at 200 us, back at 500 us
-cout1 vout_1v0 esr1 100n
-resr1 esr1 0 50m
-iout1 vout_1v0 0 pwl(0 0 200u 0 200.1u 500u 500u 500u 500.1u 0)
-cout5 vout_0v5 0 10n
-iout5 vout_0v5 0 pwl(0 0 200u 0 200.1u 50u 500u 50u 500.1u 0)
+* 0 to 500 uA and 0 to 50 uA in 100 ns at 200 us, back at 300 us
+iout1 vout_1v0 0 pwl(0 0 200u 0 200.1u 500u 300u 500u 300.1u 0)
+iout5 vout_0v5 0 pwl(0 0 200u 0 200.1u 50u 300u 50u 300.1u 0)
 
 .control
 optran 1 1 1 0 0 0
 * The clock edges set the time steps. reltol stays at the default 1e-3 here, where a 30 us
 * run took two thirds of the time it took at 1e-4.
 save v(en) v(power_good) v(vout_1v0) v(vout_0v5) i(vsup) i(vkasrc) v(xdut.ref_en) v(xdut.pg_1v0) v(xdut.pg_0v5) v(xdut.ready)
-tran 250n 815u
+tran 250n 415u
 
 * WAKE
 meas tran t_en when v(en)=$VKAHALF rise=1
@@ -59,13 +37,13 @@ let iin = -i(vsup)
 meas tran iin_peak max iin from=10u to=199u
 
 * SETTLED READINGS
-* light load just before the step, then 300 us after each load edge
+* light load just before the step, then 100 us after each load edge
 meas tran v1_light find v(vout_1v0) at=199.5u
 meas tran v5_light find v(vout_0v5) at=199.5u
-meas tran v1_full find v(vout_1v0) at=499.5u
-meas tran v5_full find v(vout_0v5) at=499.5u
-meas tran v1_back find v(vout_1v0) at=799.5u
-meas tran v5_back find v(vout_0v5) at=799.5u
+meas tran v1_full find v(vout_1v0) at=299.5u
+meas tran v5_full find v(vout_0v5) at=299.5u
+meas tran v1_back find v(vout_1v0) at=399.5u
+meas tran v5_back find v(vout_0v5) at=399.5u
 
 * OFF AND POWER-DOWN
 let ika = -i(vkasrc)
@@ -73,7 +51,7 @@ meas tran ika_off avg ika from=3u to=9u
 meas tran t_ref_off when v(xdut.ref_en)=$VKAHALF fall=last
 meas tran t_pg1_low when v(xdut.pg_1v0)=$VKAHALF fall=last
 meas tran t_pg5_low when v(xdut.pg_0v5)=$VKAHALF fall=last
-meas tran pg_after_off max v(power_good) from=805u to=815u
+meas tran pg_after_off max v(power_good) from=408u to=415u
 
 echo "raw_t_en = $&t_en"
 echo "raw_t_pg = $&t_pg"

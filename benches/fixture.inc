@@ -16,9 +16,10 @@ rtrim0 trim0_s trim0 1k
 rtrim1 trim1_s trim1 1k
 rtrim2 trim2_s trim2 1k
 rtrim3 trim3_s trim3 1k
-vrefen ref_en_s 0 {ref_on*vka}
-ven1 en_1v0_s 0 {en1_on*vka}
-ven5 en_0v5_s 0 {en5_on*vka}
+* The enables carry a flat waveform that a transient deck can replace with alter.
+vrefen ref_en_s 0 dc {ref_on*vka} pwl(0 {ref_on*vka} 1 {ref_on*vka})
+ven1 en_1v0_s 0 dc {en1_on*vka} pwl(0 {en1_on*vka} 1 {en1_on*vka})
+ven5 en_0v5_s 0 dc {en5_on*vka} pwl(0 {en5_on*vka} 1 {en5_on*vka})
 rrefen ref_en_s ref_en 1k
 ren1 en_1v0_s en_1v0 1k
 ren5 en_0v5_s en_0v5 1k

@@ -69,6 +69,14 @@ def worst_rail_error_pct(readings):
     return max(rail_error_pct(volts, nominal) for volts, nominal in readings)
 
 
+def excursion_pct(highest, lowest_after_pg, nominal):
+    """Largest distance from nominal, in percent: above it at any time, below it once
+    power_good has risen (a rail is still ramping up before that)."""
+    above = rail_error_pct(highest, nominal) if highest > nominal else 0.0
+    below = rail_error_pct(lowest_after_pg, nominal) if lowest_after_pg < nominal else 0.0
+    return max(above, below)
+
+
 def wake_at_power_good(raw):
     t_en = single(raw, "raw_t_en")
     t_pg = single(raw, "raw_t_pg")
@@ -109,6 +117,19 @@ def wake_figures(raw):
     return figures
 
 
+def mode_figures(raw):
+    """A wake in an unusual order of supplies and enable: error at power_good and the
+    excursion of each rail."""
+    figures = wake_at_power_good(raw)
+    figures["v1_excursion_pct"] = excursion_pct(
+        single(raw, "raw_v1_max"), single(raw, "raw_v1_min_after"), NOMINAL_1V0
+    )
+    figures["v5_excursion_pct"] = excursion_pct(
+        single(raw, "raw_v5_max"), single(raw, "raw_v5_min_after"), NOMINAL_0V5
+    )
+    return figures
+
+
 def iq_figures(raw):
     analog = single(raw, "raw_i_vin") + single(raw, "raw_i_vka_analog")
     logic = single(raw, "raw_i_vka_logic")
@@ -132,6 +153,8 @@ BENCHES = {
     "iq": ("benches/iq.sp", "netlist/witra_seq_cosim.sp", iq_figures),
     "pd": ("benches/pd.sp", "netlist/witra_seq_cosim.sp", pd_figures),
     "wake_full": ("benches/wake_full.sp", "netlist/witra_seq_cosim.sp", wake_figures),
+    "vin_late": ("benches/vin_late.sp", "netlist/witra_seq_cosim.sp", mode_figures),
+    "repower": ("benches/repower.sp", "netlist/witra_seq_cosim.sp", mode_figures),
 }
 
 

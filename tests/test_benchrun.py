@@ -62,6 +62,40 @@ class RailError(unittest.TestCase):
             benchrun.worst_rail_error_pct([])
 
 
+class Excursion(unittest.TestCase):
+    def test_known_answers(self):
+        self.assertAlmostEqual(benchrun.excursion_pct(1.03, 0.99, 1.0), 3.0)
+        self.assertAlmostEqual(benchrun.excursion_pct(1.01, 0.98, 1.0), 2.0)
+        self.assertAlmostEqual(benchrun.excursion_pct(0.5, 0.5, 0.5), 0.0)
+
+    def test_sides_in_both_orders(self):
+        # the same 2 % above or below gives the same figure, whichever side it is on
+        self.assertAlmostEqual(benchrun.excursion_pct(0.51, 0.5, 0.5), 2.0)
+        self.assertAlmostEqual(benchrun.excursion_pct(0.5, 0.49, 0.5), 2.0)
+
+    def test_ramp_below_nominal_is_not_an_excursion(self):
+        # a highest value under nominal and a lowest value over it say nothing against the rail
+        self.assertAlmostEqual(benchrun.excursion_pct(0.9, 1.1, 1.0), 0.0)
+
+
+class ModeFigures(unittest.TestCase):
+    def test_known_case(self):
+        raw = benchrun.parse_figures(read_case("mode_good.log"), "raw_")
+        figures = benchrun.mode_figures(raw)
+        self.assertAlmostEqual(figures["wake_us"], 100.0, places=6)
+        # the 0.5 V rail is 3 mV low at power_good (0.6 %), the 1.0 V rail 4 mV high (0.4 %)
+        self.assertAlmostEqual(figures["pg_err_pct"], 0.6, places=6)
+        self.assertAlmostEqual(figures["v1_excursion_pct"], 1.2, places=6)
+        # 0.509 is 1.8 % high and 0.493 is 1.4 % low, so the high side is the figure
+        self.assertAlmostEqual(figures["v5_excursion_pct"], 1.8, places=6)
+
+    def test_missing_reading_fails(self):
+        raw = benchrun.parse_figures(read_case("mode_good.log"), "raw_")
+        del raw["raw_v5_min_after"]
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.mode_figures(raw)
+
+
 class CycleFigures(unittest.TestCase):
     def test_known_cycle(self):
         raw = benchrun.parse_figures(read_case("cycle_good.log"), "raw_")
