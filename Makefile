@@ -28,7 +28,9 @@ unit:
 
 seq-models: seq-cosim seq-cells
 
+# the testbench first, then the stock flow, one after the other
 seq: seq-bench
+	$(MAKE) seq-flow
 
 # DESIGN RUNS
 sim: seq-models
@@ -43,6 +45,10 @@ lock:
 # DATASHEET PLOTS
 # Generated PNGs are committed; this target remakes them.
 plots:
+	@python3 -c "import matplotlib" 2>/dev/null || { \
+		echo "make plots: matplotlib is missing, installing it from PyPI"; \
+		python3 -m pip install --quiet matplotlib; }
+	@python3 -c "import matplotlib; print('make plots: matplotlib', matplotlib.__version__)"
 	python3 scripts/plot_trim.py
 
 # CROSSINGS
