@@ -7,39 +7,15 @@
 .include $STDCELLS
 .include $SEQ_NETLIST
 
-* SUPPLIES
-vsup vsup 0 {vdd}
-rsup vsup vin 1
-vkasrc vka 0 {vka}
-
-* TRIM CODE FROM THE SEARCH
-vtrim0 trim0_s 0 {trim0*vka}
-vtrim1 trim1_s 0 {trim1*vka}
-vtrim2 trim2_s 0 {trim2*vka}
-vtrim3 trim3_s 0 {trim3*vka}
-rtrim0 trim0_s trim0 1k
-rtrim1 trim1_s trim1 1k
-rtrim2 trim2_s trim2 1k
-rtrim3 trim3_s trim3 1k
-
-* CLOCK, RESET AND ENABLE
+* SUPPLIES, TRIM, CLOCK AND RESET
 * as in the cycle bench, so that both see the same clock phase at enable
-vclk clk_s 0 pulse(0 {vka} 100n 5n 5n 385.6n 781.25n)
-rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 2u 0 2.01u {vka})
-rrst rst_s rst_n 1k
+.include $ROOT/benches/macro.inc
+vsup vsup 0 {vdd}
 ven en_s 0 pwl(0 0 10u 0 10.01u {vka})
-ren en_s en 1k
 
 * MACRO
 xdut vin vka 0 vout_1v0 vout_0v5 en clk rst_n trim0 trim1 trim2 trim3 power_good witra
 cpg power_good 0 5f
-
-* LOADS
-* light load, as in the wake of the cycle bench
-cout1 vout_1v0 esr1 100n
-resr1 esr1 0 50m
-cout5 vout_0v5 0 10n
 
 .control
 optran 1 1 1 0 0 0
