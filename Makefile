@@ -53,12 +53,18 @@ plots:
 
 # CROSSINGS
 # Block benches at the crossings of the ranges, outside CI; each run prints its figures.
+# The whole-macro cycle runs at the two supply ends that no locked corner pairs with its process.
 CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passives shifter_worst
-crossings:
+MACRO_CROSSINGS := slow_cold_high fast_hot_low_vka
+crossings: seq-models
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
+	@for corner in $(MACRO_CROSSINGS); do \
+		signoff sim crossings/witra.toml cycle --corner $$corner -j 1 \
+			--out build/crossings/cycle.$$corner > build/crossings/cycle.$$corner.txt 2>&1 & \
+	done; \
+	for corner in $(CROSSINGS); do \
 		for bench in ac_1v0 ac_0v5 startup pgcmp lvlshift; do \
-			signoff sim crossings/witra.toml $$bench --corner $$corner \
+			signoff sim crossings/witra.toml $$bench --corner $$corner -j 1 \
 				--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1 & \
 		done; wait; \
 	done
