@@ -5,7 +5,12 @@ SEQ_BENCH   := tests/seq/tb_witra_seq.sv
 SEQ_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_LIBERTY := $(SEQ_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: seq-bench seq-cosim seq-cells seq-flow
+.PHONY: seq-all seq-bench seq-cosim seq-cells seq-flow
+
+# BENCH, THEN FLOW
+# The flow runs only after the bench has passed, whatever -j is given.
+seq-all: seq-bench
+	$(MAKE) --no-print-directory seq-flow
 
 seq-cosim: $(SEQ_BUILD)/witra_seq_cosim.so
 seq-cells: $(SEQ_BUILD)/witra_seq_cells.sp

@@ -1,9 +1,10 @@
-.subckt witra_seq vka vss clk rst_n en ready pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good
+.subckt witra_seq vka vss clk rst_n en ready vin_ok pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good
 * INPUT CELLS
 xin_clk clk_s clk vka vss sg13g2_buf_1
 xin_rst rst_n_s rst_n vka vss sg13g2_buf_1
 xin_en en_s en vka vss sg13g2_buf_1
 xin_ready ready_s ready vka vss sg13g2_buf_1
+xin_vin_ok vin_ok_s vin_ok vka vss sg13g2_buf_1
 xin_pg1 pg_1v0_s pg_1v0 vka vss sg13g2_buf_1
 xin_pg2 pg_0v5_s pg_0v5 vka vss sg13g2_buf_1
 
@@ -12,20 +13,21 @@ cw_clk clk_s vss 4f
 cw_rst rst_n_s vss 4f
 cw_en en_s vss 2f
 cw_ready ready_s vss 2f
+cw_vin_ok vin_ok_s vss 2f
 cw_pg1 pg_1v0_s vss 2f
 cw_pg2 pg_0v5_s vss 2f
 
 * SENSING
 * The thresholds follow the vka parameter, not the vka node, so a deck that
 * moves vka must set the parameter too.
-aadc [clk_s rst_n_s en_s ready_s pg_1v0_s pg_0v5_s]
-+ [d_clk d_rst_n d_en d_ready d_pg_1v0 d_pg_0v5] seq_sense
+aadc [clk_s rst_n_s en_s ready_s vin_ok_s pg_1v0_s pg_0v5_s]
++ [d_clk d_rst_n d_en d_ready d_vin_ok d_pg_1v0 d_pg_0v5] seq_sense
 .model seq_sense adc_bridge(in_low={0.45*vka} in_high={0.55*vka} rise_delay=50p fall_delay=50p)
 
 * SEQUENCER
 * Bit order is msb first, as in rtl/witra_seq_cosim.v. The delay stands for
 * the clock-to-output time of the kit's reset flop.
-acore [d_clk d_rst_n d_en d_ready d_pg_1v0 d_pg_0v5]
+acore [d_clk d_rst_n d_en d_ready d_vin_ok d_pg_1v0 d_pg_0v5]
 + [d_ref_en d_en_1v0 d_en_0v5 d_power_good] seq_core
 .model seq_core d_cosim(simulation="$ROOT/build/seq/witra_seq_cosim.so" delay=300p)
 

@@ -6,6 +6,7 @@ module witra_seq (
   input  logic rst_n,
   input  logic en,
   input  logic ready,
+  input  logic vin_ok,
   input  logic pg_1v0,
   input  logic pg_0v5,
   output logic ref_en,
@@ -22,7 +23,8 @@ module witra_seq (
     RAIL_0V5 = 3'd3,
     SETTLE   = 3'd4,
     ON       = 3'd5,
-    SHUTDOWN = 3'd6
+    SHUTDOWN = 3'd6,
+    DROP     = 3'd7
   } state_t;
 
   localparam int REF_CYCLES    = 32;
@@ -30,24 +32,27 @@ module witra_seq (
 
   state_t     state;
   logic [4:0] count;
-  logic       gap;      // spaces the shutdown steps two cycles apart
+  logic       gap;      // spaces the shutdown and drop steps two cycles apart
 
   // SYNCHRONISERS
-  logic en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta;
-  logic en_s, ready_s, pg_1v0_s, pg_0v5_s;
-  logic both_good;
+  logic en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta;
+  logic en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s;
+  logic both_good, supplies_ok, rails_up;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta} <= '0;
-      {en_s, ready_s, pg_1v0_s, pg_0v5_s}             <= '0;
+      {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta} <= '0;
+      {en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s}                <= '0;
     end else begin
-      {en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta} <= {en, ready, pg_1v0, pg_0v5};
-      {en_s, ready_s, pg_1v0_s, pg_0v5_s}             <= {en_meta, ready_meta, pg_1v0_meta, pg_0v5_meta};
+      {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta} <= {en, ready, vin_ok, pg_1v0, pg_0v5};
+      {en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s} <=
+          {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta};
     end
   end
 
-  assign both_good = pg_1v0_s && pg_0v5_s;
+  assign both_good   = pg_1v0_s && pg_0v5_s;
+  assign supplies_ok = ready_s && vin_ok_s;
+  assign rails_up    = state == RAIL_1V0 || state == RAIL_0V5 || state == SETTLE || state == ON;
 
   // STATE MACHINE
   // Every output is a flop of its own, set and cleared on the state transitions.
@@ -64,6 +69,10 @@ module witra_seq (
       state      <= SHUTDOWN;
       gap        <= 1'b0;
       power_good <= 1'b0;
+    end else if (!vin_ok_s && rails_up) begin
+      state      <= DROP;
+      gap        <= 1'b0;
+      power_good <= 1'b0;
     end else begin
       case (state)
         OFF: begin
@@ -75,7 +84,7 @@ module witra_seq (
         end
 
         REF: begin
-          if (!ready_s) begin
+          if (!supplies_ok) begin
             count <= '0;
           end else if (count == 5'(REF_CYCLES - 1)) begin
             state  <= RAIL_1V0;
@@ -127,7 +136,19 @@ module witra_seq (
           end
         end
 
-        default: state <= OFF;
+        // Input rail lost: rails off in order, reference kept
+        DROP: begin
+          gap <= ~gap;
+          if (gap) begin
+            if (en_0v5) begin
+              en_0v5 <= 1'b0;
+            end else begin
+              en_1v0 <= 1'b0;
+              count  <= '0;
+              state  <= REF;
+            end
+          end
+        end
       endcase
     end
   end

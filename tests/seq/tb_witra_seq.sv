@@ -14,7 +14,7 @@ module tb_witra_seq;
   localparam int      TIMEOUT_US    = 20000;
 
   logic clk = 1'b0;
-  logic rst_n, en, ready, pg_1v0, pg_0v5;
+  logic rst_n, en, ready, vin_ok, pg_1v0, pg_0v5;
   wire  ref_en, en_1v0, en_0v5, power_good;
 
   int failures        = 0;
@@ -22,7 +22,8 @@ module tb_witra_seq;
   bit monitor_on      = 1'b0;
 
   witra_seq dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .ready(ready), .pg_1v0(pg_1v0), .pg_0v5(pg_0v5),
+    .clk(clk), .rst_n(rst_n), .en(en), .ready(ready), .vin_ok(vin_ok),
+    .pg_1v0(pg_1v0), .pg_0v5(pg_0v5),
     .ref_en(ref_en), .en_1v0(en_1v0), .en_0v5(en_0v5), .power_good(power_good)
   );
 
@@ -64,7 +65,7 @@ module tb_witra_seq;
   endtask
 
   task automatic idle_inputs();
-    en = 1'b0; ready = 1'b0; pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    en = 1'b0; ready = 1'b0; vin_ok = 1'b0; pg_1v0 = 1'b0; pg_0v5 = 1'b0;
   endtask
 
   // Drops en and checks the order and spacing of the shutdown from the present outputs.
@@ -89,6 +90,28 @@ module tb_witra_seq;
     end
     ready = 1'b0; pg_1v0 = 1'b0; pg_0v5 = 1'b0;
     cycles(4);
+  endtask
+
+  // Drops vin_ok and checks that the rails go down in order while the reference stays on.
+  task automatic drop(input string from);
+    logic [3:0] now, expected;
+    int fall_0v5, fall_1v0, k;
+    now = outputs();
+    k = 0;
+    fall_0v5 = 1000; fall_1v0 = 1000;
+    if (now[1]) begin fall_0v5 = SYNC + STEP * (k + 1); k++; end
+    if (now[2]) begin fall_1v0 = SYNC + STEP * (k + 1); k++; end
+    vin_ok = 1'b0;
+    for (int n = 1; n <= SYNC + 2 * STEP * 3; n++) begin
+      @(negedge clk);
+      expected = now;
+      if (n >= SYNC)     expected[0] = 1'b0;
+      if (n >= fall_0v5) expected[1] = 1'b0;
+      if (n >= fall_1v0) expected[2] = 1'b0;
+      expect_outputs(expected, $sformatf("drop from %s, cycle %0d", from, n));
+    end
+    pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    hold_outputs(4'b1000, 40, $sformatf("ref held after a drop from %s", from));
   endtask
 
   // WAKE STEPS
@@ -146,7 +169,7 @@ module tb_witra_seq;
     // inputs unknown, clock stopped
     force clk = 1'bx;
     rst_n = 1'b0;
-    en = 1'bx; ready = 1'bx; pg_1v0 = 1'bx; pg_0v5 = 1'bx;
+    en = 1'bx; ready = 1'bx; vin_ok = 1'bx; pg_1v0 = 1'bx; pg_0v5 = 1'bx;
     #(10);
     count_unknown("inputs unknown");
     release clk;
@@ -154,7 +177,7 @@ module tb_witra_seq;
     #(HALF_PERIOD * 4);
     count_unknown("inputs unknown, clock running");
 
-    en = 1'b1; ready = 1'b1; pg_1v0 = 1'b1; pg_0v5 = 1'b1;
+    en = 1'b1; ready = 1'b1; vin_ok = 1'b1; pg_1v0 = 1'b1; pg_0v5 = 1'b1;
     cycles(4);
     count_unknown("inputs high");
 
@@ -172,9 +195,10 @@ module tb_witra_seq;
     monitor_on = 1'b1;
 
     // off stays off without en
-    ready = 1'b1; pg_1v0 = 1'b1; pg_0v5 = 1'b1;
+    ready = 1'b1; vin_ok = 1'b1; pg_1v0 = 1'b1; pg_0v5 = 1'b1;
     hold_outputs(4'b0000, 40, "off without en");
     idle_inputs();
+    vin_ok = 1'b1;
 
     // wake to power_good
     to_on();
@@ -275,6 +299,93 @@ module tb_witra_seq;
     expect_after(4'b1110, 1, "en_0v5 on wake again");
     expect_after(4'b1111, 1 + 16, "power_good on wake again");
     shutdown("on, after a second wake");
+
+    // INPUT RAIL LOCKOUT
+    // vin_ok low in REF holds the rails off, however long ready has been high
+    vin_ok = 1'b0;
+    to_ref();
+    ready = 1'b1;
+    hold_outputs(4'b1000, 3 * REF_LATENCY, "ref without vin_ok");
+    vin_ok = 1'b1;
+    expect_after(4'b1100, REF_LATENCY, "en_1v0 on vin_ok");
+
+    // vin_ok falling in every state with a rail up, then returning
+    drop("rail_1v0");
+    vin_ok = 1'b1;
+    expect_after(4'b1100, REF_LATENCY, "en_1v0 on vin_ok back after rail_1v0");
+    to_rail_0v5();
+    drop("rail_0v5");
+    vin_ok = 1'b1;
+    expect_after(4'b1100, REF_LATENCY, "en_1v0 on vin_ok back after rail_0v5");
+    to_rail_0v5();
+    to_settle();
+    drop("settle");
+    vin_ok = 1'b1;
+    expect_after(4'b1100, REF_LATENCY, "en_1v0 on vin_ok back after settle");
+    to_rail_0v5();
+    hold_outputs(4'b1110, 10, "waiting for pg_0v5");
+    pg_0v5 = 1'b1;
+    expect_after(4'b1111, WAKE_SETTLE, "power_good on vin_ok back after settle");
+    hold_outputs(4'b1111, 20, "on before the drop");
+    drop("on");
+    vin_ok = 1'b1;
+    expect_after(4'b1100, REF_LATENCY, "en_1v0 on vin_ok back after on");
+    to_rail_0v5();
+    hold_outputs(4'b1110, 10, "waiting for pg_0v5");
+    pg_0v5 = 1'b1;
+    expect_after(4'b1111, WAKE_SETTLE, "power_good on vin_ok back after on");
+
+    // a one-cycle vin_ok drop still takes the rails down, and REF counts again at once
+    vin_ok = 1'b0;
+    cycles(1);
+    vin_ok = 1'b1;
+    expect_after(4'b1110, SYNC - 1, "power_good off on a short vin_ok drop");
+    pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    expect_after(4'b1100, STEP, "en_0v5 off on a short vin_ok drop");
+    expect_after(4'b1000, STEP, "en_1v0 off on a short vin_ok drop");
+    expect_after(4'b1100, REF_LATENCY - 2, "en_1v0 after a short vin_ok drop");
+    to_rail_0v5();
+    hold_outputs(4'b1110, 10, "waiting for pg_0v5");
+    pg_0v5 = 1'b1;
+    expect_after(4'b1111, WAKE_SETTLE, "power_good after a short vin_ok drop");
+
+    // en falling in DROP shuts down from there
+    vin_ok = 1'b0;
+    expect_after(4'b1110, SYNC, "power_good off on vin_ok before en falls");
+    en = 1'b0;
+    expect_after(4'b1100, STEP, "en_0v5 off in drop with en falling");
+    expect_after(4'b1000, 1 + STEP, "en_1v0 off in shutdown from drop");
+    expect_after(4'b0000, STEP, "ref_en off in shutdown from drop");
+    hold_outputs(4'b0000, 20, "off after shutdown from drop");
+    ready = 1'b0; pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    vin_ok = 1'b1;
+    cycles(4);
+
+    // en and vin_ok falling together: en wins and the reference goes off too
+    to_on();
+    vin_ok = 1'b0;
+    shutdown("on, with vin_ok falling at the same edge");
+    vin_ok = 1'b1;
+
+    // a one-cycle en drop in DROP still shuts down, then the wake restarts from OFF
+    to_on();
+    vin_ok = 1'b0;
+    expect_after(4'b1110, SYNC, "power_good off on vin_ok");
+    en = 1'b0;
+    cycles(1);
+    en = 1'b1;
+    vin_ok = 1'b1;
+    pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    expect_after(4'b1100, 1, "en_0v5 off in drop with en pulsed low");
+    expect_after(4'b1000, 1 + STEP, "en_1v0 off in shutdown from drop");
+    expect_after(4'b0000, STEP, "ref_en off in shutdown from drop");
+    expect_after(4'b1000, 1, "ref_en again with en back high");
+    expect_after(4'b1100, REF_LATENCY - 2, "en_1v0 again with en back high");
+    to_rail_0v5();
+    hold_outputs(4'b1110, 10, "waiting for pg_0v5");
+    pg_0v5 = 1'b1;
+    expect_after(4'b1111, WAKE_SETTLE, "power_good again with en back high");
+    shutdown("on, after an en pulse in drop");
 
     // reset in the middle, away from the clock edge
     to_on();
