@@ -11,6 +11,13 @@ xmn_b b inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.8p as=1.2p pd=4.8u ps=7.
 xmp_a a b vin vin sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u          ; weak keeper, only holds the state
 xmp_b b a vin vin sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4u
 
+* POWER-UP BIAS
+* With vka absent both pull-downs are off and the latch has no defined state.
+* This one-sided NMOS pulls b down as soon as a rises, so the latch settles to
+* out low. It conducts only while a and b disagree with it, so it draws no
+* static current.
+xmn_bias b a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u  ; stronger than the 0.3u/2u keeper on b
+
 * OUTPUT BUFFERS
 * Buffers keep the load off the latch nodes, so the long keepers see only a
 * few femtofarads.
