@@ -30,11 +30,23 @@ vrst rst_s 0 pwl(0 0 2u 0 2.01u {vka})
 rrst rst_s rst_n 1k
 ven en_s 0 pwl(0 0 5u 0 5.01u {vka})
 ren en_s en 1k
+* vin_ok held high in place of the lockout
+vvin_ok vin_ok_s 0 {vka}
+rvin_ok vin_ok_s vin_ok 1k
 
 * MACRO
 xcore vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 witra_core
-xseq vka_logic 0 clk rst_n en ready pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
+xseq vka_logic 0 clk rst_n en ready vin_ok pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
 cpg power_good 0 5f
+
+* FLOP CLOCK CURRENT
+* The co-simulated sequencer draws no clock current, and its standard-cell
+* netlist stops this deck with 'timestep too small'. One flop of the kit, on
+* the bench clock and its own supply source, stands in for each flop of the
+* synthesised netlist. D and RESET_B are held high, as the flops sit in ON.
+vkaflop vka_flop 0 {vka}
+xflop q_flop clk vka_flop vka_flop vka_flop 0 sg13g2_dfrbpq_1
+cq_flop q_flop 0 3f
 
 * LOADS
 cout1 vout_1v0 esr1 100n
@@ -43,7 +55,7 @@ cout5 vout_0v5 0 10n
 
 .control
 optran 1 1 1 0 0 0
-save v(power_good) v(vout_1v0) v(vout_0v5) i(vsup) i(vkasrc) i(vkalogic)
+save v(power_good) v(vout_1v0) v(vout_0v5) v(q_flop) i(vsup) i(vkasrc) i(vkalogic) i(vkaflop)
 tran 250n 200u
 meas tran t_pg when v(power_good)=$VKAHALF rise=1
 meas tran v1_end find v(vout_1v0) at=200u
@@ -55,6 +67,12 @@ let ika_logic = i(vkalogic)
 meas tran i_vin avg iin from=160.0000u to=199.0625u
 meas tran i_vka_all avg ika_all from=160.0000u to=199.0625u
 meas tran i_vka_logic avg ika_logic from=160.0000u to=199.0625u
+meas tran i_vka_flop avg i(vkaflop) from=160.0000u to=199.0625u
+meas tran q_flop_low min v(q_flop) from=160.0000u to=199.0625u
+if q_flop_low < $VKAHALF
+  echo "ERROR: the stand-in flop lost its state, Q at $&q_flop_low V"
+  quit 1
+end
 if t_pg > 155u
   echo "ERROR: power_good rose too late for the averaging window"
   quit 1
@@ -68,5 +86,7 @@ echo "raw_t_pg = $&t_pg"
 echo "raw_i_vin = $&i_vin"
 echo "raw_i_vka_analog = $&i_vka_analog"
 echo "raw_i_vka_logic = $&i_vka_logic"
+let i_flop = -i_vka_flop
+echo "raw_i_flop = $&i_flop"
 .endc
 .end

@@ -14,6 +14,9 @@ NOMINAL_0V5 = 0.5
 
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+SEQ_CELLS = "build/seq/witra_seq_cells.sp"
+FLOP_CELL = re.compile(r"^X\S*\s.*\ssg13g2_(dfrbp|dfrbpq|sdfbbp)_\d+\s*$", re.IGNORECASE)
+
 
 class BenchError(RuntimeError):
     pass
@@ -109,13 +112,29 @@ def wake_figures(raw):
     return figures
 
 
+def count_flops(text):
+    """Number of flop instances in a standard-cell SPICE netlist."""
+    flops = sum(1 for line in text.splitlines() if FLOP_CELL.match(line.strip()))
+    if flops == 0:
+        raise BenchError("no flop instance in the standard-cell netlist")
+    return flops
+
+
 def iq_figures(raw):
+    """The co-simulated sequencer has no clock current, so one measured kit flop, scaled by the
+    flop count of the synthesised netlist, stands in for it."""
     analog = single(raw, "raw_i_vin") + single(raw, "raw_i_vka_analog")
-    logic = single(raw, "raw_i_vka_logic")
+    buffers = single(raw, "raw_i_vka_logic")
+    flops = single(raw, "raw_seq_flops")
+    flop = single(raw, "raw_i_flop")
+    if flop <= 0:
+        raise BenchError(f"stand-in flop current {flop} A is not positive")
+    clock = flop * flops
     return {
         "iq_analog_ua": analog * 1e6,
-        "iq_logic_ua": logic * 1e6,
-        "iq_ua": (analog + logic) * 1e6,
+        "iq_logic_ua": (buffers + clock) * 1e6,
+        "iq_flop_standin_ua": clock * 1e6,
+        "iq_ua": (analog + buffers + clock) * 1e6,
     }
 
 
@@ -229,7 +248,14 @@ def main(argv):
             compose(f"witra {argv[1]} at {corner}", header, netlist, body, params),
             folder, argv[1],
         )
-        figures = derive(parse_figures(log, "raw_"))
+        raw = parse_figures(log, "raw_")
+        if argv[1] == "iq":
+            cells_path = os.path.join(root, SEQ_CELLS)
+            if not os.path.exists(cells_path):
+                raise BenchError(f"{SEQ_CELLS} missing; build it with make seq-models")
+            with open(cells_path) as handle:
+                raw["raw_seq_flops"] = [float(count_flops(handle.read()))]
+        figures = derive(raw)
     except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1

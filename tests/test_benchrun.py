@@ -117,12 +117,49 @@ class RunNgspice(unittest.TestCase):
 
 
 class IqFigures(unittest.TestCase):
+    RAW = {
+        "raw_i_vin": [12e-6], "raw_i_vka_analog": [1e-6], "raw_i_vka_logic": [0.04e-6],
+        "raw_i_flop": [50e-9], "raw_seq_flops": [23.0],
+    }
+
     def test_sum_of_parts(self):
-        raw = {"raw_i_vin": [12e-6], "raw_i_vka_analog": [1e-6], "raw_i_vka_logic": [0.8e-6]}
-        figures = benchrun.iq_figures(raw)
-        self.assertAlmostEqual(figures["iq_ua"], 13.8)
+        figures = benchrun.iq_figures(self.RAW)
+        # 23 flops at 50 nA each stand in for the clock current
+        self.assertAlmostEqual(figures["iq_flop_standin_ua"], 1.15)
         self.assertAlmostEqual(figures["iq_analog_ua"], 13.0)
-        self.assertAlmostEqual(figures["iq_logic_ua"], 0.8)
+        self.assertAlmostEqual(figures["iq_logic_ua"], 1.19)
+        self.assertAlmostEqual(figures["iq_ua"], 14.19)
+
+    def test_missing_flop_current_fails(self):
+        raw = dict(self.RAW)
+        del raw["raw_i_flop"]
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.iq_figures(raw)
+
+    def test_flop_current_of_wrong_sign_fails(self):
+        raw = dict(self.RAW)
+        raw["raw_i_flop"] = [-50e-9]
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.iq_figures(raw)
+
+
+class CountFlops(unittest.TestCase):
+    NETLIST = (
+        ".subckt witra_seq vka vss clk rst_n en\n"
+        "X0 count.2 clk _012_ rst_n vka vss sg13g2_dfrbpq_1\n"
+        "X1 _007_ _003_ _004_ vka vss sg13g2_nand2_1\n"
+        "X2 ref_en clk _013_ rst_n vka vss sg13g2_dfrbpq_1\n"
+        "X3 _008_ en vka vss sg13g2_inv_1\n"
+        "X4 state.0 clk _014_ rst_n vka vss sg13g2_dfrbp_2\n"
+        ".ends\n"
+    )
+
+    def test_known_count(self):
+        self.assertEqual(benchrun.count_flops(self.NETLIST), 3)
+
+    def test_netlist_without_flops_fails(self):
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.count_flops(".subckt witra_seq vka vss\n.ends\n")
 
 
 class PdFigures(unittest.TestCase):

@@ -10,4 +10,27 @@ What the runs show:
 - With the KLU solver the operating point fails and reports a singular matrix at the internal gate node (GP) of a PSP instance in a nand2b_1 (x54.xn1).
 - A single dfrbpq_1 toggling at 20 MHz through 1 kohm runs 5 us without a stop.
 
-Next we will bisect the netlist by cell type, and compare the PSP internal gate node with rfmode and the gate-resistance parameters, before any option is changed.
+## Three recorded attempts
+
+Each attempt runs build/seq/witra_seq_cells.sp (23 flops, schematic) at tt.
+
+| Attempt | What was tried | Result |
+|---|---|---|
+| 1 | benches/blocks/seq_cells_iq.sp with `rshunt=1e12` added to method=gear, reltol=1e-4, so that every node, the PSP internal ones included, has a DC path | passed the old stop at 0.886 us and reached 2.19 us in 9.5 CPU minutes without a stop. It was stopped there, because at that rate the 12 us deck would take about an hour. |
+| 2 | the same deck with `rshunt=1e12` and reltol=1e-3 | completed in 13 CPU minutes. seq_iq_ua = 0.875 uA from vka in ON over nine bench-clock periods. |
+| 3 | benches/iq.sp (whole macro, 200 us) with this netlist in place of the co-simulated one, and `rshunt=1e12` | stopped at 7.52 us with "Timestep too small ... trouble with node vin", on the first edges of ref_en after en rose at 5 us (`signoff sim signoff/witra.toml iq --corner tt -j 2`, with benchrun pointed at the cells netlist) |
+
+The shunt removes the stop in the logic alone, which points at the floating internal gate node reported by KLU. In the whole macro the stop moves to the first enable edge, and attempt 2 shows that even a working deck would cost about 4 s of CPU per clock edge, or more than 30 minutes for the 200 us iq run.
+
+## Stand-in in the iq bench
+
+benches/iq.sp keeps the co-simulated sequencer and adds one sg13g2_dfrbpq_1 on the bench clock with its own supply source (D and RESET_B high, as in ON). scripts/benchrun.py multiplies its average current by the flop count of build/seq/witra_seq_cells.sp and adds it to iq_ua as iq_flop_standin_ua.
+
+| figure (tt, 2.0 V, 27 C, schematic) | value |
+|---|---|
+| iq_analog_ua | 15.70 |
+| iq_flop_standin_ua (23 x 47.4 nA) | 1.09 |
+| iq_logic_ua (stand-in plus the co-simulation buffers) | 1.13 |
+| iq_ua | 16.83 |
+
+The stand-in is 0.21 uA above the whole netlist of attempt 2 (0.875 uA), because the iq deck drives the clock with 5 ns edges against 2 ns there. It is an estimate from one flop, not the synthesised netlist.
