@@ -14,8 +14,8 @@ xmp_b b a vin vin sg13_hv_pmos w=0.3u l=2u ng=1 ad=0.12p as=0.12p pd=1.4u ps=1.4
 * POWER-UP BIAS
 * With vka absent both pull-downs are off and the latch has no defined state.
 * This one-sided NMOS pulls b down as soon as a rises, so the latch settles to
-* out low. It conducts only while a and b disagree with it, so it draws no
-* static current.
+* out low. It is off while a is low and has no drain voltage while a is high,
+* so it draws no static current.
 xmn_bias b a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u  ; stronger than the 0.3u/2u keeper on b
 
 * OUTPUT BUFFERS

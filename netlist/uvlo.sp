@@ -4,7 +4,7 @@
 * the lv comparator input never sees more than its own supply.
 
 * SWITCH
-xmp_switch top en_hb vin vin sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u  ; under 5 kohm at vin = 1.7 V and ss, 0.05 % of the string
+xmp_switch top en_hb vin vin sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u  ; near 10 kohm at vin = 1.7 V and ss by hand, 0.1 % of the string
 
 * STRING
 * Five units above tap and two below, about 1.5 Mohm each. xr5 sets the ratio
