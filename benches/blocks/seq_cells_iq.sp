@@ -1,5 +1,5 @@
 witra_seq standard cells: wake on a fast clock, then iq on the bench clock
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 rshunt=1e12
 
 * SUPPLY
 * The logic has its own ammeter, so its current is read apart from the source.

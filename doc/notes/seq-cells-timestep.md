@@ -20,7 +20,7 @@ Each attempt runs build/seq/witra_seq_cells.sp (23 flops, schematic) at tt.
 | 2 | the same deck with `rshunt=1e12` and reltol=1e-3 | completed in 13 CPU minutes. seq_iq_ua = 0.875 uA from vka in ON over nine bench-clock periods. |
 | 3 | benches/iq.sp (whole macro, 200 us) with this netlist in place of the co-simulated one, and `rshunt=1e12` | stopped at 7.52 us with "Timestep too small ... trouble with node vin", on the first edges of ref_en after en rose at 5 us (`signoff sim signoff/witra.toml iq --corner tt -j 2`, with benchrun pointed at the cells netlist) |
 
-The shunt removes the stop in the logic alone, which points at the floating internal gate node reported by KLU. In the whole macro the stop moves to the first enable edge, and attempt 2 shows that even a working deck would cost about 4 s of CPU per clock edge, or more than 30 minutes for the 200 us iq run.
+benches/blocks/seq_cells_iq.sp now carries the options of attempt 2, so it completes as a cross-check of the stand-in below. The shunt removes the stop in the logic alone, which points at the floating internal gate node reported by KLU. In the whole macro the stop moves to the first enable edge, and attempt 2 shows that even a working deck would cost about 4 s of CPU per clock edge, or more than 30 minutes for the 200 us iq run.
 
 ## Stand-in in the iq bench
 
