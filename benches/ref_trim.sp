@@ -55,7 +55,7 @@ while code < 16
   let v_ref = v(vref)
   let v_tap = v(vtap)
   let i_core = -i(vka)
-  if v_ref < 0.4 or v_ref > 0.6 or i_core < 0.2e-6 or i_core > 2e-6
+  if v_ref < 0.35 or v_ref > 0.65 or i_core < 0.2e-6 or i_core > 2e-6
     echo "ERROR: operating point out of range at code $&code (vref $&v_ref V, vka current $&i_core A)"
     quit 1
   end

@@ -57,26 +57,27 @@ cw9 fb vss 10f
 cw10 vref vss 30f
 
 * STRING
-* vtap at 95 %, ready tap at 85 %, and the feedback tap of code k at 0.5 V x (1 + 0.0125 (k - 8)) for the tt core
+* vtap at 95 %, ready tap at 90 %, and the feedback tap of code k at 0.5 V x 1.024^(k - 7.5)
+* for the tt core. The ready tap must stay above tap0, or ready never rises at code 0.
 xrs0 vref vtap vss rhigh w=0.5u l=77.11u
-xrs1 vtap ready_tap vss rhigh w=0.5u l=154.31u
-xrs2 ready_tap tap0 vss rhigh w=0.5u l=70.98u
-xrs3 tap0 tap1 vss rhigh w=0.5u l=16.91u
-xrs4 tap1 tap2 vss rhigh w=0.5u l=16.45u
-xrs5 tap2 tap3 vss rhigh w=0.5u l=16.01u
-xrs6 tap3 tap4 vss rhigh w=0.5u l=15.58u
-xrs7 tap4 tap5 vss rhigh w=0.5u l=15.17u
-xrs8 tap5 tap6 vss rhigh w=0.5u l=14.78u
-xrs9 tap6 tap7 vss rhigh w=0.5u l=14.41u
-xrs10 tap7 tap8 vss rhigh w=0.5u l=14.04u
-xrs11 tap8 tap9 vss rhigh w=0.5u l=13.69u
-xrs12 tap9 tap10 vss rhigh w=0.5u l=13.36u
-xrs13 tap10 tap11 vss rhigh w=0.5u l=13.03u
-xrs14 tap11 tap12 vss rhigh w=0.5u l=12.72u
-xrs15 tap12 tap13 vss rhigh w=0.5u l=12.42u
-xrs16 tap13 tap14 vss rhigh w=0.5u l=12.13u
-xrs17 tap14 tap15 vss rhigh w=0.5u l=11.85u
-xrs18 tap15 vss vss rhigh w=0.5u l=1027.28u
+xrs1 vtap ready_tap vss rhigh w=0.5u l=77.11u
+xrs2 ready_tap tap0 vss rhigh w=0.5u l=54.17u
+xrs3 tap0 tap1 vss rhigh w=0.5u l=31.26u
+xrs4 tap1 tap2 vss rhigh w=0.5u l=30.53u
+xrs5 tap2 tap3 vss rhigh w=0.5u l=29.81u
+xrs6 tap3 tap4 vss rhigh w=0.5u l=29.11u
+xrs7 tap4 tap5 vss rhigh w=0.5u l=28.43u
+xrs8 tap5 tap6 vss rhigh w=0.5u l=27.77u
+xrs9 tap6 tap7 vss rhigh w=0.5u l=27.12u
+xrs10 tap7 tap8 vss rhigh w=0.5u l=26.48u
+xrs11 tap8 tap9 vss rhigh w=0.5u l=25.86u
+xrs12 tap9 tap10 vss rhigh w=0.5u l=25.25u
+xrs13 tap10 tap11 vss rhigh w=0.5u l=24.66u
+xrs14 tap11 tap12 vss rhigh w=0.5u l=24.08u
+xrs15 tap12 tap13 vss rhigh w=0.5u l=23.52u
+xrs16 tap13 tap14 vss rhigh w=0.5u l=22.97u
+xrs17 tap14 tap15 vss rhigh w=0.5u l=22.43u
+xrs18 tap15 vss vss rhigh w=0.5u l=934.55u
 
 * TRIM MUX
 * the taps carry no dc current, so the switch resistance adds no error
