@@ -79,10 +79,8 @@ if t_ready > 20.05u
   let ready_delay_us = (t_ready - 20.05u) * 1e6
   print vref_at_ready ready_delay_us
 else
-  * A dead reference is reported by its output at the end of the case, which fails the row.
-  echo "ready never rose after en"
-  meas tran vref_at_ready find v(vref1) at=1.2m
-  print vref_at_ready
+  echo "ERROR: ready never rose after en"
+  let failed = 1
 end
 
 let t_ready = -1
@@ -93,10 +91,8 @@ if t_ready > 0
   let ready_delay_us = t_ready * 1e6
   print vref_at_ready ready_delay_us
 else
-  * A dead reference is reported by its output at the end of the case, which fails the row.
-  echo "ready never rose after the 1 us vka ramp"
-  meas tran vref_at_ready find v(vref2) at=1.2m
-  print vref_at_ready
+  echo "ERROR: ready never rose after the 1 us vka ramp"
+  let failed = 1
 end
 
 let t_ready = -1
@@ -107,10 +103,8 @@ if t_ready > 0
   let ready_delay_us = t_ready * 1e6
   print vref_at_ready ready_delay_us
 else
-  * A dead reference is reported by its output at the end of the case, which fails the row.
-  echo "ready never rose after the 1 ms vka ramp"
-  meas tran vref_at_ready find v(vref3) at=1.2m
-  print vref_at_ready
+  echo "ERROR: ready never rose after the 1 ms vka ramp"
+  let failed = 1
 end
 
 if failed > 0
