@@ -1,6 +1,6 @@
 reference trim, temperature, supply current and bias sinks
 
-xref vka 0 en trim0 trim1 trim2 trim3 vref vtap ready d_ota1 d_ota2 d_pass1 d_pass2 d_bleed d_cmp1 d_cmp2 ref
+xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready d_ota1 d_ota2 d_pass1 d_pass2 d_bleed d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5 ref
 
 * SUPPLY AND PINS
 vka vka 0 {vka}
@@ -13,8 +13,13 @@ vt2 trim2 0 0
 vt3 trim3 0 {vka}
 
 * LOADS
-cvref vref 0 1p
-cvtap vtap 0 50f
+* two OTA inputs, each behind its own filter, three comparators on vtap and two on vhi
+rfilt1 vref filt1 2meg
+cfilt1 filt1 0 2p
+rfilt2 vref filt2 2meg
+cfilt2 filt2 0 2p
+cvtap vtap 0 75f
+cvhi vhi 0 50f
 vota1 d_ota1 0 1.0
 vota2 d_ota2 0 1.0
 vpass1 d_pass1 0 1.0
@@ -22,6 +27,9 @@ vpass2 d_pass2 0 1.0
 vbleed d_bleed 0 1.0
 vcmp1 d_cmp1 0 1.0
 vcmp2 d_cmp2 0 1.0
+vcmp3 d_cmp3 0 1.0
+vcmp4 d_cmp4 0 1.0
+vcmp5 d_cmp5 0 1.0
 
 * The operating point has a zero-current solution as well. Start the solver in the running state
 * and reject any point where the core is not running.
@@ -61,6 +69,8 @@ while code < 16
   end
   echo "vref_code_$&code = $&v_ref"
   echo "vtap_code_$&code = $&v_tap"
+  let hi_ratio = v(vhi) / v_ref
+  echo "vhi_ratio_code_$&code = $&hi_ratio"
   let code = code + 1
 end
 
@@ -82,6 +92,9 @@ let ib_pass2_ua = -i(vpass2) * 1e6
 let ib_bleed_ua = -i(vbleed) * 1e6
 let ib_cmp1_ua = -i(vcmp1) * 1e6
 let ib_cmp2_ua = -i(vcmp2) * 1e6
+let ib_cmp3_ua = -i(vcmp3) * 1e6
+let ib_cmp4_ua = -i(vcmp4) * 1e6
+let ib_cmp5_ua = -i(vcmp5) * 1e6
 echo "ib_ota1_ua = $&ib_ota1_ua"
 echo "ib_ota2_ua = $&ib_ota2_ua"
 echo "ib_pass1_ua = $&ib_pass1_ua"
@@ -89,6 +102,9 @@ echo "ib_pass2_ua = $&ib_pass2_ua"
 echo "ib_bleed_ua = $&ib_bleed_ua"
 echo "ib_cmp1_ua = $&ib_cmp1_ua"
 echo "ib_cmp2_ua = $&ib_cmp2_ua"
+echo "ib_cmp3_ua = $&ib_cmp3_ua"
+echo "ib_cmp4_ua = $&ib_cmp4_ua"
+echo "ib_cmp5_ua = $&ib_cmp5_ua"
 
 * sink compliance, bleed at the ends of its drain range
 alter vbleed dc = 0.3

@@ -2,14 +2,19 @@ reference start-up from enable and from keep-alive ramps
 
 * ONE CASE: ref with its loads
 .subckt startup_case rail en vref vtap ready
-xref rail 0 en_pin low low low high vref vtap ready ota1 ota2 pass1 pass2 bleed cmp1 cmp2 ref
+xref rail 0 en_pin low low low high vref vhi vtap ready ota1 ota2 pass1 pass2 bleed cmp1 cmp2 cmp3 cmp4 cmp5 ref
 ren en en_pin 1k
 rlow low 0 10k
 rhigh high rail 10k
 
-* consumers' inputs: two OTA input pairs on vref, two comparator inputs on vtap, a flop on ready
-cvref vref 0 1p
-cvtap vtap 0 50f
+* consumers' inputs: two OTA input pairs on vref, each behind its own filter, three comparator
+* inputs on vtap, two on vhi, a flop on ready
+rfilt1 vref filt1 2meg
+cfilt1 filt1 0 2p
+rfilt2 vref filt2 2meg
+cfilt2 filt2 0 2p
+cvtap vtap 0 75f
+cvhi vhi 0 50f
 cready ready 0 5f
 
 * each sink into a node a diode drop below the input rail, where the OTAs' and pass cells'
@@ -22,6 +27,9 @@ rpass2 load pass2 10k
 rbleed load bleed 10k
 rcmp1 load cmp1 10k
 rcmp2 load cmp2 10k
+rcmp3 load cmp3 10k
+rcmp4 load cmp4 10k
+rcmp5 load cmp5 10k
 .ends startup_case
 
 * CASE 1: en rises at 20 us, vka steady

@@ -1,4 +1,4 @@
-.subckt ref vka vss en trim0 trim1 trim2 trim3 vref vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2
+.subckt ref vka vss en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5
 
 * ENABLE
 xmen_p en_b en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -26,7 +26,7 @@ xrkick kick vss vss rhigh w=0.5u l=3086u $ 10 Mohm, holds kick low in DC while t
 xmkick_rst kick en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmidle_p idle kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmidle_n idle kick vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmclamp vref idle vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds vref low until the core runs
+xmclamp vhi idle vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the string low until the core runs
 cw4 kick vss 3f
 
 * BIAS VOLTAGE
@@ -45,20 +45,23 @@ xmin_fb amp_mirror fb amp_tail vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8
 xmin_ref amp_out vcore amp_tail vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmload_a amp_mirror amp_mirror vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmload_b amp_out amp_mirror vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmout vref amp_out vka vka sg13_lv_pmos w=7u l=4u ad=2.38p as=2.38p pd=14.68u ps=14.68u $ 3.5 units at string current
+xmout vhi amp_out vka vka sg13_lv_pmos w=7u l=4u ad=2.38p as=2.38p pd=14.68u ps=14.68u $ 3.5 units at string current
 xmout_off amp_out en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmout_hold amp_out kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrz amp_out comp_mid vss rhigh w=0.5u l=400u $ nulling resistor, zero near the output pole
-xcc comp_mid vref cap_cmim w=25u l=25u $ about 0.95 pF
+xcc comp_mid vhi cap_cmim w=25u l=25u $ about 0.95 pF
 cw6 amp_tail vss 3f
 cw7 amp_mirror vss 5f
 cw8 amp_out vss 5f
 cw9 fb vss 10f
-cw10 vref vss 30f
+cw10 vhi vss 30f
+cw15 vref vss 20f
 
 * STRING
-* vtap at 95 %, ready tap at 90 %, and the feedback tap of code k at 0.5 V x 1.024^(k - 7.5)
-* for the tt core. The ready tap must stay above tap0, or ready never rises at code 0.
+* The buffer drives vhi, which sits at 102.5 % of vref. vtap at 95 %, ready tap at 90 %, and the
+* feedback tap of code k at 0.5 V x 1.024^(k - 7.5) for the tt core. The ready tap must stay
+* above tap0, or ready never rises at code 0.
+xrs_top vhi vref vss rhigh w=0.5u l=38.56u
 xrs0 vref vtap vss rhigh w=0.5u l=77.11u
 xrs1 vtap ready_tap vss rhigh w=0.5u l=77.11u
 xrs2 ready_tap tap0 vss rhigh w=0.5u l=54.17u
@@ -131,6 +134,9 @@ xmpass2 ib_pass2 sink_gate vss vss sg13_hv_nmos w=5u l=4u ng=5 ad=1.1p as=1.1p p
 xmbleed ib_bleed sink_gate vss vss sg13_hv_nmos w=80u l=4u ng=80 ad=15.2p as=15.5p pd=110.4u ps=113u
 xmcmp1 ib_cmp1 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xmcmp2 ib_cmp2 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmcmp3 ib_cmp3 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmcmp4 ib_cmp4 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmcmp5 ib_cmp5 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 cw11 sink_gate vss 60f
 
 * READY
