@@ -60,7 +60,9 @@ The dc run at ff stopped at the first point of the trim sweep, so it gave no cod
 - vout_untrimmed is read at code 8, which is now half a step above the typical part. Its
   three-sigma figure moves from 1.095 V to 1.108 V and misses the 0.9 to 1.1 V stretch row.
   The spread itself did not change (sigma 30.2 and 30.5 mV).
-- The trimmed 0.5 V rail also carries the larger half step. Over the samples it stayed within
-  0.494 to 0.508 V.
+- The trimmed 0.5 V rail also carries the larger half step, 6 mV instead of 3.1 mV. Its static
+  budget in ota-offset.md grows from 9.4 mV to 12.3 mV (2.5 %), which is above the 2 % that the
+  plan allows for static error and under the 3 % row. Over the samples it stayed within 0.494
+  to 0.508 V.
 - vref spans 0.40 V (ff, code 0) to 0.64 V (ss, code 15). The range checks in
   benches/ref_trim.sp and in the trim search were widened to match.
