@@ -8,14 +8,10 @@ vkasrc vka 0 {vka}
 * vka logic through 1 kohm, as the sequencer's standard-cell drivers would give
 .param trim0=0 trim1=0 trim2=0 trim3=1
 .param ref_on=1 en1_on=1 en5_on=1
-vtrim0 trim0_p 0 {trim0*vka}
-vtrim1 trim1_p 0 {trim1*vka}
-vtrim2 trim2_p 0 {trim2*vka}
-vtrim3 trim3_p 0 {trim3*vka}
-btrim0 trim0_s trim0_p v = v(search_on) * (v(vka) * trim_bit(v(search_code), 1) - v(trim0_p))
-btrim1 trim1_s trim1_p v = v(search_on) * (v(vka) * trim_bit(v(search_code), 2) - v(trim1_p))
-btrim2 trim2_s trim2_p v = v(search_on) * (v(vka) * trim_bit(v(search_code), 4) - v(trim2_p))
-btrim3 trim3_s trim3_p v = v(search_on) * (v(vka) * trim_bit(v(search_code), 8) - v(trim3_p))
+vtrim0 trim0_s 0 {trim0*vka}
+vtrim1 trim1_s 0 {trim1*vka}
+vtrim2 trim2_s 0 {trim2*vka}
+vtrim3 trim3_s 0 {trim3*vka}
 rtrim0 trim0_s trim0 1k
 rtrim1 trim1_s trim1 1k
 rtrim2 trim2_s trim2 1k
@@ -26,17 +22,6 @@ ven5 en_0v5_s 0 {en5_on*vka}
 rrefen ref_en_s ref_en 1k
 ren1 en_1v0_s en_1v0 1k
 ren5 en_0v5_s en_0v5 1k
-
-* TRIM SWEEP
-* The trim search walks the code from 8 up to 15 and back down to 0 in one dc analysis, so that
-* every point starts from the one before. Each bit moves over the half code before its edge, so
-* the integer codes are exact and no switch jumps between points. search_on is 0 outside the
-* search, and the pins then follow trim0..3.
-.func soft_floor(x, w) {floor(x) + min(max((x - floor(x) - 1 + w) / w, 0), 1)}
-.func trim_bit(c, n) {soft_floor((c + 0.5) / n, 0.5 / n) - 2 * soft_floor((c + 0.5) / (2 * n), 0.25 / n)}
-vsearch_on search_on 0 0
-vsearch search_sweep 0 0
-bsearch search_code 0 v = v(search_sweep) <= 7 ? 8 + v(search_sweep) : 22 - v(search_sweep)
 
 * LOADS
 * 100 nF with 50 mohm ESR on the 1.0 V rail, 10 nF on the 0.5 V rail

@@ -1,58 +1,74 @@
 .control
 * TRIM SEARCH
-* The code nearest to 1.0 V on vout_1v0 at 27 C, vin 2.5 V and vka 1.2 V, at this run's own
-* process and sample. Only the first point of the sweep is solved from scratch, because fresh
-* operating points at ff failed on some codes (doc/notes/bench-convergence.md). The final reset
-* restores the run's own supplies and temperature. Needs vsup, vkasrc, vrefen, ven1, ven5 and
-* the trim sweep of benches/fixture.inc.
+* Binary search on vout_1v0 at 27 C, vin 2.5 V and vka 1.2 V, at this run's own process and
+* sample. Every trial is a fresh operating point after alterparam and reset, so that Newton
+* starts from the deck's nodesets: from the previous code's solution it can fall into the
+* reference's dead state. The final reset restores the run's own supplies and temperature.
+* Needs vsup, vkasrc, vrefen, ven1 and ven5 in the deck, and the trim sources on trim0..3.
 optran 1 1 1 0 0 0
-let trim_points = 0
-let trim_code = -1
-let trim_best = 1
-alter vsup dc = 2.5
-alter vkasrc dc = 1.2
-alter vrefen dc = 1.2
-alter ven1 dc = 1.2
-alter ven5 dc = 1.2
-alter vsearch_on dc = 1
-option temp=27
-dc vsearch 0 22 0.1
-* a failed analysis leaves no vectors, and nothing below may read an older plot
-let trim_points = length(v(search_code))
-if trim_points < 221
-  echo "ERROR: trim sweep stopped after $&trim_points of 221 points"
-  quit 1
-end
-let trim_vref = v(xdut.vref)
-let trim_iref = -i(vkasrc)
-let trim_vout = v(vout_1v0)
-let trim_codes = v(search_code)
-let trim_lowest = minimum(trim_vref)
-let trim_highest = maximum(trim_vref)
-let trim_weakest = minimum(trim_iref)
-if trim_lowest < 0.35 | trim_highest > 0.65 | trim_weakest < 1e-7
-  echo "ERROR: reference dead during trim search, vref $&trim_lowest to $&trim_highest V, vka current down to $&trim_weakest A"
-  quit 1
-end
-
-* NEAREST CODE
-let index = 0
-while index < trim_points
-  let code_now = trim_codes[index]
-  if abs(code_now - floor(code_now + 0.5)) < 1e-3
-    let vout_now = trim_vout[index]
-    let code_now = floor(code_now + 0.5)
-    * the end codes move the rail by up to 20 %, so only a dead rail is rejected here
-    if vout_now < 0.7 | vout_now > 1.4
-      echo "ERROR: 1.0 V rail out of range during trim search, $&vout_now V at code $&code_now"
-      quit 1
+let trim_code = 0
+let trim_step = 8
+let trim_below = -1
+let trim_pass = 0
+let trim_solved = 0
+while trim_pass < 5
+  if trim_pass < 4
+    let trim_try = trim_code + trim_step
+  else
+    let trim_try = trim_code + 1
+  end
+  if trim_try > 15
+    * code 15 is still below target, nothing above it to compare
+    let trim_try = 15
+  end
+  let trim_b3 = floor(trim_try / 8)
+  let trim_b2 = floor(trim_try / 4) - 2 * floor(trim_try / 8)
+  let trim_b1 = floor(trim_try / 2) - 2 * floor(trim_try / 4)
+  let trim_b0 = trim_try - 2 * floor(trim_try / 2)
+  alterparam trim3=$&trim_b3
+  alterparam trim2=$&trim_b2
+  alterparam trim1=$&trim_b1
+  alterparam trim0=$&trim_b0
+  reset
+  alter vsup dc = 2.5
+  alter vkasrc dc = 1.2
+  alter vrefen dc = 1.2
+  alter ven1 dc = 1.2
+  alter ven5 dc = 1.2
+  option temp=27
+  let trim_solved = 0
+  op
+  * a failed op leaves no vectors, and the search must not go on with the last trial's readings
+  let trim_solved = length(v(xdut.vref))
+  if trim_solved < 1
+    echo "ERROR: no operating point during trim search at code $&trim_try"
+    quit 1
+  end
+  let trim_vref = v(xdut.vref)
+  let trim_iref = -i(vkasrc)
+  if trim_vref < 0.35 | trim_vref > 0.65 | trim_iref < 1e-7
+    echo "ERROR: reference dead during trim search, vref $&trim_vref V, vka current $&trim_iref A"
+    quit 1
+  end
+  let trim_vout = v(vout_1v0)
+  * a trial can sit up to 20 % from target, so only a dead rail is rejected here
+  if trim_vout < 0.7 | trim_vout > 1.4
+    echo "ERROR: 1.0 V rail out of range during trim search, $&trim_vout V"
+    quit 1
+  end
+  if trim_pass < 4
+    if trim_vout <= 1.0
+      let trim_code = trim_try
+      let trim_below = trim_vout
     end
-    if abs(vout_now - 1.0) < trim_best
-      let trim_best = abs(vout_now - 1.0)
-      let trim_code = code_now
+    let trim_step = trim_step / 2
+  else
+    * nearer of the last code below target and the next one up
+    if trim_below > 0 & abs(trim_vout - 1.0) < abs(trim_below - 1.0)
+      let trim_code = trim_try
     end
   end
-  let index = index + 1
+  let trim_pass = trim_pass + 1
 end
 
 * APPLY CODE

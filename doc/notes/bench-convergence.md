@@ -22,8 +22,10 @@ start of Newton.
 value after the options above (schematic). In both logs the trim search's trial at code 11
 failed in gmin and source stepping, and the search went on with the readings missing. Fresh
 operating points of the same deck at all 16 codes (27 C, 2.5 V, 1.2 V, ff) failed at code 11
-alone, and ten of them needed source stepping. The dc bench at tt failed the same way on mismatch
-sample 7, at the search's first point.
+alone, and twelve of them needed source stepping. With the trim string of ref-trim-range.md the
+dc bench at tt failed the same way on mismatch sample 7, at the search's first point.
+
+### Cause
 
 We looked for the cause in the circuit first. The node that Newton could not settle was pg_1v0
 in the ff runs and the latch nodes of the 0.5 V enable shifter (xls5.a, xls5.b) in sample 7.
@@ -32,32 +34,36 @@ the whole macro through states where the latch's inputs are not yet decided, and
 where the latch flips. The reference was not the cause. Its zero-current state has been gone
 from DC since xrkick was added, and no node of the reference was marked in any failure.
 
-| Run (fresh op per code, ff) | Codes that failed | Ops that needed source stepping |
+| Copy of the ff deck, fresh op at each of the 16 codes | Codes that failed | Ops that needed source stepping |
 |---|---|---|
-| as landed | 11 | 12 of 16 |
-| pgcmp hysteresis switch held off (xmn_switch gate at vss) | none | 3 of 16 |
-| pgcmp hysteresis switch held on (gate at vka) | none | 4 of 16 |
-| level shifter keepers opened, pgcmp as landed | none | 10 of 16 |
-| both latches opened | none | 2 of 16 |
-| nodesets on every latch node, circuit as landed | 12 | 8 of 16 |
+| as landed | 11 | 12 |
+| pgcmp hysteresis switch held off (xmn_switch gate at vss) | none | 3 |
+| pgcmp hysteresis switch held on (gate at vka) | none | 4 |
+| level shifter keepers opened, pgcmp as landed | none | 10 |
+| both latches opened | none | 2 |
+| nodesets on every latch node, circuit as landed | 12 | 8 |
 
-Sample 7 at tt converged at once with either latch opened, and failed as landed. These were
-experiments on copies of the netlists (/work/runs/ref/opff and /work/runs/ref/s7 hold the
-decks). The latches are wanted, so they were not changed, and nodesets on them did not help.
+Sample 7 at tt converged at once with either latch opened, and failed as landed. The decks are
+in /work/runs/ref/opff and /work/runs/ref/s7. The latches are wanted, so they were not changed,
+and nodesets on them moved the failure to another code instead of removing it.
 
-- Fix in the benches: the trim search no longer solves a fresh operating point for each trial.
-  benches/fixture.inc drives the trim pins from one swept source during the search, and
-  benches/trim_search.ctl walks the code from 8 up to 15 and back down to 0 in one dc
-  analysis, 0.1 code a point, then takes the code nearest to 1.0 V. Every point starts from the
-  one before, so only the first point is solved from scratch. Each bit moves over the half code
-  before its edge, so that no switch jumps between two points and the integer codes are exact.
-- The search now stops with an error line when a point is missing, instead of reading an older
-  plot.
-- Result: step at ff gives a dip of 33.3 mV (trim code 9) and ac_0v5 at ff gives 63.6 deg
-  (code 9), `signoff sim signoff/witra.toml step --corner ff` and `... ac_0v5 --corner ff`,
-  schematic.
+### What was tried in the benches
 
-No new option was needed. The first point of the sweep and each bench's own operating point
-are still fresh solves, and at ff they still reach the answer only through source stepping. A
-change to the latches that keeps their hysteresis but lets the stepping pass would remove that
-last risk, and belongs to pgcmp and lvlshift.
+- One dc sweep over all codes in place of the fresh operating points, with the trim pins driven
+  from a swept source so that each point starts from the one before. It gave step at ff
+  (33.3 mV, code 9), ac_0v5 at ff (63.6 deg, code 9) and all ten mismatch samples at tt. It
+  failed on every dc run at ss: halfway between two codes both switches of a mux pair sit near
+  mid-rail, neither conducts at ss, and the fresh solve that ngspice falls back to then fails on
+  the latches. Raising vka by 0.4 V between codes, so that the switches conduct there, still
+  failed at ss and at ff.
+- An option with gmin stepping switched off (`optran 1 0 1 0 0 0`) passed one failing case and
+  failed another. No option was kept.
+
+### State
+
+The trim search still solves each trial from scratch. It now stops with an error line when a
+trial gives no operating point, instead of going on with missing readings to a wrong code, and
+its rail check accepts the wider range of the new trim string. signoff voids any run with an
+error line, so a failed solve cannot pass as a figure, but step and ac_0v5 at ff and some
+mismatch samples can still give no value. The fix belongs to the latches in pgcmp and lvlshift:
+a hysteresis or keeper that does not fold under gmin and source stepping.

@@ -42,8 +42,9 @@ what the schematic shows. With the landed step the trimmed rail stayed within 0.
 over vin, vka, temperature and load at every corner, so about 6 mV came from sources other than
 the step. With the new step the expected worst case is about 18 mV.
 
-Result with the new string, same commands (schematic, trim search of
-doc/notes/bench-convergence.md):
+Result with the new string, same commands (schematic). These runs used the dc-sweep form of
+the trim search tried in bench-convergence.md, which picks the same nearest code as the binary
+search.
 
 | Case | vout_1v0 at code 8 | Code chosen | Trimmed vout_1v0 |
 |---|---|---|---|
@@ -52,8 +53,8 @@ doc/notes/bench-convergence.md):
 | ff | | 9 (step and ac_0v5 at ff) | 0.990 V (step at ff, 3.3 V, 70 C) |
 | 10 mismatch samples at tt | 0.963 to 1.067 V, sigma 30.5 mV | 5 to 10 | 0.988 to 1.010 V |
 
-The dc run at ff stopped at the first point of the trim sweep, so it gave no code
-(doc/notes/bench-convergence.md).
+The dc run at ff stopped at the first point of the trim sweep, so it gave no code there
+(bench-convergence.md).
 
 ## Consequences
 
