@@ -61,9 +61,22 @@ and nodesets on them moved the failure to another code instead of removing it.
 
 ### State
 
-The trim search still solves each trial from scratch. It now stops with an error line when a
-trial gives no operating point, instead of going on with missing readings to a wrong code, and
-its rail check accepts the wider range of the new trim string. signoff voids any run with an
-error line, so a failed solve cannot pass as a figure, but step and ac_0v5 at ff and some
-mismatch samples can still give no value. The fix belongs to the latches in pgcmp and lvlshift:
-a hysteresis or keeper that does not fold under gmin and source stepping.
+The trim search still solves each trial from scratch, because that form passes at ss, where
+the sweep failed on every dc run. It now stops with an error line when a trial gives no
+operating point, instead of going on with missing readings to a wrong code, and its rail check
+accepts the wider range of the new trim string. signoff voids any run with an error line, so a
+failed solve cannot pass as a figure.
+
+With the new trim string this search gave the following (schematic, `signoff sim` of each bench;
+ss and ff on a copy of the macro with witra_core wired to the vhi ports, /work/runs/ref/macro):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| dc, 8 supply and temperature cases | not run (all 8 passed with the sweep) | all 8, code 5 | none, the trial at code 12 fails |
+| dc, 10 mismatch samples at 27 C and 2.5 V | 9 of 10, sample 7 fails | | |
+| step | | | none, the trial at code 12 fails |
+| ac_0v5 | | | none, the trial at code 10 fails |
+
+The ff failures moved from code 11 to codes 10 and 12 with the new string, and now void dc at
+ff as well. The fix belongs to the latches in pgcmp and lvlshift, which need a hysteresis or
+keeper that does not fold under gmin and source stepping.

@@ -53,8 +53,8 @@ search.
 | ff | | 9 (step and ac_0v5 at ff) | 0.990 V (step at ff, 3.3 V, 70 C) |
 | 10 mismatch samples at tt | 0.963 to 1.067 V, sigma 30.5 mV | 5 to 10 | 0.988 to 1.010 V |
 
-The dc run at ff stopped at the first point of the trim sweep, so it gave no code there
-(bench-convergence.md).
+The dc run at ff stopped at the first point of the trim sweep, so it gave no code there, and
+with the binary search every dc run at ff stops at its trial of code 12 (bench-convergence.md).
 
 ## Consequences
 
