@@ -10,6 +10,7 @@ let trim_code = 0
 let trim_step = 8
 let trim_below = -1
 let trim_pass = 0
+let trim_solved = 0
 while trim_pass < 5
   if trim_pass < 4
     let trim_try = trim_code + trim_step
@@ -35,7 +36,14 @@ while trim_pass < 5
   alter ven1 dc = 1.2
   alter ven5 dc = 1.2
   option temp=27
+  let trim_solved = 0
   op
+  * a failed op leaves no vectors, and the search must not go on with the last trial's readings
+  let trim_solved = length(v(xdut.vref))
+  if trim_solved < 1
+    echo "ERROR: no operating point during trim search at code $&trim_try"
+    quit 1
+  end
   let trim_vref = v(xdut.vref)
   let trim_iref = -i(vkasrc)
   if trim_vref < 0.35 | trim_vref > 0.65 | trim_iref < 1e-7
@@ -43,7 +51,8 @@ while trim_pass < 5
     quit 1
   end
   let trim_vout = v(vout_1v0)
-  if trim_vout < 0.8 | trim_vout > 1.2
+  * a trial can sit up to 20 % from target, so only a dead rail is rejected here
+  if trim_vout < 0.7 | trim_vout > 1.4
     echo "ERROR: 1.0 V rail out of range during trim search, $&trim_vout V"
     quit 1
   end

@@ -15,3 +15,68 @@ start of Newton.
   then converged. The tolerance matches reltol on a 1 V rail, and the shunt moved vout_1v0 by
   0.2 mV on the first failing case.
 - The reference's dead state was a separate cause, fixed in the circuit (ref-dc-zero-state.md).
+
+## Trim search at ff
+
+`signoff sim signoff/witra.toml step --corner ff` and `... ac_0v5 --corner ff` still gave no
+value after the options above (schematic). In both logs the trim search's trial at code 11
+failed in gmin and source stepping, and the search went on with the readings missing. Fresh
+operating points of the same deck at all 16 codes (27 C, 2.5 V, 1.2 V, ff) failed at code 11
+alone, and twelve of them needed source stepping. With the trim string of ref-trim-range.md the
+dc bench at tt failed the same way on mismatch sample 7, at the search's first point.
+
+### Cause
+
+We looked for the cause in the circuit first. The node that Newton could not settle was pg_1v0
+in the ff runs and the latch nodes of the 0.5 V enable shifter (xls5.a, xls5.b) in sample 7.
+Both are positive-feedback loops, so each has a second DC state. gmin and source stepping carry
+the whole macro through states where the latch's inputs are not yet decided, and the path folds
+where the latch flips. The reference was not the cause. Its zero-current state has been gone
+from DC since xrkick was added, and no node of the reference was marked in any failure.
+
+| Copy of the ff deck, fresh op at each of the 16 codes | Codes that failed | Ops that needed source stepping |
+|---|---|---|
+| as landed | 11 | 12 |
+| pgcmp hysteresis switch held off (xmn_switch gate at vss) | none | 3 |
+| pgcmp hysteresis switch held on (gate at vka) | none | 4 |
+| level shifter keepers opened, pgcmp as landed | none | 10 |
+| both latches opened | none | 2 |
+| nodesets on every latch node, circuit as landed | 12 | 8 |
+
+Sample 7 at tt converged at once with either latch opened, and failed as landed. The decks are
+in /work/runs/ref/opff and /work/runs/ref/s7. The latches are wanted, so they were not changed,
+and nodesets on them moved the failure to another code instead of removing it.
+
+### What was tried in the benches
+
+- One dc sweep over all codes in place of the fresh operating points, with the trim pins driven
+  from a swept source so that each point starts from the one before. It gave step at ff
+  (33.3 mV, code 9), ac_0v5 at ff (63.6 deg, code 9) and all ten mismatch samples at tt. It
+  failed on every dc run at ss: halfway between two codes both switches of a mux pair sit near
+  mid-rail, neither conducts at ss, and the fresh solve that ngspice falls back to then fails on
+  the latches. Raising vka by 0.4 V between codes, so that the switches conduct there, still
+  failed at ss and at ff.
+- An option with gmin stepping switched off (`optran 1 0 1 0 0 0`) passed one failing case and
+  failed another. No option was kept.
+
+### State
+
+The trim search still solves each trial from scratch, because that form passes at ss, where
+the sweep failed on every dc run. It now stops with an error line when a trial gives no
+operating point, instead of going on with missing readings to a wrong code, and its rail check
+accepts the wider range of the new trim string. signoff voids any run with an error line, so a
+failed solve cannot pass as a figure.
+
+With the new trim string this search gave the following (schematic, `signoff sim` of each bench;
+ss and ff on a copy of the macro with witra_core wired to the vhi ports, /work/runs/ref/macro):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| dc, 8 supply and temperature cases | not run (all 8 passed with the sweep) | all 8, code 5 | none, the trial at code 12 fails |
+| dc, 10 mismatch samples at 27 C and 2.5 V | 9 of 10, sample 7 fails | | |
+| step | | | none, the trial at code 12 fails |
+| ac_0v5 | | | none, the trial at code 10 fails |
+
+The ff failures moved from code 11 to codes 10 and 12 with the new string, and now void dc at
+ff as well. The fix belongs to the latches in pgcmp and lvlshift, which need a hysteresis or
+keeper that does not fold under gmin and source stepping.
