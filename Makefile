@@ -28,9 +28,7 @@ unit:
 
 seq-models: seq-cosim seq-cells
 
-# the testbench first, then the stock flow, one after the other
-seq: seq-bench
-	$(MAKE) seq-flow
+seq: seq-all
 
 # DESIGN RUNS
 sim: seq-models

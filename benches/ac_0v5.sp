@@ -1,32 +1,25 @@
 * witra ac_0v5: 0.5 V loop gain broken at the OTA input, zero and full load, after trim
 .options method=gear reltol=1e-4
-.include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/ldo_1v0.sp
+.include $ROOT/netlist/witra_core.sp
 .include $ROOT/benches/fixture.inc
 
-* MACRO WITH ONE LOOP OPEN
-* witra_core as drawn, with the OTA input of the 0.5 V rail brought out to inp so the
-* bench can break the loop there.
-.subckt witra_core_open vin vka vss vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 unused inp
-xref vka vss ref_en trim0 trim1 trim2 trim3 vref vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 vout_1v0 ib_cmp1 ib_cmp2 ref
-xls1 vka vin vss en_1v0 en_h1 en_h1b lvlshift
-xls5 vka vin vss en_0v5 en_h5 en_h5b lvlshift
-xota5 vin vss inp vref gate5 en_h5 ib_ota2 ota
-xpass5 vin vss gate5 vout_0v5 en_h5 ib_pass2 pass_0v5
-xldo1 vin vss vref vout_1v0 vfb en_h1 ib_ota1 ib_pass1 ldo_1v0
-xpg1 vka vss vfb vtap pg_1v0 ref_en ib_cmp1 pgcmp
-xpg5 vka vss vout_0v5 vtap pg_0v5 ref_en ib_cmp2 pgcmp
-.ends witra_core_open
+* 0.5 V RAIL WITH ITS LOOP OPEN
+* ldo_0v5 as in netlist/ldo_0v5.sp, except that the OTA input is the global net loop_in.
+* lbreak closes the loop at DC, and cinj drives loop_in alone at AC.
+.global loop_in
+.subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass
+xota vin vss loop_in vref gate en_h ib_ota ota
+xpass vin vss gate vout en_h ib_pass pass_0v5
+lbreak vout loop_in 1e6
+.ends ldo_0v5
 
-xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 vout_0v5 inp witra_core_open
+xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 witra_core
 cready ready 0 5f
+cvin_ok vin_ok 0 5f
 cpg1 pg_1v0 0 5f
 cpg5 pg_0v5 0 5f
-
-* LOOP BREAK
-* lbreak closes the loop at DC, cinj drives inp alone at AC
-lbreak vout_0v5 inp 1e6
-cinj inp ac_src 1
+cinj loop_in ac_src 1
 vac ac_src 0 dc 0 ac 1
 .include $ROOT/benches/trim_search.ctl
 
@@ -43,7 +36,7 @@ foreach load 0 50u
   end
 
   ac dec 40 1m 100meg
-  let loop = -v(vout_0v5) / v(inp)
+  let loop = -v(vout_0v5) / v(loop_in)
 
   * LOOP MARGIN
   * A loop with negative feedback starts near 0 degrees at 1 mHz. The margin is folded into
@@ -74,7 +67,7 @@ foreach load 0 50u
 
   * GATE POLE
   * 3 dB below the gm_ota x R_z plateau of the gate response, found where it is flattest
-  let gate_db = db(v(xdut.gate5) / v(inp))
+  let gate_db = db(v(xdut.xldo5.gate) / v(loop_in))
   let n = length(frequency)
   let flat_index = 0
   let flat_slope = 1e3

@@ -1,33 +1,26 @@
 * witra ac_1v0: 1.0 V loop gain broken at the OTA input, zero and full load, after trim
 .options method=gear reltol=1e-4
 .include $ROOT/netlist/ldo_0v5.sp
-.include $ROOT/netlist/ldo_1v0.sp
+.include $ROOT/netlist/witra_core.sp
 .include $ROOT/benches/fixture.inc
 
-* MACRO WITH ONE LOOP OPEN
-* witra_core as drawn, with the OTA input of the 1.0 V rail brought out to inp so the
-* bench can break the loop there.
-.subckt witra_core_open vin vka vss vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 vfb inp
-xref vka vss ref_en trim0 trim1 trim2 trim3 vref vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 vout_1v0 ib_cmp1 ib_cmp2 ref
-xls1 vka vin vss en_1v0 en_h1 en_h1b lvlshift
-xls5 vka vin vss en_0v5 en_h5 en_h5b lvlshift
-xota1 vin vss inp vref gate1 en_h1 ib_ota1 ota
-xpass1 vin vss gate1 vout_1v0 en_h1 ib_pass1 pass_1v0
-xdiv1 vout_1v0 vfb vss div
-xldo5 vin vss vref vout_0v5 en_h5 ib_ota2 ib_pass2 ldo_0v5
-xpg1 vka vss vfb vtap pg_1v0 ref_en ib_cmp1 pgcmp
-xpg5 vka vss vout_0v5 vtap pg_0v5 ref_en ib_cmp2 pgcmp
-.ends witra_core_open
+* 1.0 V RAIL WITH ITS LOOP OPEN
+* ldo_1v0 as in netlist/ldo_1v0.sp, except that the OTA input is the global net loop_in.
+* lbreak closes the loop at DC, and cinj drives loop_in alone at AC.
+.global loop_in
+.subckt ldo_1v0 vin vss vref vout vfb en_h ib_ota ib_pass
+xota vin vss loop_in vref gate en_h ib_ota ota
+xpass vin vss gate vout en_h ib_pass pass_1v0
+xdiv vout vfb vss div
+lbreak vfb loop_in 1e6
+.ends ldo_1v0
 
-xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 ret inp witra_core_open
+xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 witra_core
 cready ready 0 5f
+cvin_ok vin_ok 0 5f
 cpg1 pg_1v0 0 5f
 cpg5 pg_0v5 0 5f
-
-* LOOP BREAK
-* lbreak closes the loop at DC, cinj drives inp alone at AC
-lbreak ret inp 1e6
-cinj inp ac_src 1
+cinj loop_in ac_src 1
 vac ac_src 0 dc 0 ac 1
 .include $ROOT/benches/trim_search.ctl
 
@@ -44,7 +37,7 @@ foreach load 0 500u
   end
 
   ac dec 40 1m 100meg
-  let loop = -v(ret) / v(inp)
+  let loop = -v(xdut.vfb) / v(loop_in)
 
   * LOOP MARGIN
   * A loop with negative feedback starts near 0 degrees at 1 mHz. The margin is folded into
@@ -75,7 +68,7 @@ foreach load 0 500u
 
   * GATE POLE
   * 3 dB below the gm_ota x R_z plateau of the gate response, found where it is flattest
-  let gate_db = db(v(xdut.gate1) / v(inp))
+  let gate_db = db(v(xdut.xldo1.gate) / v(loop_in))
   let n = length(frequency)
   let flat_index = 0
   let flat_slope = 1e3

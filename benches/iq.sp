@@ -6,36 +6,15 @@
 .include $STDCELLS
 .include $SEQ_NETLIST
 
-* SUPPLIES
+* SUPPLIES, TRIM, CLOCK AND RESET
 * The sequencer gets its own keep-alive source, so its current is read apart.
+.include $ROOT/benches/macro.inc
 vsup vsup 0 {vdd}
-rsup vsup vin 1
-vkasrc vka 0 {vka}
 vkalogic vka vka_logic 0
-
-* TRIM CODE FROM THE SEARCH
-vtrim0 trim0_s 0 {trim0*vka}
-vtrim1 trim1_s 0 {trim1*vka}
-vtrim2 trim2_s 0 {trim2*vka}
-vtrim3 trim3_s 0 {trim3*vka}
-rtrim0 trim0_s trim0 1k
-rtrim1 trim1_s trim1 1k
-rtrim2 trim2_s trim2 1k
-rtrim3 trim3_s trim3 1k
-
-* CLOCK, RESET AND ENABLE
-vclk clk_s 0 pulse(0 {vka} 100n 5n 5n 385.6n 781.25n)
-rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 2u 0 2.01u {vka})
-rrst rst_s rst_n 1k
 ven en_s 0 pwl(0 0 5u 0 5.01u {vka})
-ren en_s en 1k
-* vin_ok held high in place of the lockout
-vvin_ok vin_ok_s 0 {vka}
-rvin_ok vin_ok_s vin_ok 1k
 
 * MACRO
-xcore vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready pg_1v0 pg_0v5 witra_core
+xcore vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 witra_core
 xseq vka_logic 0 clk rst_n en ready vin_ok pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
 cpg power_good 0 5f
 
@@ -47,11 +26,6 @@ cpg power_good 0 5f
 vkaflop vka_flop 0 {vka}
 xflop q_flop clk vka_flop vka_flop vka_flop 0 sg13g2_dfrbpq_1
 cq_flop q_flop 0 3f
-
-* LOADS
-cout1 vout_1v0 esr1 100n
-resr1 esr1 0 50m
-cout5 vout_0v5 0 10n
 
 .control
 optran 1 1 1 0 0 0

@@ -115,6 +115,35 @@ class LoopMargin(unittest.TestCase):
         self.assertNotIn("pm_deg", figures)
 
 
+def subckt_lines(text, name):
+    """Element lines of one subcircuit, without comments and blank lines."""
+    lines = [line.strip() for line in text.splitlines()]
+    start = next(k for k, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(k for k in range(start, len(lines)) if lines[k].startswith(".ends"))
+    return [line for line in lines[start:end] if line and not line.startswith("*")]
+
+
+class OpenLoopCopies(unittest.TestCase):
+    """The ac benches carry their own copy of one rail's parent cell with the loop opened;
+    it must differ from the netlist only at the OTA input and by the break itself."""
+
+    def check(self, deck, cell, feedback):
+        with open(os.path.join(ROOT, "netlist", f"{cell}.sp")) as handle:
+            drawn = subckt_lines(handle.read(), cell)
+        with open(os.path.join(ROOT, "benches", deck)) as handle:
+            opened = subckt_lines(handle.read(), cell)
+        expected = [
+            re.sub(r"^(xota \S+ \S+) \S+ ", r"\1 loop_in ", line) for line in drawn
+        ] + [f"lbreak {feedback} loop_in 1e6"]
+        self.assertEqual(opened, expected)
+
+    def test_1v0(self):
+        self.check("ac_1v0.sp", "ldo_1v0", "vfb")
+
+    def test_0v5(self):
+        self.check("ac_0v5.sp", "ldo_0v5", "vout")
+
+
 class IncludedControl(unittest.TestCase):
     # ngspice drops 'alter x dc = $&v' inside an included file, where 'dc=$&v' works
     def test_no_spaced_assignment_from_vectors(self):

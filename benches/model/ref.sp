@@ -18,7 +18,7 @@ ven en_s 0 pwl(0 0 5u 0 5.01u {vka})
 ren en_s en 1k
 
 * REFERENCE
-xref vka 0 en trim0 trim1 trim2 trim3 vref vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ref
+xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ref
 cvref vref 0 1p
 cready ready 0 5f
 
@@ -29,6 +29,13 @@ rota2 sink ib_ota2 10k
 rpass1 sink ib_pass1 10k
 rpass2 sink ib_pass2 10k
 rbleed sink ib_bleed 10k
+
+* the over-voltage and lockout comparators' sinks, on vka through their diodes' drop
+vcmp_unused cmp_unused 0 0.7
+rcmp3 cmp_unused ib_cmp3 10k
+rcmp4 cmp_unused ib_cmp4 10k
+rcmp5 cmp_unused ib_cmp5 10k
+cvhi vhi 0 0.2p
 
 * COMPARATORS
 * Both run from the reference's own sinks and tap. The first sees a slow triangle through the
