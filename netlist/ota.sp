@@ -1,14 +1,11 @@
 .subckt ota vin vss inp inn out en_h ib
 
 * ENABLE
-* enb drives the NMOS bias clamps; the inverter draws no static current
-xminvp enb en_h vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xminvn enb en_h vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* off: pb to vin stops every PMOS, out to vin keeps the pass device off
-xmspb pb en_h vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Only the output is clamped to vin while disabled. The bias, the pair and the folding branch
+* keep running on the reference's ib, so enabling moves no internal node and neither kicks
+* vref through the pair nor pulls the gate low before the mirror has started. With the
+* reference off ib is zero and every branch is off.
 xmsout out en_h vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsbn vbn enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmsbnc vbnc enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * BIAS
 * ib enters through the PMOS diode; rp drops about 0.2 V at 1 uA to set the PMOS cascode gate
@@ -22,12 +19,19 @@ xrn vbnc vbn vss rhigh w=0.5u l=432u
 xmnb vbn vbn vss vss sg13_hv_nmos w=1.5u l=15u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 cbn vbn vss 5f
 
+* REFERENCE FILTER
+* 2 Mohm and 2 pF (4 us) between vref and this OTA's pair. The enable edges of either rail
+* couple into the pair's gate, and the capacitor takes that charge instead of the reference,
+* whose only pull-down is its 5 Mohm string.
+xrf inn innf vss rhigh w=0.5u l=735u
+xcf innf vss cap_cmim w=36.5u l=36.5u
+
 * INPUT PAIR
 * tail 3 ib; pair in separate wells tied to the tail
 * 80 um2 each (0.5 mV Vth sigma) at W/L 5. Four 5 um fingers per side for a 2-D common centroid.
 xmpt tail pb vin vin sg13_hv_pmos w=24u l=2u ng=6 ad=4.56p as=5.92p pd=25.5u ps=27.4u
 xmp1 f1 inp tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
-xmp2 f2 inn tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+xmp2 f2 innf tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 ctail tail vss 8f
 
 * FOLDING SINKS AND CASCODES
@@ -42,13 +46,12 @@ cf1 f1 vss 8f
 cf2 f2 vss 8f
 
 * PMOS MIRROR
-* 4u/2u adds about 0.6 mV of offset. L = 8 um cuts that by 3x and was left out only while the
-* dc testbench's operating point is unreliable.
-xmp5 p5 x vin vin sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmp6 p6 x vin vin sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 16u/8u, at the old 4u/2u density, cuts its share of the offset from 0.6 mV to 0.3 mV
+xmp5 p5 x vin vin sg13_hv_pmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=17.52u ps=34.72u
+xmp6 p6 x vin vin sg13_hv_pmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=17.52u ps=34.72u
 xmp7 x ib p5 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp8 out ib p6 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cx x vss 5f
+cx x vss 10f
 cout out vss 3f
 
 .ends ota

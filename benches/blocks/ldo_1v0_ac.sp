@@ -16,7 +16,7 @@ xrstr str str_sense 0 rhigh w=0.5u l=1546u
 vstr_sense str_sense 0 0
 .param istr_tt = 99.87n
 fota ib_ota 0 vstr_sense {1u / istr_tt}
-fpass ib_pass 0 vstr_sense {0.5u / istr_tt}
+bpass ib_pass 0 i = 0.5u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 0) / 0.05))
 * the 4 uA bleed sink cannot pull below vss
 bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.05))
 
@@ -36,6 +36,10 @@ fdummy ib_dummy 0 vstr_sense {1u / istr_tt}
 iload vout 0 0
 cload vout esr 100n
 resr esr 0 50m
+
+* CONVERGENCE
+* the same shunt and tolerance as the macro's fixture
+.options rshunt=1e12 vntol=1e-4
 
 .control
 optran 1 1 1 0 0 0

@@ -17,7 +17,7 @@ xrstr str str_sense 0 rhigh w=0.5u l=1546u
 vstr_sense str_sense 0 0
 .param istr_tt = 99.87n
 fota ib_ota 0 vstr_sense {1u / istr_tt}
-fpass ib_pass 0 vstr_sense {0.5u / istr_tt}
+bpass ib_pass 0 i = 0.5u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 0) / 0.05))
 * the 4 uA bleed sink cannot pull below vss
 bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.05))
 
@@ -29,6 +29,10 @@ xldo vin 0 vref vout vfb en_h ib_ota ib_pass ldo_1v0
 iload vout 0 dc 0 pwl(0 0 400u 0 400.1u 10u 600u 10u 600.1u 500u)
 cload vout esr 100n
 resr esr 0 50m
+
+* CONVERGENCE
+* the same shunt and tolerance as the macro's fixture
+.options rshunt=1e12 vntol=1e-4
 
 .options method=gear reltol=1e-4
 .control

@@ -15,3 +15,7 @@ C_z follows through R_z (about 0.2 ms) the OTA carries that difference at its mi
   microseconds after en_h, so that C_z follows the gate at once, or a precharge point between
   the light-load and full-load gate voltages with more mid-band gain. wake_rails_full_load stays
   in signoff/pending until then.
+
+## Fix
+
+The lag resistor now follows the load (loop-load-shunt.md), so C_z moves to the full-load gate voltage with a time constant of about 20 us instead of 0.2 ms, and C_z is held at its precharge through the inrush ramp (loop-inrush-hold.md). In the block wake bench at tt the full-load wake is 1.9 % low 20 us after the rail crosses 95 % and 1.5 % low 20 us later.

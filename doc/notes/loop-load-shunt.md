@@ -1,0 +1,27 @@
+# Lag resistor that follows the load
+
+Each pass cell now puts a load-controlled PMOS shunt across its lag resistor R_0. At light load R_z is R_0 (3.4 Mohm on 1.0 V, 6.8 Mohm on 0.5 V), so the mid-band gain is about 2.5x the old one, and C_z could fall to 30 pF and 12 pF. At full load the shunt brings R_z to about 0.6 Mohm and 1.5 Mohm, so the gate pole stays far above crossover and C_z follows a load step within tens of microseconds. The shunt is two PMOS back to back with a diode-connected replica at their common source, carrying I_c, a copy of the pass current (1/48000 on 1.0 V, 1/3200 on 0.5 V). A matched leg feeds 1.2 I_c back into the gate.
+
+All figures are from the schematic, block benches (`scripts/sim.sh CORNER benches/blocks/ldo_RAIL_ac.sp` and a step prototype in the run folder) unless a signoff run is named.
+
+## Single shunt referenced to the gate
+
+- Symptom: one PMOS from the gate side to C_z, its gate set by a replica whose source sat on the pass gate, gave a 56 to 70 mV dip for the 10 to 500 uA step at tt, against 31.6 mV on the landed cell.
+- Cause: when the gate falls at a load step the replica drags the control node down with it, while C_z holds the far end up. The shunt then sees a large gate-source voltage and conducts exponentially more. The OTA must sink that current, slews, and the gate cannot follow the load.
+- Fix: two devices back to back with the replica at their common source. In either direction one of them saturates at (W_shunt/W_replica) I_c, so the shunt is a small-signal conductance near I_c / U_T and a bounded current for a large swing. The dip fell to 22 mV at tt.
+
+## Replica current drawn from the gate
+
+- Symptom: OTA gain into the gate fell from 104 dB to 66 dB at zero load and 44 dB at full load (tt), and vout_1v0 sat 2.5 mV high at full load.
+- Cause: I_c leaves the gate node, and it rises as the gate falls. That is a negative conductance at the gate of about I_c / (n U_T), which turns the DC loop gain negative once it exceeds the OTA's output conductance.
+- Fix: I_c was cut to 10 nA at full load, and a second copy of the sense current, 1.2 times I_c, is fed back into the gate through a PMOS mirror. The net is a small positive conductance and a DC shift under 0.1 %.
+
+## Mirror ratio and headroom at ss
+
+- Symptom: ss at full load gave 43.9 deg with the gate pole at the crossover (103 kHz), and with the fix above vout_1v0 fell to 0.978 V at ss, 1.8 V, 500 uA.
+- Cause: the first sense mirror used a 1 um diode against 10 um outputs, whose ratio moves far over corners. Then, with the shunt's wells at vin, the replica needed more gate-source voltage than the 0.78 V gate at ss allows, so its sink went into triode and the injection leg won.
+- Fix: all mirror devices at one length, the shunt and replica in a well tied to their common source, and I_c small enough to keep the replica in weak inversion. vout_1v0 at ss, 500 uA is now 0.9994 V.
+
+## Figures
+
+`signoff sim signoff/witra.toml ac_1v0 --corner CORNER` (schematic, zero and full load): 72.1 and 68.2 deg at tt, 76.5 and 75.2 deg at ss, 68.6 and 66.3 deg at ff.
