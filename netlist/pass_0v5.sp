@@ -22,7 +22,8 @@ xmtgp gate enb rza vin sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u 
 * because in the inrush ramp cz pulls the gate back up through R_0 and limits the overshoot.
 xrz rza inner vss rhigh w=0.5u l=2500u
 * cz is an hv PMOS in accumulation (gate to vin, well at inner), 5000 um2, about 12 pF at 0.55 V.
-* The lag zero sits 6x under the light-load crossover.
+* The lag zero sits 6x under the light-load crossover. C_z stays small because a load step moves
+* the charge of C_z through the OTA, and at 36 pF the 0 to 50 uA step was still 1.2 % low after 100 us.
 xcz inner vin inner inner sg13_hv_pmos w=50u l=50u ng=5 m=2 ad=85p as=85p pd=108u ps=108u
 cinner inner vss 15f
 

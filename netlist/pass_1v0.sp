@@ -75,6 +75,9 @@ xmlimsw limiting en_h ib vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=
 xmlimoff limiting enb vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmlimip limiting_b limiting vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmlimin limiting_b limiting vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 10 Mohm holds limiting low at DC, where the starved sink alone left the operating point of
+* the whole macro failing at ss. It draws current only while the limit acts.
+xrlim limiting vss vss rhigh w=0.5u l=3676u
 climiting limiting vss 3f
 
 .ends pass_1v0
