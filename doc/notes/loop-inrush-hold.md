@@ -19,3 +19,7 @@ With C_z at 30 pF instead of 144 pF, the lag capacitor no longer rides out the w
 - Symptom: with the same switch (driven by a 1/400 copy of the pass current against the bias sink) the 0.5 V light-load wake peaked at +7.2 % (tt).
 - Cause: this rail has no current limit, so its ramp runs at the pass device's full current. At the end of the ramp C_z, pulling the gate up through R_0, is what stops the pass quickly. With C_z held away the OTA's pull-up alone was too slow.
 - Fix: no switch. The landed precharge point (0.5 uA load) is kept, which gave +1.1 % at light load and +0.2 % at full load in the block bench at tt. The whole core settles more slowly (`sim.sh tt benches/blocks/enable.sp`), because the bleed alone pulls an overshoot back down.
+
+## Re-enable with the output charged
+
+A block prototype drops en for 3 us at light load and pulls C_z to vin (no charge) while the rail is off, the worst state the precharge can leave it in. The rail then dips by 0.79 %, 0.72 % and 0.74 % on 1.0 V and 0.82 %, 0.83 % and 0.80 % on 0.5 V at tt, ss and ff, and never rises. With C_z left as the precharge leaves it, `sim.sh tt benches/blocks/enable.sp` moves the 1.0 V rail by 0.11 % and the 0.5 V rail by about 1 %.

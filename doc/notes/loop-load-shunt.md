@@ -1,6 +1,6 @@
 # Lag resistor that follows the load
 
-Each pass cell now puts a load-controlled PMOS shunt across its lag resistor R_0. At light load R_z is R_0 (3.4 Mohm on 1.0 V, 6.8 Mohm on 0.5 V), so the mid-band gain is about 2.5x the old one, and C_z could fall to 30 pF and 12 pF. At full load the shunt brings R_z to about 0.6 Mohm and 1.5 Mohm, so the gate pole stays far above crossover and C_z follows a load step within tens of microseconds. The shunt is two PMOS back to back with a diode-connected replica at their common source, carrying I_c, a copy of the pass current (1/48000 on 1.0 V, 1/3200 on 0.5 V). A matched leg feeds 1.2 I_c back into the gate.
+Each pass cell now puts a load-controlled PMOS shunt across its lag resistor R_0. At light load R_z is R_0 (3.4 Mohm on 1.0 V, 6.8 Mohm on 0.5 V), so the mid-band gain is about 2.5x the old one, and C_z could fall to 30 pF and 12 pF (144 pF and 36 pF landed). At full load the shunt brings R_z to about 0.6 Mohm and 1.5 Mohm, so the gate pole stays far above crossover and C_z follows a load step within tens of microseconds. The shunt is two PMOS back to back with a diode-connected replica at their common source, carrying I_c, a copy of the pass current (1/48000 on 1.0 V, 1/3200 on 0.5 V). A matched leg feeds 1.2 I_c back into the gate.
 
 All figures are from the schematic, block benches (`scripts/sim.sh CORNER benches/blocks/ldo_RAIL_ac.sp` and a step prototype in the run folder) unless a signoff run is named.
 
@@ -24,4 +24,15 @@ All figures are from the schematic, block benches (`scripts/sim.sh CORNER benche
 
 ## Figures
 
-`signoff sim signoff/witra.toml ac_1v0 --corner CORNER` (schematic, zero and full load): 72.1 and 68.2 deg at tt, 76.5 and 75.2 deg at ss, 68.6 and 66.3 deg at ff.
+Schematic, whole macro after trim, `signoff sim signoff/witra.toml BENCH --corner CORNER` (step_0v5 from a scratch configuration that lists benches/step_0v5.sp):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ac_1v0 margin, both loads | 68.2 to 72.1 deg | 72.9 to 75.6 deg | 65.8 to 66.5 deg |
+| ac_0v5 margin, both loads | 74.9 to 75.4 deg | 75.0 to 75.9 deg, run void (loop-0v5-gate-pole.md) | 73.5 to 74.3 deg |
+| step dip, 10 to 500 uA | 22.1 mV | 21.0 mV | 23.5 mV |
+| step error 100 us after the step / the release | 0.14 / 0.39 % | 0.63 / 0.39 % | 0.01 / 0.32 % |
+| step_0v5 dip, 0 to 50 uA | 10.1 mV | 10.0 mV | 10.8 mV |
+| step_0v5 error 100 us after the step / the release | 0.27 / 0.54 % | 0.45 / 0.60 % | 0.09 / 0.27 % |
+
+The release of the 0.5 V rail overshoots by 7 to 8 mV and only the 0.5 uA bleed pulls it back, so its error 100 us later sits near 0.5 % at every corner.
