@@ -10,6 +10,9 @@ xmsout out en_h vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u
 * BIAS
 * ib enters through the PMOS diode; rp drops about 0.2 V at 1 uA to set the PMOS cascode gate
 xmpb pb pb vin vin sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=10.72u
+* 10 Mohm across the diode carries the off-leakage of the reference's sink in power-down, where
+* the diode alone biased the tail and the leg into a 1 nA leak at 3.3 V. It takes 7 % of ib.
+xrpb vin pb vss rhigh w=0.5u l=3676u
 xrp pb ib vss rhigh w=0.5u l=68u
 cbp ib vss 3f
 * NMOS bias leg at ib/4; rn lifts vbnc by about 0.3 V at 1 uA for the folding sinks' headroom
