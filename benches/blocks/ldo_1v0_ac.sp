@@ -95,14 +95,16 @@ while k < 2
   let gate_gain = db(v(gate)/v(inp))
   let ota0 = gate_gain[0]
   echo "ota_gain_db = $&ota0"
-  * gate pole: 3 dB below the gm_ota x R_z plateau of the gate response
+  * gate pole: 3 dB below the gm_ota x R_z plateau of the gate response. The plateau is searched
+  * from a twentieth to three times the crossover only, because the OTA's feed-through leaves a
+  * valley near 80 MHz whose slope also passes through zero.
   let hg = db(v(gate)/v(inp))
   let n = length(frequency)
   let iflat = 0
   let smin = 1e3
   let j = 1
   while j < n - 1
-    if real(frequency[j]) > ugf/20
+    if (real(frequency[j]) > ugf/20) and (real(frequency[j]) < 3*ugf)
       let sj = abs(hg[j+1] - hg[j-1])
       if sj < smin
         let smin = sj

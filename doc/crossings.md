@@ -35,3 +35,16 @@ CROSSING` run each, as `make crossings` runs them.
   the slow keep-alive ramp.
 - The comparator's hysteresis leaves its 2 to 3 % window at fast_hot_low (falling trip
   -1.58 %) and at slow_mos_fast_passives (-3.11 %). The rising trip stays within 1.4 % of vtap.
+
+## Loops with the load shunt
+
+The loop benches were rerun on the load-following lag resistor (doc/notes/loop-load-shunt.md), with the same command. The table above keeps the figures of the landed loops.
+
+| Crossing | PM 1.0 V, lower / higher of both loads | PM 0.5 V, lower / higher of both loads |
+|---|---|---|
+| slow_cold | 72.26 / 75.23 deg | 75.60 / 75.95 deg |
+| fast_hot_low | 65.15 / 68.03 deg | 72.69 / 74.25 deg |
+| fast_mos_slow_passives | 63.92 / 73.28 deg | 74.66 / 75.48 deg |
+| slow_mos_fast_passives | 66.85 / 70.72 deg | 73.41 / 75.55 deg |
+
+shifter_worst runs the same loops as slow_cold at 3.3 V and was not rerun.

@@ -24,12 +24,12 @@ All figures are from the schematic, block benches (`scripts/sim.sh CORNER benche
 
 ## Figures
 
-Schematic, whole macro after trim, `signoff sim signoff/witra.toml BENCH --corner CORNER` (step_0v5 from a scratch configuration that lists benches/step_0v5.sp):
+Schematic, whole macro after trim, `signoff sim signoff/witra.toml BENCH --corner CORNER` (step_0v5 from a scratch configuration that lists benches/step_0v5.sp). The step rows at ff and the step_0v5 rows at ss and ff were run before the 10 Mohm resistor went across the OTA's bias diode, which takes 7 % of its bias:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| ac_1v0 margin, both loads | 68.2 to 72.1 deg | 72.9 to 75.6 deg | 65.8 to 66.5 deg |
-| ac_0v5 margin, both loads | 74.9 to 75.4 deg | 75.0 to 75.9 deg, run void (loop-0v5-gate-pole.md) | 73.5 to 74.3 deg |
+| ac_1v0 margin, both loads | 67.7 to 71.7 deg | 72.5 to 75.3 deg | 65.2 to 66.0 deg |
+| ac_0v5 margin, both loads | 74.9 to 75.2 deg | 75.0 to 75.9 deg before the resistor, run void (loop-0v5-gate-pole.md) | 73.0 to 74.2 deg |
 | step dip, 10 to 500 uA | 22.1 mV | 21.0 mV | 23.5 mV |
 | step error 100 us after the step / the release | 0.14 / 0.39 % | 0.63 / 0.39 % | 0.01 / 0.32 % |
 | step_0v5 dip, 0 to 50 uA | 10.1 mV | 10.0 mV | 10.8 mV |
