@@ -12,6 +12,7 @@ With C_z at 30 pF instead of 144 pF, the lag capacitor no longer rides out the w
 
 - A PMOS switch alone between the gate and R_z was nearly off at ss, 1.8 V and full load, where the gate sits at 0.78 V. The lag network was then cut and `sim.sh ss benches/blocks/ldo_1v0_ac.sp` gave 17 deg at full load. The switch is now complementary.
 - The first version also shorted the sense mirror while limiting, and put the switch at the gate end. The whole macro then failed its operating point at ss (`signoff sim signoff/witra.toml ac_1v0 --corner ss`, gmin and source stepping both failed after the trim search). Each part alone converged. The switch moved to the C_z end, where the replica current no longer comes out of C_z, and the short was dropped.
+- The full-load operating point at ss still failed once the OTA kept its bias while disabled. A 10 Mohm pull-down on limiting mended it. It also lets C_z reconnect later at the end of the ramp, and the light-load wake in the block prototype went from +0.78 % to +1.51 % at tt (+1.4 % still 20 us later, decaying at the bleed rate). This is open: a weaker pull-down, or one that acts only at DC, should recover the difference.
 - The same stand-in bench first fed the pass bias from an ideal current source, which drove the idle bias pin to -0.45 V and hid the limit detector. The block benches now model the sink with the same compliance as the bleed.
 
 ## 0.5 V rail: no hold

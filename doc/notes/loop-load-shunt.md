@@ -30,9 +30,9 @@ Schematic, whole macro after trim, `signoff sim signoff/witra.toml BENCH --corne
 |---|---|---|---|
 | ac_1v0 margin, both loads | 67.7 to 71.7 deg | 72.5 to 75.3 deg | 65.2 to 66.0 deg |
 | ac_0v5 margin, both loads | 74.9 to 75.2 deg | 75.0 to 75.9 deg before the resistor, run void (loop-0v5-gate-pole.md) | 73.0 to 74.2 deg |
-| step dip, 10 to 500 uA | 22.1 mV | 21.0 mV | 23.5 mV |
-| step error 100 us after the step / the release | 0.14 / 0.39 % | 0.63 / 0.39 % | 0.01 / 0.32 % |
-| step_0v5 dip, 0 to 50 uA | 10.1 mV | 10.0 mV | 10.8 mV |
-| step_0v5 error 100 us after the step / the release | 0.27 / 0.54 % | 0.45 / 0.60 % | 0.09 / 0.27 % |
+| step dip, 10 to 500 uA | 22.9 mV | 21.9 mV | 23.5 mV |
+| step error 100 us after the step / the release | 0.15 / 0.42 % | 0.67 / 0.43 % | 0.01 / 0.32 % |
+| step_0v5 dip, 0 to 50 uA | 11.0 mV | 10.0 mV | 10.8 mV |
+| step_0v5 error 100 us after the step / the release | 0.29 / 0.63 % | 0.45 / 0.60 % | 0.09 / 0.27 % |
 
 The release of the 0.5 V rail overshoots by 7 to 8 mV and only the 0.5 uA bleed pulls it back, so its error 100 us later sits near 0.5 % at every corner.
