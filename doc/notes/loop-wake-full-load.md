@@ -18,4 +18,4 @@ C_z follows through R_z (about 0.2 ms) the OTA carries that difference at its mi
 
 ## Fix
 
-The lag resistor now follows the load (loop-load-shunt.md), so C_z moves to the full-load gate voltage with a time constant of about 20 us instead of 0.2 ms, and C_z is held at its precharge through the inrush ramp (loop-inrush-hold.md). In the block wake bench at tt the full-load wake is 1.9 % low 20 us after the rail crosses 95 % and 1.5 % low 20 us later. `signoff sim signoff/witra.toml wake_full` (schematic) now gives 1.71 % at power_good at tt (wake-up 115.1 us) and 1.70 % at ss (144.8 us).
+The lag resistor now follows the load (loop-load-shunt.md), so C_z moves to the full-load gate voltage with a time constant of about 20 us instead of 0.2 ms, and C_z is held at its precharge through the inrush ramp (loop-inrush-hold.md). In the block wake bench at tt the full-load wake is 1.9 % low 20 us after the rail crosses 95 % and 1.5 % low 20 us later. `signoff sim signoff/witra.toml wake_full` (schematic) now gives 1.71 % at power_good at tt (wake-up 115.1 us), 1.70 % at ss (144.8 us) and 1.05 % at ff (94.8 us).
