@@ -66,14 +66,16 @@ foreach load 0 50u
   let gain = loop_db[0]
 
   * GATE POLE
-  * 3 dB below the gm_ota x R_z plateau of the gate response, found where it is flattest
+  * 3 dB below the gm_ota x R_z plateau of the gate response, found where it is flattest between
+  * a twentieth and three times the crossover, because the OTA feed-through leaves a valley near
+  * 80 MHz whose slope also passes through zero
   let gate_db = db(v(xdut.xldo5.gate) / v(loop_in))
   let n = length(frequency)
   let flat_index = 0
   let flat_slope = 1e3
   let j = 1
   while j < n - 1
-    if real(frequency[j]) > ugf / 20
+    if real(frequency[j]) > ugf / 20 & real(frequency[j]) < 3 * ugf
       let slope = abs(gate_db[j+1] - gate_db[j-1])
       if slope < flat_slope
         let flat_slope = slope
