@@ -6,12 +6,14 @@
 
 * 0.5 V RAIL WITH ITS LOOP OPEN
 * ldo_0v5 as in netlist/ldo_0v5.sp, except that the OTA input is the global net loop_in.
-* lbreak closes the loop at DC, and cinj drives loop_in alone at AC.
+* lbreak closes the loop at DC, and cinj drives loop_in alone at AC. ebuffer keeps the
+* inductor's current off the return node, which would otherwise load it below a few Hz.
 .global loop_in
 .subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass
 xota vin vss loop_in vref gate en_h ib_ota ota
 xpass vin vss gate vout en_h ib_pass pass_0v5
-lbreak vout loop_in 1e6
+ebuffer loop_return 0 vout 0 1
+lbreak loop_return loop_in 1e6
 .ends ldo_0v5
 
 xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 witra_core

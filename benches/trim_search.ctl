@@ -5,7 +5,13 @@
 * starts from the deck's nodesets: from the previous code's solution it can fall into the
 * reference's dead state. The final reset restores the run's own supplies and temperature.
 * Needs vsup, vkasrc, vrefen, ven1 and ven5 in the deck, and the trim sources on trim0..3.
-optran 1 1 1 0 0 0
+*
+* The comparators' hysteresis loops and the shifters' keepers each have a second DC state, and
+* gmin and source stepping fold where a latch flips. Where both fail, the operating point is
+* taken from a transient with the supplies ramped in 20 us and run to 1 ms, by which time the
+* lag networks (about 0.1 ms) have settled. It holds for every analysis of the deck, and each
+* deck still voids its run when vref, the reference current or a rail is out of range.
+optran 1 1 1 100n 1m 20u
 let trim_code = 0
 let trim_step = 8
 let trim_below = -1

@@ -7,6 +7,11 @@ plan added three more cases (R2-1 to R2-3). The table keeps each failing case, h
 what changed, and the run that now covers it. Where no run covers a case yet, the table says so
 and signoff/pending lists the open part.
 
+The first landing was then reviewed from transients of its netlists (L1 to L9, second table),
+and the change that answered it was planned on one page and given to a reviewer who had no part
+in it, with only the specification and that page (F1 to F6, third table). The plan was fixed
+where a finding held before anything was built.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 12 30 22
@@ -116,3 +121,149 @@ and signoff/pending lists the open part.
      - dc prints vout_0v5 in the same trimmed mismatch samples, held to 3 % by the row
        vout_0v5_mismatch.
      - dc (row vout_0v5_mismatch)
+
+
+Review of the first landing
+---------------------------
+
+Cases found in transients of the landed netlists at tt (trim code 8). The figures in the
+"covered by" column are from the schematic, each from the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - C_z of the 1.0 V rail (144 pF) is precharged by about 0.5 uA and cannot settle before
+       en_1v0, so every wake rides the 0.2 ms R_z C_z tail. The wake with both rails loaded was
+       3.55 % low at power_good at tt and 3.70 % at ss.
+     - blocks wake_rails_full_load
+     - The lag resistor follows the load: rhigh R_0 in parallel with a PMOS shunt whose
+       conductance is set by a copy of the pass current (doc/notes/loop-load-shunt.md). R_0
+       rose to 3.4 and 6.8 Mohm and C_z fell to 30 and 12 pF. C_z is held away from the lag
+       network while the 1.0 V current limit acts (doc/notes/loop-inrush-hold.md).
+     - wake_full (row wake_rails_full_load) at every corner
+   * - L2
+     - 10 to 500 uA step: 1.8 % low 100 us later; 0.5 V rail 15 mV low for 0 to 50 uA, 300 us
+       to recover. The cycle waited 300 us an edge.
+     - slow settling, CI time
+     - As L1. The cycle now reads 100 us after each edge and runs 415 us instead of 815 us.
+     - step and step_0v5 (rows settle_1v0_step, settle_1v0_release, settle_0v5_step,
+       settle_0v5_release) at every corner
+   * - L3
+     - vin ramping from 20 to 120 us after en: power_good rose with vout_1v0 at 1.040 V, which
+       peaked at 1.042 V. Reproduced before the fix by ``signoff sim signoff/witra.toml
+       vin_late --corner tt``: 3.62 % at power_good and a 4.10 % excursion.
+     - false power_good, rail out of range
+     - Input-rail lockout (uvlo and a pgcmp on vin, about 1.70 V rising): the sequencer waits
+       in REF until vin_ok, and leaves any rail state through DROP when vin_ok falls. The
+       power-good window adds an over-voltage comparator per rail at +2.5 %.
+     - vin_late (rows vin_late_pg, vin_late_range_1v0, vin_late_range_0v5) at every corner
+   * - L4
+     - en low for 3 us in ON: at the re-enable the 0.5 V rail overshot and power_good rose with
+       it at +5.0 %. Reproduced before the fix by ``signoff sim signoff/witra.toml repower
+       --corner tt``: 4.96 % at power_good, 5.24 % excursion.
+     - false power_good, rail out of range
+     - The OTA's start-up pulled the gate low for about a microsecond. The OTA now keeps its
+       bias, pair and folding branch running whenever the reference supplies bias, and en_h
+       only clamps its output to vin (doc/notes/ota-enable-kick.md). The window catches what
+       is left.
+     - repower (rows repower_pg, repower_range_1v0, repower_range_0v5) at every corner
+   * - L5
+     - Enabling the 0.5 V OTA kicked vref. The new kick bench on the landed netlists showed
+       vref between 0.06 V and 1.26 V and the other rail moving by 9 to 27 %.
+     - both rails disturbed
+     - As L4, plus an rhigh and cmim filter (2 Mohm, 2 pF) in each OTA between inn and the
+       pair.
+     - kick (rows vref_kick, rail_kick) at every corner
+   * - L6
+     - ac_1v0.sp and ac_0v5.sp folded the margin into 0 to 360 degrees, so -20 printed as 340.
+     - false pass of the margin rows
+     - Folded into -180 to 180, the loop phase at 1 mHz checked against 0, a run without a
+       crossover voided. A buffer now keeps the break inductor off the return node, which had
+       put 89 degrees on the 0.5 V loop at 1 mHz (doc/notes/ac-margin-fold.md).
+     - tests/test_decks.py: a known unstable loop prints -65.3 degrees, a stable one its
+       analytic margin
+   * - L7
+     - startup.sp printed vref at 1.2 ms as vref_at_ready when ready never rose.
+     - false pass of reference_startup
+     - A ready that never rises voids the run; may_fail is gone
+       (doc/notes/ref-startup-bench.md).
+     - startup; the fault tests/faults/ref_startup_cut.patch still fails it
+   * - L8
+     - load_step_dip and phase_margin_0v5 gave no value at ff: operating points of the trim
+       search failed.
+     - rows without a value
+     - Cause found in the circuit: the comparators' hysteresis loops and the shifters' keepers
+       each have a second DC state, and gmin and source stepping fold there. The latches are
+       wanted, so ngspice's transient operating point takes over where both fail, and every
+       deck still checks vref, the reference current and the rails
+       (doc/notes/bench-convergence.md).
+     - step and ac_0v5 at ff
+   * - L9
+     - Untrimmed 3 sigma at 1.095 V (tt) and ss at +6.3 % against a range of -10 to +8.75 %.
+     - risks vout_1v0
+     - The string steps 2.4 % per code on a geometric law centred between codes 7 and 8,
+       covering the corners plus 3 sigma of mismatch (doc/notes/ref-trim-range.md). Half a step
+       is now 12 mV on the 1.0 V rail.
+     - dc (rows trim_code_inside, trim_code_inside_mismatch)
+
+Review of the fast-settling plan
+--------------------------------
+
+Findings on the one-page plan, from hand calculation, a small-signal model fitted to the
+landed figures, and small ngspice runs on the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - F1
+     - A load knee of 30 uA takes R_z down 18x while gm_pass rises only 24 to 27x, so crossover
+       falls to the lag zero at full load: 24 to 37 degrees on the 1.0 V rail.
+     - blocks phase_margin_1v0
+     - Accepted. The shunt is sized so that R_z is about 0.6 Mohm (1.0 V) and 1.5 Mohm
+       (0.5 V) at full load, not 0.2 Mohm.
+     - ac_1v0 and ac_0v5 at zero and full load, every corner; crossings
+   * - F2
+     - The replica current leaves the gate node, an offset of 1.2 to 1.6 % at full load.
+     - risks vout_1v0
+     - Accepted. I_c is about 10 nA at full load and a matched copy of 1.2 I_c is fed back into
+       the gate, which also removes the negative conductance it caused.
+     - dc at every corner
+   * - F3
+     - The +2.0 % over-voltage window had no room for the OTA's offset, the I_c shift or a
+       release tail.
+     - risks wake_up, false power_good drops
+     - Accepted in part: vhi at +2.5 %, lv inputs. The ten mismatch samples of the
+       comparator alone trip at +2.36 to +3.03 %.
+     - cycle, repower and vin_late (power_good and the rails)
+   * - F4
+     - vka lost while ON: the enable shifters keep their state, so the rails stay enabled with
+       the reference gone.
+     - risks the supply-order sequences
+     - Not built: a sense of vka on the vin side needs a bias that exists without vka, and a
+       leakage-driven prototype released the shifter only at ff. Listed in signoff/pending.
+     - none yet
+   * - F5
+     - The filter pole of 2 Mohm and 2 pF is 40 kHz, not 40 Hz as the plan said.
+     - minor
+     - Figures corrected. The filter takes the pair's charge at the enable edge, and the OTA
+       no longer releases its branches at the enable.
+     - kick
+   * - F6
+     - A lockout shifter that resolves to out low with vka absent would turn the 10 Mohm
+       divider on.
+     - risks power-down current
+     - Accepted: the switch is driven from the complementary output, at vin in that state.
+     - benches/blocks/lvlshift.sp and uvlo.sp

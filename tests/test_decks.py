@@ -134,7 +134,7 @@ class OpenLoopCopies(unittest.TestCase):
             opened = subckt_lines(handle.read(), cell)
         expected = [
             re.sub(r"^(xota \S+ \S+) \S+ ", r"\1 loop_in ", line) for line in drawn
-        ] + [f"lbreak {feedback} loop_in 1e6"]
+        ] + [f"ebuffer loop_return 0 {feedback} 0 1", "lbreak loop_return loop_in 1e6"]
         self.assertEqual(opened, expected)
 
     def test_1v0(self):

@@ -78,5 +78,17 @@ ss and ff on a copy of the macro with witra_core wired to the vhi ports, /work/r
 | ac_0v5 | | | none, the trial at code 10 fails |
 
 The ff failures moved from code 11 to codes 10 and 12 with the new string, and now void dc at
-ff as well. The fix belongs to the latches in pgcmp and lvlshift, which need a hysteresis or
-keeper that does not fold under gmin and source stepping.
+ff as well. The power-good window and the lockout then added two more hysteresis loops (ovcmp)
+and one more shifter, so the macro holds eight latches.
+
+### Fix
+
+The cause is a second DC state, the latches' own, and the latches are wanted. We therefore keep
+the circuit and let ngspice's transient operating point take over where gmin and source
+stepping both fail: benches/trim_search.ctl sets `optran 1 1 1 100n 1m 20u`, which ramps the
+supplies in 20 us and runs to 1 ms, long past the lag networks' 0.1 ms. The latches then settle
+the way they do at power-up. A transient that ends short of DC would be a false operating
+point, so every deck still voids its run when vref, the reference current or an enabled rail
+is out of range, and the trim search stops at any trial without an operating point. With it,
+`signoff sim signoff/witra.toml ac_0v5 --corner ff` gives 72.8 deg at code 9 (schematic), where
+the fresh solve had failed at code 10.
