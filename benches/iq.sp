@@ -30,25 +30,34 @@ cq_flop q_flop 0 3f
 .control
 optran 1 1 1 0 0 0
 save v(power_good) v(vout_1v0) v(vout_0v5) v(q_flop) i(vsup) i(vkasrc) i(vkalogic) i(vkaflop)
-tran 250n 200u
+tran 250n 560u
 meas tran t_pg when v(power_good)=$VKAHALF rise=1
-meas tran v1_end find v(vout_1v0) at=200u
-meas tran v5_end find v(vout_0v5) at=200u
+meas tran v1_end find v(vout_1v0) at=560u
+meas tran v5_end find v(vout_0v5) at=560u
 let iin = -i(vsup)
 let ika_all = -i(vkasrc)
 let ika_logic = i(vkalogic)
-* 50 whole clock periods after power_good
-meas tran i_vin avg iin from=160.0000u to=199.0625u
-meas tran i_vka_all avg ika_all from=160.0000u to=199.0625u
-meas tran i_vka_logic avg ika_logic from=160.0000u to=199.0625u
-meas tran i_vka_flop avg i(vkaflop) from=160.0000u to=199.0625u
-meas tran q_flop_low min v(q_flop) from=160.0000u to=199.0625u
+* 50 whole clock periods, long after power_good, once a light-load overshoot has bled off
+meas tran i_vin avg iin from=520.0000u to=559.0625u
+meas tran i_vka_all avg ika_all from=520.0000u to=559.0625u
+meas tran i_vka_logic avg ika_logic from=520.0000u to=559.0625u
+meas tran i_vka_flop avg i(vkaflop) from=520.0000u to=559.0625u
+meas tran q_flop_low min v(q_flop) from=520.0000u to=559.0625u
 if q_flop_low < $VKAHALF
   echo "ERROR: the stand-in flop lost its state, Q at $&q_flop_low V"
   quit 1
 end
-if t_pg > 155u
+if t_pg > 510u
   echo "ERROR: power_good rose too late for the averaging window"
+  quit 1
+end
+* A rail still drifting is still coming off an overshoot with its pass device off, so the
+* reading would leave out its bleed and divider current.
+meas tran v1_start find v(vout_1v0) at=520u
+meas tran v5_start find v(vout_0v5) at=520u
+let drift = max(abs(v1_end - v1_start), abs(v5_end - v5_start))
+if drift > 0.5m
+  echo "ERROR: a rail drifts by $&drift V in the averaging window"
   quit 1
 end
 if v1_end < 0.9 | v1_end > 1.1 | v5_end < 0.45 | v5_end > 0.55

@@ -1,5 +1,5 @@
 * witra vin_late: enable first, then the input rail ramps up
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp
@@ -25,6 +25,8 @@ rout5 vout_0v5 0 1meg
 
 .control
 optran 1 1 1 0 0 0
+* reltol stays at 1e-4 here. At 1e-3 the tt run stopped with 'timestep too small' at node vin as
+* the 0.5 V rail finished its ramp on the freshly risen input rail.
 save v(en) v(vin) v(power_good) v(vout_1v0) v(vout_0v5) i(vsup)
 tran 250n 380u
 

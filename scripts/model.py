@@ -23,6 +23,7 @@ WAKE_LOAD_A = 0.0
 RAMP_LOW = 0.1
 RAMP_HIGH = 0.7
 TAIL_FRACTION = 0.3
+NO_TAIL_S = 1e-9  # settling time constant of a rail that overshoots at the knee
 
 WAKE_LIMIT_US = 200.0
 RAIL_LIMIT_PCT = 3.0
@@ -76,11 +77,15 @@ def rail_parameters(raw, rail, cap_f, load_a):
     """
     final = single(raw, f"raw_v{rail}_end")
     knee = single(raw, f"raw_v{rail}_knee")
-    if not RAMP_HIGH * final < knee < final:
-        raise BenchError(f"rail v{rail} knee {knee} V outside {RAMP_HIGH} to 1 of {final} V")
-    times = [(name, single(raw, f"raw_t{rail}_{name}")) for name in ("en", "h", "10", "70", "knee", "tail")]
+    if not RAMP_HIGH * final < knee:
+        raise BenchError(f"rail v{rail} knee {knee} V under {RAMP_HIGH} of {final} V")
+    # A rail that is at or above its final value at the knee overshoots, and the model takes it
+    # as a ramp straight to the final value, with no tail.
+    overshoot = knee >= final
+    names = ("en", "h", "10", "70", "knee") + (() if overshoot else ("tail",))
+    times = [(name, single(raw, f"raw_t{rail}_{name}")) for name in names]
     ordered(times)
-    t_en, t_shifted, t_low, t_high, t_knee, t_tail = (value for _, value in times)
+    t_en, t_shifted, t_low, t_high, t_knee = (value for _, value in times[:5])
     slope = (RAMP_HIGH - RAMP_LOW) * final / (t_high - t_low)
     start = t_low - RAMP_LOW * final / slope - t_shifted
     if start < 0:
@@ -90,8 +95,9 @@ def rail_parameters(raw, rail, cap_f, load_a):
         f"SHIFT_DELAY_{name[5:]}_S": t_shifted - t_en,
         f"{name}_START_S": start,
         f"{name}_CHARGE_A": slope * cap_f,
-        f"{name}_KNEE_V": knee,
-        f"{name}_TAU_S": (t_tail - t_knee) / math.log(1 / (1 - TAIL_FRACTION)),
+        f"{name}_KNEE_V": min(knee, final),
+        f"{name}_TAU_S": NO_TAIL_S if overshoot
+        else (times[5][1] - t_knee) / math.log(1 / (1 - TAIL_FRACTION)),
         f"{name}_FINAL_V": final,
         f"{name}_CAP_F": cap_f,
         f"{name}_LOAD_A": load_a,

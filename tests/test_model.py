@@ -119,9 +119,16 @@ class RailParameters(unittest.TestCase):
         with self.assertRaises(BenchError):
             model.rail_parameters(raw, 1, 100e-9, 0.0)
 
-    def test_knee_above_final_fails(self):
+    def test_knee_above_final_has_no_tail(self):
+        raw = rail_raw(knee=1.02)
+        del raw["raw_t1_tail"]
+        params = model.rail_parameters(raw, 1, 100e-9, 0.0)
+        self.assertEqual(params["RAIL_1V0_KNEE_V"], 1.0)
+        self.assertEqual(params["RAIL_1V0_TAU_S"], model.NO_TAIL_S)
+
+    def test_knee_below_ramp_fails(self):
         with self.assertRaises(BenchError):
-            model.rail_parameters(rail_raw(knee=1.02), 1, 100e-9, 0.0)
+            model.rail_parameters(rail_raw(knee=0.6), 1, 100e-9, 0.0)
 
     def test_rise_before_shifter_fails(self):
         raw = rail_raw()

@@ -93,8 +93,11 @@ let slope1 = deriv(v(vout_1v0))
 let level = 0.3 * v1_end / (t1_70 - t1_10)
 meas tran t1_knee when slope1=$&level fall=1 from=$&t1_70
 meas tran v1_knee find v(vout_1v0) at=$&t1_knee
-let level = v1_knee + 0.3 * (v1_end - v1_knee)
-meas tran t1_tail when v(vout_1v0)=$&level rise=1 from=$&t1_knee
+* A rail that reaches its final value at the knee overshoots and has no tail to fit.
+if v1_knee < v1_end
+  let level = v1_knee + 0.3 * (v1_end - v1_knee)
+  meas tran t1_tail when v(vout_1v0)=$&level rise=1 from=$&t1_knee
+end
 
 let t5_10 = -1
 let t5_70 = -1
@@ -109,8 +112,11 @@ let slope5 = deriv(v(vout_0v5))
 let level = 0.3 * v5_end / (t5_70 - t5_10)
 meas tran t5_knee when slope5=$&level fall=1 from=$&t5_70
 meas tran v5_knee find v(vout_0v5) at=$&t5_knee
-let level = v5_knee + 0.3 * (v5_end - v5_knee)
-meas tran t5_tail when v(vout_0v5)=$&level rise=1 from=$&t5_knee
+* A rail that reaches its final value at the knee overshoots and has no tail to fit.
+if v5_knee < v5_end
+  let level = v5_knee + 0.3 * (v5_end - v5_knee)
+  meas tran t5_tail when v(vout_0v5)=$&level rise=1 from=$&t5_knee
+end
 
 echo "raw_v1_end = $&v1_end"
 echo "raw_v5_end = $&v5_end"
