@@ -6,8 +6,17 @@ input rail (vin, 1.8 to 3.3 V): 1.0 V at up to 500 uA for a switched logic domai
 up to 50 uA for analog loads. A small sequencer on vka, written in SystemVerilog, wakes the
 reference and the rails in order and reports power_good.
 
-Both rails share the one nanopower reference. The 1.0 V rail is trimmed to 1.000 V, and the
-0.5 V rail follows the same vref with unity feedback, so one 4-bit code sets both.
+Both rails share the one nanopower reference. The 1.0 V rail is trimmed to 1.000 V within half
+a 2.4 % step, and the 0.5 V rail follows the same vref with unity feedback, so one 4-bit code
+sets both. Each OTA takes vref through its own RC filter and keeps its bias running whenever the
+reference is on, so enabling one rail does not move the other. Each loop's lag resistor is
+shunted by a PMOS channel whose conductance follows a copy of the load current, so the lag
+network settles in tens of microseconds at full load and keeps a low zero at light load.
+
+power_good is truthful in either order of the supplies and the enable: each rail's power-good
+is a window (above 95 % and below 102.5 % of its target, against taps of the reference string),
+and an undervoltage lockout on vin (about 1.70 V rising) holds the sequencer in its REF state,
+or takes the rails down through its DROP state, while the input rail is too low.
 
 ```
  vka ──┬──────────────┬──────────────────────┐
@@ -84,16 +93,16 @@ co-simulated sequencer, and cycle and wake_full run 1,000 and 330 cycles at ever
 | en | input | vka | wake when high, orderly power-down when low |
 | clk | input | vka | 1.28 MHz clock |
 | rst_n | input | vka | asynchronous reset, active low |
-| trim[3:0] | input | vka | static reference trim, code 8 is nominal |
-| power_good | output | vka | both rails within 3 % after the settling count |
+| trim[3:0] | input | vka | static reference trim, 2.4 % a code; the typical part sits between codes 7 and 8 |
+| power_good | output | vka | both rails inside their power-good window after the settling count, and vin above the lockout |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit per block: leaves ref, ota, pass_1v0, pass_0v5, div, pgcmp, lvlshift; parents ldo_1v0, ldo_0v5, witra_core, witra; the sequencer's co-simulation wrapper |
+| netlist/ | one hand-written SPICE subcircuit per block: leaves ref, ota, pass_1v0, pass_0v5, div, pgcmp, ovcmp, pgwin, uvlo, lvlshift; parents ldo_1v0, ldo_0v5, witra_core, witra; the sequencer's co-simulation wrapper |
 | rtl/ | witra_seq.sv and its one-vector shell for Verilator |
-| benches/ | the ngspice testbenches that signoff runs, the shared fixture and trim search; benches/blocks/ holds the block benches used while designing |
+| benches/ | the ngspice testbenches that signoff runs, the shared fixtures (fixture.inc for operating-point benches, macro.inc for whole-macro transients) and the trim search; benches/blocks/ holds the block benches used while designing |
 | scripts/ | benchrun.py, the command benches (trim search, then a whole-macro transient) |
 | signoff/ | witra.toml, the locked limits it includes, and the pending list |
 | tests/ | unit tests of the project's own measurement code, the sequencer testbench, planted faults, test cases |
@@ -109,13 +118,13 @@ Verilog, Yosys and signoff. The kit is found through PDK_ROOT (default /opt/pdk)
 | `make test` | unit tests, sequencer build and testbench, then `signoff run` on every configuration in signoff/ |
 | `make sim CORNER=ss TEMP=0` | the whole macro through enable, wake-up, load steps and power-down, with the sequencer co-simulated through Verilator |
 | `make ac RAIL=1v0` | breaks that rail's loop at the OTA input and prints gain, crossover, gate pole and phase margin |
-| `make seq` | the sequencer testbench in Icarus Verilog |
-| `make seq-flow` | the stock OpenROAD flow on the sequencer, with its routing and slack figures |
+| `make seq` | the sequencer testbench in Icarus Verilog, then the stock OpenROAD flow |
+| `make seq-flow` | the stock OpenROAD flow on the sequencer alone, with its routing and slack figures |
 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and
 `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md).
 `make model-check` and `make sweep-temp` run the real-number model (model/witra_model.sv), and
-`make plots` remakes the datasheet's plot. The datasheet is doc/datasheet.md, the design review
+`make plots` remakes the datasheet's plot, and installs matplotlib from PyPI first where it is missing. The datasheet is doc/datasheet.md, the design review
 doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
 
 `signoff` is a tool the project needs: it runs the benches at the typical, slow and fast corners
