@@ -62,28 +62,40 @@ on the 1.0 V rail, and the typical part trims to 0.988 V.
 
 ## Regulators
 
-Each pass gate is shunted to vin by a lag network (rhigh R_z in series with an hv PMOS
-accumulation capacitor C_z). Above the lag zero the OTA's gain is gm x R_z, which sets the
-crossover, and the gate follows vin there, which helps line regulation and PSRR. C_z is
-precharged from a replica while the reference runs and the rail is still off, so a light-load
-wake has no slow tail. A replica current limit on pass_1v0 holds the wake current near 3 mA.
+Each pass gate is shunted to vin by a lag network: rhigh R_0 in series with an hv PMOS
+accumulation capacitor C_z. Above the lag zero the OTA's gain is gm x R_z, which sets the
+crossover, and the gate follows vin there, which helps line regulation and PSRR. Two PMOS back
+to back across R_0, biased from a copy of the pass current, bring R_z down as the load rises,
+so the gate pole stays above crossover at full load while R_0 keeps a high mid-band gain at
+light load, and C_z follows a load step within tens of microseconds (doc/notes/loop-load-shunt.md).
+C_z is precharged from a replica while the reference runs and the rail is still off. A replica
+current limit on pass_1v0 holds the wake current near 3 mA, and C_z is held off the lag network
+while it acts (doc/notes/loop-inrush-hold.md). Each OTA keeps its bias running whenever the
+reference is on and takes vref through its own 2 Mohm and 2 pF filter, so an enable moves
+neither vref nor the other rail (doc/notes/ota-enable-kick.md).
 
-| Figure (block benches) | 1.0 V | 0.5 V |
+| Cell figure | 1.0 V | 0.5 V |
 |---|---|---|
-| phase margin at zero / full load, tt | 69.5 / 80.0 deg | 70.4 / 80.3 deg |
-| phase margin at zero / full load, ss | 74.1 / 76.0 deg | 74.7 / 76.8 deg |
-| phase margin at zero / full load, ff | 62.0 / 83.5 deg | 63.3 / 83.7 deg |
-| gate pole over full-load crossover, tt / ss / ff | 6.5 / 4.3 / 12 | 6.9 / 4.8 / 13 |
-| R_z | 1.36 Mohm | 2.56 Mohm |
-| C_z | about 144 pF, 60,000 um2 | about 36 pF, 15,000 um2 |
-| OTA current from vin, tt | 5.0 uA | 2.5 uA |
-| OTA DC gain, worst corner (ff) | 81 dB | 76 dB |
+| R_0 | 3.4 Mohm | 6.8 Mohm |
+| R_z at full load, with the shunt | about 0.6 Mohm | about 1.5 Mohm |
+| C_z | about 30 pF, 12,500 um2 | about 12 pF, 5,000 um2 |
+| shunt control current I_c at full load | 10 nA (pass / 48000) | pass / 3200 |
+| reference filter | 2 Mohm, 2 pF cmim (1,330 um2) | same |
 
-These come from `scripts/sim.sh CORNER benches/blocks/ldo_1v0_ac.sp` and `ldo_0v5_ac.sp`, where
-bench sources stand in for the reference and its sinks. The whole-macro figures, with the real
-reference, are in the sign-off table.
+The whole-macro figures (margins, steps, wake) are in the sign-off table in the README.
 
-## Power-good comparators and level shifters
+The light-load wake still overshoots: the block benches give +1.6 % on the 1.0 V rail and
++2.35 to +3.01 % on the 0.5 V rail, which only the bleeds pull back. With the power-good window
+this delays power_good at vin 2.0 V and is a listed miss at ss when vin arrives late
+(doc/notes/loop-wake-overshoot.md).
+
+## Power-good window, lockout and level shifters
+
+Each rail's pg is pgwin(above, over): pgcmp trips rising at 95 % against vtap, and ovcmp at
++2.5 % against vhi, a tap above vref on the reference string. The lockout compares a switched
+10.7 Mohm divider on vin against vtap with a pgcmp and gives vin_ok near 1.70 V rising. Their
+figures over corners and crossings are in doc/notes/pg-window-lockout.md and
+doc/notes/ovcmp-offset.md. The tables below are for pgcmp and the level shifter.
 
 | Figure (block benches, schematic) | tt | ss | ff |
 |---|---|---|---|
@@ -103,12 +115,13 @@ is only 1.7 % below vtap, outside the intended 2 to 3 %. The level shifter also 
 |---|---|---|
 | testbench failures | 0 | `make seq` |
 | unknown outputs after reset | 0 | `make seq` |
-| cells after synthesis (typical Liberty) | 102, 21 of them flops | `make seq-cells` |
-| route violations | 0 | `make seq-flow` (layout of the sequencer alone) |
-| setup slack, slow / fast corner, 5 % derate | 623.7 / 624.4 ns | `make seq-flow` |
-| hold slack, slow / fast corner, 5 % derate | 0.371 / 0.117 ns | `make seq-flow` |
+| flops after synthesis (typical Liberty) | 23 | `make seq-cells` |
+| route violations | 0 | `signoff sim signoff/witra.toml flow` (layout of the sequencer alone) |
+| worst setup slack, slow corner, 5 % derate | 623.29 ns | same |
+| worst hold slack, fast corner, 5 % derate | 0.126 ns | same |
 
 ## Area
 
-The core is not drawn yet, so no area is reported. The two lag capacitors alone take about
-75,000 um2 of hv PMOS gate area.
+The core is not drawn yet, so no area is reported. The two lag capacitors take about
+17,500 um2 of hv PMOS gate area (75,000 um2 in the first landing), and the two reference
+filters about 2,700 um2 of cmim.
