@@ -46,9 +46,9 @@ where a finding held before anything was built.
      - risks vout_1v0 at ss and ff
      - The trim step is set from the measured untrimmed spread plus 3 sigma of mismatch, so that
        no corner or sample ends on code 0 or 15.
-     - dc prints trim_code and vout_untrimmed. The step (1.25 %) is not yet set from the
-       measured spread: at ss the search lands on code 3, so three sigma of mismatch there would
-       reach code 0. Listed in signoff/pending
+     - dc prints trim_code and vout_untrimmed; rows trim_code_inside and
+       trim_code_inside_mismatch hold the code to 1..14 at every corner and sample (step of
+       2.4 %, case L9)
    * - DR5
      - cycle at ff, light-load wake: C_z is empty after power-down and the lag tail leaves the
        1.0 V rail 1 to 4 % low at power_good.
@@ -66,9 +66,11 @@ where a finding held before anything was built.
      - A failed operating point turns into a short transient, or the reference sits in its
        zero-current state, and iq, line and psrr read false passes.
      - risks false passes
-     - The transient fallback is switched off (``optran 1 1 1 0 0 0``) and every deck voids
-       its run when vref, the reference current or an enabled rail is out of range. A planted
-       fault cuts the start-up branch.
+     - Every deck voids its run when vref, the reference current or an enabled rail is out of
+       range. A planted fault cuts the start-up branch. The transient fallback was switched off
+       (``optran 1 1 1 0 0 0``) and is now allowed only in the operating-point benches, where
+       the latches fold gmin and source stepping (case L8); it runs to 1 ms, past every settling
+       time, and the same range checks apply.
      - the fault tests/faults/ref_startup_cut.patch on startup; tests/cases/nonconvergent.sp
        must give no figure (tests/test_decks.py)
    * - DR8
@@ -83,8 +85,11 @@ where a finding held before anything was built.
      - quiescent figure low by about 1 uA
      - iq runs witra_seq as its synthesised netlist on the kit's standard-cell SPICE and prints
        the analog and logic parts beside their sum.
-     - iq prints iq_analog_ua, iq_logic_ua and iq_ua, but with the sequencer co-simulated: its
-       synthesised netlist stops in ngspice with 'timestep too small'. Listed in signoff/pending
+     - iq prints iq_analog_ua, iq_logic_ua and iq_ua with the sequencer co-simulated, plus a
+       measured stand-in for the flops' clock current (one kit flop on the bench clock times the
+       23 flops of the netlist). Three recorded attempts at the synthesised netlist in iq
+       (doc/notes/seq-cells-timestep.md) stopped with 'timestep too small'. Listed in
+       signoff/pending
    * - DR10
      - The CPU table left out the faults, the drawn core and the build.
      - CI time at risk
