@@ -48,3 +48,25 @@ The loop benches were rerun on the load-following lag resistor (doc/notes/loop-l
 | slow_mos_fast_passives | 66.85 / 70.72 deg | 73.41 / 75.55 deg |
 
 shifter_worst runs the same loops as slow_cold at 3.3 V and was not rerun.
+
+## Whole macro at the supply ends
+
+The locked corners run slow MOS at 1.8 V and fast MOS at 3.3 V. `make crossings` also runs the
+whole-macro cycle (wake at light load, both load steps, power-down, with the co-simulated
+sequencer) at the two pairings they leave out. Figures are from the schematic, `signoff sim
+crossings/witra.toml cycle --corner CROSSING -j 1`.
+
+| Crossing | MOS, passives | vin, vka, temperature | Trim code | Wake-up | Rails at power_good | Settled error | Peak input current |
+|---|---|---|---|---|---|---|---|
+| fast_hot_low_vka | ff, bcs | 1.8 V, 1.26 V, 70 C | 9 | 135.4 us | 1.00 % | 1.32 % | 4.53 mA |
+| slow_cold_high | ss, wcs | 3.3 V, 1.14 V, 0 C | 5 | 142.4 us | 2.34 % | 1.98 % | 3.05 mA |
+
+- slow_cold_high gave no value from the deck as CI runs it: the initial operating point of the
+  transient (everything off, en low) failed in gmin and source stepping, the same latch folding
+  as in doc/notes/bench-convergence.md. The figures above come from a copy of that deck with the
+  transient operating point allowed (`optran 1 1 1 100n 1m 20u`), which then ran through. The
+  whole-macro decks still switch that fallback off, so this case stays listed in
+  signoff/pending.
+- Both rails sit above nominal at power_good at slow_cold_high (+2.16 % and +2.34 %) because of
+  the light-load wake overshoot (doc/notes/loop-wake-overshoot.md). They stay inside 3 % and
+  inside the power-good window.
