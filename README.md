@@ -39,47 +39,62 @@ or takes the rails down through its DROP state, while the input rail is too low.
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from
-the schematic (junction areas and estimated wire loads, no layout yet) in one `signoff run
-signoff/witra.toml` through `.ci/run` in a clean clone of this repository (commit ab39c0e,
-whose files differ from this one only in the pending list and the documents).
+the schematic (junction areas and estimated wire loads, no layout yet). Figures marked (CI)
+are from the `.ci/run` of commit 2c7f5ab in a clean clone; that run was still going when these
+files were last committed, so the rows marked (sim) come from `signoff sim signoff/witra.toml
+BENCH --corner CORNER` runs of the same netlists instead. The commits after 2c7f5ab change the
+pending list, the documents, the benches' time limits and the planted fault.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, settled error of either rail | at most 3 % | 1.02 % | tt |
-| function, settled error of either rail | at most 3 % | 1.90 % | ss |
-| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.993 to 1.004 V | ss |
-| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.993 to 1.008 V | tt |
-| line_regulation | at most 10 mV/V | 0.013 mV/V | ff |
-| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 26.8 mV at tt, 23.6 mV at ss; no value at ff (pending) | |
-| phase_margin_1v0, zero and full load | at least 55 deg | 62.7 deg | ff |
-| phase_margin_0v5, zero and full load | at least 55 deg | 70.7 deg at tt, 74.7 deg at ss; no value at ff (pending) | |
-| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.452 to 0.530 V | tt, ss |
-| wake_up, en to power_good | at most 200 us | 167.4 us | ss |
-| wake_rails, error at power_good | at most 3 % | 1.99 % | ss |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.7 uA | tt |
-| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 38.5 pA | tt |
-| model_wake_up, model against transistors | at most 10 % | 7.56 % (4.42 % at tt, 3.73 % at ss) | ff |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus |
-| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.7 ns, 0.117 ns | sequencer layout, slow and fast corners |
-| wake_inrush (stretch) | at most 5 mA | 5.28 mA, missed | ff |
-| psrr at 100 kHz (stretch) | at least 40 dB | 48.5 dB | ss, full load |
-| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.004 V mean, 30 mV sigma | tt |
+| function_tt, settled error of either rail | at most 3 % | 2.43 % (CI) | tt |
+| function, settled error of either rail | at most 3 % | 2.52 % (CI) | ss |
+| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.984 to 1.014 V (CI) | ff, tt |
+| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.989 to 1.012 V (CI) | tt |
+| line_regulation | at most 10 mV/V | 0.18 mV/V (CI) | ss |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.5 mV (CI) | ff |
+| phase_margin_1v0, zero and full load | at least 55 deg | 64.9 deg (CI) | ff |
+| phase_margin_0v5, zero and full load | at least 55 deg | 72.8 deg (CI) | ff |
+| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.458 to 0.546 V (CI) | tt, ss |
+| wake_up, en to power_good | at most 200 us | 140.1 us (CI) | ss |
+| wake_rails, error at power_good | at most 3 % | 2.90 % (CI) | ss |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | not yet measured on this design (the averaging window moved to 520 us) | tt |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 49.8 pA (CI) | tt |
+| model_wake_up, model against transistors | at most 10 % | 6.82 % at ff, 2.05 % at tt (CI) | ff |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 (CI) | Icarus |
+| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns (CI) | sequencer layout, slow and fast corners |
+| wake_inrush (stretch) | at most 5 mA | 4.70 mA (CI) | ff |
+| psrr at 100 kHz (stretch) | at least 40 dB | 48.5 dB (CI) | ss, full load |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.017 V mean, 29 mV sigma, 1.104 V at +3 sigma, missed (CI) | tt |
 
 The project's own rows add cases from the design reviews:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.495 to 0.503 V | tt |
-| vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV | ff |
-| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles | tt |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 161.2 us | ss |
-| wake_up_full_load | at most 200 us | 173.7 us | ss |
-| wake_rails_full_load | at most 3 % | 3.70 %, missed (pending) | ss |
+| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.492 to 0.506 V (CI) | tt |
+| vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV (CI) | ff |
+| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles (CI) | tt |
+| trim_code_inside, with mismatch | codes 1 to 14 | codes 5 to 9 (CI) | ss, tt samples |
+| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % (CI) | ss, tt |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.68 % (CI) | ss |
+| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (sim) | ff |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 112.0 us at tt (CI) | tt |
+| wake_up_full_load | at most 200 us | 145.6 us (sim) | ss |
+| wake_rails_full_load | at most 3 % | 2.90 % (sim) | tt |
+| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (sim); tt not yet measured at reltol 1e-4 | ss |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.77 %, 4.81 % at ss, missed (sim, pending) | ss |
+| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.30 % (sim) | tt |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.11 %, 1.68 % (sim) | tt, ss |
 
 Every row that is still missed or gave no value stands in signoff/pending with its figures and
-the reason. The clean-clone run took about an hour on 8 cores (its spec check 41 minutes), over the 30 minutes the
-specification aims at: each whole-macro transient costs about 1.7 s of CPU per clock cycle of the
-co-simulated sequencer, and cycle and wake_full run 1,000 and 330 cycles at every corner.
+the reason. The landed design's clean-clone run took about an hour. This design's run adds the
+late-input, repower and kick benches and a 560 us quiescent-current run, and had been going for
+56 minutes with the long whole-macro benches still to come when these files were last written,
+so its wall time is not yet known and is expected past the 30 minutes the specification aims
+at. The longest benches are the whole-macro transients with the co-simulated sequencer (about
+1.5 s of CPU per 1.28 MHz clock cycle): vin_late (380 us at reltol 1e-4), repower (420 us) and
+cycle (415 us) at each corner, and iq (560 us) at tt. The longest fault is the model-moving one,
+which reruns the model bench at every corner.
 
 ## Ports
 
