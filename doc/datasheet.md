@@ -12,10 +12,12 @@ estimated wire loads. The run that made each figure is named beside it.
 ## Sign-off figures
 
 The figures of every row of the specification, worst over the locked corners, are in the
-README's results table, from one clean-clone `signoff run signoff/witra.toml`. The main ones at
-the typical corner: wake-up 123.7 us from en to power_good, quiescent current 15.7 uA at 2.0 V,
-power-down current 38.5 pA at 3.3 V, phase margin 69.8 and 70.7 degrees at zero load on the
-1.0 V and 0.5 V loops, and a 26.8 mV dip for the 10 to 500 uA step.
+README's results table, from the clean-clone run of commit 2c7f5ab and, where that run had not
+finished, from `signoff sim` runs of the same netlists. The main ones at the typical corner
+(schematic): wake-up 114.3 us from en to power_good with both rails within 0.61 %, phase
+margins of 67.5 and 74.8 degrees at zero load on the 1.0 V and 0.5 V loops, a 23.1 mV dip for
+the 10 to 500 uA step with the rail within 0.15 % of its final value 100 us later, and a
+power-down current of 49.8 pA at 3.3 V.
 
 ## Reference
 
