@@ -24,6 +24,7 @@ RAMP_LOW = 0.1
 RAMP_HIGH = 0.7
 TAIL_FRACTION = 0.3
 NO_TAIL_S = 1e-9  # settling time constant of a rail that overshoots at the knee
+OVERSHOOT_V = 1e-4  # peak over the final value that counts as an overshoot, as in rails.sp
 
 WAKE_LIMIT_US = 200.0
 RAIL_LIMIT_PCT = 3.0
@@ -79,9 +80,9 @@ def rail_parameters(raw, rail, cap_f, load_a):
     knee = single(raw, f"raw_v{rail}_knee")
     if not RAMP_HIGH * final < knee:
         raise BenchError(f"rail v{rail} knee {knee} V under {RAMP_HIGH} of {final} V")
-    # A rail that is at or above its final value at the knee overshoots, and the model takes it
-    # as a ramp straight to the final value, with no tail.
-    overshoot = knee >= final
+    # A rail that is at or above its final value at the knee, or rises past it afterwards,
+    # overshoots, and the model takes it as a ramp straight to the final value, with no tail.
+    overshoot = knee >= final or single(raw, f"raw_v{rail}_peak") > final + OVERSHOOT_V
     names = ("en", "h", "10", "70", "knee") + (() if overshoot else ("tail",))
     times = [(name, single(raw, f"raw_t{rail}_{name}")) for name in names]
     ordered(times)

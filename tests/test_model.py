@@ -34,7 +34,8 @@ def ref_raw():
     }
 
 
-def rail_raw(final=1.0, cap=100e-9, charge=2.5e-3, shifted=40.002e-6, start=4e-6, knee=0.96, tau=20e-6):
+def rail_raw(final=1.0, cap=100e-9, charge=2.5e-3, shifted=40.002e-6, start=4e-6, knee=0.96, tau=20e-6,
+             peak=None):
     """Crossings of an ideal rail that follows the model's own equations."""
     slope = charge / cap
     ramp = shifted + start
@@ -49,6 +50,7 @@ def rail_raw(final=1.0, cap=100e-9, charge=2.5e-3, shifted=40.002e-6, start=4e-6
         "raw_t1_70": [ramp + 0.7 * final / slope],
         "raw_t1_knee": [t_knee],
         "raw_t1_tail": [t_knee + tau * math.log(1 / 0.7)],
+        "raw_v1_peak": [final if peak is None else peak],
     }
 
 
@@ -125,6 +127,20 @@ class RailParameters(unittest.TestCase):
         params = model.rail_parameters(raw, 1, 100e-9, 0.0)
         self.assertEqual(params["RAIL_1V0_KNEE_V"], 1.0)
         self.assertEqual(params["RAIL_1V0_TAU_S"], model.NO_TAIL_S)
+
+    def test_peak_after_knee_has_no_tail(self):
+        # knee under the final value, but the rail rises 2 mV past it before it settles
+        raw = rail_raw(knee=0.98, peak=1.002)
+        raw["raw_t1_tail"] = [-1.0]
+        params = model.rail_parameters(raw, 1, 100e-9, 0.0)
+        self.assertEqual(params["RAIL_1V0_KNEE_V"], 0.98)
+        self.assertEqual(params["RAIL_1V0_TAU_S"], model.NO_TAIL_S)
+
+    def test_missing_peak_fails(self):
+        raw = rail_raw()
+        del raw["raw_v1_peak"]
+        with self.assertRaises(BenchError):
+            model.rail_parameters(raw, 1, 100e-9, 0.0)
 
     def test_knee_below_ramp_fails(self):
         with self.assertRaises(BenchError):

@@ -93,8 +93,10 @@ let slope1 = deriv(v(vout_1v0))
 let level = 0.3 * v1_end / (t1_70 - t1_10)
 meas tran t1_knee when slope1=$&level fall=1 from=$&t1_70
 meas tran v1_knee find v(vout_1v0) at=$&t1_knee
-* A rail that reaches its final value at the knee overshoots and has no tail to fit.
-if v1_knee < v1_end
+* A rail that rises past its final value after the knee overshoots and has no tail to fit.
+let v1_peak = -1
+meas tran v1_peak max v(vout_1v0) from=$&t1_knee to=199u
+if v1_knee < v1_end & v1_peak < v1_end + 1e-4
   let level = v1_knee + 0.3 * (v1_end - v1_knee)
   meas tran t1_tail when v(vout_1v0)=$&level rise=1 from=$&t1_knee
 end
@@ -112,8 +114,10 @@ let slope5 = deriv(v(vout_0v5))
 let level = 0.3 * v5_end / (t5_70 - t5_10)
 meas tran t5_knee when slope5=$&level fall=1 from=$&t5_70
 meas tran v5_knee find v(vout_0v5) at=$&t5_knee
-* A rail that reaches its final value at the knee overshoots and has no tail to fit.
-if v5_knee < v5_end
+* A rail that rises past its final value after the knee overshoots and has no tail to fit.
+let v5_peak = -1
+meas tran v5_peak max v(vout_0v5) from=$&t5_knee to=199u
+if v5_knee < v5_end & v5_peak < v5_end + 1e-4
   let level = v5_knee + 0.3 * (v5_end - v5_knee)
   meas tran t5_tail when v(vout_0v5)=$&level rise=1 from=$&t5_knee
 end
@@ -128,6 +132,7 @@ echo "raw_t1_70 = $&t1_70"
 echo "raw_t1_knee = $&t1_knee"
 echo "raw_v1_knee = $&v1_knee"
 echo "raw_t1_tail = $&t1_tail"
+echo "raw_v1_peak = $&v1_peak"
 echo "raw_t5_en = $&t5_en"
 echo "raw_t5_h = $&t5_h"
 echo "raw_t5_10 = $&t5_10"
@@ -135,5 +140,6 @@ echo "raw_t5_70 = $&t5_70"
 echo "raw_t5_knee = $&t5_knee"
 echo "raw_v5_knee = $&v5_knee"
 echo "raw_t5_tail = $&t5_tail"
+echo "raw_v5_peak = $&v5_peak"
 .endc
 .end
