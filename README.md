@@ -43,7 +43,9 @@ the schematic (junction areas and estimated wire loads, no layout yet). Figures 
 are from the `.ci/run` of commit 2c7f5ab in a clean clone; that run was still going when these
 files were last committed, so the rows marked (sim) come from `signoff sim signoff/witra.toml
 BENCH --corner CORNER` runs of the same netlists instead. The commits after 2c7f5ab change the
-pending list, the documents, the benches' time limits and the planted fault.
+pending list, the documents, the benches' time limits, the planted fault and the model's rail
+fit (a rail that overshoots after its knee is taken without a tail; the clean-clone run gave no
+model figures at ss before that change).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -60,7 +62,7 @@ pending list, the documents, the benches' time limits and the planted fault.
 | wake_rails, error at power_good | at most 3 % | 2.90 % (CI) | ss |
 | quiescent_current, 2.0 V, 27 C | at most 20 uA | not yet measured on this design (the averaging window moved to 520 us) | tt |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 49.8 pA (CI) | tt |
-| model_wake_up, model against transistors | at most 10 % | 6.82 % at ff, 2.05 % at tt (CI) | ff |
+| model_wake_up, model against transistors | at most 10 % | 6.82 % at ff, 2.05 % at tt (CI); ss see below | ff |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 (CI) | Icarus |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns (CI) | sequencer layout, slow and fast corners |
 | wake_inrush (stretch) | at most 5 mA | 4.70 mA (CI) | ff |
@@ -77,10 +79,10 @@ The project's own rows add cases from the design reviews:
 | trim_code_inside, with mismatch | codes 1 to 14 | codes 5 to 9 (CI) | ss, tt samples |
 | settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % (CI) | ss, tt |
 | settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.68 % (CI) | ss |
-| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (sim) | ff |
+| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (CI) | ff |
 | model_wake_predicted, the model's own wake-up | at most 200 us | 112.0 us at tt (CI) | tt |
-| wake_up_full_load | at most 200 us | 145.6 us (sim) | ss |
-| wake_rails_full_load | at most 3 % | 2.90 % (sim) | tt |
+| wake_up_full_load | at most 200 us | 145.6 us (CI) | ss |
+| wake_rails_full_load | at most 3 % | 2.90 % (CI) | tt |
 | vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (sim); tt not yet measured at reltol 1e-4 | ss |
 | vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.77 %, 4.81 % at ss, missed (sim, pending) | ss |
 | repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.30 % (sim) | tt |
