@@ -24,6 +24,7 @@ RAMP_LOW = 0.1
 RAMP_HIGH = 0.7
 TAIL_FRACTION = 0.3
 NO_TAIL_S = 1e-9  # settling time constant of a rail that overshoots at the knee
+START_SLACK_S = 1e-6  # extrapolated ramp start allowed before the shifter edge
 OVERSHOOT_V = 1e-4  # peak over the final value that counts as an overshoot, as in rails.sp
 
 WAKE_LIMIT_US = 200.0
@@ -89,8 +90,11 @@ def rail_parameters(raw, rail, cap_f, load_a):
     t_en, t_shifted, t_low, t_high, t_knee = (value for _, value in times[:5])
     slope = (RAMP_HIGH - RAMP_LOW) * final / (t_high - t_low)
     start = t_low - RAMP_LOW * final / slope - t_shifted
-    if start < 0:
+    # A ramp that starts fast and is then held by its current limit extrapolates to a start a
+    # little before the shifter edge; the model starts it at the edge.
+    if start < -START_SLACK_S:
         raise BenchError(f"rail v{rail} rises {-start} s before its level shifter switches")
+    start = max(start, 0.0)
     name = {1: "RAIL_1V0", 5: "RAIL_0V5"}[rail]
     return {
         f"SHIFT_DELAY_{name[5:]}_S": t_shifted - t_en,

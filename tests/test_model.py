@@ -146,6 +146,12 @@ class RailParameters(unittest.TestCase):
         with self.assertRaises(BenchError):
             model.rail_parameters(rail_raw(knee=0.6), 1, 100e-9, 0.0)
 
+    def test_start_just_before_shifter_is_clamped(self):
+        # the 10 to 70 % line meets zero 0.3 us before the shifter edge
+        raw = rail_raw(start=-0.3e-6)
+        params = model.rail_parameters(raw, 1, 100e-9, 0.0)
+        self.assertEqual(params["RAIL_1V0_START_S"], 0.0)
+
     def test_rise_before_shifter_fails(self):
         raw = rail_raw()
         raw["raw_t1_h"] = [raw["raw_t1_10"][0] - 1e-7]
