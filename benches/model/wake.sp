@@ -22,13 +22,14 @@ optran 1 1 1 0 0 0
 save v(en) v(power_good) v(vout_1v0) v(vout_0v5)
 
 * The run halts at power_good and then goes on for 20 us only, because every clock cycle
-* costs about 1.7 s. 300 us is the limit for a wake that never ends.
+* costs about 1.7 s. 450 us is the limit for a wake that never ends, long enough for a slowed
+* wake to still give a figure.
 stop when v(power_good) > $VKAHALF
-tran 250n 300u
+tran 250n 450u
 let t_stop = time[length(time) - 1]
 delete all
 let t_end = t_stop + 20u
-if t_end < 300u
+if t_end < 450u
   stop when time > $&t_end
   resume
 end
