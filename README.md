@@ -83,9 +83,9 @@ The project's own rows add cases from the design reviews:
 | model_wake_predicted, the model's own wake-up | at most 200 us | 137.8 us (sim) | ss |
 | wake_up_full_load | at most 200 us | 145.6 us (CI) | ss |
 | wake_rails_full_load | at most 3 % | 2.90 % (CI) | tt |
-| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (sim); tt not yet measured at reltol 1e-4 | ss |
-| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.77 %, 4.81 % at ss, missed (sim, pending) | ss |
-| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.30 % (sim) | tt |
+| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (CI); 0.68 % at tt | ss |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.78 %, 4.80 % at ss, missed (CI, pending) | ss |
+| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.30 % (CI) | tt |
 | repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.11 %, 1.68 % (sim) | tt, ss |
 
 Every row that is still missed or gave no value stands in signoff/pending with its figures and
