@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 include mk/model.mk
 
-.PHONY: all test unit sim ac seq seq-models lock layout drc lvs pex crossings plots clean
+.PHONY: all test unit sim ac seq seq-models lock op-guess layout drc lvs pex crossings plots clean
 
 all: seq-models
 
@@ -39,6 +39,12 @@ ac:
 
 lock:
 	signoff lock
+
+# OPERATING-POINT GUESS
+# benches/op_guess.inc is generated; remake it after a netlist change (a unit test checks that
+# it names the netlist's nodes).
+op-guess:
+	python3 scripts/op_guess.py
 
 # DATASHEET PLOTS
 # Generated PNGs are committed; this target remakes them.

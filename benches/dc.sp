@@ -30,12 +30,15 @@ echo "vout_1v0 = $&v1"
 echo "vout_0v5 = $&v5"
 
 * FULL LOAD
-* Swept up from no load, because each point starts from the one before.
-dc iout1 0 500u 100u iout5 0 50u 50u
-let last = length(v(vout_1v0)) - 1
-let vref_op = v(xdut.vref)[last]
-let v1 = v(vout_1v0)[last]
-let v5 = v(vout_0v5)[last]
+* A fresh operating point from the deck's nodesets, as the trim search takes it. A sweep up
+* from no load lost one mismatch sample (tt, 0 C, 1.8 V, sample 9): its third point failed
+* gmin and source stepping, and the sweep ended with zeros after the transient fallback.
+alter iout1 dc = 500u
+alter iout5 dc = 50u
+op
+let vref_op = v(xdut.vref)
+let v1 = v(vout_1v0)
+let v5 = v(vout_0v5)
 if vref_op < 0.35 | vref_op > 0.65 | v1 < 0.8 | v1 > 1.2 | v5 < 0.4 | v5 > 0.6
   echo "ERROR: reference or rail out of range at full load, $&vref_op V, $&v1 V, $&v5 V"
   quit 1
@@ -43,7 +46,9 @@ end
 echo "vout_1v0 = $&v1"
 echo "vout_0v5 = $&v5"
 
-* MIDDLE CODE
+* MIDDLE CODE, at no load
+alter iout1 dc = 0
+alter iout5 dc = 0
 alterparam trim3 = 1
 alterparam trim2 = 0
 alterparam trim1 = 0

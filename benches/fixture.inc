@@ -50,3 +50,7 @@ iout5 vout_0v5 0 {iload5}
 .nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36
 .nodeset v(xdut.vref)=0.5
 .nodeset v(vout_1v0)=1 v(vout_0v5)=0.5
+* Every other node of the core starts from one operating point at tt, generated into
+* benches/op_guess.inc: from it an operating point takes about 15 Newton iterations instead of
+* about 2000 of gmin stepping, at the corners where it is near enough.
+.include op_guess.inc

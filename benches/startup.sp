@@ -70,6 +70,13 @@ end
 tran 20n 1.2m 0 2u
 let half = vk/2
 let failed = 0
+* A ready that never rises fails the bench in either of two ways. A reference that stayed dead
+* prints its output at the end of the run as vref_at_ready, the value that the sequencer would
+* read if it moved on; it is below the row's 0.4 V, so the row fails with a figure. A reference
+* that runs but never raises ready prints nothing and stops the bench with an error, because
+* its output would sit inside the row and pass it falsely. The crossing is only measured once
+* ready has reached half of vka, so that a dead reference leaves no failed measure behind.
+let vref_dead = 0.4
 
 * enable case, sinks must stay off and ready low until en rises
 meas tran ready_pre max v(ready1) from=1u to=20u
@@ -80,39 +87,66 @@ if ready_pre > half
 end
 
 let t_ready = -1
-meas tran t_ready when v(ready1)=$&half rise=1
+let ready_top = vecmax(v(ready1))
+if ready_top > half
+  meas tran t_ready when v(ready1)=$&half rise=1
+end
 if t_ready > 20.05u
   let vref_at_ready = -1
   meas tran vref_at_ready find v(vref1) at=$&t_ready
   let ready_delay_us = (t_ready - 20.05u) * 1e6
   print vref_at_ready ready_delay_us
 else
-  echo "ERROR: ready never rose after en"
-  let failed = 1
+  let vref_at_ready = v(vref1)[length(v(vref1)) - 1]
+  if vref_at_ready < vref_dead
+    echo "ready never rose after en; the reference is dead, its output at 1.2 ms follows"
+    print vref_at_ready
+  else
+    echo "ERROR: ready never rose after en, with the reference running at $&vref_at_ready V"
+    let failed = 1
+  end
 end
 
 let t_ready = -1
-meas tran t_ready when v(ready2)=$&half rise=1
+let ready_top = vecmax(v(ready2))
+if ready_top > half
+  meas tran t_ready when v(ready2)=$&half rise=1
+end
 if t_ready > 0
   let vref_at_ready = -1
   meas tran vref_at_ready find v(vref2) at=$&t_ready
   let ready_delay_us = t_ready * 1e6
   print vref_at_ready ready_delay_us
 else
-  echo "ERROR: ready never rose after the 1 us vka ramp"
-  let failed = 1
+  let vref_at_ready = v(vref2)[length(v(vref2)) - 1]
+  if vref_at_ready < vref_dead
+    echo "ready never rose after the 1 us vka ramp; the reference is dead, its output at 1.2 ms follows"
+    print vref_at_ready
+  else
+    echo "ERROR: ready never rose after the 1 us vka ramp, with the reference running at $&vref_at_ready V"
+    let failed = 1
+  end
 end
 
 let t_ready = -1
-meas tran t_ready when v(ready3)=$&half rise=1
+let ready_top = vecmax(v(ready3))
+if ready_top > half
+  meas tran t_ready when v(ready3)=$&half rise=1
+end
 if t_ready > 0
   let vref_at_ready = -1
   meas tran vref_at_ready find v(vref3) at=$&t_ready
   let ready_delay_us = t_ready * 1e6
   print vref_at_ready ready_delay_us
 else
-  echo "ERROR: ready never rose after the 1 ms vka ramp"
-  let failed = 1
+  let vref_at_ready = v(vref3)[length(v(vref3)) - 1]
+  if vref_at_ready < vref_dead
+    echo "ready never rose after the 1 ms vka ramp; the reference is dead, its output at 1.2 ms follows"
+    print vref_at_ready
+  else
+    echo "ERROR: ready never rose after the 1 ms vka ramp, with the reference running at $&vref_at_ready V"
+    let failed = 1
+  end
 end
 
 if failed > 0

@@ -78,16 +78,20 @@ where a finding held before anything was built.
        flop; the bridges sense and drive at ideal levels.
      - undefined levels, ideal elements
      - pgcmp holds its output low when disabled and ready is low while the reference is off. The
-       co-simulation senses and drives through kit standard cells on vka.
+       co-simulation senses and drives through kit standard cells on vka, except the clock pin,
+       which it senses through the clock buffer's input capacitance because that buffer set the
+       time step of every whole-macro run (doc/notes/ci-time.md); the buffer's current is
+       measured apart in iq.
      - cycle prints ika_off_ua and pg_fall_cycles
    * - DR9
      - iq at tt, 2.0 V, 27 C leaves out about 0.8 uA of clocked flops.
      - quiescent figure low by about 1 uA
      - iq runs witra_seq as its synthesised netlist on the kit's standard-cell SPICE and prints
        the analog and logic parts beside their sum.
-     - iq prints iq_analog_ua, iq_logic_ua and iq_ua with the sequencer co-simulated, plus a
-       measured stand-in for the flops' clock current (one kit flop on the bench clock times the
-       23 flops of the netlist). Three recorded attempts at the synthesised netlist in iq
+     - iq prints iq_analog_ua (the core at its operating point, doc/notes/iq-operating-point.md),
+       iq_logic_ua and iq_ua, with the sequencer's kit cells measured in benches/iq_logic.sp
+       and a measured stand-in for the flops' clock current (one kit flop on the bench clock
+       times the 23 flops of the netlist). Three recorded attempts at the synthesised netlist in iq
        (doc/notes/seq-cells-timestep.md) stopped with 'timestep too small'. Listed in
        signoff/pending
    * - DR10

@@ -1,6 +1,10 @@
 .subckt witra_seq vka vss clk rst_n en ready vin_ok pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good
 * INPUT CELLS
-xin_clk clk_s clk vka vss sg13g2_buf_1
+* The clock pin is sensed without a transistor cell: the kit's clock buffer switched twice a
+* period and set the time step of the whole macro (a 10 us stretch of the cycle took 1227 time
+* points with it and 490 without). The pin keeps the buffer's input capacitance (2.3 fF in the
+* kit's typical Liberty) and its wire; the clock current of the buffer and of the flops is
+* measured in iq's own clock deck.
 xin_rst rst_n_s rst_n vka vss sg13g2_buf_1
 xin_en en_s en vka vss sg13g2_buf_1
 xin_ready ready_s ready vka vss sg13g2_buf_1
@@ -9,7 +13,8 @@ xin_pg1 pg_1v0_s pg_1v0 vka vss sg13g2_buf_1
 xin_pg2 pg_0v5_s pg_0v5 vka vss sg13g2_buf_1
 
 * flop inputs and wire on each sensed net
-cw_clk clk_s vss 4f
+cin_clk clk vss 2.3f
+cw_clk clk vss 4f
 cw_rst rst_n_s vss 4f
 cw_en en_s vss 2f
 cw_ready ready_s vss 2f
@@ -20,7 +25,7 @@ cw_pg2 pg_0v5_s vss 2f
 * SENSING
 * The thresholds follow the vka parameter, not the vka node, so a deck that
 * moves vka must set the parameter too.
-aadc [clk_s rst_n_s en_s ready_s vin_ok_s pg_1v0_s pg_0v5_s]
+aadc [clk rst_n_s en_s ready_s vin_ok_s pg_1v0_s pg_0v5_s]
 + [d_clk d_rst_n d_en d_ready d_vin_ok d_pg_1v0 d_pg_0v5] seq_sense
 .model seq_sense adc_bridge(in_low={0.45*vka} in_high={0.55*vka} rise_delay=50p fall_delay=50p)
 

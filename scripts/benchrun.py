@@ -15,6 +15,8 @@ NOMINAL_0V5 = 0.5
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 SEQ_CELLS = "build/seq/witra_seq_cells.sp"
+IQ_LOGIC_DECK = "benches/iq_logic.sp"
+FIXTURE_DECKS = ("iq",)
 FLOP_CELL = re.compile(r"^X\S*\s.*\ssg13g2_(dfrbp|dfrbpq|sdfbbp)_\d+\s*$", re.IGNORECASE)
 
 
@@ -142,20 +144,26 @@ def count_flops(text):
 
 
 def iq_figures(raw):
-    """The co-simulated sequencer has no clock current, so one measured kit flop, scaled by the
-    flop count of the synthesised netlist, stands in for it."""
+    """The analog core at its operating point, plus the sequencer's kit cells: its static input
+    and output buffers, the clock input buffer, and one measured kit flop scaled by the flop
+    count of the synthesised netlist, which stands in for the flops' clock current."""
     analog = single(raw, "raw_i_vin") + single(raw, "raw_i_vka_analog")
     buffers = single(raw, "raw_i_vka_logic")
+    clock_buffer = single(raw, "raw_i_clock_buffer")
     flops = single(raw, "raw_seq_flops")
     flop = single(raw, "raw_i_flop")
     if flop <= 0:
         raise BenchError(f"stand-in flop current {flop} A is not positive")
+    if clock_buffer <= 0:
+        raise BenchError(f"clock buffer current {clock_buffer} A is not positive")
     clock = flop * flops
+    logic = buffers + clock_buffer + clock
     return {
         "iq_analog_ua": analog * 1e6,
-        "iq_logic_ua": (buffers + clock) * 1e6,
+        "iq_logic_ua": logic * 1e6,
         "iq_flop_standin_ua": clock * 1e6,
-        "iq_ua": (analog + buffers + clock) * 1e6,
+        "iq_clock_buffer_ua": clock_buffer * 1e6,
+        "iq_ua": (analog + logic) * 1e6,
     }
 
 
@@ -264,9 +272,12 @@ def main(argv):
         code = int(code)
         bits = trim_bits(code)
 
+        values.update({f"$TRIM{bit}": str(bits[bit]) for bit in range(4)})
         with open(os.path.join(root, deck_path)) as handle:
             body = expand(handle.read(), root, values)
-        params = {f"trim{bit}": bits[bit] for bit in range(4)}
+        # the fixture's decks set the trim code with alterparam, since a .param line here would
+        # be overridden by the fixture's own
+        params = {} if argv[1] in FIXTURE_DECKS else {f"trim{bit}": bits[bit] for bit in range(4)}
         log = run_ngspice(
             compose(f"witra {argv[1]} at {corner}", header, netlist, body, params),
             folder, argv[1],
@@ -278,6 +289,13 @@ def main(argv):
                 raise BenchError(f"{SEQ_CELLS} missing; build it with make seq-models")
             with open(cells_path) as handle:
                 raw["raw_seq_flops"] = [float(count_flops(handle.read()))]
+            with open(os.path.join(root, IQ_LOGIC_DECK)) as handle:
+                logic_body = expand(handle.read(), root, values)
+            logic_log = run_ngspice(
+                compose(f"witra iq logic part at {corner}", header, netlist, logic_body, {}),
+                folder, "iq_logic",
+            )
+            raw.update(parse_figures(logic_log, "raw_"))
         figures = derive(raw)
     except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"ERROR: {error}", file=sys.stderr)

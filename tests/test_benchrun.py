@@ -153,16 +153,23 @@ class RunNgspice(unittest.TestCase):
 class IqFigures(unittest.TestCase):
     RAW = {
         "raw_i_vin": [12e-6], "raw_i_vka_analog": [1e-6], "raw_i_vka_logic": [0.04e-6],
-        "raw_i_flop": [50e-9], "raw_seq_flops": [23.0],
+        "raw_i_flop": [50e-9], "raw_seq_flops": [23.0], "raw_i_clock_buffer": [0.02e-6],
     }
 
     def test_sum_of_parts(self):
         figures = benchrun.iq_figures(self.RAW)
-        # 23 flops at 50 nA each stand in for the clock current
+        # 23 flops at 50 nA each stand in for the clock current, beside the clock buffer
         self.assertAlmostEqual(figures["iq_flop_standin_ua"], 1.15)
+        self.assertAlmostEqual(figures["iq_clock_buffer_ua"], 0.02)
         self.assertAlmostEqual(figures["iq_analog_ua"], 13.0)
-        self.assertAlmostEqual(figures["iq_logic_ua"], 1.19)
-        self.assertAlmostEqual(figures["iq_ua"], 14.19)
+        self.assertAlmostEqual(figures["iq_logic_ua"], 1.21)
+        self.assertAlmostEqual(figures["iq_ua"], 14.21)
+
+    def test_missing_clock_buffer_current_fails(self):
+        raw = dict(self.RAW)
+        del raw["raw_i_clock_buffer"]
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.iq_figures(raw)
 
     def test_missing_flop_current_fails(self):
         raw = dict(self.RAW)

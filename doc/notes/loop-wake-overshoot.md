@@ -59,3 +59,14 @@ Whole macro with the 2.5 mA limit, schematic, `signoff sim signoff/witra.toml BE
 | iq | tt | void, power_good never rose in 200 us (vout_1v0 0.991 V, vout_0v5 0.505 V at the end) | `so/iq.tt.d` |
 
 The iq failure matches the one in `so/iq.tt.c` and the one on the landed cell, and comes from the window (first section).
+
+## No-load recovery after the overshoot
+
+A whole-macro wake at no load, tt, 2.0 V (the former transient iq deck, schematic, trim code 7)
+shows how the overshoot ends: the 1.0 V rail is 1.1 % high at 100 us, bleeds down through its
+target to 0.5 % low at about 450 us, and is still climbing at 559 us; the 0.5 V rail peaks
+2.8 % high and undershoots to 0.7 % low at 500 us. At no load the loop is an integrator of a few
+nA through C_z, so the recovery takes about half a millisecond. power_good rose at 213 us with
+both rails inside the window. The figures are in iq-operating-point.md, which moved the iq
+bench to the operating point for that reason. Not fixed: it stays inside every row, and the
+fix is the same open light-load overshoot as above.

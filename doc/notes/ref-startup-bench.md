@@ -20,3 +20,17 @@ ready edge.
 
 The patch still applies to netlist/ref.sp without change. may_fail must be removed from the
 startup bench in signoff/witra.toml.
+
+## The planted start-up fault gave no value
+
+CI of commit 9d4f9eb failed the ref_startup_cut fault: with the injector cut, every case of
+startup.sp stopped with 'ready never rose', so reference_startup gave no value instead of a
+failing one, and signoff does not count a run that gives no value as a catch. The bench now
+tells the two ways in which ready can stay low. A dead reference prints its output at the end
+of the run (1.2 ms) as vref_at_ready, the value the sequencer would read if it moved on; it is
+below the row's 0.4 V, so the row fails with a figure (6.86e-05 V at tt on a patched copy,
+`signoff sim signoff/witra.toml startup --corner tt`). A reference that runs but never raises
+ready still stops the bench with an error, since its output would sit inside the row. The ready
+crossing is measured only once ready has reached half of vka, so that a dead reference leaves
+no failed measure, which signoff also reads as no value. The clean bench gives 0.458 to
+0.516 V at tt as before.

@@ -24,13 +24,21 @@ benches/blocks/seq_cells_iq.sp now carries the options of attempt 2, so it compl
 
 ## Stand-in in the iq bench
 
-benches/iq.sp keeps the co-simulated sequencer and adds one sg13g2_dfrbpq_1 on the bench clock with its own supply source (D and RESET_B high, as in ON). scripts/benchrun.py multiplies its average current by the flop count of build/seq/witra_seq_cells.sp and adds it to iq_ua as iq_flop_standin_ua.
+The iq command adds the sequencer's cells to the analog core's operating point (see
+iq-operating-point.md). benches/iq_logic.sp runs one sg13g2_dfrbpq_1 on the bench clock with
+its own supply source (D and RESET_B high, as in ON), the kit's clock input buffer, and the ten
+static input and output buffers of netlist/witra_seq_cosim.sp at their ON levels.
+scripts/benchrun.py multiplies the flop's average current by the flop count of
+build/seq/witra_seq_cells.sp and reports it as iq_flop_standin_ua.
 
-| figure (tt, 2.0 V, 27 C, schematic) | value |
+| figure (tt, 2.0 V, 27 C, schematic, `signoff sim signoff/witra.toml iq --corner tt`) | value |
 |---|---|
-| iq_analog_ua | 15.70 |
-| iq_flop_standin_ua (23 x 47.4 nA) | 1.09 |
-| iq_logic_ua (stand-in plus the co-simulation buffers) | 1.13 |
-| iq_ua | 16.83 |
+| iq_analog_ua | 14.19 |
+| iq_flop_standin_ua (23 x 47.2 nA) | 1.08 |
+| iq_clock_buffer_ua | 0.035 |
+| iq_logic_ua (stand-in, clock buffer and static buffers) | 1.12 |
+| iq_ua | 15.31 |
 
-The stand-in is 0.21 uA above the whole netlist of attempt 2 (0.875 uA), because the iq deck drives the clock with 5 ns edges against 2 ns there. It is an estimate from one flop, not the synthesised netlist.
+The stand-in is about 0.2 uA above the whole netlist of attempt 2 (0.875 uA), because the iq
+deck drives the clock with 5 ns edges against 2 ns there. It is an estimate from one flop, not
+the synthesised netlist.
