@@ -34,8 +34,8 @@ vin_late 8 min 14 s, with the same figures as before to the digits printed (func
 
 ## Quiescent current
 
-The iq transient could not settle in 560 us (iq-operating-point.md) and now takes the core's
-operating point: 78 s.
+The whole-macro iq transient could not settle in 560 us (iq-operating-point.md). iq now starts
+from the core's operating point and runs a short settled transient from there: 66 s.
 
 ## Operating points
 

@@ -29,21 +29,26 @@ both rails inside the window.
 
 ## Fix
 
-Quiescent current is a DC figure, so benches/iq.sp now takes it at the core's operating point:
+Quiescent current is a DC figure, so benches/iq.sp now starts from the core's operating point:
 the fixture of the dc bench with every enable high, the trim code from the command's own trim
-search, no load, at the run's supply and temperature. It voids the run when vref, the reference
-current, a rail or a power-good comparator is out of place. The sequencer's part comes from
-benches/iq_logic.sp (doc/notes/seq-cells-timestep.md). The whole-macro wake stays in cycle,
-wake_full and the mode benches, which check the same state dynamically.
+search, no load, at the run's supply and temperature, with ngspice's transient fallback of the
+operating point switched off. It then runs a 200 us transient from there and averages the
+supply currents over its second half. A failed operating point stops the run, and the
+transient voids it when vref, the reference current or a rail is out of place, when a rail
+drifts by more than 0.5 mV, or when a power-good, ready or vin_ok flag falls, which is also
+where a latch left between its states by the operating point would show. The sequencer's part
+comes from benches/iq_logic.sp (doc/notes/seq-cells-timestep.md). The whole-macro wake stays in
+cycle, wake_full and the mode benches.
 
 | figure (tt, 2.0 V, 27 C, schematic) | value |
 |---|---|
-| vout_1v0, vout_0v5 at the operating point | 0.9881 V, 0.4941 V |
+| vout_1v0, vout_0v5 | 0.9881 V, 0.4941 V |
 | from vin | 12.79 uA |
 | from vka, analog | 1.40 uA |
 | sequencer cells, stand-in included | 1.12 uA |
 | iq_ua | 15.31 uA (limit 20) |
 
-The run is `signoff sim signoff/witra.toml iq --corner tt` and took 78 s, against more than
-eight minutes for the transient. The slow no-load recovery itself is a behaviour of the loop,
-recorded in doc/notes/loop-wake-overshoot.md.
+The run is `signoff sim signoff/witra.toml iq --corner tt -j 1` and took 66 s, against more
+than eight minutes for the whole-macro transient. The operating point alone gave the same
+15.31 uA. The slow no-load recovery itself is a behaviour of the loop, recorded in
+doc/notes/loop-wake-overshoot.md.
