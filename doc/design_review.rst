@@ -97,7 +97,10 @@ where a finding held before anything was built.
    * - DR10
      - The CPU table left out the faults, the drawn core and the build.
      - CI time at risk
-     - Every fault aims at the shortest bench that shows it.
+     - Every fault aims at the shortest bench that shows it. The model-moving fault reruns
+       model_predict, the model's own wake from the block benches (about 3 minutes a corner),
+       instead of the model bench with its whole-macro transistor wake, which took up to 16
+       minutes at ss with the fault in place (doc/notes/ci-time.md).
      - the time of each CI run, recorded in the README
    * - DR11
      - ac_1v0 at full load with ff MOS and wcs rhigh at 0 C; the level shifter at ss, 0 C,

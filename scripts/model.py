@@ -262,8 +262,8 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def signoff_run(root):
-    """One corner as signoff runs it: the model against the transistors."""
+def signoff_run(root, transistors=True):
+    """One corner as signoff runs it: the model against the transistors, or the model alone."""
     folder = os.environ["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "run")
     run = Run(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
@@ -274,6 +274,9 @@ def signoff_run(root):
               f"vdd {os.environ['SIGNOFF_VDD']} V, vka {os.environ['SIGNOFF_VKA']} V, trim code {code}, "
               f"run {folder}")
     model = run.model(params, origin)
+    if not transistors:
+        return {"trim_code": code, "model_wake_us": model["wake_us"],
+                "model_vout_1v0": model["vout_1v0"], "model_vout_0v5": model["vout_0v5"]}
     schematic = run.transistors(trim)
     return {
         "trim_code": code,
@@ -357,6 +360,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description="witra real-number model against its transistors")
     parser.add_argument("--local", metavar="FOLDER", help="run outside signoff, in FOLDER")
     parser.add_argument("--sweep", metavar="FOLDER", help="model alone over temperature, in FOLDER")
+    parser.add_argument("--predict", action="store_true",
+                        help="under signoff, the model's own wake without the transistor run")
     parser.add_argument("--process", default="tt", choices=("tt", "ss", "ff"))
     parser.add_argument("--vdd", type=float, default=2.5)
     parser.add_argument("--vka", type=float, default=1.2)
@@ -370,7 +375,7 @@ def main(argv):
             figures = local_run(root, os.path.abspath(args.local), args.process, args.vdd, args.temp,
                                 args.vka, True)
         else:
-            figures = signoff_run(root)
+            figures = signoff_run(root, transistors=not args.predict)
         print_figures(figures)
     except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"ERROR: {error}", file=sys.stderr)

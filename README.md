@@ -119,8 +119,8 @@ which reruns the model bench at every corner.
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block: leaves ref, ota, pass_1v0, pass_0v5, div, pgcmp, ovcmp, pgwin, uvlo, lvlshift; parents ldo_1v0, ldo_0v5, witra_core, witra; the sequencer's co-simulation wrapper |
 | rtl/ | witra_seq.sv and its one-vector shell for Verilator |
-| benches/ | the ngspice testbenches that signoff runs, the shared fixtures (fixture.inc for operating-point benches, macro.inc for whole-macro transients) and the trim search; benches/blocks/ holds the block benches used while designing |
-| scripts/ | benchrun.py, the command benches (trim search, then a whole-macro transient) |
+| benches/ | the ngspice testbenches that signoff runs, the shared fixtures (fixture.inc for operating-point benches with its generated operating-point guess op_guess.inc, macro.inc for whole-macro transients) and the trim search; benches/blocks/ holds the block benches used while designing |
+| scripts/ | benchrun.py, the command benches (trim search, then a whole-macro transient, or for iq the core's settled operating point and the sequencer's cells); op_guess.py, which writes benches/op_guess.inc |
 | signoff/ | witra.toml, the locked limits it includes, and the pending list |
 | tests/ | unit tests of the project's own measurement code, the sequencer testbench, planted faults, test cases |
 | doc/ | design review table and the notes on each design failure |
@@ -137,6 +137,7 @@ Verilog, Yosys and signoff. The kit is found through PDK_ROOT (default /opt/pdk)
 | `make ac RAIL=1v0` | breaks that rail's loop at the OTA input and prints gain, crossover, gate pole and phase margin |
 | `make seq` | the sequencer testbench in Icarus Verilog, then the stock OpenROAD flow |
 | `make seq-flow` | the stock OpenROAD flow on the sequencer alone, with its routing and slack figures |
+| `make op-guess` | remakes benches/op_guess.inc, the operating-point guess that every fixture deck starts Newton from, after a netlist change |
 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and
 `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md).

@@ -63,3 +63,15 @@ ended with zeros after the transient fallback. The full-load point is now a fres
 point with both loads set, as the trim search takes its trials; the sample gives 0.99585 V.
 
 The wall time of the whole CI after these changes is in the README.
+
+## Faults
+
+signoff runs the faults after every bench, so their time adds to the wall time. On the
+clean-clone run of 77fcd1d (3401 s in all) the benches took 2428 s and the three faults 946 s,
+most of it the model-moving fault: it reran the model bench, whose whole-macro transistor wake
+at ss with the slowed current limit runs toward its 450 us limit. Its row, model_wake_predicted,
+reads only the model, so it now sits on a bench of its own, model_predict (`scripts/model.py
+--predict`: trim search, block benches and the model, no transistor wake). On a copy with the
+fault applied it gave 237.8 us at ss against 200 (caught) and 198.7 and 162.8 us at tt and ff,
+about 3 minutes a corner; the clean netlists give 137.8 us at ss
+(`signoff sim signoff/witra.toml model_predict --corner CORNER -j 1`, schematic).
