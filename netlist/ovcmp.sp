@@ -15,8 +15,11 @@ xmp_inn x inn tail tail sg13_lv_pmos w=6u l=3u ng=1 ad=2.04p as=2.04p pd=12.68u 
 * MIRROR LOAD WITH SWITCHED LEG
 xmn_diode d1 d1 vss vss sg13_lv_nmos w=4u l=21u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u      ; 25 nA, W/L 0.19 lifts v(d1), 84 um2 for matching
 xmn_main x d1 vss vss sg13_lv_nmos w=3.82u l=21u ng=1 ad=1.3p as=1.3p pd=8.52u ps=8.52u     ; sets the falling trip
-xmn_leg xs d1 vss vss sg13_lv_nmos w=0.3u l=40u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u        ; about 7 % of the diode, 0.5 to 0.7 % hysteresis
-xmn_switch x outb xs vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; carries about 2 nA
+* The switch sits under the leg, so that the edges of outb couple into xs and not into x,
+* which carries a few nA. With the switch on x the comparator chattered for up to 13 us
+* while its input crossed the trip slowly (doc/notes/cmp-chatter.md).
+xmn_leg x d1 xs vss sg13_lv_nmos w=0.3u l=40u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u        ; about 7 % of the diode, 0.5 to 0.7 % hysteresis
+xmn_switch xs outb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; carries about 2 nA
 
 * GAIN STAGE
 xmn_gain y x vss vss sg13_lv_nmos w=0.6u l=12u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u  ; diode's W/L/4 and L at ib/16, flips with x near v(d1)

@@ -17,8 +17,11 @@ xmp_inn x inn tail tail sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u p
 * MIRROR LOAD WITH SWITCHED LEG
 xmn_diode d1 d1 vss vss sg13_lv_nmos w=3.5u l=4u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u  ; weak inversion at 25 nA
 xmn_main x d1 vss vss sg13_lv_nmos w=2.6u l=4u ng=1 ad=0.88p as=0.88p pd=5.88u ps=5.88u    ; 0.74 of the diode, sets the falling trip
-xmn_leg xs d1 vss vss sg13_lv_nmos w=1.25u l=4u ng=1 ad=0.43p as=0.43p pd=3.18u ps=3.18u   ; main plus leg is 1.1 of the diode, centres the rising trip over corners
-xmn_switch x outb xs vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; carries about 10 nA
+* The switch sits under the leg, so that the edges of outb couple into xs and not into x,
+* which carries a few nA. With the switch on x the comparator chattered for up to 13 us
+* while its input crossed the trip slowly (doc/notes/cmp-chatter.md).
+xmn_leg x d1 xs vss sg13_lv_nmos w=1.25u l=4u ng=1 ad=0.43p as=0.43p pd=3.18u ps=3.18u   ; main plus leg is 1.1 of the diode, centres the rising trip over corners
+xmn_switch xs outb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; carries about 10 nA
 
 * GAIN STAGE
 xmn_gain y x vss vss sg13_lv_nmos w=0.9u l=1u ng=1 ad=0.31p as=0.31p pd=2.48u ps=2.48u     ; diode's W/L at the same current, so y flips with x near v(d1)

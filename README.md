@@ -39,13 +39,10 @@ or takes the rails down through its DROP state, while the input rail is too low.
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from
-the schematic (junction areas and estimated wire loads, no layout yet). Figures marked (CI)
-are from the `.ci/run` of commit 2c7f5ab in a clean clone; that run was still going when these
-files were last committed, so the rows marked (sim) come from `signoff sim signoff/witra.toml
-BENCH --corner CORNER` runs of the same netlists instead. The commits after 2c7f5ab change the
-pending list, the documents, the benches' time limits, the planted fault and the model's rail
-fit (a rail that overshoots after its knee is taken without a tail; the clean-clone run gave no
-model figures at ss before that change).
+the schematic (junction areas and estimated wire loads, no layout yet), from the `.ci/run` of
+commit 77fcd1d in a clean clone with an empty HOME (CI). Rows marked (sim) changed after that
+run and come from `signoff sim signoff/witra.toml BENCH --corner CORNER` runs of the final
+netlists.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -58,16 +55,16 @@ model figures at ss before that change).
 | phase_margin_1v0, zero and full load | at least 55 deg | 64.9 deg (CI) | ff |
 | phase_margin_0v5, zero and full load | at least 55 deg | 72.8 deg (CI) | ff |
 | reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.458 to 0.546 V (CI) | tt, ss |
-| wake_up, en to power_good | at most 200 us | 140.1 us (CI) | ss |
-| wake_rails, error at power_good | at most 3 % | 2.90 % (CI) | ss |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | not yet measured on this design (the averaging window moved to 520 us) | tt |
+| wake_up, en to power_good | at most 200 us | 160.4 us (CI) | ss |
+| wake_rails, error at power_good | at most 3 % | 2.75 % (CI) | ss |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.31 uA (CI at the operating point; the same from the settled transient, sim) | tt |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 49.8 pA (CI) | tt |
-| model_wake_up, model against transistors | at most 10 % | 6.82 % at ff, 2.05 % at tt (CI), 1.67 % at ss (sim, after the rail-fit change) | ff |
+| model_wake_up, model against transistors | at most 10 % | 14.1 % at ss, missed (CI, pending); 2.05 % at tt | ss |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 (CI) | Icarus |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns (CI) | sequencer layout, slow and fast corners |
 | wake_inrush (stretch) | at most 5 mA | 4.70 mA (CI) | ff |
 | psrr at 100 kHz (stretch) | at least 40 dB | 48.5 dB (CI) | ss, full load |
-| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.017 V mean, 29 mV sigma, 1.104 V at +3 sigma, missed (CI) | tt |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.104 V at +3 sigma, missed (CI) | tt |
 
 The project's own rows add cases from the design reviews:
 
@@ -75,28 +72,22 @@ The project's own rows add cases from the design reviews:
 |---|---|---|---|
 | vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.492 to 0.506 V (CI) | tt |
 | vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV (CI) | ff |
-| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles (CI) | tt |
+| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles (CI) | ss |
 | trim_code_inside, with mismatch | codes 1 to 14 | codes 5 to 9 (CI) | ss, tt samples |
 | settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % (CI) | ss, tt |
 | settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.68 % (CI) | ss |
-| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (CI) | ff |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 137.8 us (sim) | ss |
+| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (CI) | ff, tt |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 137.8 us (CI, and on its own bench, sim) | ss |
 | wake_up_full_load | at most 200 us | 145.6 us (CI) | ss |
 | wake_rails_full_load | at most 3 % | 2.90 % (CI) | tt |
 | vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (CI); 0.68 % at tt | ss |
 | vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.78 %, 4.80 % at ss, missed (CI, pending) | ss |
 | repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.30 % (CI) | tt |
-| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.11 %, 1.68 % (sim) | tt, ss |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.11 %, 1.68 % (CI) | tt, ss |
 
-Every row that is still missed or gave no value stands in signoff/pending with its figures and
-the reason. The landed design's clean-clone run took about an hour. This design's run adds the
-late-input, repower and kick benches and a 560 us quiescent-current run, and had been going for
-56 minutes with the long whole-macro benches still to come when these files were last written,
-so its wall time is not yet known and is expected past the 30 minutes the specification aims
-at. The longest benches are the whole-macro transients with the co-simulated sequencer (about
-1.5 s of CPU per 1.28 MHz clock cycle): vin_late (380 us at reltol 1e-4), repower (420 us) and
-cycle (415 us) at each corner, and iq (560 us) at tt. The longest fault is the model-moving one,
-which reruns the model bench at every corner.
+Every row that is still missed stands in signoff/pending with its figures and the reason.
+
+CI_TIME_PARAGRAPH
 
 ## Ports
 
