@@ -87,7 +87,13 @@ The project's own rows add cases from the design reviews:
 
 Every row that is still missed stands in signoff/pending with its figures and the reason.
 
-CI_TIME_PARAGRAPH
+CI time. The clean-clone `.ci/run` of 77fcd1d took 3401 s (57 minutes) on 8 cores, against
+the specification's aim of 30 minutes and its limit of 120; a few `signoff sim` runs shared
+the machine during parts of it. The benches took 2428 s and the three faults 946 s after them.
+The longest runs were the whole-macro transients (vin_late, about 8 minutes a corner alone) and
+the dc bench's 77 operating-point runs; the longest fault was the model-moving one, which now
+reruns the short model_predict bench instead (doc/notes/ci-time.md). The run of 9d4f9eb took
+5536 s before the changes in that note.
 
 ## Ports
 
