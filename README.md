@@ -40,9 +40,8 @@ or takes the rails down through its DROP state, while the input rail is too low.
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from
 the schematic (junction areas and estimated wire loads, no layout yet), from the `.ci/run` of
-commit 77fcd1d in a clean clone with an empty HOME (CI). Rows marked (sim) changed after that
-run and come from `signoff sim signoff/witra.toml BENCH --corner CORNER` runs of the final
-netlists.
+commit 232258b in a clean clone with an empty HOME (CI). The commits after it change only this
+file, the datasheet and the notes.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -55,11 +54,11 @@ netlists.
 | phase_margin_1v0, zero and full load | at least 55 deg | 64.9 deg (CI) | ff |
 | phase_margin_0v5, zero and full load | at least 55 deg | 72.8 deg (CI) | ff |
 | reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.458 to 0.546 V (CI) | tt, ss |
-| wake_up, en to power_good | at most 200 us | 160.4 us (CI) | ss |
-| wake_rails, error at power_good | at most 3 % | 2.75 % (CI) | ss |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.31 uA (CI at the operating point; the same from the settled transient, sim) | tt |
+| wake_up, en to power_good | at most 200 us | 177.6 us (CI) | ss |
+| wake_rails, error at power_good | at most 3 % | 2.61 % (CI) | ss |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.31 uA (CI), settled from the operating point, sequencer cells included | tt |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 49.8 pA (CI) | tt |
-| model_wake_up, model against transistors | at most 10 % | 14.1 % at ss, missed (CI, pending); 2.05 % at tt | ss |
+| model_wake_up, model against transistors | at most 10 % | 22.9 % at ss, missed (CI, pending); 0.69 % at tt, 6.82 % at ff | ss |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 (CI) | Icarus |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns (CI) | sequencer layout, slow and fast corners |
 | wake_inrush (stretch) | at most 5 mA | 4.70 mA (CI) | ff |
@@ -77,23 +76,22 @@ The project's own rows add cases from the design reviews:
 | settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % (CI) | ss, tt |
 | settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.68 % (CI) | ss |
 | vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (CI) | ff, tt |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 137.8 us (CI, and on its own bench, sim) | ss |
-| wake_up_full_load | at most 200 us | 145.6 us (CI) | ss |
-| wake_rails_full_load | at most 3 % | 2.90 % (CI) | tt |
-| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (CI); 0.68 % at tt | ss |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 137.0 us (CI) | ss |
+| wake_up_full_load | at most 200 us | 144.0 us (CI) | ss |
+| wake_rails_full_load | at most 3 % | 2.94 % (CI) | tt |
+| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (CI); 0.65 % at tt | ss |
 | vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.78 %, 4.80 % at ss, missed (CI, pending) | ss |
 | repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.30 % (CI) | tt |
 | repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.11 %, 1.68 % (CI) | tt, ss |
 
 Every row that is still missed stands in signoff/pending with its figures and the reason.
 
-CI time. The clean-clone `.ci/run` of 77fcd1d took 3401 s (57 minutes) on 8 cores, against
-the specification's aim of 30 minutes and its limit of 120; a few `signoff sim` runs shared
-the machine during parts of it. The benches took 2428 s and the three faults 946 s after them.
-The longest runs were the whole-macro transients (vin_late, about 8 minutes a corner alone) and
-the dc bench's 77 operating-point runs; the longest fault was the model-moving one, which now
-reruns the short model_predict bench instead (doc/notes/ci-time.md). The run of 9d4f9eb took
-5536 s before the changes in that note.
+CI time. The clean-clone `.ci/run` of 232258b took 2085 s (35 minutes) on 8 cores with the
+machine otherwise idle, against the specification's aim of 30 minutes and its limit of 120. The
+benches took 1830 s and the three faults 224 s after them. The longest runs were the
+whole-macro cycle (373 s at ss) and vin_late (354 s at ss); the longest fault is the
+model-moving one, which reruns model_predict at each corner. The run of 9d4f9eb had taken
+5536 s; doc/notes/ci-time.md has what changed.
 
 ## Ports
 
