@@ -70,3 +70,28 @@ crossings/witra.toml cycle --corner CROSSING -j 1`.
 - Both rails sit above nominal at power_good at slow_cold_high (+2.16 % and +2.34 %) because of
   the light-load wake overshoot (doc/notes/loop-wake-overshoot.md). They stay inside 3 % and
   inside the power-good window.
+
+## After the comparator change
+
+`make crossings` was run again on the netlists of 232258b, where the hysteresis switch of
+pgcmp and ovcmp sits under its leg (doc/notes/cmp-chatter.md). All figures are from the
+schematic; the whole run took 9 min 51 s.
+
+| Crossing | PM 1.0 V, lower / higher | PM 0.5 V, lower / higher | vref at ready | pgcmp trips, rise / fall | lvlshift delay |
+|---|---|---|---|---|---|
+| slow_cold | 72.26 / 75.23 deg | 75.60 / 75.95 deg | 0.476 to 0.546 V | -0.63 / -2.71 % | 5.6 ns |
+| fast_hot_low | 65.15 / 68.03 deg | 72.69 / 74.25 deg | 0.443 to 0.487 V | +1.15 / -1.58 % | 5.2 ns |
+| fast_mos_slow_passives | 63.92 / 73.28 deg | 74.66 / 75.48 deg | 0.430 to 0.480 V | -0.05 / -2.49 % | 1.9 ns |
+| slow_mos_fast_passives | 66.85 / 70.72 deg | 73.41 / 75.55 deg | 0.428 to 0.586 V | -0.39 / -3.12 % | 6.8 ns |
+| shifter_worst | 66.81 / 74.80 deg | 75.14 / 75.94 deg | 0.476 to 0.546 V | -0.63 / -2.71 % | 2.3 ns |
+
+| Crossing | Trim code | Wake-up | Rails at power_good | Settled error | Peak input current |
+|---|---|---|---|---|---|
+| fast_hot_low_vka | 9 | 133.9 us | 1.02 % | 1.32 % | 4.53 mA |
+| slow_cold_high | | no value | | | |
+
+- The loops are the same as in the table above, since the comparators are not in them.
+- The rising trip of pgcmp moved by 0.1 to 0.2 % toward vtap's low side at most crossings and
+  stays within 1.2 % of vtap; the falling trip barely moved.
+- slow_cold_high again stopped at the transient's initial operating point, as before, and
+  stays listed in signoff/pending. It was not rerun with the transient operating point.
