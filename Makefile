@@ -17,7 +17,7 @@ include mk/model.mk
 all: seq-models
 
 # TESTS
-test: unit seq-models
+test: unit seq-models layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -48,12 +48,13 @@ op-guess:
 
 # DATASHEET PLOTS
 # Generated PNGs are committed; this target remakes them.
-plots:
+plots: layout
 	@python3 -c "import matplotlib" 2>/dev/null || { \
 		echo "make plots: matplotlib is missing, installing it from PyPI"; \
 		python3 -m pip install --quiet matplotlib; }
 	@python3 -c "import matplotlib; print('make plots: matplotlib', matplotlib.__version__)"
 	python3 scripts/plot_trim.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/plot_layout.py
 
 # CROSSINGS
 # Block benches at the crossings of the ranges, outside CI; each run prints its figures.
@@ -74,8 +75,32 @@ crossings: seq-models
 	done
 	@cat build/crossings/*.txt
 
+# LAYOUT
+# Density is left to the finished macro, as in signoff's own DRC of a cell.
+LAYOUT_CELLS := div
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRC_RUNNER := $(KLAYOUT_TECH)/tech/drc/run_drc.py
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/core.py -rd out=build/layout -rd cells="$(LAYOUT_CELLS)"
+
+drc: layout
+	@mkdir -p build/drc
+	@for cell in $(LAYOUT_CELLS); do \
+		python3 $(DRC_RUNNER) --path=build/layout/$$cell.gds --topcell=$$cell --mp=1 --no_density \
+			--run_dir=build/drc/$$cell > build/drc/$$cell.log 2>&1; status=$$?; \
+		errors=$$(cat build/drc/$$cell/*.lyrdb 2>/dev/null | grep -c "<item>"); \
+		echo "$$cell: $$errors DRC errors (build/drc/$$cell.log)"; \
+		[ $$status -eq 0 ] && [ -n "$$(ls build/drc/$$cell/*.lyrdb 2>/dev/null)" ] || { \
+			grep -h "Violated rules" build/drc/$$cell.log; echo "make drc: $$cell failed"; exit 1; }; \
+	done
+
+lvs: layout
+	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+	signoff run signoff/core.toml --only lvs
+
 # NOT BUILT YET
-layout drc lvs pex:
+pex:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

@@ -14,6 +14,5 @@ xrd2 vss vss vss rhigh w=2u l=328u
 * FEED-FORWARD
 * cancels the pole of the top half against the OTA input and wiring at mid
 xcff top mid cap_cmim w=12u l=12u
-cmid mid vss 10f
 
 .ends div

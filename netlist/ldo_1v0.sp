@@ -2,4 +2,6 @@
 xota vin vss vfb vref gate en_h ib_ota ota
 xpass vin vss gate vout en_h ib_pass pass_1v0
 xdiv vout vfb vss div
+* wiring estimate of vfb between the divider and the OTA input
+cvfb vfb vss 10f
 .ends ldo_1v0

@@ -123,7 +123,7 @@ model-moving one, which reruns model_predict at each corner. The run of 9d4f9eb 
 ## Running
 
 The tools come with the machine: ngspice 45 with the kit's OSDI models, Verilator, Icarus
-Verilog, Yosys and signoff. The kit is found through PDK_ROOT (default /opt/pdk).
+Verilog, Yosys, KLayout and signoff. The kit is found through PDK_ROOT (default /opt/pdk).
 
 | Command | What it does |
 |---|---|
@@ -132,6 +132,9 @@ Verilog, Yosys and signoff. The kit is found through PDK_ROOT (default /opt/pdk)
 | `make ac RAIL=1v0` | breaks that rail's loop at the OTA input and prints gain, crossover, gate pole and phase margin |
 | `make seq` | the sequencer testbench in Icarus Verilog, then the stock OpenROAD flow |
 | `make seq-flow` | the stock OpenROAD flow on the sequencer alone, with its routing and slack figures |
+| `make layout` | draws the core's cells from layout/core.py on the kit's PCells into build/layout/ (the divider so far) |
+| `make drc` | the kit's KLayout DRC deck on each drawn cell, on one thread, density aside |
+| `make lvs` | Magic's extraction and netgen's match of each drawn cell through signoff/core.toml |
 | `make op-guess` | remakes benches/op_guess.inc, the operating-point guess that every fixture deck starts Newton from, after a netlist change |
 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and
