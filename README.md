@@ -39,9 +39,11 @@ or takes the rails down through its DROP state, while the input rail is too low.
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from
-the schematic (junction areas and estimated wire loads, no layout yet), from the `.ci/run` of
-commit 232258b in a clean clone with an empty HOME (CI). The commits after it change only this
-file, the datasheet and the notes.
+the schematic (junction areas and estimated wire loads), from the `.ci/run` of commit 4fd1cae
+in a clean clone with an empty HOME (CI), which gave every figure exactly as the run of 232258b
+before the divider was drawn. The divider's own rows on its extracted layout are in
+doc/layout.md; no row of this table uses a drawn cell yet. The commits after 4fd1cae change only
+this file and the notes.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -86,12 +88,13 @@ The project's own rows add cases from the design reviews:
 
 Every row that is still missed stands in signoff/pending with its figures and the reason.
 
-CI time. The clean-clone `.ci/run` of 232258b took 2085 s (35 minutes) on 8 cores with the
+CI time. The clean-clone `.ci/run` of 4fd1cae took 1980 s (33 minutes) on 8 cores with the
 machine otherwise idle, against the specification's aim of 30 minutes and its limit of 120. The
-benches took 1830 s and the three faults 224 s after them. The longest runs were the
-whole-macro cycle (373 s at ss) and vin_late (354 s at ss); the longest fault is the
-model-moving one, which reruns model_predict at each corner. The run of 9d4f9eb had taken
-5536 s; doc/notes/ci-time.md has what changed.
+drawn divider's configuration (signoff/core.toml) took under a minute, the witra benches 1713 s
+and its three faults 228 s after them. The longest runs are the whole-macro cycle and vin_late
+(about 6 minutes each at ss); the longest fault is the model-moving one, which reruns
+model_predict at each corner. The run of 9d4f9eb had taken 5536 s; doc/notes/ci-time.md has
+what changed.
 
 ## Ports
 

@@ -12,7 +12,7 @@ estimated wire loads. The run that made each figure is named beside it.
 ## Sign-off figures
 
 The figures of every row of the specification, worst over the locked corners, are in the
-README's results table, from the clean-clone CI run of commit 232258b. The main ones at the
+README's results table, from the clean-clone CI run of commit 4fd1cae. The main ones at the
 typical corner (schematic, same run): wake-up 112.8 us from en to power_good with both rails
 within 0.62 %, quiescent current 15.3 uA at 2.0 V with the sequencer's cells included, phase
 margins of 67.5 and 74.8 degrees at zero load on the 1.0 V and 0.5 V loops, a 23.1 mV dip for
