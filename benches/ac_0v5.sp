@@ -12,6 +12,9 @@
 .subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass
 xota vin vss loop_in vref gate en_h ib_ota ota
 xpass vin vss gate vout en_h ib_pass pass_0v5
+* wiring estimates of the OTA's bias input and output, moved up from ota.sp
+cib_ota ib_ota vss 3f
+cgate gate vss 3f
 ebuffer loop_return 0 vout 0 1
 lbreak loop_return loop_in 1e6
 .ends ldo_0v5

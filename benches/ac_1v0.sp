@@ -14,6 +14,9 @@ xota vin vss loop_in vref gate en_h ib_ota ota
 xpass vin vss gate vout en_h ib_pass pass_1v0
 xdiv vout vfb vss div
 cvfb vfb vss 10f
+* wiring estimates of the OTA's bias input and output, moved up from ota.sp
+cib_ota ib_ota vss 3f
+cgate gate vss 3f
 ebuffer loop_return 0 vfb 0 1
 lbreak loop_return loop_in 1e6
 .ends ldo_1v0

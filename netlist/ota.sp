@@ -14,7 +14,6 @@ xmpb pb pb vin vin sg13_hv_pmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=10.
 * the diode alone biased the tail and the leg into a 1 nA leak at 3.3 V. It takes 7 % of ib.
 xrpb vin pb vss rhigh w=0.5u l=3676u
 xrp pb ib vss rhigh w=0.5u l=68u
-cbp ib vss 3f
 * NMOS bias leg at ib/4; rn lifts vbnc by about 0.3 V at 1 uA for the folding sinks' headroom
 xmpl vbnc pb vin vin sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrn vbnc vbn vss rhigh w=0.5u l=432u
@@ -55,6 +54,5 @@ xmp6 p6 x vin vin sg13_hv_pmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=17.52u ps=34
 xmp7 x ib p5 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp8 out ib p6 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 cx x vss 10f
-cout out vss 3f
 
 .ends ota

@@ -2,8 +2,8 @@
 
 The core is drawn by layout/core.py, a klayout.db script on the kit's PCells with one function
 per cell. Placement and wiring are written out by hand. `make layout` writes build/layout/CELL.gds,
-and signoff/core.toml judges the drawn cells. So far the 1.0 V feedback divider (div) is drawn.
-The reference and the OTA follow.
+and signoff/core.toml judges the drawn cells. So far the 1.0 V feedback divider (div) and
+the OTA (ota) are drawn. The reference follows.
 
 ## Divider
 
@@ -37,12 +37,66 @@ and the extracted cell carries its own wiring capacitance.
 | mid | Metal2 | feedback to the OTA (vfb) |
 | vss | Metal1 | ground and substrate |
 
+## OTA
+
+![ota layout](img/ota_layout.png)
+
+The OTA is drawn in rows, bottom to top: the resistors and the filter MIM, the NMOS devices, the
+PMOS devices on vin and the input pair in two rows. Every row has its own Metal2 tracks, one per
+net, below the devices for sources, drains and ties and above them for gates. A Metal3 line per
+net in a channel at the left edge joins a net's tracks across the rows, and the ports are labelled
+on Metal2 where their lowest track meets the channel.
+
+The kit's MOS PCells leave the gate poly uncontacted, so `Row.mos` draws a poly strap with one
+contact per finger above the active area. A substrate or well tie sits between every two devices
+to meet the 20 um latch-up rules (LU.a, LU.b), and one ThickGateOx box covers each row.
+
+Matching:
+
+- The input pair (xmp1 as A, xmp2 as B) is eight 5 um by 4 um fingers in two rows, D A B B A D
+  over D B A A B D. Both sides have the same centroid in x and in y, so linear gradients in
+  either direction cancel in the offset. The dummies (D) have every terminal on tail and give the
+  outer fingers the same neighbours as the inner ones.
+- Every pair finger sits in its own n-well with its own ntap on tail, as the schematic asks.
+- The folding sinks xmn1 and xmn2 are side by side in the NMOS row in the same orientation, and
+  so are the mirror devices xmp5 and xmp6 in the PMOS row.
+
+The four rhigh resistors are chains of equal 0.5 um wide segments at a 1.5 um pitch, each with an
+even number of segments so that both ends are at the bottom:
+
+| Resistor | Length | Segments |
+|---|---|---|
+| xrpb | 3676 um | 40 x 91.9 um |
+| xrp | 68 um | 2 x 34 um |
+| xrn | 432 um | 6 x 72 um |
+| xrf | 735 um | 10 x 73.5 um |
+
+The 36.5 um filter MIM (xcf) has its top plate on innf and its bottom plate on vss.
+
+The wiring estimates on ib (cbp) and out (cout) were moved up into ldo_1v0.sp and ldo_0v5.sp and
+their copies in benches/ac_1v0.sp and benches/ac_0v5.sp, as cib_ota and cgate. The estimates on
+internal nets (cbn, ctail, cf1, cf2, cx) cannot move, and signoff's LVS refuses the cell while
+they remain in ota.sp. With those five removed from a scratch copy of the schematic, all 20
+devices and 7 ports match.
+
+| Port | Layer | Net |
+|---|---|---|
+| vin | Metal2 | supply and PMOS bulk |
+| vss | Metal2 | ground and substrate |
+| inp | Metal2 | feedback input |
+| inn | Metal2 | reference input, through the 2 Mohm filter |
+| out | Metal2 | output to the pass gate |
+| en_h | Metal2 | enable, high active |
+| ib | Metal2 | bias current from the reference |
+
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
 | DRC, kit deck, main and maximal rules, one thread, no density | `make drc` | 0 errors |
-| LVS, Magic and netgen through signoff | `make lvs` | 7 devices and 3 ports match |
+| LVS, Magic and netgen through signoff | `make lvs` | div: 7 devices and 3 ports match |
+| DRC of ota, as above | `make drc` | 0 errors |
+| LVS of ota | `make lvs` | fails, the schematic holds five ideal capacitors on internal nets |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
 
