@@ -99,9 +99,9 @@ lvs: layout
 	signoff extract signoff/core.toml $(LAYOUT_CELLS)
 	signoff run signoff/core.toml --only lvs
 
-# NOT BUILT YET
-pex:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+pex: layout
+	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+	signoff run signoff/core.toml --only pex -v
 
 clean:
 	rm -rf build

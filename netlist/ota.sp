@@ -19,7 +19,6 @@ xmpl vbnc pb vin vin sg13_hv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 xrn vbnc vbn vss rhigh w=0.5u l=432u
 * the sinks' length, at 1/7.5 of their current, so that each cascode gets 0.37 ib
 xmnb vbn vbn vss vss sg13_hv_nmos w=1.5u l=15u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-cbn vbn vss 5f
 
 * REFERENCE FILTER
 * 2 Mohm and 2 pF (4 us) between vref and this OTA's pair. The enable edges of either rail
@@ -34,7 +33,6 @@ xcf innf vss cap_cmim w=36.5u l=36.5u
 xmpt tail pb vin vin sg13_hv_pmos w=24u l=2u ng=6 ad=4.56p as=5.92p pd=25.5u ps=27.4u
 xmp1 f1 inp tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 xmp2 f2 innf tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
-ctail tail vss 8f
 
 * FOLDING SINKS AND CASCODES
 * sinks carry 1.87 ib, cascodes 0.37 ib at balance
@@ -44,8 +42,6 @@ xmn1 f1 vbn vss vss sg13_hv_nmos w=10u l=15u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21
 xmn2 f2 vbn vss vss sg13_hv_nmos w=10u l=15u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xmn3 x vbnc f1 vss sg13_hv_nmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmn4 out vbnc f2 vss sg13_hv_nmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cf1 f1 vss 8f
-cf2 f2 vss 8f
 
 * PMOS MIRROR
 * 16u/8u, at the old 4u/2u density, cuts its share of the offset from 0.6 mV to 0.3 mV
@@ -53,6 +49,5 @@ xmp5 p5 x vin vin sg13_hv_pmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=17.52u ps=34
 xmp6 p6 x vin vin sg13_hv_pmos w=16u l=8u ng=2 ad=3.04p as=5.44p pd=17.52u ps=34.72u
 xmp7 x ib p5 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmp8 out ib p6 vin sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cx x vss 10f
 
 .ends ota

@@ -22,6 +22,9 @@ bpass ib_pass 0 i = 0.25u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 
 * The OTA input sees the AC drive through cinj and the DC loop through lbreak. A dummy OTA
 * loads vout in place of the broken input.
 xota vin 0 inp vref gate en_h ib_ota ota
+* wiring estimates of the OTA's bias input and output, as in the rail's netlist
+cib_ota ib_ota 0 3f
+cgate gate 0 3f
 xpass vin 0 gate vout en_h ib_pass pass_0v5
 lbreak vout inp 1e6
 cinj inp ac_src 1
