@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 include mk/model.mk
 
-.PHONY: all test unit sim ac seq seq-models lock op-guess layout drc lvs pex crossings plots clean
+.PHONY: all test unit sim ac seq seq-models lock op-guess layout extract drc lvs pex crossings plots clean
 
 all: seq-models
 
@@ -23,7 +23,7 @@ test: unit seq-models layout
 		signoff run $$config || exit 1; \
 	done
 
-unit:
+unit: extract
 	python3 -m unittest discover -s tests -v
 
 seq-models: seq-cosim seq-cells
@@ -43,7 +43,7 @@ lock:
 # OPERATING-POINT GUESS
 # benches/op_guess.inc is generated; remake it after a netlist change (a unit test checks that
 # it names the netlist's nodes).
-op-guess:
+op-guess: extract
 	python3 scripts/op_guess.py
 
 # DATASHEET PLOTS
@@ -95,12 +95,14 @@ drc: layout
 			grep -h "Violated rules" build/drc/$$cell.log; echo "make drc: $$cell failed"; exit 1; }; \
 	done
 
-lvs: layout
+# The extractions feed every witra bench, op_guess.py and the plots.
+extract: layout
 	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+
+lvs: extract
 	signoff run signoff/core.toml --only lvs
 
-pex: layout
-	signoff extract signoff/core.toml $(LAYOUT_CELLS)
+pex: extract
 	signoff run signoff/core.toml --only pex -v
 
 clean:
