@@ -11,27 +11,21 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import benchrun  # noqa: E402
+import model  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "benches", "op_guess.inc")
-CELLS = ("ref", "ota", "pass_1v0", "pass_0v5", "div", "pgcmp", "ovcmp", "pgwin", "uvlo",
-         "lvlshift", "ldo_1v0", "ldo_0v5", "witra_core")
-OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+CELLS = model.CELLS + ("ldo_1v0", "ldo_0v5", "witra_core")
 NODE = re.compile(r"^([A-Za-z0-9_.]+) = (\S+)$")
 
 SET = re.compile(r"v\((\S+?)\)=")
 
 
-def deck(models, dump, fixture):
-    lines = [
-        "* operating point for benches/op_guess.inc",
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerMOShv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        ".temp 27",
-        ".param vdd=2.5",
-        ".param vka=1.2",
-    ]
+def deck(dump, fixture):
+    lines = ["* operating point for benches/op_guess.inc", model.local_header("tt", 2.5, 27, 1.2)]
     lines += [f".include {ROOT}/netlist/{cell}.sp" for cell in CELLS]
     lines += [
         f".include {fixture}",
@@ -76,18 +70,9 @@ def nodes(text):
 
 
 def generate():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    models = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     with tempfile.TemporaryDirectory() as folder:
-        init = ["set ng_nomodcheck", "set numdgt=10"]
-        for name in OSDI_FILES:
-            path = os.path.join(osdi, name)
-            if not os.path.exists(path):
-                raise RuntimeError(f"compiled model {path} missing")
-            init.append(f"osdi {path}")
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(init) + "\n")
+        benchrun.write_spiceinit(folder)
         # the fixture without this guess, so that the guess never feeds itself
         with open(os.path.join(ROOT, "benches", "fixture.inc")) as handle:
             fixture_text = handle.read()
@@ -98,7 +83,7 @@ def generate():
         dump = os.path.join(folder, "op.txt")
         path = os.path.join(folder, "op.sp")
         with open(path, "w") as handle:
-            handle.write(deck(models, dump, fixture))
+            handle.write(deck(dump, fixture))
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
                                 text=True, check=False)
         if result.returncode != 0 or not os.path.exists(dump):
@@ -119,7 +104,7 @@ def generate():
 def main(argv):
     try:
         text = generate()
-    except (OSError, RuntimeError, ValueError) as error:
+    except (OSError, RuntimeError, ValueError, benchrun.BenchError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1
     if argv[1:] == ["--check"]:
