@@ -42,8 +42,8 @@ The table gives the worst figure of each row over the locked corners (tt 2.5 V 2
 the schematic (junction areas and estimated wire loads), from the `.ci/run` of commit 4fd1cae
 in a clean clone with an empty HOME (CI), which gave every figure exactly as the run of 232258b
 before the divider was drawn. The divider's own rows on its extracted layout are in
-doc/layout.md; no row of this table uses a drawn cell yet. The commits after 4fd1cae change only
-this file and the notes.
+doc/layout.md; no row of this table uses a drawn cell yet. A fresh-clone `.ci/run` of f0557b6
+(which only tidies scripts/op_guess.py) gave every figure exactly again.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -93,8 +93,9 @@ machine otherwise idle, against the specification's aim of 30 minutes and its li
 drawn divider's configuration (signoff/core.toml) took under a minute, the witra benches 1713 s
 and its three faults 228 s after them. The longest runs are the whole-macro cycle and vin_late
 (about 6 minutes each at ss); the longest fault is the model-moving one, which reruns
-model_predict at each corner. The run of 9d4f9eb had taken 5536 s; doc/notes/ci-time.md has
-what changed.
+model_predict at each corner. The fresh-clone run of f0557b6 took 1759 s (29 minutes), with
+the witra benches at 1530 s and the faults at 185 s. The run of 9d4f9eb had taken 5536 s;
+doc/notes/ci-time.md has what changed.
 
 ## Ports
 
