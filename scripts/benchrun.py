@@ -230,6 +230,58 @@ def run_ngspice(deck, folder, name):
     return log
 
 
+def sequenced_values(root, folder, vka, sequencer):
+    """Write the run folder's .spiceinit and sequencer copy, and return the placeholders of a
+    whole-macro deck."""
+    write_spiceinit(folder)
+    sequencer_path = os.path.join(root, sequencer)
+    if not os.path.exists(sequencer_path):
+        raise BenchError(f"{sequencer} missing; build it with make seq-models")
+    with open(sequencer_path) as handle:
+        sequencer_text = expand(handle.read(), root, {})
+    sequencer_copy = os.path.join(folder, "sequencer.sp")
+    with open(sequencer_copy, "w") as handle:
+        handle.write(sequencer_text)
+    return {
+        "$VKAHALF": f"{vka / 2:.6g}",
+        "$SEQ_NETLIST": sequencer_copy,
+        "$STDCELLS": os.path.join(
+            os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+            "sg13g2_stdcell.spice",
+        ),
+    }
+
+
+def trim_search(root, header, netlist, folder, values, corner):
+    """The trim code that benches/trim.sp picks at this corner."""
+    with open(os.path.join(root, "benches/trim.sp")) as handle:
+        trim_body = expand(handle.read(), root, values)
+    trim_log = run_ngspice(
+        compose(f"witra trim search at {corner}", header, netlist, trim_body, {}),
+        folder, "trim",
+    )
+    code = single(parse_figures(trim_log, "trim_code"), "trim_code")
+    if code != int(code):
+        raise BenchError(f"trim code {code} is not whole")
+    return int(code)
+
+
+def run_trimmed(root, deck_path, name, header, netlist, folder, values, corner, code):
+    """One whole-macro deck at a trim code; returns its log."""
+    bits = trim_bits(code)
+    values = dict(values)
+    values.update({f"$TRIM{bit}": str(bits[bit]) for bit in range(4)})
+    with open(os.path.join(root, deck_path)) as handle:
+        body = expand(handle.read(), root, values)
+    # the fixture's decks set the trim code with alterparam, since a .param line here would
+    # be overridden by the fixture's own
+    params = {} if name in FIXTURE_DECKS else {f"trim{bit}": bits[bit] for bit in range(4)}
+    return run_ngspice(
+        compose(f"witra {name} at {corner}", header, netlist, body, params),
+        folder, name,
+    )
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: benchrun.py {{{','.join(BENCHES)}}}", file=sys.stderr)
@@ -242,46 +294,9 @@ def main(argv):
         folder = os.environ["SIGNOFF_DIR"]
         vka = float(os.environ["SIGNOFF_VKA"])
         corner = os.environ.get("SIGNOFF_CORNER", "run")
-        write_spiceinit(folder)
-        sequencer_path = os.path.join(root, sequencer)
-        if not os.path.exists(sequencer_path):
-            raise BenchError(f"{sequencer} missing; build it with make seq-models")
-        with open(sequencer_path) as handle:
-            sequencer_text = expand(handle.read(), root, {})
-        sequencer_copy = os.path.join(folder, "sequencer.sp")
-        with open(sequencer_copy, "w") as handle:
-            handle.write(sequencer_text)
-        values = {
-            "$VKAHALF": f"{vka / 2:.6g}",
-            "$SEQ_NETLIST": sequencer_copy,
-            "$STDCELLS": os.path.join(
-                os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                "sg13g2_stdcell.spice",
-            ),
-        }
-
-        with open(os.path.join(root, "benches/trim.sp")) as handle:
-            trim_body = expand(handle.read(), root, values)
-        trim_log = run_ngspice(
-            compose(f"witra trim search at {corner}", header, netlist, trim_body, {}),
-            folder, "trim",
-        )
-        code = single(parse_figures(trim_log, "trim_code"), "trim_code")
-        if code != int(code):
-            raise BenchError(f"trim code {code} is not whole")
-        code = int(code)
-        bits = trim_bits(code)
-
-        values.update({f"$TRIM{bit}": str(bits[bit]) for bit in range(4)})
-        with open(os.path.join(root, deck_path)) as handle:
-            body = expand(handle.read(), root, values)
-        # the fixture's decks set the trim code with alterparam, since a .param line here would
-        # be overridden by the fixture's own
-        params = {} if argv[1] in FIXTURE_DECKS else {f"trim{bit}": bits[bit] for bit in range(4)}
-        log = run_ngspice(
-            compose(f"witra {argv[1]} at {corner}", header, netlist, body, params),
-            folder, argv[1],
-        )
+        values = sequenced_values(root, folder, vka, sequencer)
+        code = trim_search(root, header, netlist, folder, values, corner)
+        log = run_trimmed(root, deck_path, argv[1], header, netlist, folder, values, corner, code)
         raw = parse_figures(log, "raw_")
         if argv[1] == "iq":
             cells_path = os.path.join(root, SEQ_CELLS)
