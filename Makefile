@@ -47,13 +47,16 @@ op-guess:
 	python3 scripts/op_guess.py
 
 # DATASHEET PLOTS
-# Generated PNGs are committed; this target remakes them.
-plots: layout
+# Generated PNGs are committed; this target remakes them. Every cell listed in signoff/core.toml
+# is simulated from its extraction, every other one from its schematic.
+plots: layout seq-models
 	@python3 -c "import matplotlib" 2>/dev/null || { \
 		echo "make plots: matplotlib is missing, installing it from PyPI"; \
 		python3 -m pip install --quiet matplotlib; }
 	@python3 -c "import matplotlib; print('make plots: matplotlib', matplotlib.__version__)"
+	signoff extract signoff/core.toml $(LAYOUT_CELLS)
 	python3 scripts/plot_trim.py
+	python3 scripts/plot_datasheet.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/plot_layout.py
 
 # CROSSINGS
