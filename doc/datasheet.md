@@ -6,8 +6,12 @@ divider midpoint to vref, and the 0.5 V LDO follows vref with unity feedback. Bo
 the input rail, 1.8 to 3.3 V. The sequencer wakes the reference, then the 1.0 V rail, then the
 0.5 V rail, and asserts power_good 16 clock cycles after both comparators report 95 %.
 
-Every figure here comes from the schematic (no layout is drawn yet), with junction areas and
-estimated wire loads. The run that made each figure is named beside it.
+Every figure in the tables comes from the schematic, with junction areas and estimated wire
+loads, and the run that made it is named beside it. The plots are remade by `make plots`, which
+extracts every cell listed in signoff/core.toml (`signoff extract`) and simulates that cell from
+build/extracted/CELL.spice and every other cell from its schematic. The second line of each
+plot's title says which cells were extracted, and the plot generator stops without an image
+when a listed cell has no extraction.
 
 ## Sign-off figures
 
@@ -15,7 +19,8 @@ The figures of every row of the specification, worst over the locked corners, ar
 README's results table, from the clean-clone CI run of commit 4fd1cae. The main ones at the
 typical corner (schematic, same run): wake-up 112.8 us from en to power_good with both rails
 within 0.62 %, quiescent current 15.3 uA at 2.0 V with the sequencer's cells included, phase
-margins of 67.5 and 74.8 degrees at zero load on the 1.0 V and 0.5 V loops, a 23.1 mV dip for
+margins of 67.5 and 74.8 degrees on the 1.0 V and 0.5 V loops (both at full load, the
+lower of the two loads), a 23.1 mV dip for
 the 10 to 500 uA step with the rail within 0.15 % of its final value 100 us later, and a
 power-down current of 49.8 pA at 3.3 V.
 
@@ -62,6 +67,23 @@ samples at tt), so that the range reaches the slow corner plus three sigma at co
 fast corner minus three sigma at code 13.7 (doc/notes/ref-trim-range.md). Half a step is 12 mV
 on the 1.0 V rail, and the typical part trims to 0.988 V.
 
+![vref against temperature](img/vref_temp.png)
+
+The reference alone, with the loads of benches/ref_trim.sp, is swept from 0 to 70 C at each
+process corner with that corner's own vka (benches/plots/ref_temp.sp, from
+`python3 scripts/plot_datasheet.py vref`). Each corner is shown at code 8 (dashed) and at the
+code that the trim search picks for it (solid), which is benchrun.py's search on the whole core
+at 27 C, 2.5 V and vka 1.2 V. The drift in the legend is the box method over the 5 C steps.
+
+| Corner | Trimmed code | Drift at code 8 | Drift at the trimmed code |
+|---|---|---|---|
+| tt | 7 | 11.2 ppm/C | 11.1 ppm/C |
+| ss | 5 | 119.7 ppm/C | 118.5 ppm/C |
+| ff | 9 | 52.0 ppm/C | 51.6 ppm/C |
+
+The trim changes the drift by less than 2 %. At ff the box over 15 temperatures is wider than
+the three-point figure in the table above, because vref peaks inside the range, near 50 C.
+
 ## Regulators
 
 Each pass gate is shunted to vin by a lag network: rhigh R_0 in series with an hv PMOS
@@ -84,7 +106,44 @@ neither vref nor the other rail (doc/notes/ota-enable-kick.md).
 | shunt control current I_c at full load | 10 nA (pass / 48000) | pass / 3200 |
 | reference filter | 2 Mohm, 2 pF cmim (1,330 um2) | same |
 
-The whole-macro figures (margins, steps, wake) are in the sign-off table in the README.
+The whole-macro figures (margins, steps, wake) are in the sign-off table in the README. The
+three plots below are at tt, each from a copy of its sign-off bench in benches/plots/ that also
+writes its waveforms into build/plots/, so every plot prints the figures that its bench prints.
+
+### Load step
+
+![1.0 V load step](img/step_1v0.png)
+
+The step bench (benches/plots/step.sp, `python3 scripts/plot_datasheet.py step`) loads the
+trimmed 1.0 V rail with 10 uA, steps it to 500 uA in 100 ns at 20 us and back at 140 us. The
+rail dips 23.1 mV and is within 0.15 % of its final value 100 us after the step. On the release
+it overshoots 17.4 mV and is within 0.44 % 100 us later. The release recovers slowly because the
+pass device is off and only the 10 uA load, the 4 uA bleed and the divider discharge the
+100 nF output.
+
+### Loop gain
+
+![Loop gains](img/loop_gain.png)
+
+The ac benches (benches/plots/ac_1v0.sp and ac_0v5.sp, `python3 scripts/plot_datasheet.py
+loops`) break each loop at its OTA input at zero and full load. A dot marks each crossover,
+and on the phase plot a line from -180 degrees up to the phase at crossover spans the margin.
+
+| Loop | Load | Crossover | Phase margin |
+|---|---|---|---|
+| 1.0 V | 0 | 5.35 kHz | 71.5 deg |
+| 1.0 V | 500 uA | 21.4 kHz | 67.5 deg |
+| 0.5 V | 0 | 11.9 kHz | 75.2 deg |
+| 0.5 V | 50 uA | 53.1 kHz | 74.8 deg |
+
+### Line regulation
+
+![Line regulation](img/line_1v0.png)
+
+The line bench (benches/plots/line.sp, `python3 scripts/plot_datasheet.py line`) sweeps the vin
+source from 1.8 to 3.3 V, ahead of the bench's 1 ohm, at zero load and at 500 uA. The 1.0 V
+rail moves by 14.3 uV/V at zero load and 21.3 uV/V at 500 uA, and the 0.34 mV between the two
+curves is the load regulation.
 
 The light-load wake still overshoots: the block benches give +1.6 % on the 1.0 V rail and
 +2.35 to +3.01 % on the 0.5 V rail, which only the bleeds pull back. With the power-good window
@@ -121,6 +180,16 @@ is only 1.7 % below vtap, outside the intended 2 to 3 %. The level shifter also 
 | route violations | 0 | `signoff sim signoff/witra.toml flow` (layout of the sequencer alone) |
 | worst setup slack, slow corner, 5 % derate | 623.29 ns | same |
 | worst hold slack, fast corner, 5 % derate | 0.126 ns | same |
+
+![Wake-up at tt](img/wake_up.png)
+
+The wake-up at tt is the cycle bench's enable and light-load wake, stopped at 190 us before its
+load step (benches/plots/wake.sp, `python3 scripts/plot_datasheet.py wake`). It runs through
+benchrun.py's trim search and sequenced run, with the sequencer co-simulated, so the waveform is
+the one that the cycle bench judges. en rises at 10 us and ref_en follows on the next clock
+edges. Once ready has risen and the count has run, the 1.0 V rail ramps at the current limit
+(3.4 mA from vin), then the 0.5 V rail ramps, and power_good rises 112.8 us after en with both
+rails within 0.61 %. The peak current from vin is 3.79 mA.
 
 ## Area
 
