@@ -144,8 +144,11 @@ Verilog, Yosys, KLayout and signoff. The kit is found through PDK_ROOT (default 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and
 `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md).
 `make model-check` and `make sweep-temp` run the real-number model (model/witra_model.sv), and
-`make plots` remakes the datasheet's plot, and installs matplotlib from PyPI first where it is missing. The datasheet is doc/datasheet.md, the design review
-doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
+`make plots` remakes the datasheet's plots in about 5 minutes (scripts/plot_trim.py and
+scripts/plot_datasheet.py, two simulations at a time, on each cell's extraction where
+signoff/core.toml lists it), and installs matplotlib from PyPI first where it is missing. The
+datasheet is doc/datasheet.md, the design review doc/design_review.rst, and each design failure
+met so far has a note in doc/notes/.
 
 `signoff` is a tool the project needs: it runs the benches at the typical, slow and fast corners
 and holds every figure to the specification's limits. Only a last line of SIGNOFF PASS is signed

@@ -185,9 +185,9 @@ is only 1.7 % below vtap, outside the intended 2 to 3 %. The level shifter also 
 
 The wake-up at tt is the cycle bench's enable and light-load wake, stopped at 190 us before its
 load step (benches/plots/wake.sp, `python3 scripts/plot_datasheet.py wake`). It runs through
-benchrun.py's trim search and sequenced run, with the sequencer co-simulated, so the waveform is
-the one that the cycle bench judges. en rises at 10 us and ref_en follows on the next clock
-edges. Once ready has risen and the count has run, the 1.0 V rail ramps at the current limit
+benchrun.py's trim search and sequenced run, with the sequencer co-simulated, and keeps the cycle
+bench's time step and tolerance. en rises at 10 us and ref_en follows through the sequencer's
+synchroniser. Once ready has risen and the count has run, the 1.0 V rail ramps at the current limit
 (3.4 mA from vin), then the 0.5 V rail ramps, and power_good rises 112.8 us after en with both
 rails within 0.61 %. The peak current from vin is 3.79 mA.
 
