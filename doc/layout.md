@@ -74,10 +74,10 @@ even number of segments so that both ends are at the bottom:
 The 36.5 um filter MIM (xcf) has its top plate on innf and its bottom plate on vss.
 
 The wiring estimates on ib (cbp) and out (cout) were moved up into ldo_1v0.sp and ldo_0v5.sp and
-their copies in benches/ac_1v0.sp and benches/ac_0v5.sp, as cib_ota and cgate. The estimates on
-internal nets (cbn, ctail, cf1, cf2, cx) cannot move, and signoff's LVS refuses the cell while
-they remain in ota.sp. With those five removed from a scratch copy of the schematic, all 20
-devices and 7 ports match.
+their copies in benches/ac_1v0.sp, benches/ac_0v5.sp, the block loop-gain benches and the plot
+decks, as cib_ota and cgate. The estimates on internal nets (cbn, ctail, cf1, cf2, cx) were
+removed from ota.sp, because the extraction now carries the real wiring there and signoff's LVS
+refuses ideal elements.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -96,9 +96,34 @@ devices and 7 ports match.
 | DRC, kit deck, main and maximal rules, one thread, no density | `make drc` | 0 errors |
 | LVS, Magic and netgen through signoff | `make lvs` | div: 7 devices and 3 ports match |
 | DRC of ota, as above | `make drc` | 0 errors |
-| LVS of ota | `make lvs` | fails, the schematic holds five ideal capacitors on internal nets |
+| LVS of ota | `make lvs` | 20 devices and 7 ports match |
+| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF |
+| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2 |
+| OTA offset under mismatch, 3 sigma of 30 samples at 1 uA, extracted (limit 3.8 mV) | `signoff sim signoff/core.toml ota_cell` | 3.39 mV tt, 3.35 mV ss, 3.44 mV ff |
+| OTA DC gain at 1 uA, extracted (at least 80 dB) | same | 105.9 dB tt, 103.4 dB ss, 87.8 dB ff |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
 
 The ratio bench is benches/div_ratio.sp. It drives top at 1.0 V rather than from vdd, because the
 divider hangs from the regulated rail.
+
+The OTA bench is benches/ota_cell.sp. It closes the loop at DC only, so the operating point gives
+the input offset that holds the output 0.8 V below vin, and a second point 0.1 V higher gives the
+gain. The schematic gives -0.3, +0.1 and -9.7 uV of systematic offset at tt, ss and ff
+(`scripts/sim.sh`, ROOT set to the checkout), and the extraction the same to within 0.1 uV.
+
+## In the macro
+
+signoff/witra.toml gives every drawn cell its layout key, so every witra bench simulates the
+drawn cells from their extraction and the others from the schematic with their estimated wire
+loads. `make extract` writes the same extractions to build/extracted/, from which
+scripts/op_guess.py and the datasheet plots take them (scripts/netlists.py picks the netlist of
+each cell). After a layout change `make op-guess` must be run again, because the extracted nets
+are named after their place in the cell.
+
+## Layout fault
+
+tests/faults/div_mid_label.patch moves the divider's mid label onto the t1 track, between r1 and
+r2, a slip that leaves every shape in place. signoff/core.toml plants it with `make layout` and
+its LVS of div fails (the MIM's bottom plate and the string's midpoint are no longer on port mid).
+
