@@ -77,7 +77,7 @@ crossings: seq-models
 
 # LAYOUT
 # Density is left to the finished macro, as in signoff's own DRC of a cell.
-LAYOUT_CELLS := div ota
+LAYOUT_CELLS := div ota ref
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRC_RUNNER := $(KLAYOUT_TECH)/tech/drc/run_drc.py
 

@@ -158,15 +158,25 @@ def via2(cell, x, y):
     box(cell, METAL3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-def channel_x(net):
-    return (CHANNEL.index(net) + 0.5) * TRACK
+def channel_x(net, channel=CHANNEL):
+    return (channel.index(net) + 0.5) * TRACK
+
+
+def join(cell, rails, channel):
+    """One Metal3 line per net in the channel at the left edge, with a via to each track."""
+    for net, ys in rails.items():
+        if len(ys) > 1:
+            x = channel_x(net, channel)
+            for y in ys:
+                via2(cell, x, y)
+            box(cell, METAL3, x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2)
 
 
 class Row:
     """Devices on one baseline, Metal2 tracks below for sources and drains, above for gates."""
 
-    def __init__(self, cell, rails, y, below, above, height):
-        self.cell, self.rails = cell, rails
+    def __init__(self, cell, rails, y, below, above, height, channel=CHANNEL):
+        self.cell, self.rails, self.channel = cell, rails, channel
         self.below = {net: y - 0.8 - TRACK * index for index, net in enumerate(below)}
         self.above = {net: y + height + 1.6 + TRACK * index for index, net in enumerate(above)}
         self.y = y
@@ -188,22 +198,27 @@ class Row:
         cell, y = self.cell, self.y
         place(cell, model, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
         finger = w / ng
-        pitch = l + 0.38
+        # Under 0.3 um the PCell draws a dog-bone active with 0.3 um heads, and its gate starts
+        # 0.03 um further in.
+        gate_x = 0.34 if finger >= 0.3 else 0.37
+        pitch = l + 2 * gate_x - 0.3
         for index, net in enumerate(columns):
             self.drop(x + 0.15 + index * pitch, y + 0.2, net)
 
         # The kit's MOS PCells leave the gate poly bare, so a poly strap with one contact per
         # finger is drawn above the active area.
-        top = y + finger
-        left, right = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
+        top = y + max(finger, 0.3)
+        left, right = x + gate_x, x + gate_x + (ng - 1) * pitch + l
         for index in range(ng):
-            poly = x + 0.34 + index * pitch
+            poly = x + gate_x + index * pitch
             box(cell, POLY, poly, top, poly + l, top + 0.8)
             centre = poly + l / 2
+            if l < 0.3:
+                box(cell, POLY, centre - 0.17, top + 0.3, centre + 0.17, top + 0.8)
             box(cell, CONT, centre - 0.08, top + 0.47, centre + 0.08, top + 0.63)
         box(cell, POLY, left, top + 0.3, right, top + 0.8)
-        box(cell, METAL1, min(left, x + 0.34 + l / 2 - 0.15), top + 0.39, max(right, x + 0.34 + l / 2 + 0.15), top + 0.71)
-        self.lift(x + 0.34 + l / 2, top + 0.5, gate)
+        box(cell, METAL1, min(left, x + gate_x + l / 2 - 0.15), top + 0.39, max(right, x + gate_x + l / 2 + 0.15), top + 0.71)
+        self.lift(x + gate_x + l / 2, top + 0.5, gate)
         return x + ng * pitch + 0.3
 
     def tap(self, model, x, height, net):
@@ -214,7 +229,8 @@ class Row:
     def tracks(self):
         for (side, net), xs in self.reach.items():
             y = (self.below if side == "below" else self.above)[net]
-            start = channel_x(net)
+            # a net that stays on one track needs no channel slot
+            start = channel_x(net, self.channel) if net in self.channel else min(xs)
             box(self.cell, METAL2, start - 0.2, y - WIRE / 2, max(xs) + 0.2, y + WIRE / 2)
             self.rails.setdefault(net, []).append(y)
 
@@ -227,10 +243,10 @@ def oxide(cell, left, bottom, right, top):
     box(cell, THICK_OXIDE, left, bottom, right, top)
 
 
-def resistor(row, x, length, segments, first, last):
+def resistor(row, x, length, segments, first, last, gap=1.5):
     """rhigh chain of equal segments with both ends at the bottom."""
     cell, y = row.cell, row.y
-    segment = length / segments
+    segment = round(length / segments, 2)
     for index in range(segments):
         sx = x + index * 1.5
         place(cell, "rhigh", sx, y, w="0.5u", l=f"{segment:g}u", b="0")
@@ -240,7 +256,7 @@ def resistor(row, x, length, segments, first, last):
             box(cell, METAL1, sx - 1.5 + 0.02, y - 0.41, sx + 0.48, y - 0.15)
     row.drop(x + 0.25, y - 0.2, first)
     row.drop(x + (segments - 1) * 1.5 + 0.25, y - 0.2, last)
-    return x + segments * 1.5 + 1.5
+    return x + segments * 1.5 + gap
 
 
 def draw_ota(layout):
@@ -337,13 +353,7 @@ def draw_ota(layout):
         row.tracks()
 
     # CHANNEL
-    # one Metal3 line per net at the left edge joins that net's tracks in every row
-    for net, ys in rails.items():
-        if len(ys) > 1:
-            x = channel_x(net)
-            for y in ys:
-                via2(cell, x, y)
-            box(cell, METAL3, x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, max(ys) + 0.2)
+    join(cell, rails, CHANNEL)
 
     # PORTS
     for net in ["vin", "vss", "inp", "inn", "out", "en_h", "ib"]:
@@ -353,7 +363,364 @@ def draw_ota(layout):
     return cell
 
 
-DRAW = {"div": draw_div, "ota": draw_ota}
+# REFERENCE
+REF_CHANNEL = [
+    "vka", "vss", "en", "trim0", "trim1", "trim2", "trim3", "vref", "vhi", "vtap", "ready",
+    "ib_ota1", "ib_ota2", "ib_pass1", "ib_pass2", "ib_bleed",
+    "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5",
+    "en_b", "pbias", "nbias", "core_src", "kick", "idle", "vcore", "core_diode", "amp_tail",
+    "amp_mirror", "amp_out", "fb", "ready_tap"] + [f"tap{code}" for code in range(16)] + [
+    "trim0_b", "trim1_b", "trim2_b", "trim3_b", "sink_gate", "cmp_tail", "cmp_a", "cmp_b",
+    "settle_b", "dly_src", "delay", "ready_b"]
+REF_X = len(REF_CHANNEL) * TRACK + 3.0
+REF_PORTS = ["vka", "vss", "en", "trim0", "trim1", "trim2", "trim3", "vref", "vhi", "vtap",
+             "ready", "ib_ota1", "ib_ota2", "ib_pass1", "ib_pass2", "ib_bleed",
+             "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5"]
+
+# Tap string, top to bottom, as (length, segments, upper net, lower net)
+STRING = [
+    (38.56, 2, "vhi", "vref"),        # xrs_top
+    (77.11, 2, "vref", "vtap"),       # xrs0
+    (77.11, 2, "vtap", "ready_tap"),  # xrs1
+    (54.17, 2, "ready_tap", "tap0"),  # xrs2
+    (31.26, 2, "tap0", "tap1"),       # xrs3
+    (30.53, 2, "tap1", "tap2"),       # xrs4
+    (29.81, 2, "tap2", "tap3"),       # xrs5
+    (29.11, 2, "tap3", "tap4"),       # xrs6
+    (28.43, 2, "tap4", "tap5"),       # xrs7
+    (27.77, 2, "tap5", "tap6"),       # xrs8
+    (27.12, 2, "tap6", "tap7"),       # xrs9
+    (26.48, 2, "tap7", "tap8"),       # xrs10
+    (25.86, 2, "tap8", "tap9"),       # xrs11
+    (25.25, 2, "tap9", "tap10"),      # xrs12
+    (24.66, 2, "tap10", "tap11"),     # xrs13
+    (24.08, 2, "tap11", "tap12"),     # xrs14
+    (23.52, 2, "tap12", "tap13"),     # xrs15
+    (22.97, 2, "tap13", "tap14"),     # xrs16
+    (22.43, 2, "tap14", "tap15"),     # xrs17
+    (934.55, 24, "tap15", "vss"),     # xrs18
+]
+
+# Trim mux, as (gate, source, drain): a bit's switch pairs take the even input on the bit's
+# complement and the odd one on the bit itself.
+MUX = [
+    ("trim0_b", "tap0", "mux0_0"),    # xmsel0_0
+    ("trim0", "tap1", "mux0_0"),      # xmsel0_1
+    ("trim0_b", "tap2", "mux0_1"),    # xmsel0_2
+    ("trim0", "tap3", "mux0_1"),      # xmsel0_3
+    ("trim0_b", "tap4", "mux0_2"),    # xmsel0_4
+    ("trim0", "tap5", "mux0_2"),      # xmsel0_5
+    ("trim0_b", "tap6", "mux0_3"),    # xmsel0_6
+    ("trim0", "tap7", "mux0_3"),      # xmsel0_7
+    ("trim0_b", "tap8", "mux0_4"),    # xmsel0_8
+    ("trim0", "tap9", "mux0_4"),      # xmsel0_9
+    ("trim0_b", "tap10", "mux0_5"),   # xmsel0_10
+    ("trim0", "tap11", "mux0_5"),     # xmsel0_11
+    ("trim0_b", "tap12", "mux0_6"),   # xmsel0_12
+    ("trim0", "tap13", "mux0_6"),     # xmsel0_13
+    ("trim0_b", "tap14", "mux0_7"),   # xmsel0_14
+    ("trim0", "tap15", "mux0_7"),     # xmsel0_15
+    ("trim1_b", "mux0_0", "mux1_0"),  # xmsel1_0
+    ("trim1", "mux0_1", "mux1_0"),    # xmsel1_1
+    ("trim1_b", "mux0_2", "mux1_1"),  # xmsel1_2
+    ("trim1", "mux0_3", "mux1_1"),    # xmsel1_3
+    ("trim1_b", "mux0_4", "mux1_2"),  # xmsel1_4
+    ("trim1", "mux0_5", "mux1_2"),    # xmsel1_5
+    ("trim1_b", "mux0_6", "mux1_3"),  # xmsel1_6
+    ("trim1", "mux0_7", "mux1_3"),    # xmsel1_7
+    ("trim2_b", "mux1_0", "mux2_0"),  # xmsel2_0
+    ("trim2", "mux1_1", "mux2_0"),    # xmsel2_1
+    ("trim2_b", "mux1_2", "mux2_1"),  # xmsel2_2
+    ("trim2", "mux1_3", "mux2_1"),    # xmsel2_3
+    ("trim3_b", "mux2_0", "fb"),      # xmsel3_0
+    ("trim3", "mux2_1", "fb"),        # xmsel3_1
+]
+
+
+def fingers(source, drain, count):
+    """Source and drain columns of a multi-finger device, source at both ends for even count."""
+    return [source if index % 2 == 0 else drain for index in range(count + 1)]
+
+
+def sink(drain, count):
+    """hv NMOS sink of 1 x 4 um fingers, the finger of xmsink_ref, in pieces of at most five
+    with a tie before each piece."""
+    pieces = []
+    while count > 0:
+        size = min(count, 5)
+        pieces += ["tap", ("nmosHV", float(size), 4.0, size, "sink_gate", fingers("vss", drain, size))]
+        count -= size
+    return pieces
+
+
+def lay(row, x, items, tie, net, height, gap):
+    """Devices left to right, with a tie of the row's bulk wherever the list says 'tap'."""
+    for item in items:
+        if item == "tap":
+            x = row.tap(tie, x, height, net) + gap
+        else:
+            x = row.mos(item[0], x, *item[1:]) + gap
+    return x
+
+
+def rows_top(row, height):
+    return max(row.above.values()) + 0.5 if row.above else row.y + height + 0.5
+
+
+def next_y(top, below):
+    return top + 2.0 + 0.8 + TRACK * (len(below) - 1) + 0.5
+
+
+def mim(cell, row, x, size, top_net, bottom_net):
+    """cmim beside a row, bottom plate (Metal5) and top plate (TopMetal1) down to their tracks."""
+    mim_y = row.y + 2.0
+    place(cell, "cmim", x, mim_y, w=f"{size:g}u", l=f"{size:g}u")
+    tab_x = x + 1.0
+    box(cell, METAL5, tab_x - 0.6, row.below[bottom_net] - 0.4, tab_x + 0.6, mim_y)
+    via(cell, "Metal2", "Metal5", tab_x, row.below[bottom_net], columns=2, rows=2)
+    top_x = x + size + 3.6
+    via(cell, "Metal2", "TopMetal1", top_x, row.below[top_net], columns=2, rows=2)
+    middle = mim_y + size / 2
+    box(cell, TOPMETAL1, x + size / 2, middle - 1.0, top_x + 1.0, middle + 1.0)
+    box(cell, TOPMETAL1, top_x - 1.0, row.below[top_net] - 0.82, top_x + 1.0, middle + 1.0)
+    row.reach.setdefault(("below", bottom_net), []).append(tab_x + 0.5)
+    row.reach.setdefault(("below", top_net), []).append(top_x + 0.5)
+    return top_x + 4.0
+
+
+def draw_ref(layout):
+    cell = layout.create_cell("ref")
+    rails = {}
+
+    # RESISTORS
+    below = ["vss", "vhi", "vref", "vtap", "ready_tap"] + [f"tap{code}" for code in range(16)] + [
+        "amp_out", "comp_mid", "vcore", "bias_1", "bias_2", "bias_3", "bias_4", "core_diode",
+        "core_src", "core_mid", "kick", "delay"]
+    y = TRACK * len(below) + 1.0
+    row = Row(cell, rails, y, below, [], 0, REF_CHANNEL)
+    place(cell, "ptap1", REF_X, y, w="1u", l="20u")
+    row.drop(REF_X + 0.5, y + 0.3, "vss")
+
+    # The string's units sit side by side at one 1.5 um pitch, every segment 0.5 um wide and
+    # in the same direction, so the tap ratios depend on lengths alone and track over process
+    # and gradients. A shorted pair at each end gives the end units the same neighbours.
+    x = REF_X + 3.0
+    x = resistor(row, x, 38.56, 2, "vss", "vss", gap=0)
+    for length, segments, upper, lower in STRING:
+        x = resistor(row, x, length, segments, upper, lower, gap=0)
+    x = resistor(row, x, 77.88, 2, "vss", "vss")
+
+    x = resistor(row, x + 1.5, 400.0, 8, "amp_out", "comp_mid")  # xrz
+    x = resistor(row, x, 237.0, 4, "vcore", "bias_1")            # xrb1
+    x = resistor(row, x, 237.0, 4, "bias_1", "bias_2")           # xrb2
+    x = resistor(row, x, 237.0, 4, "bias_2", "bias_3")           # xrb3
+    x = resistor(row, x, 237.0, 4, "bias_3", "bias_4")           # xrb4
+    x = resistor(row, x, 237.0, 4, "bias_4", "core_diode")       # xrb5
+    x = resistor(row, x, 200.0, 4, "core_src", "core_mid")       # xrc1
+    x = resistor(row, x, 200.0, 4, "core_mid", "vss")            # xrc2
+    x = resistor(row, x, 3086.0, 52, "kick", "vss")              # xrkick
+
+    x = mim(cell, row, x + 3.0, 25.0, "comp_mid", "vhi")         # xcc
+    x = mim(cell, row, x, 14.0, "delay", "vss")                  # xcdly
+    row.tracks()
+    top = y + 60.0
+
+    # TRIM MUX
+    below = ["vss"] + [f"tap{code}" for code in range(16)] + [f"mux0_{index}" for index in range(8)] + [
+        f"mux1_{index}" for index in range(4)] + ["mux2_0", "mux2_1", "fb"]
+    above = ["trim0", "trim1", "trim2", "trim3", "trim0_b", "trim1_b", "trim2_b", "trim3_b"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 1.0, REF_CHANNEL)
+    items = []
+    for index, (gate, source, drain) in enumerate(MUX):
+        if index % 6 == 0:
+            items.append("tap")
+        items.append(("nmos", 0.3, 0.3, 1, gate, [source, drain]))
+    x = lay(row, REF_X, items + ["tap"], "ptap1", "vss", 1.0, 1.0)
+    row.tracks()
+    top = rows_top(row, 1.0)
+
+    # LV NMOS
+    below = ["vss", "en_b", "nbias", "kick", "sink_gate", "cmp_b", "idle", "vhi", "trim0_b",
+             "trim1_b", "trim2_b", "trim3_b", "core_diode", "amp_tail", "amp_mirror", "amp_out",
+             "cmp_a", "settle_b", "delay", "ready_b", "ready"]
+    above = ["en", "en_b", "vss", "kick", "idle", "trim0", "trim1", "trim2", "trim3",
+             "core_diode", "fb", "vcore", "cmp_a", "cmp_b", "settle_b", "delay", "ready_b"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
+    x = lay(row, REF_X, [
+        "tap",
+        ("nmos", 0.3, 0.13, 1, "en", ["en_b", "vss"]),            # xmen_n
+        ("nmos", 0.3, 0.13, 1, "en_b", ["nbias", "vss"]),         # xmoff_n
+        ("nmos", 0.3, 0.13, 1, "en_b", ["kick", "vss"]),          # xmkick_rst
+        ("nmos", 0.3, 0.13, 1, "en_b", ["sink_gate", "vss"]),     # xmsink_off
+        ("nmos", 0.3, 0.13, 1, "en_b", ["cmp_b", "vss"]),         # xmcmp_off
+        "tap",
+        ("nmos", 0.15, 10.0, 1, "vss", ["nbias", "vss"]),         # xmleak
+        "tap",
+        ("nmos", 0.3, 0.13, 1, "kick", ["idle", "vss"]),          # xmidle_n
+        ("nmos", 0.3, 0.13, 1, "idle", ["vhi", "vss"]),           # xmclamp
+        ("nmos", 0.3, 0.13, 1, "trim0", ["trim0_b", "vss"]),      # xmtinv0_n
+        ("nmos", 0.3, 0.13, 1, "trim1", ["trim1_b", "vss"]),      # xmtinv1_n
+        ("nmos", 0.3, 0.13, 1, "trim2", ["trim2_b", "vss"]),      # xmtinv2_n
+        ("nmos", 0.3, 0.13, 1, "trim3", ["trim3_b", "vss"]),      # xmtinv3_n
+        "tap",
+        ("nmos", 2.0, 4.0, 1, "core_diode", ["core_diode", "vss"]),  # xmn3
+        "tap",
+        # Buffer input pair side by side in one orientation, between shorted dummies, so both
+        # halves see the same neighbours and a gradient along the row moves them alike.
+        ("nmos", 2.0, 2.0, 1, "vss", ["vss", "vss"]),
+        ("nmos", 4.0, 2.0, 1, "fb", ["amp_tail", "amp_mirror"]),    # xmin_fb
+        ("nmos", 4.0, 2.0, 1, "vcore", ["amp_tail", "amp_out"]),    # xmin_ref
+        ("nmos", 2.0, 2.0, 1, "vss", ["vss", "vss"]),
+        "tap",
+        ("nmos", 1.0, 4.0, 1, "cmp_a", ["cmp_a", "vss"]),         # xmcmp_ma
+        ("nmos", 1.0, 4.0, 1, "cmp_a", ["cmp_b", "vss"]),         # xmcmp_mb
+        "tap",
+        ("nmos", 0.5, 1.0, 1, "cmp_b", ["settle_b", "vss"]),      # xmlow_n
+        ("nmos", 0.3, 0.13, 1, "settle_b", ["delay", "vss"]),     # xmdly_rst
+        ("nmos", 0.3, 1.0, 1, "delay", ["ready_b", "vss"]),       # xmrdy1_n
+        ("nmos", 0.3, 0.13, 1, "ready_b", ["ready", "vss"]),      # xmrdy2_n
+        "tap",
+    ], "ptap1", "vss", 4.0, 1.0)
+    row.tracks()
+    top = rows_top(row, 4.0)
+
+    # HV NMOS
+    below = ["vss", "nbias", "pbias", "core_src", "amp_tail", "sink_gate", "ib_ota1", "ib_ota2",
+             "ib_pass1", "ib_pass2", "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5"]
+    above = ["nbias", "sink_gate", "vss"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
+    start = REF_X
+    # xmn2 is four pieces of two 2 um fingers, xmn1's own finger, with xmn1 in the middle, so
+    # the 1:8 pair shares one centroid. Shorted dummies give the outer pieces the same
+    # neighbours as the inner ones.
+    xmn2 = ("nmosHV", 4.0, 4.0, 2, "nbias", ["core_src", "pbias", "core_src"])
+    dummy = ("nmosHV", 2.0, 4.0, 1, "vss", ["vss", "vss"])
+    x = lay(row, start, [
+        "tap", dummy, "tap", xmn2, "tap", xmn2, "tap",
+        ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "nbias"]),       # xmn1
+        "tap", xmn2, "tap", xmn2, "tap", dummy, "tap",
+        ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "amp_tail"]),    # xmtail
+    ], "ptap1", "vss", 2.0, 1.0)
+
+    # Every sink is built from the 1 x 4 um finger of xmsink_ref, side by side with it in one
+    # orientation, so the mirror ratios are finger counts. Dummies close the group at both
+    # ends.
+    dummy = ("nmosHV", 1.0, 4.0, 1, "vss", ["vss", "vss"])
+    x = lay(row, x, [
+        "tap", dummy, "tap",
+        ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "sink_gate", "vss"]),  # xmsink_ref
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp1", "vss"]),  # xmcmp1
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp2", "vss"]),  # xmcmp2
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp3", "vss"]),  # xmcmp3
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp4", "vss"]),  # xmcmp4
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp5", "vss"]),  # xmcmp5
+    ] + sink("ib_ota1", 20) + sink("ib_ota2", 10) + sink("ib_pass1", 10) + sink("ib_pass2", 5) + [
+        "tap", dummy, "tap",
+    ], "ptap1", "vss", 2.0, 1.0) - 1.0
+    # One ThickGateOx over the row keeps the ties' active clear of oxide edges (TGO.b).
+    oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 2.6)
+    row.tracks()
+    top = rows_top(row, 2.0)
+
+    # BLEED SINK
+    # xmbleed continues the sink group on a row of its own, from the same finger.
+    below = ["vss", "ib_bleed"]
+    above = ["sink_gate", "vss"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
+    x = lay(row, start, ["tap", dummy] + sink("ib_bleed", 80) + ["tap", dummy, "tap"],
+            "ptap1", "vss", 2.0, 1.0) - 1.0
+    oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 2.6)
+    row.tracks()
+    top = rows_top(row, 2.0)
+
+    # PMOS SWITCHES
+    below = ["vka", "en_b", "pbias", "kick_src", "nbias", "idle", "amp_out", "trim0_b", "trim1_b",
+             "trim2_b", "trim3_b", "cmp_tail", "cmp_a", "cmp_b", "settle_b", "dly_src", "delay",
+             "ready_b", "ready"]
+    above = ["en", "en_b", "kick", "trim0", "trim1", "trim2", "trim3", "ready_tap", "vcore",
+             "settle_b", "delay", "ready_b"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
+    x = lay(row, start, [
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "en", ["en_b", "vka"]),            # xmen_p
+        ("pmos", 0.3, 0.13, 1, "en", ["pbias", "vka"]),           # xmoff_p
+        ("pmos", 0.3, 0.13, 1, "en", ["amp_out", "vka"]),         # xmout_off
+        ("pmos", 0.3, 0.13, 1, "en", ["settle_b", "vka"]),        # xmlow_off
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "en_b", ["vka", "kick_src"]),      # xmkick_en
+        ("pmos", 0.3, 2.0, 1, "kick", ["kick_src", "nbias"]),     # xmkick
+        ("pmos", 0.3, 0.13, 1, "kick", ["idle", "vka"]),          # xmidle_p
+        ("pmos", 0.3, 0.13, 1, "kick", ["amp_out", "vka"]),       # xmout_hold
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "trim0", ["trim0_b", "vka"]),      # xmtinv0_p
+        ("pmos", 0.3, 0.13, 1, "trim1", ["trim1_b", "vka"]),      # xmtinv1_p
+        ("pmos", 0.3, 0.13, 1, "trim2", ["trim2_b", "vka"]),      # xmtinv2_p
+        ("pmos", 0.3, 0.13, 1, "trim3", ["trim3_b", "vka"]),      # xmtinv3_p
+        "tap",
+        # ready comparator pair side by side, one orientation
+        ("pmos", 2.0, 2.0, 1, "ready_tap", ["cmp_tail", "cmp_a"]),  # xmcmp_tap
+        ("pmos", 2.0, 2.0, 1, "vcore", ["cmp_tail", "cmp_b"]),      # xmcmp_core
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "settle_b", ["dly_src", "delay"]),   # xmdly_sw
+        ("pmos", 0.3, 1.0, 1, "delay", ["ready_b", "vka"]),         # xmrdy1_p
+        ("pmos", 0.6, 0.13, 1, "ready_b", ["ready", "vka"]),        # xmrdy2_p
+        "tap",
+    ], "ntap1", "vka", 2.0, 1.5) - 1.5
+    well(cell, start - 0.7, y - 0.7, x + 0.7, y + 2.7)
+    row.tracks()
+    top = rows_top(row, 2.0)
+
+    # PMOS MIRRORS
+    # Every pbias and amp_out mirror sits in this row in one orientation on the 4 um length of
+    # xmp2, between shorted dummies, so the core's currents and their copies track.
+    below = ["vka", "nbias", "pbias", "vcore", "kick", "cmp_tail", "dly_src", "settle_b",
+             "amp_mirror", "amp_out", "sink_gate", "vhi"]
+    above = ["vka", "pbias", "amp_mirror", "amp_out"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 7.0, REF_CHANNEL)
+    dummy = ("pmos", 2.0, 4.0, 1, "vka", ["vka", "vka"])
+    x = lay(row, start, [
+        "tap", dummy,
+        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "nbias"]),         # xmp1
+        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "pbias"]),         # xmp2
+        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "vcore"]),         # xmp3
+        "tap",
+        ("pmos", 8.0, 4.0, 2, "pbias", ["vka", "kick", "vka"]),   # xmkick_up
+        "tap",
+        ("pmos", 1.0, 4.0, 1, "pbias", ["vka", "cmp_tail"]),      # xmcmp_tail
+        ("pmos", 1.0, 4.0, 1, "pbias", ["vka", "dly_src"]),       # xmdly_src
+        ("pmos", 0.5, 4.0, 1, "pbias", ["vka", "settle_b"]),      # xmlow_p
+        "tap",
+        ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_mirror"]),  # xmload_a
+        ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_out"]),     # xmload_b
+        "tap",
+        ("pmos", 6.9, 4.0, 1, "amp_out", ["vka", "sink_gate"]),   # xmmir
+        ("pmos", 7.0, 4.0, 1, "amp_out", ["vka", "vhi"]),         # xmout
+        dummy, "tap",
+    ], "ntap1", "vka", 7.0, 1.5) - 1.5
+    well(cell, start - 0.7, y - 0.7, x + 0.7, y + 7.7)
+    row.tracks()
+
+    # CHANNEL
+    for net, ys in rails.items():
+        if len(ys) > 1 and net not in REF_CHANNEL:
+            raise ValueError(f"ref: net {net} has {len(ys)} tracks and no channel slot")
+    join(cell, rails, REF_CHANNEL)
+
+    # PORTS
+    for net in REF_PORTS:
+        y = min(rails[net])
+        x = channel_x(net, REF_CHANNEL)
+        port(cell, METAL2, net, x + 0.3, y - WIRE / 2, x + 1.0, y + WIRE / 2)
+    return cell
+
+
+DRAW = {"div": draw_div, "ota": draw_ota, "ref": draw_ref}
 
 os.makedirs(OUT, exist_ok=True)
 for name in CELLS:

@@ -14,9 +14,6 @@ xmn2 pbias nbias core_src vss sg13_hv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=
 xrc1 core_src core_mid vss rhigh w=0.5u l=200u $ 2 units, about 1.3 Mohm
 xrc2 core_mid vss vss rhigh w=0.5u l=200u
 xmleak nbias vss vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ sinks the pmos leakage so that the zero-current state holds
-cw1 nbias vss 10f
-cw2 pbias vss 10f
-cw3 core_src vss 3f
 
 * START-UP
 xmkick_en kick_src en_b vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -27,7 +24,6 @@ xmkick_rst kick en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=
 xmidle_p idle kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmidle_n idle kick vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmclamp vhi idle vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the string low until the core runs
-cw4 kick vss 3f
 
 * BIAS VOLTAGE
 xmp3 vcore pbias vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -37,7 +33,6 @@ xrb3 bias_2 bias_3 vss rhigh w=0.5u l=237u
 xrb4 bias_3 bias_4 vss rhigh w=0.5u l=237u
 xrb5 bias_4 core_diode vss rhigh w=0.5u l=237u
 xmn3 core_diode core_diode vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ctat term
-cw5 vcore vss 5f
 
 * BUFFER
 xmtail amp_tail nbias vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -50,12 +45,6 @@ xmout_off amp_out en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=
 xmout_hold amp_out kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrz amp_out comp_mid vss rhigh w=0.5u l=400u $ nulling resistor, zero near the output pole
 xcc comp_mid vhi cap_cmim w=25u l=25u $ about 0.95 pF
-cw6 amp_tail vss 3f
-cw7 amp_mirror vss 5f
-cw8 amp_out vss 5f
-cw9 fb vss 10f
-cw10 vhi vss 30f
-cw15 vref vss 20f
 
 * STRING
 * The buffer drives vhi, which sits at 102.5 % of vref. vtap at 95 %, ready tap at 90 %, and the
@@ -137,7 +126,6 @@ xmcmp2 ib_cmp2 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p p
 xmcmp3 ib_cmp3 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xmcmp4 ib_cmp4 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xmcmp5 ib_cmp5 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-cw11 sink_gate vss 60f
 
 * READY
 xmcmp_tail cmp_tail pbias vka vka sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -157,8 +145,5 @@ xmrdy1_p ready_b delay vka vka sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1
 xmrdy1_n ready_b delay vss vss sg13_lv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmrdy2_p ready ready_b vka vka sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmrdy2_n ready ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-cw12 cmp_b vss 3f
-cw13 settle_b vss 3f
-cw14 ready vss 5f
 
 .ends ref
