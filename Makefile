@@ -54,7 +54,7 @@ plots: layout
 		python3 -m pip install --quiet matplotlib; }
 	@python3 -c "import matplotlib; print('make plots: matplotlib', matplotlib.__version__)"
 	python3 scripts/plot_trim.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/plot_layout.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/plot_layout.py -rd cells="$(LAYOUT_CELLS)"
 
 # CROSSINGS
 # Block benches at the crossings of the ranges, outside CI; each run prints its figures.

@@ -20,6 +20,10 @@ rfilt2 vref filt2 2meg
 cfilt2 filt2 0 2p
 cvtap vtap 0 75f
 cvhi vhi 0 50f
+* wiring outside the cell on the reference's port nets, moved up from ref.sp
+cwire_vhi vhi 0 30f
+cwire_vref vref 0 20f
+cwire_ready ready 0 5f
 vota1 d_ota1 0 1.0
 vota2 d_ota2 0 1.0
 vpass1 d_pass1 0 1.0

@@ -16,6 +16,10 @@ cfilt2 filt2 0 2p
 cvtap vtap 0 75f
 cvhi vhi 0 50f
 cready ready 0 5f
+* wiring outside the cell on the reference's port nets, moved up from ref.sp
+cwire_vhi vhi 0 30f
+cwire_vref vref 0 20f
+cwire_ready ready 0 5f
 
 * each sink into a node a diode drop below the input rail, where the OTAs' and pass cells'
 * bias diodes hold it

@@ -21,6 +21,10 @@ ren en_s en 1k
 xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ref
 cvref vref 0 1p
 cready ready 0 5f
+* wiring outside the cell on the reference's port nets, moved up from ref.sp
+cwire_vhi vhi 0 30f
+cwire_vref vref 0 20f
+cwire_ready ready 0 5f
 
 * each rail-side sink into a node held at 1.0 V
 vsink sink 0 1.0
