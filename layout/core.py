@@ -501,27 +501,27 @@ def draw_ref(layout):
     place(cell, "ptap1", REF_X, y, w="1u", l="20u")
     row.drop(REF_X + 0.5, y + 0.3, "vss")
 
+    # The nets that set the ready delay and the start-up (delay, comp_mid, kick) come first, next
+    # to the channel, to keep their tracks short.
+    x = mim(cell, row, REF_X + 3.0, 14.0, "delay", "vss")         # xcdly
+    x = mim(cell, row, x, 25.0, "comp_mid", "vhi")                # xcc
+    x = resistor(row, x, 400.0, 8, "amp_out", "comp_mid")         # xrz
+    x = resistor(row, x, 3086.0, 52, "kick", "vss")               # xrkick
+    x = resistor(row, x, 200.0, 4, "core_src", "core_mid")        # xrc1
+    x = resistor(row, x, 200.0, 4, "core_mid", "vss")             # xrc2
+    x = resistor(row, x, 237.0, 4, "vcore", "bias_1")             # xrb1
+    x = resistor(row, x, 237.0, 4, "bias_1", "bias_2")            # xrb2
+    x = resistor(row, x, 237.0, 4, "bias_2", "bias_3")            # xrb3
+    x = resistor(row, x, 237.0, 4, "bias_3", "bias_4")            # xrb4
+    x = resistor(row, x, 237.0, 4, "bias_4", "core_diode")        # xrb5
+
     # The string's units sit side by side at one 1.5 um pitch, every segment 0.5 um wide and
     # in the same direction, so the tap ratios depend on lengths alone and track over process
     # and gradients. A shorted pair at each end gives the end units the same neighbours.
-    x = REF_X + 3.0
-    x = resistor(row, x, 38.56, 2, "vss", "vss", gap=0)
+    x = resistor(row, x + 1.5, 38.56, 2, "vss", "vss", gap=0)
     for length, segments, upper, lower in STRING:
         x = resistor(row, x, length, segments, upper, lower, gap=0)
     x = resistor(row, x, 77.88, 2, "vss", "vss")
-
-    x = resistor(row, x + 1.5, 400.0, 8, "amp_out", "comp_mid")  # xrz
-    x = resistor(row, x, 237.0, 4, "vcore", "bias_1")            # xrb1
-    x = resistor(row, x, 237.0, 4, "bias_1", "bias_2")           # xrb2
-    x = resistor(row, x, 237.0, 4, "bias_2", "bias_3")           # xrb3
-    x = resistor(row, x, 237.0, 4, "bias_3", "bias_4")           # xrb4
-    x = resistor(row, x, 237.0, 4, "bias_4", "core_diode")       # xrb5
-    x = resistor(row, x, 200.0, 4, "core_src", "core_mid")       # xrc1
-    x = resistor(row, x, 200.0, 4, "core_mid", "vss")            # xrc2
-    x = resistor(row, x, 3086.0, 52, "kick", "vss")              # xrkick
-
-    x = mim(cell, row, x + 3.0, 25.0, "comp_mid", "vhi")         # xcc
-    x = mim(cell, row, x, 14.0, "delay", "vss")                  # xcdly
     row.tracks()
     top = y + 60.0
 
@@ -548,7 +548,13 @@ def draw_ref(layout):
              "core_diode", "fb", "vcore", "cmp_a", "cmp_b", "settle_b", "delay", "ready_b"]
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
+    # The ready detector comes first, next to the channel, to keep the delay node light.
     x = lay(row, REF_X, [
+        "tap",
+        ("nmos", 0.5, 1.0, 1, "cmp_b", ["settle_b", "vss"]),      # xmlow_n
+        ("nmos", 0.3, 0.13, 1, "settle_b", ["delay", "vss"]),     # xmdly_rst
+        ("nmos", 0.3, 1.0, 1, "delay", ["ready_b", "vss"]),       # xmrdy1_n
+        ("nmos", 0.3, 0.13, 1, "ready_b", ["ready", "vss"]),      # xmrdy2_n
         "tap",
         ("nmos", 0.3, 0.13, 1, "en", ["en_b", "vss"]),            # xmen_n
         ("nmos", 0.3, 0.13, 1, "en_b", ["nbias", "vss"]),         # xmoff_n
@@ -577,25 +583,27 @@ def draw_ref(layout):
         ("nmos", 1.0, 4.0, 1, "cmp_a", ["cmp_a", "vss"]),         # xmcmp_ma
         ("nmos", 1.0, 4.0, 1, "cmp_a", ["cmp_b", "vss"]),         # xmcmp_mb
         "tap",
-        ("nmos", 0.5, 1.0, 1, "cmp_b", ["settle_b", "vss"]),      # xmlow_n
-        ("nmos", 0.3, 0.13, 1, "settle_b", ["delay", "vss"]),     # xmdly_rst
-        ("nmos", 0.3, 1.0, 1, "delay", ["ready_b", "vss"]),       # xmrdy1_n
-        ("nmos", 0.3, 0.13, 1, "ready_b", ["ready", "vss"]),      # xmrdy2_n
-        "tap",
     ], "ptap1", "vss", 4.0, 1.0)
     row.tracks()
     top = rows_top(row, 4.0)
 
     # HV NMOS
-    below = ["vss", "nbias", "pbias", "core_src", "amp_tail", "sink_gate", "ib_ota1", "ib_ota2",
-             "ib_pass1", "ib_pass2", "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5"]
+    # Three rows under one ThickGateOx each: the core pair and one half of xmbleed, the other
+    # sinks, and the other half of xmbleed. Every sink is built from the 1 x 4 um finger of
+    # xmsink_ref, in pieces of at most five between ties (LU.b), all in one orientation, so the
+    # mirror ratios are finger counts. xmsink_ref sits in the middle of the sink row with the
+    # pieces of each larger sink split evenly to both sides, and the bleed halves lie below
+    # and above, so every sink's centroid falls near xmsink_ref. Shorted dummies close each
+    # row.
+    sink_dummy = ("nmosHV", 1.0, 4.0, 1, "vss", ["vss", "vss"])
+
+    below = ["vss", "nbias", "pbias", "core_src", "amp_tail", "ib_bleed"]
     above = ["nbias", "sink_gate", "vss"]
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
     start = REF_X
     # xmn2 is four pieces of two 2 um fingers, xmn1's own finger, with xmn1 in the middle, so
-    # the 1:8 pair shares one centroid. Shorted dummies give the outer pieces the same
-    # neighbours as the inner ones.
+    # the 1:8 pair shares one centroid.
     xmn2 = ("nmosHV", 4.0, 4.0, 2, "nbias", ["core_src", "pbias", "core_src"])
     dummy = ("nmosHV", 2.0, 4.0, 1, "vss", ["vss", "vss"])
     x = lay(row, start, [
@@ -603,35 +611,37 @@ def draw_ref(layout):
         ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "nbias"]),       # xmn1
         "tap", xmn2, "tap", xmn2, "tap", dummy, "tap",
         ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "amp_tail"]),    # xmtail
-    ], "ptap1", "vss", 2.0, 1.0)
+        "tap", sink_dummy,
+    ] + sink("ib_bleed", 40) + ["tap", sink_dummy, "tap"], "ptap1", "vss", 2.0, 1.0) - 1.0
+    oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 2.6)
+    row.tracks()
+    top = rows_top(row, 2.0)
 
-    # Every sink is built from the 1 x 4 um finger of xmsink_ref, side by side with it in one
-    # orientation, so the mirror ratios are finger counts. Dummies close the group at both
-    # ends.
-    dummy = ("nmosHV", 1.0, 4.0, 1, "vss", ["vss", "vss"])
-    x = lay(row, x, [
-        "tap", dummy, "tap",
-        ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "sink_gate", "vss"]),  # xmsink_ref
-        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp1", "vss"]),  # xmcmp1
-        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp2", "vss"]),  # xmcmp2
-        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp3", "vss"]),  # xmcmp3
-        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp4", "vss"]),  # xmcmp4
-        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp5", "vss"]),  # xmcmp5
-    ] + sink("ib_ota1", 20) + sink("ib_ota2", 10) + sink("ib_pass1", 10) + sink("ib_pass2", 5) + [
-        "tap", dummy, "tap",
-    ], "ptap1", "vss", 2.0, 1.0) - 1.0
+    below = ["vss", "sink_gate", "ib_ota1", "ib_ota2", "ib_pass1", "ib_pass2",
+             "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5"]
+    above = ["sink_gate", "vss"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
+    x = lay(row, start, ["tap", sink_dummy] + sink("ib_ota1", 10) + sink("ib_ota2", 5)
+            + sink("ib_pass1", 5) + sink("ib_pass2", 5) + [
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp1", "vss"]),     # xmcmp1
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp2", "vss"]),     # xmcmp2
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "sink_gate", "vss"]),   # xmsink_ref
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp3", "vss"]),     # xmcmp3
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp4", "vss"]),     # xmcmp4
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp5", "vss"]),     # xmcmp5
+    ] + sink("ib_pass1", 5) + sink("ib_ota2", 5) + sink("ib_ota1", 10) + ["tap", sink_dummy, "tap"],
+        "ptap1", "vss", 2.0, 1.0) - 1.0
     # One ThickGateOx over the row keeps the ties' active clear of oxide edges (TGO.b).
     oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 2.6)
     row.tracks()
     top = rows_top(row, 2.0)
 
-    # BLEED SINK
-    # xmbleed continues the sink group on a row of its own, from the same finger.
     below = ["vss", "ib_bleed"]
     above = ["sink_gate", "vss"]
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
-    x = lay(row, start, ["tap", dummy] + sink("ib_bleed", 80) + ["tap", dummy, "tap"],
+    x = lay(row, start, ["tap", sink_dummy] + sink("ib_bleed", 40) + ["tap", sink_dummy, "tap"],
             "ptap1", "vss", 2.0, 1.0) - 1.0
     oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 2.6)
     row.tracks()
@@ -646,6 +656,10 @@ def draw_ref(layout):
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
     x = lay(row, start, [
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "settle_b", ["dly_src", "delay"]),   # xmdly_sw
+        ("pmos", 0.3, 1.0, 1, "delay", ["ready_b", "vka"]),         # xmrdy1_p
+        ("pmos", 0.6, 0.13, 1, "ready_b", ["ready", "vka"]),        # xmrdy2_p
         "tap",
         ("pmos", 0.3, 0.13, 1, "en", ["en_b", "vka"]),            # xmen_p
         ("pmos", 0.3, 0.13, 1, "en", ["pbias", "vka"]),           # xmoff_p
@@ -665,10 +679,6 @@ def draw_ref(layout):
         # ready comparator pair side by side, one orientation
         ("pmos", 2.0, 2.0, 1, "ready_tap", ["cmp_tail", "cmp_a"]),  # xmcmp_tap
         ("pmos", 2.0, 2.0, 1, "vcore", ["cmp_tail", "cmp_b"]),      # xmcmp_core
-        "tap",
-        ("pmos", 0.3, 0.13, 1, "settle_b", ["dly_src", "delay"]),   # xmdly_sw
-        ("pmos", 0.3, 1.0, 1, "delay", ["ready_b", "vka"]),         # xmrdy1_p
-        ("pmos", 0.6, 0.13, 1, "ready_b", ["ready", "vka"]),        # xmrdy2_p
         "tap",
     ], "ntap1", "vka", 2.0, 1.5) - 1.5
     well(cell, start - 0.7, y - 0.7, x + 0.7, y + 2.7)

@@ -2,8 +2,8 @@
 
 The core is drawn by layout/core.py, a klayout.db script on the kit's PCells with one function
 per cell. Placement and wiring are written out by hand. `make layout` writes build/layout/CELL.gds,
-and signoff/core.toml judges the drawn cells. So far the 1.0 V feedback divider (div) and
-the OTA (ota) are drawn. The reference follows.
+and signoff/core.toml judges the drawn cells: the 1.0 V feedback divider (div), the OTA (ota)
+and the reference (ref).
 
 ## Divider
 
@@ -88,6 +88,90 @@ devices and 7 ports match.
 | out | Metal2 | output to the pass gate |
 | en_h | Metal2 | enable, high active |
 | ib | Metal2 | bias current from the reference |
+
+## Reference
+
+![ref layout](img/ref_layout.png)
+
+The reference is drawn in the style of the OTA. Its rows are, bottom to top:
+
+| Row | Devices |
+|---|---|
+| resistors | the tap string, xrz, xrb1 to xrb5, xrc1, xrc2, xrkick, then the MIMs xcc and xcdly |
+| trim mux | the 30 sg13_lv_nmos switches xmsel* |
+| lv NMOS | enable, start-up and clamp, trim inverters, xmn3, the buffer pair, the ready detector |
+| hv NMOS 1 | xmn1 and xmn2, xmtail, one half of xmbleed |
+| hv NMOS 2 | xmsink_ref and the other sinks |
+| hv NMOS 3 | the other half of xmbleed |
+| lv PMOS switches | enable and start-up switches, trim inverters, the ready pair, the delay switch and ready buffers |
+| lv PMOS mirrors | xmp1, xmp2, xmp3, xmkick_up, xmcmp_tail, xmdly_src, xmlow_p, xmload_a, xmload_b, xmmir, xmout |
+
+Each row has its own Metal2 tracks, and the Metal3 channel at the left edge (62 nets) joins the
+tracks of a net across rows. A net that stays on one track, such as the string's inner nodes and
+the mux's inner nodes, gets no channel slot. Every port is labelled on Metal2 where its lowest
+track meets the channel. The trim mux sits right above the resistors, so the 16 tap lines are
+short.
+
+Every PMOS has its bulk on vka and every NMOS on vss, so each PMOS row lies in one n-well on vka
+and the NMOS rows share the substrate. Ties sit between groups of devices, at most about 20 um
+apart (LU.a, LU.b). Each hv NMOS row has one ThickGateOx box. The lv devices with L = 0.13 um get
+a 0.34 um poly pad under the gate contact, and the 0.15 um wide xmleak keeps the dog-bone active
+that the PCell draws.
+
+Matching:
+
+- The string's units (xrs_top, xrs0 to xrs18) are side by side at one 1.5 um pitch, every segment
+  0.5 um wide and in the same direction, so the tap ratios depend on the lengths alone. A shorted
+  pair of segments at each end gives the end units the same neighbours as the inner ones.
+- xmn2 is drawn as four pieces of two 2 um fingers, the size of xmn1's one finger, with xmn1 in
+  the middle and a shorted dummy at each end. The 1:8 pair has one centroid.
+- Every sink is made of the 1 um by 4 um finger of xmsink_ref, in pieces of at most five fingers
+  between ties, all in one orientation. xmsink_ref is in the middle of the sink row. The pieces of
+  xmota1, xmota2 and xmpass1 are split evenly to both sides of it, and the two halves of xmbleed
+  lie in the rows below and above, so each sink's centroid is near xmsink_ref.
+- The PMOS mirrors share one row, one orientation and the 4 um length, between shorted dummies.
+- The buffer pair xmin_fb and xmin_ref is side by side between shorted dummies, and so is the
+  ready pair xmcmp_tap and xmcmp_core.
+
+The pieces of xmn2 and of the sinks are parallel devices, which the LVS merges. Every other
+device is one PCell with the schematic's w, l and ng. The resistors are chains of equal segments
+with both ends at the bottom. The lengths below are rounded to 10 nm per segment, which leaves
+every unit within 0.02 % of the schematic.
+
+| Resistor | Length | Segments |
+|---|---|---|
+| xrs_top | 38.56 um | 2 x 19.28 um |
+| xrs0, xrs1 | 77.11 um | 2 x 38.55 um |
+| xrs2 | 54.17 um | 2 x 27.09 um |
+| xrs3 to xrs17 | 31.26 to 22.43 um | 2 each |
+| xrs18 | 934.55 um | 24 x 38.94 um |
+| xrz | 400 um | 8 x 50 um |
+| xrb1 to xrb5 | 237 um | 4 x 59.25 um |
+| xrc1, xrc2 | 200 um | 4 x 50 um |
+| xrkick | 3086 um | 52 x 59.35 um |
+
+The MIM xcc has its top plate on comp_mid and its bottom plate on vhi. xcdly has its top plate
+on delay and its bottom plate on vss.
+
+The wiring estimates cw1 to cw15 left ref.sp. The three on port nets (30 fF on vhi, 20 fF on
+vref, 5 fF on ready) stand for wiring outside the cell, so they now sit beside xref in
+witra_core.sp and in every testbench that places ref (ref_trim, ref_vref, startup, blocks/ref_kick
+and model/ref). The extracted cell carries its own wiring. Its long Metal2 tracks make it much
+larger than the old estimates on internal nets, for example 89 fF on nbias against 10 fF and
+373 fF on sink_gate against 60 fF (sums over every capacitor on the net in
+build/extracted/ref.spice).
+
+| Port | Layer | Net |
+|---|---|---|
+| vka | Metal2 | keep-alive supply and n-well |
+| vss | Metal2 | ground and substrate |
+| en | Metal2 | enable, high active |
+| trim0 to trim3 | Metal2 | trim code |
+| vref | Metal2 | reference output |
+| vhi | Metal2 | buffer output, top of the string |
+| vtap | Metal2 | 95 % tap |
+| ready | Metal2 | ready flag |
+| ib_ota1, ib_ota2, ib_pass1, ib_pass2, ib_bleed, ib_cmp1 to ib_cmp5 | Metal2 | bias sink drains |
 
 ## Checks
 
