@@ -501,11 +501,20 @@ def draw_ref(layout):
     place(cell, "ptap1", REF_X, y, w="1u", l="20u")
     row.drop(REF_X + 0.5, y + 0.3, "vss")
 
-    # The nets that set the ready delay and the start-up (delay, comp_mid, kick) come first, next
-    # to the channel, to keep their tracks short.
+    # The capacitors, xrz and the top of the string come first, next to the channel, so the
+    # tracks of the ready delay node and of the buffer's output stay short.
     x = mim(cell, row, REF_X + 3.0, 14.0, "delay", "vss")         # xcdly
     x = mim(cell, row, x, 25.0, "comp_mid", "vhi")                # xcc
     x = resistor(row, x, 400.0, 8, "amp_out", "comp_mid")         # xrz
+
+    # The string's units sit side by side at one 1.5 um pitch, every segment 0.5 um wide and
+    # in the same direction, so the tap ratios depend on lengths alone and track over process
+    # and gradients. A shorted pair at each end gives the end units the same neighbours.
+    x = resistor(row, x, 38.56, 2, "vss", "vss", gap=0)
+    for length, segments, upper, lower in STRING:
+        x = resistor(row, x, length, segments, upper, lower, gap=0)
+    x = resistor(row, x, 77.88, 2, "vss", "vss")
+
     x = resistor(row, x, 3086.0, 52, "kick", "vss")               # xrkick
     x = resistor(row, x, 200.0, 4, "core_src", "core_mid")        # xrc1
     x = resistor(row, x, 200.0, 4, "core_mid", "vss")             # xrc2
@@ -514,31 +523,80 @@ def draw_ref(layout):
     x = resistor(row, x, 237.0, 4, "bias_2", "bias_3")            # xrb3
     x = resistor(row, x, 237.0, 4, "bias_3", "bias_4")            # xrb4
     x = resistor(row, x, 237.0, 4, "bias_4", "core_diode")        # xrb5
-
-    # The string's units sit side by side at one 1.5 um pitch, every segment 0.5 um wide and
-    # in the same direction, so the tap ratios depend on lengths alone and track over process
-    # and gradients. A shorted pair at each end gives the end units the same neighbours.
-    x = resistor(row, x + 1.5, 38.56, 2, "vss", "vss", gap=0)
-    for length, segments, upper, lower in STRING:
-        x = resistor(row, x, length, segments, upper, lower, gap=0)
-    x = resistor(row, x, 77.88, 2, "vss", "vss")
     row.tracks()
     top = y + 60.0
+    start = REF_X
 
-    # TRIM MUX
-    below = ["vss"] + [f"tap{code}" for code in range(16)] + [f"mux0_{index}" for index in range(8)] + [
-        f"mux1_{index}" for index in range(4)] + ["mux2_0", "mux2_1", "fb"]
-    above = ["trim0", "trim1", "trim2", "trim3", "trim0_b", "trim1_b", "trim2_b", "trim3_b"]
+    # PMOS MIRRORS
+    # Every pbias and amp_out mirror sits in this row in one orientation on the 4 um length of
+    # xmp2, between shorted dummies, so the core's currents and their copies track. The row
+    # lies right above the resistors, with xmout next to the channel, to keep vhi light.
+    below = ["vka", "nbias", "pbias", "vcore", "kick", "cmp_tail", "dly_src", "settle_b",
+             "amp_mirror", "amp_out", "sink_gate", "vhi"]
+    above = ["vka", "pbias", "amp_mirror", "amp_out"]
     y = next_y(top, below)
-    row = Row(cell, rails, y, below, above, 1.0, REF_CHANNEL)
-    items = []
-    for index, (gate, source, drain) in enumerate(MUX):
-        if index % 6 == 0:
-            items.append("tap")
-        items.append(("nmos", 0.3, 0.3, 1, gate, [source, drain]))
-    x = lay(row, REF_X, items + ["tap"], "ptap1", "vss", 1.0, 1.0)
+    row = Row(cell, rails, y, below, above, 7.0, REF_CHANNEL)
+    dummy = ("pmos", 2.0, 4.0, 1, "vka", ["vka", "vka"])
+    x = lay(row, start, [
+        "tap", dummy,
+        ("pmos", 7.0, 4.0, 1, "amp_out", ["vka", "vhi"]),         # xmout
+        ("pmos", 6.9, 4.0, 1, "amp_out", ["vka", "sink_gate"]),   # xmmir
+        "tap",
+        ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_out"]),     # xmload_b
+        ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_mirror"]),  # xmload_a
+        "tap",
+        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "vcore"]),         # xmp3
+        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "pbias"]),         # xmp2
+        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "nbias"]),         # xmp1
+        "tap",
+        ("pmos", 8.0, 4.0, 2, "pbias", ["vka", "kick", "vka"]),   # xmkick_up
+        "tap",
+        ("pmos", 1.0, 4.0, 1, "pbias", ["vka", "cmp_tail"]),      # xmcmp_tail
+        ("pmos", 1.0, 4.0, 1, "pbias", ["vka", "dly_src"]),       # xmdly_src
+        ("pmos", 0.5, 4.0, 1, "pbias", ["vka", "settle_b"]),      # xmlow_p
+        dummy, "tap",
+    ], "ntap1", "vka", 7.0, 1.5) - 1.5
+    well(cell, start - 0.7, y - 0.7, x + 0.7, y + 7.7)
     row.tracks()
-    top = rows_top(row, 1.0)
+    top = rows_top(row, 7.0)
+
+    # PMOS SWITCHES
+    below = ["vka", "en_b", "pbias", "kick_src", "nbias", "idle", "amp_out", "trim0_b", "trim1_b",
+             "trim2_b", "trim3_b", "cmp_tail", "cmp_a", "cmp_b", "settle_b", "dly_src", "delay",
+             "ready_b", "ready"]
+    above = ["en", "en_b", "kick", "trim0", "trim1", "trim2", "trim3", "ready_tap", "vcore",
+             "settle_b", "delay", "ready_b"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
+    x = lay(row, start, [
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "settle_b", ["dly_src", "delay"]),   # xmdly_sw
+        ("pmos", 0.3, 1.0, 1, "delay", ["ready_b", "vka"]),         # xmrdy1_p
+        ("pmos", 0.6, 0.13, 1, "ready_b", ["ready", "vka"]),        # xmrdy2_p
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "en", ["en_b", "vka"]),            # xmen_p
+        ("pmos", 0.3, 0.13, 1, "en", ["pbias", "vka"]),           # xmoff_p
+        ("pmos", 0.3, 0.13, 1, "en", ["amp_out", "vka"]),         # xmout_off
+        ("pmos", 0.3, 0.13, 1, "en", ["settle_b", "vka"]),        # xmlow_off
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "en_b", ["vka", "kick_src"]),      # xmkick_en
+        ("pmos", 0.3, 2.0, 1, "kick", ["kick_src", "nbias"]),     # xmkick
+        ("pmos", 0.3, 0.13, 1, "kick", ["idle", "vka"]),          # xmidle_p
+        ("pmos", 0.3, 0.13, 1, "kick", ["amp_out", "vka"]),       # xmout_hold
+        "tap",
+        ("pmos", 0.3, 0.13, 1, "trim0", ["trim0_b", "vka"]),      # xmtinv0_p
+        ("pmos", 0.3, 0.13, 1, "trim1", ["trim1_b", "vka"]),      # xmtinv1_p
+        ("pmos", 0.3, 0.13, 1, "trim2", ["trim2_b", "vka"]),      # xmtinv2_p
+        ("pmos", 0.3, 0.13, 1, "trim3", ["trim3_b", "vka"]),      # xmtinv3_p
+        "tap",
+        # ready comparator pair side by side, one orientation
+        ("pmos", 2.0, 2.0, 1, "ready_tap", ["cmp_tail", "cmp_a"]),  # xmcmp_tap
+        ("pmos", 2.0, 2.0, 1, "vcore", ["cmp_tail", "cmp_b"]),      # xmcmp_core
+        "tap",
+    ], "ntap1", "vka", 2.0, 1.5) - 1.5
+    well(cell, start - 0.7, y - 0.7, x + 0.7, y + 2.7)
+    row.tracks()
+    top = rows_top(row, 2.0)
 
     # LV NMOS
     below = ["vss", "en_b", "nbias", "kick", "sink_gate", "cmp_b", "idle", "vhi", "trim0_b",
@@ -587,6 +645,21 @@ def draw_ref(layout):
     row.tracks()
     top = rows_top(row, 4.0)
 
+    # TRIM MUX
+    below = ["vss"] + [f"tap{code}" for code in range(16)] + [f"mux0_{index}" for index in range(8)] + [
+        f"mux1_{index}" for index in range(4)] + ["mux2_0", "mux2_1", "fb"]
+    above = ["trim0", "trim1", "trim2", "trim3", "trim0_b", "trim1_b", "trim2_b", "trim3_b"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 1.0, REF_CHANNEL)
+    items = []
+    for index, (gate, source, drain) in enumerate(MUX):
+        if index % 6 == 0:
+            items.append("tap")
+        items.append(("nmos", 0.3, 0.3, 1, gate, [source, drain]))
+    x = lay(row, REF_X, items + ["tap"], "ptap1", "vss", 1.0, 1.0)
+    row.tracks()
+    top = rows_top(row, 1.0)
+
     # HV NMOS
     # Three rows under one ThickGateOx each: the core pair and one half of xmbleed, the other
     # sinks, and the other half of xmbleed. Every sink is built from the 1 x 4 um finger of
@@ -601,7 +674,6 @@ def draw_ref(layout):
     above = ["nbias", "sink_gate", "vss"]
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
-    start = REF_X
     # xmn2 is four pieces of two 2 um fingers, xmn1's own finger, with xmn1 in the middle, so
     # the 1:8 pair shares one centroid.
     xmn2 = ("nmosHV", 4.0, 4.0, 2, "nbias", ["core_src", "pbias", "core_src"])
@@ -644,76 +716,6 @@ def draw_ref(layout):
     x = lay(row, start, ["tap", sink_dummy] + sink("ib_bleed", 40) + ["tap", sink_dummy, "tap"],
             "ptap1", "vss", 2.0, 1.0) - 1.0
     oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 2.6)
-    row.tracks()
-    top = rows_top(row, 2.0)
-
-    # PMOS SWITCHES
-    below = ["vka", "en_b", "pbias", "kick_src", "nbias", "idle", "amp_out", "trim0_b", "trim1_b",
-             "trim2_b", "trim3_b", "cmp_tail", "cmp_a", "cmp_b", "settle_b", "dly_src", "delay",
-             "ready_b", "ready"]
-    above = ["en", "en_b", "kick", "trim0", "trim1", "trim2", "trim3", "ready_tap", "vcore",
-             "settle_b", "delay", "ready_b"]
-    y = next_y(top, below)
-    row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
-    x = lay(row, start, [
-        "tap",
-        ("pmos", 0.3, 0.13, 1, "settle_b", ["dly_src", "delay"]),   # xmdly_sw
-        ("pmos", 0.3, 1.0, 1, "delay", ["ready_b", "vka"]),         # xmrdy1_p
-        ("pmos", 0.6, 0.13, 1, "ready_b", ["ready", "vka"]),        # xmrdy2_p
-        "tap",
-        ("pmos", 0.3, 0.13, 1, "en", ["en_b", "vka"]),            # xmen_p
-        ("pmos", 0.3, 0.13, 1, "en", ["pbias", "vka"]),           # xmoff_p
-        ("pmos", 0.3, 0.13, 1, "en", ["amp_out", "vka"]),         # xmout_off
-        ("pmos", 0.3, 0.13, 1, "en", ["settle_b", "vka"]),        # xmlow_off
-        "tap",
-        ("pmos", 0.3, 0.13, 1, "en_b", ["vka", "kick_src"]),      # xmkick_en
-        ("pmos", 0.3, 2.0, 1, "kick", ["kick_src", "nbias"]),     # xmkick
-        ("pmos", 0.3, 0.13, 1, "kick", ["idle", "vka"]),          # xmidle_p
-        ("pmos", 0.3, 0.13, 1, "kick", ["amp_out", "vka"]),       # xmout_hold
-        "tap",
-        ("pmos", 0.3, 0.13, 1, "trim0", ["trim0_b", "vka"]),      # xmtinv0_p
-        ("pmos", 0.3, 0.13, 1, "trim1", ["trim1_b", "vka"]),      # xmtinv1_p
-        ("pmos", 0.3, 0.13, 1, "trim2", ["trim2_b", "vka"]),      # xmtinv2_p
-        ("pmos", 0.3, 0.13, 1, "trim3", ["trim3_b", "vka"]),      # xmtinv3_p
-        "tap",
-        # ready comparator pair side by side, one orientation
-        ("pmos", 2.0, 2.0, 1, "ready_tap", ["cmp_tail", "cmp_a"]),  # xmcmp_tap
-        ("pmos", 2.0, 2.0, 1, "vcore", ["cmp_tail", "cmp_b"]),      # xmcmp_core
-        "tap",
-    ], "ntap1", "vka", 2.0, 1.5) - 1.5
-    well(cell, start - 0.7, y - 0.7, x + 0.7, y + 2.7)
-    row.tracks()
-    top = rows_top(row, 2.0)
-
-    # PMOS MIRRORS
-    # Every pbias and amp_out mirror sits in this row in one orientation on the 4 um length of
-    # xmp2, between shorted dummies, so the core's currents and their copies track.
-    below = ["vka", "nbias", "pbias", "vcore", "kick", "cmp_tail", "dly_src", "settle_b",
-             "amp_mirror", "amp_out", "sink_gate", "vhi"]
-    above = ["vka", "pbias", "amp_mirror", "amp_out"]
-    y = next_y(top, below)
-    row = Row(cell, rails, y, below, above, 7.0, REF_CHANNEL)
-    dummy = ("pmos", 2.0, 4.0, 1, "vka", ["vka", "vka"])
-    x = lay(row, start, [
-        "tap", dummy,
-        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "nbias"]),         # xmp1
-        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "pbias"]),         # xmp2
-        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "vcore"]),         # xmp3
-        "tap",
-        ("pmos", 8.0, 4.0, 2, "pbias", ["vka", "kick", "vka"]),   # xmkick_up
-        "tap",
-        ("pmos", 1.0, 4.0, 1, "pbias", ["vka", "cmp_tail"]),      # xmcmp_tail
-        ("pmos", 1.0, 4.0, 1, "pbias", ["vka", "dly_src"]),       # xmdly_src
-        ("pmos", 0.5, 4.0, 1, "pbias", ["vka", "settle_b"]),      # xmlow_p
-        "tap",
-        ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_mirror"]),  # xmload_a
-        ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_out"]),     # xmload_b
-        "tap",
-        ("pmos", 6.9, 4.0, 1, "amp_out", ["vka", "sink_gate"]),   # xmmir
-        ("pmos", 7.0, 4.0, 1, "amp_out", ["vka", "vhi"]),         # xmout
-        dummy, "tap",
-    ], "ntap1", "vka", 7.0, 1.5) - 1.5
-    well(cell, start - 0.7, y - 0.7, x + 0.7, y + 7.7)
     row.tracks()
 
     # CHANNEL

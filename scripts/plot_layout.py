@@ -4,7 +4,7 @@ import pya
 
 CELLS = globals().get("cells", "div ota ref").split()
 LAYERS = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-SIZE = {"ref": (1000, 580)}
+SIZE = {"ref": (900, 680)}
 
 for cell in CELLS:
     gds = f"build/layout/{cell}.gds"

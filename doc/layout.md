@@ -95,22 +95,26 @@ devices and 7 ports match.
 
 The reference is drawn in the style of the OTA. Its rows are, bottom to top:
 
-| Row | Devices |
+| Row | Devices, left to right |
 |---|---|
-| resistors | the tap string, xrz, xrb1 to xrb5, xrc1, xrc2, xrkick, then the MIMs xcc and xcdly |
-| trim mux | the 30 sg13_lv_nmos switches xmsel* |
-| lv NMOS | enable, start-up and clamp, trim inverters, xmn3, the buffer pair, the ready detector |
+| resistors | xcdly, xcc, xrz, the tap string, xrkick, xrc1, xrc2, xrb1 to xrb5 |
+| lv PMOS mirrors | xmout, xmmir, xmload_b, xmload_a, xmp3, xmp2, xmp1, xmkick_up, xmcmp_tail, xmdly_src, xmlow_p |
+| lv PMOS switches | delay switch and ready buffers, enable and start-up switches, trim inverters, the ready pair |
+| lv NMOS | ready detector, enable and start-up switches, xmleak, clamp, trim inverters, xmn3, the buffer pair, the ready mirror |
+| trim mux | the 30 switches xmsel* |
 | hv NMOS 1 | xmn1 and xmn2, xmtail, one half of xmbleed |
 | hv NMOS 2 | xmsink_ref and the other sinks |
 | hv NMOS 3 | the other half of xmbleed |
-| lv PMOS switches | enable and start-up switches, trim inverters, the ready pair, the delay switch and ready buffers |
-| lv PMOS mirrors | xmp1, xmp2, xmp3, xmkick_up, xmcmp_tail, xmdly_src, xmlow_p, xmload_a, xmload_b, xmmir, xmout |
 
 Each row has its own Metal2 tracks, and the Metal3 channel at the left edge (62 nets) joins the
 tracks of a net across rows. A net that stays on one track, such as the string's inner nodes and
 the mux's inner nodes, gets no channel slot. Every port is labelled on Metal2 where its lowest
-track meets the channel. The trim mux sits right above the resistors, so the 16 tap lines are
-short.
+track meets the channel.
+
+A net's wiring grows with the distance of its farthest device from the channel and with the
+rows that it spans. The buffer and the ready delay are the nodes that care, so the MIMs, xrz and
+the top of the string are placed next to the channel, the PMOS mirror row lies right above the
+resistors with xmout first, and the ready detector comes first in its two rows.
 
 Every PMOS has its bulk on vka and every NMOS on vss, so each PMOS row lies in one n-well on vka
 and the NMOS rows share the substrate. Ties sit between groups of devices, at most about 20 um
