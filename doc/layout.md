@@ -117,8 +117,8 @@ the top of the string are placed next to the channel, the PMOS mirror row lies r
 resistors with xmout first, and the ready detector comes first in its two rows.
 
 Every PMOS has its bulk on vka and every NMOS on vss, so each PMOS row lies in one n-well on vka
-and the NMOS rows share the substrate. Ties sit between groups of devices, at most about 20 um
-apart (LU.a, LU.b). Each hv NMOS row has one ThickGateOx box. The lv devices with L = 0.13 um get
+and the NMOS rows share the substrate. Ties sit between groups of devices, so that no active
+area is more than 20 um from one (LU.a, LU.b). Each hv NMOS row has one ThickGateOx box. The lv devices with L = 0.13 um get
 a 0.34 um poly pad under the gate contact, and the 0.15 um wide xmleak keeps the dog-bone active
 that the PCell draws.
 
@@ -134,8 +134,8 @@ Matching:
   xmota1, xmota2 and xmpass1 are split evenly to both sides of it, and the two halves of xmbleed
   lie in the rows below and above, so each sink's centroid is near xmsink_ref.
 - The PMOS mirrors share one row, one orientation and the 4 um length, between shorted dummies.
-- The buffer pair xmin_fb and xmin_ref is side by side between shorted dummies, and so is the
-  ready pair xmcmp_tap and xmcmp_core.
+- The buffer pair xmin_fb and xmin_ref is side by side between shorted dummies. The ready pair
+  xmcmp_tap and xmcmp_core is side by side.
 
 The pieces of xmn2 and of the sinks are parallel devices, which the LVS merges. Every other
 device is one PCell with the schematic's w, l and ng. The resistors are chains of equal segments
@@ -161,8 +161,8 @@ The wiring estimates cw1 to cw15 left ref.sp. The three on port nets (30 fF on v
 vref, 5 fF on ready) stand for wiring outside the cell, so they now sit beside xref in
 witra_core.sp and in every testbench that places ref (ref_trim, ref_vref, startup, blocks/ref_kick
 and model/ref). The extracted cell carries its own wiring. Its long Metal2 tracks make it much
-larger than the old estimates on internal nets, for example 89 fF on nbias against 10 fF and
-373 fF on sink_gate against 60 fF (sums over every capacitor on the net in
+larger than the old estimates on internal nets, for example 109 fF on nbias against 10 fF and
+372 fF on sink_gate against 60 fF (sums over every capacitor on the net in
 build/extracted/ref.spice).
 
 | Port | Layer | Net |
@@ -185,8 +185,32 @@ build/extracted/ref.spice).
 | LVS, Magic and netgen through signoff | `make lvs` | div: 7 devices and 3 ports match |
 | DRC of ota, as above | `make drc` | 0 errors |
 | LVS of ota | `make lvs` | fails, the schematic holds five ideal capacitors on internal nets |
+| DRC of ref, as above | `make drc` | 0 errors |
+| LVS of ref | `make lvs` | 124 devices and 21 ports match |
+| Area of ref (ref.area_um2 from the lvs check) | `make lvs` | 108,932 um2 (380.7 by 286.1 um) |
+| Wiring of ref (ref.wiring_fF from the pex check) | `signoff run signoff/core.toml` | 3397 fF |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
+| vref at trim code 8, extracted, tt ss ff (limits 0.434 and 0.590 V) | `signoff run signoff/core.toml` | 0.4832 to 0.5399 V |
+| Mean trim step from code 0 to 15, extracted, tt ss ff (limits 2.3 and 2.5 %) | `signoff run signoff/core.toml` | 2.403 to 2.405 % |
 
 The ratio bench is benches/div_ratio.sp. It drives top at 1.0 V rather than from vdd, because the
 divider hangs from the regulated rail.
+
+The reference bench is benches/ref_vref.sp, with en high, the sinks into 1.0 V, the loads of
+ref_trim.sp and the port wiring moved out of ref.sp. It finds the operating point from the running
+state and voids the run when the core is off. Codes 1 to 14 still reach 0.500 V while code 8 lies
+between 0.434 and 0.590 V, because the taps are 2.4 % apart.
+
+Extracted cell against schematic on the same bench (`signoff sim signoff/core.toml ref_vref
+--corner X -j 1` and `scripts/sim.sh X` on netlist/ref.sp):
+
+| Corner | vref at code 8, schematic | extracted | Trim step, schematic | extracted |
+|---|---|---|---|---|
+| tt | 0.50588 V | 0.50565 V | 2.4021 % | 2.4043 % |
+| ss | 0.54010 V | 0.53994 V | 2.4012 % | 2.4030 % |
+| ff | 0.48355 V | 0.48316 V | 2.4023 % | 2.4054 % |
+
+The shifts stay under 0.1 % of vref. A folded unit carries one pair of contact heads per
+segment, where the schematic's single device has one, and the segment lengths are rounded to
+10 nm.
