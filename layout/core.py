@@ -524,7 +524,7 @@ def draw_ref(layout):
     x = resistor(row, x, 237.0, 4, "bias_3", "bias_4")            # xrb4
     x = resistor(row, x, 237.0, 4, "bias_4", "core_diode")        # xrb5
     row.tracks()
-    top = y + 60.0
+    top = y + 60.0  # above the 59.35 um segments of xrkick
     start = REF_X
 
     # PMOS MIRRORS
