@@ -49,15 +49,14 @@ op-guess: extract
 # DATASHEET PLOTS
 # Generated PNGs are committed; this target remakes them. Every cell listed in signoff/core.toml
 # is simulated from its extraction, every other one from its schematic.
-plots: layout seq-models
+plots: extract seq-models
 	@python3 -c "import matplotlib" 2>/dev/null || { \
 		echo "make plots: matplotlib is missing, installing it from PyPI"; \
 		python3 -m pip install --quiet matplotlib; }
 	@python3 -c "import matplotlib; print('make plots: matplotlib', matplotlib.__version__)"
-	signoff extract signoff/core.toml $(LAYOUT_CELLS)
 	python3 scripts/plot_trim.py
 	python3 scripts/plot_datasheet.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/plot_layout.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/plot_layout.py -rd cells="$(LAYOUT_CELLS)"
 
 # CROSSINGS
 # Block benches at the crossings of the ranges, outside CI; each run prints its figures.
@@ -80,7 +79,7 @@ crossings: seq-models
 
 # LAYOUT
 # Density is left to the finished macro, as in signoff's own DRC of a cell.
-LAYOUT_CELLS := div ota
+LAYOUT_CELLS := div ota ref
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRC_RUNNER := $(KLAYOUT_TECH)/tech/drc/run_drc.py
 

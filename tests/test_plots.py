@@ -36,7 +36,7 @@ class LeafNetlists(unittest.TestCase):
         with open(os.path.join(folder, "signoff", "core.toml"), "w") as handle:
             handle.write(LAYOUT % ", ".join(f'"{cell}"' for cell in drawn))
         for cell in extracted:
-            with open(os.path.join(folder, "build", "extracted", f"{cell}.spice"), "w") as handle:
+            with open(os.path.join(folder, netlists.EXTRACTED.format(cell=cell)), "w") as handle:
                 handle.write(f".subckt {cell} a b\n.ends\n")
 
     def leaves(self, drawn, extracted):
@@ -50,7 +50,7 @@ class LeafNetlists(unittest.TestCase):
         self.assertEqual(leaves, [
             ("ref", "netlist/ref.sp", "schematic"),
             ("ota", "netlist/ota.sp", "schematic"),
-            ("div", "build/extracted/div.spice", "extracted"),
+            ("div", "build/extracted/div.decoupled.spice", "extracted"),
         ])
 
     def test_extraction_of_an_undrawn_cell_is_not_used(self):

@@ -2,8 +2,8 @@
 
 The core is drawn by layout/core.py, a klayout.db script on the kit's PCells with one function
 per cell. Placement and wiring are written out by hand. `make layout` writes build/layout/CELL.gds,
-and signoff/core.toml judges the drawn cells. So far the 1.0 V feedback divider (div) and
-the OTA (ota) are drawn. The reference follows.
+and signoff/core.toml judges the drawn cells: the 1.0 V feedback divider (div), the OTA (ota)
+and the reference (ref).
 
 ## Divider
 
@@ -89,6 +89,94 @@ refuses ideal elements.
 | en_h | Metal2 | enable, high active |
 | ib | Metal2 | bias current from the reference |
 
+## Reference
+
+![ref layout](img/ref_layout.png)
+
+The reference is drawn in the style of the OTA. Its rows are, bottom to top:
+
+| Row | Devices, left to right |
+|---|---|
+| resistors | xcdly, xcc, xrz, the tap string, xrkick, xrc1, xrc2, xrb1 to xrb5 |
+| lv PMOS mirrors | xmout, xmmir, xmload_b, xmload_a, xmp3, xmp2, xmp1, xmkick_up, xmcmp_tail, xmdly_src, xmlow_p |
+| lv PMOS switches | delay switch and ready buffers, enable and start-up switches, trim inverters, the ready pair |
+| lv NMOS | ready detector, enable and start-up switches, xmleak, clamp, trim inverters, xmn3, the buffer pair, the ready mirror |
+| trim mux | the 30 switches xmsel* |
+| hv NMOS 1 | xmn1 and xmn2, xmtail, one half of xmbleed |
+| hv NMOS 2 | xmsink_ref and the other sinks |
+| hv NMOS 3 | the other half of xmbleed |
+
+Each row has its own Metal2 tracks, and the Metal3 channel at the left edge (62 nets) joins the
+tracks of a net across rows. A net that stays on one track, such as the string's inner nodes and
+the mux's inner nodes, gets no channel slot. Every port is labelled on Metal2 where its lowest
+track meets the channel.
+
+A net's wiring grows with the distance of its farthest device from the channel and with the
+rows that it spans. The buffer and the ready delay are the nodes that care, so the MIMs, xrz and
+the top of the string are placed next to the channel, the PMOS mirror row lies right above the
+resistors with xmout first, and the ready detector comes first in its two rows.
+
+Every PMOS has its bulk on vka and every NMOS on vss, so each PMOS row lies in one n-well on vka
+and the NMOS rows share the substrate. Ties sit between groups of devices, so that no active
+area is more than 20 um from one (LU.a, LU.b). Each hv NMOS row has one ThickGateOx box. The lv devices with L = 0.13 um get
+a 0.34 um poly pad under the gate contact, and the 0.15 um wide xmleak keeps the dog-bone active
+that the PCell draws.
+
+Matching:
+
+- The string's units (xrs_top, xrs0 to xrs18) are side by side at one 1.5 um pitch, every segment
+  0.5 um wide and in the same direction, so the tap ratios depend on the lengths alone. A shorted
+  pair of segments at each end gives the end units the same neighbours as the inner ones.
+- xmn2 is drawn as four pieces of two 2 um fingers, the size of xmn1's one finger, with xmn1 in
+  the middle and a shorted dummy at each end. The 1:8 pair has one centroid.
+- Every sink is made of the 1 um by 4 um finger of xmsink_ref, in pieces of at most five fingers
+  between ties, all in one orientation. xmsink_ref is in the middle of the sink row. The pieces of
+  xmota1, xmota2 and xmpass1 are split evenly to both sides of it, and the two halves of xmbleed
+  lie in the rows below and above, so each sink's centroid is near xmsink_ref.
+- The PMOS mirrors share one row, one orientation and the 4 um length, between shorted dummies.
+- The buffer pair xmin_fb and xmin_ref is side by side between shorted dummies. The ready pair
+  xmcmp_tap and xmcmp_core is side by side.
+
+The pieces of xmn2 and of the sinks are parallel devices, which the LVS merges. Every other
+device is one PCell with the schematic's w, l and ng. The resistors are chains of equal segments
+with both ends at the bottom. The lengths below are rounded to 10 nm per segment, which leaves
+every unit within 0.02 % of the schematic.
+
+| Resistor | Length | Segments |
+|---|---|---|
+| xrs_top | 38.56 um | 2 x 19.28 um |
+| xrs0, xrs1 | 77.11 um | 2 x 38.55 um |
+| xrs2 | 54.17 um | 2 x 27.09 um |
+| xrs3 to xrs17 | 31.26 to 22.43 um | 2 each |
+| xrs18 | 934.55 um | 24 x 38.94 um |
+| xrz | 400 um | 8 x 50 um |
+| xrb1 to xrb5 | 237 um | 4 x 59.25 um |
+| xrc1, xrc2 | 200 um | 4 x 50 um |
+| xrkick | 3086 um | 52 x 59.35 um |
+
+The MIM xcc has its top plate on comp_mid and its bottom plate on vhi. xcdly has its top plate
+on delay and its bottom plate on vss.
+
+The wiring estimates cw1 to cw15 left ref.sp. The three on port nets (30 fF on vhi, 20 fF on
+vref, 5 fF on ready) stand for wiring outside the cell, so they now sit beside xref in
+witra_core.sp and in every testbench that places ref (ref_trim, ref_vref, startup, blocks/ref_kick
+and model/ref). The extracted cell carries its own wiring. Its long Metal2 tracks make it much
+larger than the old estimates on internal nets, for example 109 fF on nbias against 10 fF and
+372 fF on sink_gate against 60 fF (sums over every capacitor on the net in
+build/extracted/ref.spice).
+
+| Port | Layer | Net |
+|---|---|---|
+| vka | Metal2 | keep-alive supply and n-well |
+| vss | Metal2 | ground and substrate |
+| en | Metal2 | enable, high active |
+| trim0 to trim3 | Metal2 | trim code |
+| vref | Metal2 | reference output |
+| vhi | Metal2 | buffer output, top of the string |
+| vtap | Metal2 | 95 % tap |
+| ready | Metal2 | ready flag |
+| ib_ota1, ib_ota2, ib_pass1, ib_pass2, ib_bleed, ib_cmp1 to ib_cmp5 | Metal2 | bias sink drains |
+
 ## Checks
 
 | Check | Command | Result |
@@ -97,12 +185,16 @@ refuses ideal elements.
 | LVS, Magic and netgen through signoff | `make lvs` | div: 7 devices and 3 ports match |
 | DRC of ota, as above | `make drc` | 0 errors |
 | LVS of ota | `make lvs` | 20 devices and 7 ports match |
-| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF |
-| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2 |
 | OTA offset under mismatch, 3 sigma of 30 samples at 1 uA, extracted (limit 3.8 mV) | `signoff sim signoff/core.toml ota_cell` | 3.39 mV tt, 3.35 mV ss, 3.44 mV ff |
 | OTA DC gain at 1 uA, extracted (at least 80 dB) | same | 105.9 dB tt, 103.4 dB ss, 87.8 dB ff |
+| DRC of ref, as above | `make drc` | 0 errors |
+| LVS of ref | `make lvs` | 124 devices and 21 ports match |
+| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3397 fF |
+| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2, ref 108932 um2 |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
+| vref at trim code 8, extracted, tt ss ff (limits 0.434 and 0.590 V) | `signoff run signoff/core.toml` | 0.4832 to 0.5399 V |
+| Mean trim step from code 0 to 15, extracted, tt ss ff (limits 2.3 and 2.5 %) | `signoff run signoff/core.toml` | 2.403 to 2.405 % |
 
 The ratio bench is benches/div_ratio.sp. It drives top at 1.0 V rather than from vdd, because the
 divider hangs from the regulated rail.
@@ -111,6 +203,24 @@ The OTA bench is benches/ota_cell.sp. It closes the loop at DC only, so the oper
 the input offset that holds the output 0.8 V below vin, and a second point 0.1 V higher gives the
 gain. The schematic gives -0.3, +0.1 and -9.7 uV of systematic offset at tt, ss and ff
 (`scripts/sim.sh`, ROOT set to the checkout), and the extraction the same to within 0.1 uV.
+
+The reference bench is benches/ref_vref.sp, with en high, the sinks into 1.0 V, the loads of
+ref_trim.sp and the port wiring moved out of ref.sp. It finds the operating point from the running
+state and voids the run when the core is off. Codes 1 to 14 still reach 0.500 V while code 8 lies
+between 0.434 and 0.590 V, because the taps are 2.4 % apart.
+
+Extracted cell against schematic on the same bench (`signoff sim signoff/core.toml ref_vref
+--corner X -j 1` and `scripts/sim.sh X` on netlist/ref.sp):
+
+| Corner | vref at code 8, schematic | extracted | Trim step, schematic | extracted |
+|---|---|---|---|---|
+| tt | 0.50588 V | 0.50565 V | 2.4021 % | 2.4043 % |
+| ss | 0.54010 V | 0.53994 V | 2.4012 % | 2.4030 % |
+| ff | 0.48355 V | 0.48316 V | 2.4023 % | 2.4054 % |
+
+The shifts stay under 0.1 % of vref. A folded unit carries one pair of contact heads per
+segment, where the schematic's single device has one, and the segment lengths are rounded to
+10 nm.
 
 ## In the macro
 
