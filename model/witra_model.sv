@@ -1,4 +1,4 @@
-// Real-number model of the witra reference, rails, comparators and level shifters.
+// Real-number model of the witra reference, rails, power-good windows and level shifters.
 `timescale 1ns / 1ps
 
 module witra_model (
@@ -51,9 +51,12 @@ module witra_model (
   // RAILS
   // Once the gate has slewed (the start delay), the pass device charges the load capacitor at
   // its limit less the load current, up to the knee. From there the rail settles to its final
-  // value with one time constant.
+  // value with one time constant. A rail that overshoots goes to its peak instead, where the
+  // pass device turns off, and then falls at its bleed current until the loop holds it again
+  // at its regulated value.
   logic charging_1v0, charging_0v5;
-  initial {charging_1v0, charging_0v5} = 2'b00;
+  logic peaked_1v0, peaked_0v5;
+  initial {charging_1v0, charging_0v5, peaked_1v0, peaked_0v5} = 4'b0000;
 
   always @(en_h_1v0) begin
     if (en_h_1v0) charging_1v0 <= #(RAIL_1V0_START_S * NS_PER_S) 1'b1;
@@ -65,17 +68,27 @@ module witra_model (
     else          charging_0v5 <= 1'b0;
   end
 
-  function automatic real rail_step(input logic charging, input real volts, input real charge_a,
-                                    input real load_a, input real cap_f, input real knee_v,
-                                    input real final_v, input real tau_s);
+  function automatic real rail_step(input logic charging, input logic peaked, input real volts,
+                                    input real charge_a, input real load_a, input real cap_f,
+                                    input real knee_v, input real final_v, input real tau_s,
+                                    input real bleed_a, input real regulated_v);
     real next_v;
     if (!charging)
       next_v = volts - load_a / cap_f * STEP_S;
-    else if (volts < knee_v)
+    else if (peaked) begin
+      next_v = volts - (bleed_a + load_a) / cap_f * STEP_S;
+      if (next_v < regulated_v) next_v = regulated_v;
+    end else if (volts < knee_v)
       next_v = volts + (charge_a - load_a) / cap_f * STEP_S;
     else
       next_v = final_v - (final_v - volts) * $exp(-STEP_S / tau_s);
     return next_v > 0.0 ? next_v : 0.0;
+  endfunction
+
+  // a rail with a bleed current has peaked once it is within a microvolt of its peak
+  function automatic logic rail_peaked(input logic charging, input logic peaked, input real volts,
+                                       input real final_v, input real bleed_a);
+    return charging && (peaked || (bleed_a > 0.0 && volts > final_v - 1e-6));
   endfunction
 
   initial begin
@@ -83,18 +96,29 @@ module witra_model (
     vout_0v5_v = 0.0;
     forever begin
       #(STEP_S * NS_PER_S);
-      vout_1v0_v = rail_step(charging_1v0, vout_1v0_v, RAIL_1V0_CHARGE_A, RAIL_1V0_LOAD_A,
-                             RAIL_1V0_CAP_F, RAIL_1V0_KNEE_V, RAIL_1V0_FINAL_V, RAIL_1V0_TAU_S);
-      vout_0v5_v = rail_step(charging_0v5, vout_0v5_v, RAIL_0V5_CHARGE_A, RAIL_0V5_LOAD_A,
-                             RAIL_0V5_CAP_F, RAIL_0V5_KNEE_V, RAIL_0V5_FINAL_V, RAIL_0V5_TAU_S);
+      vout_1v0_v = rail_step(charging_1v0, peaked_1v0, vout_1v0_v, RAIL_1V0_CHARGE_A,
+                             RAIL_1V0_LOAD_A, RAIL_1V0_CAP_F, RAIL_1V0_KNEE_V, RAIL_1V0_FINAL_V,
+                             RAIL_1V0_TAU_S, RAIL_1V0_BLEED_A, RAIL_1V0_REGULATED_V);
+      vout_0v5_v = rail_step(charging_0v5, peaked_0v5, vout_0v5_v, RAIL_0V5_CHARGE_A,
+                             RAIL_0V5_LOAD_A, RAIL_0V5_CAP_F, RAIL_0V5_KNEE_V, RAIL_0V5_FINAL_V,
+                             RAIL_0V5_TAU_S, RAIL_0V5_BLEED_A, RAIL_0V5_REGULATED_V);
+      peaked_1v0 = rail_peaked(charging_1v0, peaked_1v0, vout_1v0_v, RAIL_1V0_FINAL_V,
+                               RAIL_1V0_BLEED_A);
+      peaked_0v5 = rail_peaked(charging_0v5, peaked_0v5, vout_0v5_v, RAIL_0V5_FINAL_V,
+                               RAIL_0V5_BLEED_A);
     end
   end
 
-  // COMPARATORS
-  // Both compare against the tap and are enabled with the reference. The 1.0 V rail is seen
-  // through the divider, the 0.5 V rail directly.
-  logic above_1v0, above_0v5;
-  initial {above_1v0, above_0v5, pg_1v0, pg_0v5} = 4'b0000;
+  // POWER-GOOD WINDOWS
+  // Each rail is good above the 95 % tap and below vhi, and every comparator is enabled with
+  // the reference. The 1.0 V rail is seen through the divider, the 0.5 V rail directly. Each
+  // over-voltage comparator has its own trips, read where it switched on its rail or on a ramp
+  // as slow as a bleeding rail, so they hold its delay, and the window's gate adds none.
+  real vhi_v;
+  always_comb vhi_v = REF_VHI_RATIO * vref_v;
+
+  logic above_1v0, above_0v5, good_1v0, good_0v5, over_1v0, over_0v5;
+  initial {above_1v0, above_0v5, good_1v0, good_0v5, over_1v0, over_0v5} = 6'b000000;
 
   always @(vout_1v0_v or vtap_v or ref_en) begin
     if (!ref_en)
@@ -114,14 +138,35 @@ module witra_model (
       above_0v5 = 1'b0;
   end
 
+  always @(vout_1v0_v or vhi_v or ref_en) begin
+    if (!ref_en)
+      over_1v0 = 1'b0;
+    else if (DIVIDER_RATIO * vout_1v0_v > OV_1V0_RISE_RATIO * vhi_v)
+      over_1v0 = 1'b1;
+    else if (DIVIDER_RATIO * vout_1v0_v < OV_1V0_FALL_RATIO * vhi_v)
+      over_1v0 = 1'b0;
+  end
+
+  always @(vout_0v5_v or vhi_v or ref_en) begin
+    if (!ref_en)
+      over_0v5 = 1'b0;
+    else if (vout_0v5_v > OV_0V5_RISE_RATIO * vhi_v)
+      over_0v5 = 1'b1;
+    else if (vout_0v5_v < OV_0V5_FALL_RATIO * vhi_v)
+      over_0v5 = 1'b0;
+  end
+
   always @(above_1v0) begin
-    if (above_1v0) pg_1v0 <= #(CMP_RISE_DELAY_S * NS_PER_S) 1'b1;
-    else           pg_1v0 <= #(CMP_FALL_DELAY_S * NS_PER_S) 1'b0;
+    if (above_1v0) good_1v0 <= #(CMP_RISE_DELAY_S * NS_PER_S) 1'b1;
+    else           good_1v0 <= #(CMP_FALL_DELAY_S * NS_PER_S) 1'b0;
   end
 
   always @(above_0v5) begin
-    if (above_0v5) pg_0v5 <= #(CMP_RISE_DELAY_S * NS_PER_S) 1'b1;
-    else           pg_0v5 <= #(CMP_FALL_DELAY_S * NS_PER_S) 1'b0;
+    if (above_0v5) good_0v5 <= #(CMP_RISE_DELAY_S * NS_PER_S) 1'b1;
+    else           good_0v5 <= #(CMP_FALL_DELAY_S * NS_PER_S) 1'b0;
   end
+
+  always_comb pg_1v0 = good_1v0 && !over_1v0;
+  always_comb pg_0v5 = good_0v5 && !over_0v5;
 
 endmodule

@@ -26,6 +26,10 @@ TAIL_FRACTION = 0.3
 NO_TAIL_S = 1e-9  # settling time constant of a rail that overshoots at the knee
 START_SLACK_S = 1e-6  # extrapolated ramp start allowed before the shifter edge
 OVERSHOOT_V = 1e-4  # peak over the final value that counts as an overshoot, as in rails.sp
+FALL_WINDOW_S = 30e-6  # the fall after a peak in benches/model/sequenced.sp
+REF_EDGE_S = 2e-6  # ref_en in benches/model/sequenced.sp
+SEQUENCED_TAIL_S = 120e-6  # run of benches/model/sequenced.sp after the 0.5 V enable
+OPEN_WINDOW_RATIO = 2.0  # over-voltage trip of the first model wake, out of every rail's reach
 
 WAKE_LIMIT_US = 200.0
 RAIL_LIMIT_PCT = 3.0
@@ -59,9 +63,21 @@ def ref_parameters(raw):
     fall_ratio = single(raw, "raw_vinp_fall") / single(raw, "raw_vtap_fall")
     if not 0.8 < fall_ratio < rise_ratio < 1.2:
         raise BenchError(f"comparator trips out of order, rising {rise_ratio}, falling {fall_ratio}")
+    vhi = single(raw, "raw_vhi")
+    if not vref < vhi < 1.1 * vref:
+        raise BenchError(f"over-voltage tap {vhi} V out of range against vref {vref} V")
+    ordered([("enable", t_en), ("over-voltage trip", single(raw, "raw_t_ov_rise")),
+             ("over-voltage release", single(raw, "raw_t_ov_fall"))])
+    over_rise = single(raw, "raw_vinp_ov_rise") / single(raw, "raw_vhi_ov_rise")
+    over_fall = single(raw, "raw_vinp_ov_fall") / single(raw, "raw_vhi_ov_fall")
+    if not 0.95 < over_fall < over_rise < 1.05:
+        raise BenchError(f"over-voltage trips out of order, rising {over_rise}, falling {over_fall}")
     return {
         "REF_VREF_V": vref,
         "REF_TAP_RATIO": vtap / vref,
+        "REF_VHI_RATIO": vhi / vref,
+        "OV_RISE_RATIO": over_rise,
+        "OV_FALL_RATIO": over_fall,
         "REF_START_S": single(raw, "raw_t_vref") - t_en,
         "REF_READY_DELAY_S": single(raw, "raw_t_ready") - t_en,
         "CMP_RISE_RATIO": rise_ratio,
@@ -71,19 +87,33 @@ def ref_parameters(raw):
     }
 
 
-def rail_parameters(raw, rail, cap_f, load_a):
+def rail_parameters(raw, rail, cap_f, load_a, regulated=None):
     """Start delay, charging current, knee and settling of one rail from its crossings.
 
     rail is 1 or 5, as in the names of benches/model/rails.sp. The charging current is net of
-    the rail's own bleed, because the bench has no other load.
+    the rail's own bleed, because the bench has no other load. regulated is the rail's value
+    from vref, given only for benches/model/sequenced.sp, whose overshoot is taken with its
+    fall after the peak.
     """
     final = single(raw, f"raw_v{rail}_end")
     knee = single(raw, f"raw_v{rail}_knee")
+    peak = single(raw, f"raw_v{rail}_peak")
     if not RAMP_HIGH * final < knee:
         raise BenchError(f"rail v{rail} knee {knee} V under {RAMP_HIGH} of {final} V")
     # A rail that is at or above its final value at the knee, or rises past it afterwards,
     # overshoots, and the model takes it as a ramp straight to the final value, with no tail.
-    overshoot = knee >= final or single(raw, f"raw_v{rail}_peak") > final + OVERSHOOT_V
+    # In the sequenced bench that value is the peak, from which the rail falls at its bleed
+    # current until it is back at its regulated value.
+    overshoot = knee >= final or peak > final + OVERSHOOT_V
+    top = final
+    bleed = 0.0
+    if regulated is not None and peak > final + OVERSHOOT_V:
+        start = single(raw, f"raw_v{rail}_fall_start")
+        end = single(raw, f"raw_v{rail}_fall_end")
+        if not 0 < end < start:
+            raise BenchError(f"rail v{rail} does not fall after its peak ({start} V, then {end} V)")
+        top = peak
+        bleed = (start - end) / FALL_WINDOW_S * cap_f
     names = ("en", "h", "10", "70", "knee") + (() if overshoot else ("tail",))
     times = [(name, single(raw, f"raw_t{rail}_{name}")) for name in names]
     ordered(times)
@@ -100,23 +130,63 @@ def rail_parameters(raw, rail, cap_f, load_a):
         f"SHIFT_DELAY_{name[5:]}_S": t_shifted - t_en,
         f"{name}_START_S": start,
         f"{name}_CHARGE_A": slope * cap_f,
-        f"{name}_KNEE_V": min(knee, final),
+        f"{name}_KNEE_V": min(knee, top),
         f"{name}_TAU_S": NO_TAIL_S if overshoot
         else (times[5][1] - t_knee) / math.log(1 / (1 - TAIL_FRACTION)),
-        f"{name}_FINAL_V": final,
+        f"{name}_FINAL_V": top,
+        f"{name}_BLEED_A": bleed,
+        f"{name}_REGULATED_V": top if regulated is None else min(regulated, top),
         f"{name}_CAP_F": cap_f,
         f"{name}_LOAD_A": load_a,
     }
 
 
-def rails_parameters(raw):
-    params = rail_parameters(raw, 1, LOAD_1V0_F, WAKE_LOAD_A)
-    params.update(rail_parameters(raw, 5, LOAD_0V5_F, WAKE_LOAD_A))
+def rails_parameters(raw, sequenced=False):
     ratio = single(raw, "raw_vfb_end") / single(raw, "raw_v1_end")
     if not 0.4 < ratio < 0.6:
         raise BenchError(f"divider ratio {ratio} out of range")
+    vref = single(raw, "raw_vref_end") if sequenced else None
+    params = rail_parameters(raw, 1, LOAD_1V0_F, WAKE_LOAD_A, None if vref is None else vref / ratio)
+    params.update(rail_parameters(raw, 5, LOAD_0V5_F, WAKE_LOAD_A, vref))
     params["DIVIDER_RATIO"] = ratio
     return params
+
+
+def window_parameters(raw, rise, fall):
+    """Over-voltage trip and release of each rail's comparator, as ratios to vhi.
+
+    Where a rail's comparator switched in benches/model/sequenced.sp, its trips are read there,
+    at the rail; otherwise they are rise and fall, read on the ramp of benches/model/ref.sp.
+    """
+    vhi = single(raw, "raw_vhi_end")
+    params = {}
+    for rail, name, node in ((1, "1V0", "vfb"), (5, "0V5", "v5")):
+        rail_rise, rail_fall = rise, fall
+        t_over = single(raw, f"raw_t{rail}_over")
+        if t_over > 0:
+            rail_rise = single(raw, f"raw_{node}_over") / vhi
+            t_clear = single(raw, f"raw_t{rail}_clear")
+            if t_clear > 0:
+                ordered([("over-voltage trip", t_over), ("over-voltage release", t_clear)])
+                rail_fall = single(raw, f"raw_{node}_clear") / vhi
+        if not 0.95 < rail_fall < rail_rise < 1.05:
+            raise BenchError(f"rail v{rail} over-voltage trips out of order, rising {rail_rise}, "
+                             f"falling {rail_fall}")
+        params[f"OV_{name}_RISE_RATIO"] = rail_rise
+        params[f"OV_{name}_FALL_RATIO"] = rail_fall
+    return params
+
+
+def sequenced_times(wake):
+    """Enable times for benches/model/sequenced.sp from the edges of a model wake."""
+    edges = [(name, wake[f"edge_{name}_us"] * 1e-6) for name in ("ref_en", "en_1v0", "en_0v5")]
+    if not edges[0][1] >= 0:
+        raise BenchError(f"ref_en at {edges[0][1]} s, before enable")
+    ordered(edges)
+    shift = REF_EDGE_S - edges[0][1]
+    t_0v5 = edges[2][1] + shift
+    return {"t_ref": REF_EDGE_S, "t_1v0": edges[1][1] + shift, "t_0v5": t_0v5,
+            "t_end": t_0v5 + SEQUENCED_TAIL_S}
 
 
 # WAKE FIGURES
@@ -135,7 +205,10 @@ def transistor_wake(raw):
 def model_wake(text):
     figures = parse_figures(text, "wake_us")
     figures.update(parse_figures(text, "vout_"))
-    wake = {name: single(figures, name) for name in ("wake_us", "vout_1v0", "vout_0v5")}
+    figures.update(parse_figures(text, "edge_"))
+    names = ("wake_us", "vout_1v0", "vout_0v5",
+             "edge_ref_en_us", "edge_en_1v0_us", "edge_en_0v5_us")
+    wake = {name: single(figures, name) for name in names}
     if wake["wake_us"] <= 0:
         raise BenchError(f"model wake of {wake['wake_us']} us is not after enable")
     return wake
@@ -212,15 +285,36 @@ class Run:
         bits = benchrun.trim_bits(int(code))
         return int(code), {f"trim{bit}": bits[bit] for bit in range(4)}
 
-    def block_parameters(self, trim):
+    def block_parameters(self, trim, origin):
+        """Parameters from the block benches, in two passes.
+
+        The rails are first taken from benches/model/rails.sp, each enabled on its own. A first
+        model wake on those gives the sequencer's enable edges, at which
+        benches/model/sequenced.sp enables both rails again for the parameters that are kept.
+        """
         params = ref_parameters(parse_figures(self.simulate("benches/model/ref.sp", "ref", trim), "raw_"))
         rails = self.simulate("benches/model/rails.sp", "rails", trim)
         params.update(rails_parameters(parse_figures(rails, "raw_")))
+        # rails.sp holds each rail long after its enable, so its values after the knee are not
+        # those of a sequenced wake, and the first wake leaves the over-voltage windows open.
+        rise, fall = params.pop("OV_RISE_RATIO"), params.pop("OV_FALL_RATIO")
+        opened = {f"OV_{rail}_{edge}_RATIO": OPEN_WINDOW_RATIO
+                  for rail in ("1V0", "0V5") for edge in ("RISE", "FALL")}
+        first = self.model({**params, **opened},
+                           f"{origin}, rails enabled one at a time, windows open", "first")
+        times = sequenced_times(first)
+        log = self.simulate("benches/model/sequenced.sp", "sequenced", {**trim, **times})
+        raw = parse_figures(log, "raw_")
+        params.update(rails_parameters(raw, sequenced=True))
+        params.update(window_parameters(raw, rise, fall))
         return params
 
-    def model(self, params, origin):
-        with open(os.path.join(self.folder, "params.svh"), "w") as handle:
-            handle.write(params_text(params, origin))
+    def model(self, params, origin, name="model"):
+        """One model wake. The parameters go to params.svh, which the model includes, and to
+        NAME.svh beside NAME.log for the record."""
+        for file_name in ("params.svh", f"{name}.svh"):
+            with open(os.path.join(self.folder, file_name), "w") as handle:
+                handle.write(params_text(params, origin))
         binary = os.path.join(self.folder, "tb_witra_model.vvp")
         sources = [os.path.join(self.root, path) for path in MODEL_SOURCES]
         steps = [
@@ -232,7 +326,7 @@ class Run:
             log = result.stdout + result.stderr
             if result.returncode != 0 or "ERROR" in log:
                 raise BenchError(f"{command[0]} failed (exit {result.returncode}):\n{log[-1500:]}")
-        with open(os.path.join(self.folder, "model.log"), "w") as handle:
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
             handle.write(log)
         return model_wake(log)
 
@@ -269,10 +363,10 @@ def signoff_run(root, transistors=True):
     run = Run(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
               float(os.environ["SIGNOFF_VKA"]), corner)
     code, trim = run.trim()
-    params = run.block_parameters(trim)
     origin = (f"schematic block benches at {corner}, {os.environ['SIGNOFF_TEMP']} C, "
               f"vdd {os.environ['SIGNOFF_VDD']} V, vka {os.environ['SIGNOFF_VKA']} V, trim code {code}, "
               f"run {folder}")
+    params = run.block_parameters(trim, origin)
     model = run.model(params, origin)
     if not transistors:
         return {"trim_code": code, "model_wake_us": model["wake_us"],
@@ -302,9 +396,9 @@ def local_run(root, folder, process, vdd, temp, vka, transistors):
     corner = f"{process} {temp:g} C"
     run = Run(root, header, netlist, folder, vka, corner)
     code, trim = run.trim()
-    params = run.block_parameters(trim)
     origin = (f"schematic block benches at {process}, {temp:g} C, vdd {vdd:g} V, vka {vka:g} V, "
               f"trim code {code}, run {folder}")
+    params = run.block_parameters(trim, origin)
     model = run.model(params, origin)
     figures = {"trim_code": code, "model_wake_us": model["wake_us"],
                "model_vout_1v0": model["vout_1v0"], "model_vout_0v5": model["vout_0v5"]}

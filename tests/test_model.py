@@ -31,11 +31,18 @@ def ref_raw():
         "raw_t_step_rise": [60.25e-6],
         "raw_t_step_down": [100.005e-6],
         "raw_t_step_fall": [101.0e-6],
+        "raw_vhi": [0.5125],
+        "raw_t_ov_rise": [150e-6],
+        "raw_t_ov_fall": [330e-6],
+        "raw_vinp_ov_rise": [0.5120],
+        "raw_vhi_ov_rise": [0.5125],
+        "raw_vinp_ov_fall": [0.5100],
+        "raw_vhi_ov_fall": [0.5125],
     }
 
 
 def rail_raw(final=1.0, cap=100e-9, charge=2.5e-3, shifted=40.002e-6, start=4e-6, knee=0.96, tau=20e-6,
-             peak=None):
+             peak=None, fall=(-1.0, -1.0)):
     """Crossings of an ideal rail that follows the model's own equations."""
     slope = charge / cap
     ramp = shifted + start
@@ -51,6 +58,9 @@ def rail_raw(final=1.0, cap=100e-9, charge=2.5e-3, shifted=40.002e-6, start=4e-6
         "raw_t1_knee": [t_knee],
         "raw_t1_tail": [t_knee + tau * math.log(1 / 0.7)],
         "raw_v1_peak": [final if peak is None else peak],
+        "raw_v1_fall_start": [fall[0]],
+        "raw_v1_fall_end": [fall[1]],
+        "raw_vref_end": [final / 2],
     }
 
 
@@ -64,6 +74,24 @@ class RefParameters(unittest.TestCase):
         self.assertAlmostEqual(params["CMP_FALL_RATIO"], 0.4620 / 0.4750, places=9)
         self.assertAlmostEqual(params["CMP_RISE_DELAY_S"], 0.245e-6, delta=1e-12)
         self.assertAlmostEqual(params["CMP_FALL_DELAY_S"], 0.995e-6, delta=1e-12)
+
+    def test_over_voltage_window(self):
+        params = model.ref_parameters(ref_raw())
+        self.assertAlmostEqual(params["REF_VHI_RATIO"], 1.025, places=9)
+        self.assertAlmostEqual(params["OV_RISE_RATIO"], 0.5120 / 0.5125, places=9)
+        self.assertAlmostEqual(params["OV_FALL_RATIO"], 0.5100 / 0.5125, places=9)
+
+    def test_swapped_over_voltage_trips_fail(self):
+        raw = ref_raw()
+        raw["raw_vinp_ov_rise"], raw["raw_vinp_ov_fall"] = raw["raw_vinp_ov_fall"], raw["raw_vinp_ov_rise"]
+        with self.assertRaises(BenchError):
+            model.ref_parameters(raw)
+
+    def test_vhi_under_vref_fails(self):
+        raw = ref_raw()
+        raw["raw_vhi"] = [0.49]
+        with self.assertRaises(BenchError):
+            model.ref_parameters(raw)
 
     def test_swapped_trips_fail(self):
         raw = ref_raw()
@@ -109,7 +137,7 @@ class RailParameters(unittest.TestCase):
         raw = rail_raw()
         raw.update({name.replace("v1", "v5").replace("t1", "t5"): value
                     for name, value in rail_raw(final=0.5, cap=10e-9, charge=1e-3, knee=0.48).items()
-                    if name != "raw_vfb_end"})
+                    if name not in ("raw_vfb_end", "raw_vref_end")})
         params = model.rails_parameters(raw)
         self.assertAlmostEqual(params["DIVIDER_RATIO"], 0.5)
         self.assertAlmostEqual(params["RAIL_0V5_CHARGE_A"], 1e-3, delta=1e-9)
@@ -135,6 +163,37 @@ class RailParameters(unittest.TestCase):
         params = model.rail_parameters(raw, 1, 100e-9, 0.0)
         self.assertEqual(params["RAIL_1V0_KNEE_V"], 0.98)
         self.assertEqual(params["RAIL_1V0_TAU_S"], model.NO_TAIL_S)
+
+    def test_sequenced_peak_falls_at_its_bleed(self):
+        # the rail peaks 2 mV over its end value and falls 1.5 mV in the 30 us window, so 5 uA
+        # into 100 nF, down to its regulated value of 0.99 V
+        raw = rail_raw(knee=0.98, peak=1.002, fall=(1.0015, 1.0))
+        raw["raw_t1_tail"] = [-1.0]
+        params = model.rail_parameters(raw, 1, 100e-9, 0.0, 0.99)
+        self.assertEqual(params["RAIL_1V0_TAU_S"], model.NO_TAIL_S)
+        self.assertAlmostEqual(params["RAIL_1V0_FINAL_V"], 1.002)
+        self.assertAlmostEqual(params["RAIL_1V0_BLEED_A"], 5e-6, delta=1e-12)
+        self.assertAlmostEqual(params["RAIL_1V0_REGULATED_V"], 0.99)
+
+    def test_sequenced_regulated_value_is_under_the_peak(self):
+        raw = rail_raw(knee=0.98, peak=1.002, fall=(1.0015, 1.0))
+        raw["raw_t1_tail"] = [-1.0]
+        params = model.rail_parameters(raw, 1, 100e-9, 0.0, 1.01)
+        self.assertAlmostEqual(params["RAIL_1V0_REGULATED_V"], 1.002)
+
+    def test_sequenced_peak_without_fall_fails(self):
+        for fall in ((-1.0, -1.0), (1.0, 1.0015)):
+            raw = rail_raw(knee=0.98, peak=1.002, fall=fall)
+            raw["raw_t1_tail"] = [-1.0]
+            with self.subTest(fall=fall), self.assertRaises(BenchError):
+                model.rail_parameters(raw, 1, 100e-9, 0.0, 0.99)
+
+    def test_first_pass_has_no_bleed(self):
+        raw = rail_raw(knee=0.98, peak=1.002)
+        raw["raw_t1_tail"] = [-1.0]
+        params = model.rail_parameters(raw, 1, 100e-9, 0.0)
+        self.assertEqual(params["RAIL_1V0_BLEED_A"], 0.0)
+        self.assertAlmostEqual(params["RAIL_1V0_FINAL_V"], 1.0)
 
     def test_missing_peak_fails(self):
         raw = rail_raw()
@@ -165,6 +224,55 @@ class RailParameters(unittest.TestCase):
             model.rail_parameters(raw, 1, 100e-9, 0.0)
 
 
+def window_raw(over_1v0=(-1.0, -1.0), over_0v5=(-1.0, -1.0), levels_1v0=(-1.0, -1.0),
+               levels_0v5=(-1.0, -1.0)):
+    """Over-voltage edges of benches/model/sequenced.sp, vhi at 0.5125 V."""
+    return {
+        "raw_vhi_end": [0.5125],
+        "raw_t1_over": [over_1v0[0]], "raw_t1_clear": [over_1v0[1]],
+        "raw_vfb_over": [levels_1v0[0]], "raw_vfb_clear": [levels_1v0[1]],
+        "raw_t5_over": [over_0v5[0]], "raw_t5_clear": [over_0v5[1]],
+        "raw_v5_over": [levels_0v5[0]], "raw_v5_clear": [levels_0v5[1]],
+    }
+
+
+class WindowParameters(unittest.TestCase):
+    def test_no_trip_keeps_the_ramp(self):
+        params = model.window_parameters(window_raw(), 0.999, 0.996)
+        self.assertEqual(params, {"OV_1V0_RISE_RATIO": 0.999, "OV_1V0_FALL_RATIO": 0.996,
+                                  "OV_0V5_RISE_RATIO": 0.999, "OV_0V5_FALL_RATIO": 0.996})
+
+    def test_trip_on_the_rail(self):
+        # the 0.5 V rail tripped at 0.5120 V and cleared at 0.5100 V, the 1.0 V rail never
+        raw = window_raw(over_0v5=(130e-6, 170e-6), levels_0v5=(0.5120, 0.5100))
+        params = model.window_parameters(raw, 0.999, 0.996)
+        self.assertAlmostEqual(params["OV_0V5_RISE_RATIO"], 0.5120 / 0.5125, places=9)
+        self.assertAlmostEqual(params["OV_0V5_FALL_RATIO"], 0.5100 / 0.5125, places=9)
+        self.assertEqual(params["OV_1V0_RISE_RATIO"], 0.999)
+
+    def test_trip_without_release_keeps_the_ramp_release(self):
+        raw = window_raw(over_1v0=(90e-6, -1.0), levels_1v0=(0.5122, -1.0))
+        params = model.window_parameters(raw, 0.999, 0.996)
+        self.assertAlmostEqual(params["OV_1V0_RISE_RATIO"], 0.5122 / 0.5125, places=9)
+        self.assertEqual(params["OV_1V0_FALL_RATIO"], 0.996)
+
+    def test_release_over_trip_fails(self):
+        raw = window_raw(over_0v5=(130e-6, 170e-6), levels_0v5=(0.5100, 0.5120))
+        with self.assertRaises(BenchError):
+            model.window_parameters(raw, 0.999, 0.996)
+
+    def test_release_before_trip_fails(self):
+        raw = window_raw(over_0v5=(170e-6, 130e-6), levels_0v5=(0.5120, 0.5100))
+        with self.assertRaises(BenchError):
+            model.window_parameters(raw, 0.999, 0.996)
+
+    def test_missing_edge_fails(self):
+        raw = window_raw()
+        del raw["raw_t5_over"]
+        with self.assertRaises(BenchError):
+            model.window_parameters(raw, 0.999, 0.996)
+
+
 class WakeFigures(unittest.TestCase):
     def test_error_both_ways(self):
         self.assertAlmostEqual(model.wake_error_pct(110.0, 100.0), 10.0)
@@ -185,14 +293,32 @@ class WakeFigures(unittest.TestCase):
             model.transistor_wake(raw)
 
     def test_model_log(self):
-        text = "wake_us = 121.5\nvout_1v0 = 0.985\nvout_0v5 = 0.497\n$finish called\n"
+        text = ("wake_us = 121.5\nvout_1v0 = 0.985\nvout_0v5 = 0.497\nedge_ref_en_us = 1.8\n"
+                "edge_en_1v0_us = 60.2\nedge_en_0v5_us = 100.4\n$finish called\n")
         wake = model.model_wake(text)
-        self.assertEqual(wake, {"wake_us": 121.5, "vout_1v0": 0.985, "vout_0v5": 0.497})
+        self.assertEqual(wake, {"wake_us": 121.5, "vout_1v0": 0.985, "vout_0v5": 0.497,
+                                "edge_ref_en_us": 1.8, "edge_en_1v0_us": 60.2, "edge_en_0v5_us": 100.4})
+
+    def test_sequenced_times(self):
+        wake = {"edge_ref_en_us": 1.8, "edge_en_1v0_us": 60.2, "edge_en_0v5_us": 100.4}
+        times = model.sequenced_times(wake)
+        self.assertAlmostEqual(times["t_ref"], 2e-6, delta=1e-12)
+        self.assertAlmostEqual(times["t_1v0"], 60.4e-6, delta=1e-12)
+        self.assertAlmostEqual(times["t_0v5"], 100.6e-6, delta=1e-12)
+        self.assertAlmostEqual(times["t_end"], 220.6e-6, delta=1e-12)
+
+    def test_sequenced_times_out_of_order_fail(self):
+        for wake in ({"edge_ref_en_us": 1.8, "edge_en_1v0_us": 100.4, "edge_en_0v5_us": 60.2},
+                     {"edge_ref_en_us": -1.0, "edge_en_1v0_us": 60.2, "edge_en_0v5_us": 100.4}):
+            with self.subTest(wake=wake), self.assertRaises(BenchError):
+                model.sequenced_times(wake)
 
     def test_garbled_model_log_fails(self):
-        for text in ("wake_us = x\nvout_1v0 = 1\nvout_0v5 = 0.5\n",
-                     "vout_1v0 = 1\nvout_0v5 = 0.5\n",
-                     "wake_us = 100\nwake_us = 101\nvout_1v0 = 1\nvout_0v5 = 0.5\n"):
+        edges = "edge_ref_en_us = 1.8\nedge_en_1v0_us = 60.2\nedge_en_0v5_us = 100.4\n"
+        for text in ("wake_us = x\nvout_1v0 = 1\nvout_0v5 = 0.5\n" + edges,
+                     "vout_1v0 = 1\nvout_0v5 = 0.5\n" + edges,
+                     "wake_us = 100\nwake_us = 101\nvout_1v0 = 1\nvout_0v5 = 0.5\n" + edges,
+                     "wake_us = 100\nvout_1v0 = 1\nvout_0v5 = 0.5\n"):
             with self.subTest(text=text), self.assertRaises(BenchError):
                 model.model_wake(text)
 
@@ -241,16 +367,22 @@ def ideal_params(charge_1v0):
         "RAIL_1V0_LOAD_A": 0.0, "RAIL_0V5_START_S": 8e-6, "RAIL_0V5_CHARGE_A": 1e-3,
         "RAIL_0V5_KNEE_V": 0.48, "RAIL_0V5_TAU_S": 1e-6, "RAIL_0V5_FINAL_V": 0.5,
         "RAIL_0V5_CAP_F": 10e-9, "RAIL_0V5_LOAD_A": 0.0, "DIVIDER_RATIO": 0.5,
+        "RAIL_1V0_BLEED_A": 0.0, "RAIL_1V0_REGULATED_V": 1.0,
+        "RAIL_0V5_BLEED_A": 0.0, "RAIL_0V5_REGULATED_V": 0.5,
+        "REF_VHI_RATIO": 1.025, "OV_1V0_RISE_RATIO": 1.0, "OV_1V0_FALL_RATIO": 0.995,
+        "OV_0V5_RISE_RATIO": 1.0, "OV_0V5_FALL_RATIO": 0.995,
     }
 
 
 class ModelTestbench(unittest.TestCase):
-    def wake(self, charge_1v0):
+    def wake(self, charge_1v0, **changes):
         if shutil.which("iverilog") is None:
             self.fail("iverilog missing")
+        params = ideal_params(charge_1v0)
+        params.update(changes)
         with tempfile.TemporaryDirectory() as folder:
             with open(os.path.join(folder, "params.svh"), "w") as handle:
-                handle.write(model.params_text(ideal_params(charge_1v0), "test"))
+                handle.write(model.params_text(params, "test"))
             binary = os.path.join(folder, "tb.vvp")
             sources = [os.path.join(ROOT, path) for path in model.MODEL_SOURCES]
             subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + sources,
@@ -275,6 +407,29 @@ class ModelTestbench(unittest.TestCase):
         self.assertLess(wake["wake_us"], 75.15 + 58 * 0.78125 + 0.1)
         self.assertAlmostEqual(wake["vout_1v0"], 1.0, delta=0.01)
         self.assertAlmostEqual(wake["vout_0v5"], 0.5, delta=0.005)
+
+    def test_overshoot_waits_for_the_window(self):
+        # The 0.5 V rail peaks at 0.52 V, over the trip of vhi (0.5125 V), and falls at 1 uA
+        # into 10 nF, 0.1 mV/us. It clears the window at 0.995 of vhi (0.50994 V) 100.6 us after
+        # its peak, so power_good comes about that much later than in the known wake, and the
+        # rail has fallen 1.4 mV more in the synchroniser and settling count.
+        plain = self.wake(2.5e-3)
+        held = self.wake(2.5e-3, RAIL_0V5_FINAL_V=0.52, RAIL_0V5_TAU_S=model.NO_TAIL_S,
+                         RAIL_0V5_BLEED_A=1e-6, RAIL_0V5_REGULATED_V=0.5)
+        self.assertAlmostEqual(held["wake_us"] - plain["wake_us"], 100.6, delta=2.0)
+        self.assertAlmostEqual(held["vout_0v5"], 0.5085, delta=0.0003)
+
+    def test_overshoot_under_the_trip_does_not_wait(self):
+        plain = self.wake(2.5e-3)
+        below = self.wake(2.5e-3, RAIL_0V5_FINAL_V=0.51, RAIL_0V5_TAU_S=model.NO_TAIL_S,
+                          RAIL_0V5_BLEED_A=1e-6, RAIL_0V5_REGULATED_V=0.5)
+        self.assertAlmostEqual(below["wake_us"], plain["wake_us"], delta=0.8)
+
+    def test_edges(self):
+        wake = self.wake(2.5e-3)
+        self.assertGreater(wake["edge_ref_en_us"], 0.0)
+        self.assertGreater(wake["edge_en_1v0_us"], wake["edge_ref_en_us"] + 20.0)
+        self.assertAlmostEqual(wake["edge_en_0v5_us"] - wake["edge_en_1v0_us"], 42.2, delta=3 * 0.79)
 
 
 if __name__ == "__main__":

@@ -30,10 +30,9 @@ rpass1 sink ib_pass1 10k
 rpass2 sink ib_pass2 10k
 rbleed sink ib_bleed 10k
 
-* the over-voltage and lockout comparators' sinks, on vka through their diodes' drop
+* the 1.0 V over-voltage and the lockout comparators' sinks, on vka through their diodes' drop
 vcmp_unused cmp_unused 0 0.7
 rcmp3 cmp_unused ib_cmp3 10k
-rcmp4 cmp_unused ib_cmp4 10k
 rcmp5 cmp_unused ib_cmp5 10k
 cvhi vhi 0 0.2p
 
@@ -50,12 +49,22 @@ xcmp_step vka 0 inp_step vtap pg_step en ib_cmp2 pgcmp
 cpg_tri pg_tri 0 5f
 cpg_step pg_step 0 5f
 
+* OVER-VOLTAGE COMPARATOR
+* The 0.5 V rail's comparator on its own sink sees vhi with an offset that rises from -1.2 %
+* to +0.6 % and falls back, at 0.01 %/us. That is about the rate at which the bleeds bring an
+* overshoot down, and this comparator's trips move with the rate because it is slow near them.
+vov_offset ov_offset 0 pwl(0 -0.012 40u -0.012 220u 0.006 230u 0.006 410u -0.012)
+bov ov_src 0 v = v(vhi) * (1 + v(ov_offset))
+rov ov_src inp_ov 1k
+xcmp_ov vka 0 inp_ov vhi over_ramp en ib_cmp4 ovcmp
+cover_ramp over_ramp 0 5f
+
 .csparam vka_half={vka/2}
-.save v(en) v(vref) v(vtap) v(ready) v(inp_tri) v(pg_tri) v(step) v(pg_step)
+.save v(en) v(vref) v(vhi) v(vtap) v(ready) v(inp_tri) v(pg_tri) v(step) v(pg_step) v(inp_ov) v(over_ramp)
 
 .control
 optran 1 1 1 0 0 0
-tran 20n 280u
+tran 20n 410u
 
 * START-UP
 let vref_end = -1
@@ -69,6 +78,8 @@ meas tran t_ready when v(ready)=$&vka_half rise=1
 meas tran t_vref when v(vref)=$&vref_start rise=1
 let vtap_end = -1
 meas tran vtap_end find v(vtap) at=275u
+let vhi_end = -1
+meas tran vhi_end find v(vhi) at=275u
 
 * TRIPS ON THE TRIANGLE
 let t_rise = -1
@@ -84,6 +95,20 @@ meas tran vtap_rise find v(vtap) at=t_rise
 meas tran vinp_fall find v(inp_tri) at=t_fall
 meas tran vtap_fall find v(vtap) at=t_fall
 
+* OVER-VOLTAGE TRIPS ON THE RAMP
+let t_ov_rise = -1
+let t_ov_fall = -1
+meas tran t_ov_rise when v(over_ramp)=$&vka_half rise=1 from=40u
+meas tran t_ov_fall when v(over_ramp)=$&vka_half fall=1 from=230u
+let vinp_ov_rise = -1
+let vhi_ov_rise = -1
+let vinp_ov_fall = -1
+let vhi_ov_fall = -1
+meas tran vinp_ov_rise find v(inp_ov) at=t_ov_rise
+meas tran vhi_ov_rise find v(vhi) at=t_ov_rise
+meas tran vinp_ov_fall find v(inp_ov) at=t_ov_fall
+meas tran vhi_ov_fall find v(vhi) at=t_ov_fall
+
 * DELAYS ON THE STEPS
 let t_step_up = -1
 let t_step_down = -1
@@ -96,6 +121,7 @@ meas tran t_step_fall when v(pg_step)=$&vka_half fall=1 from=100u
 
 echo "raw_vref = $&vref_end"
 echo "raw_vtap = $&vtap_end"
+echo "raw_vhi = $&vhi_end"
 echo "raw_t_en = $&t_en"
 echo "raw_t_ready = $&t_ready"
 echo "raw_t_vref = $&t_vref"
@@ -105,6 +131,12 @@ echo "raw_vinp_rise = $&vinp_rise"
 echo "raw_vtap_rise = $&vtap_rise"
 echo "raw_vinp_fall = $&vinp_fall"
 echo "raw_vtap_fall = $&vtap_fall"
+echo "raw_t_ov_rise = $&t_ov_rise"
+echo "raw_t_ov_fall = $&t_ov_fall"
+echo "raw_vinp_ov_rise = $&vinp_ov_rise"
+echo "raw_vhi_ov_rise = $&vhi_ov_rise"
+echo "raw_vinp_ov_fall = $&vinp_ov_fall"
+echo "raw_vhi_ov_fall = $&vhi_ov_fall"
 echo "raw_t_step_up = $&t_step_up"
 echo "raw_t_step_down = $&t_step_down"
 echo "raw_t_step_rise = $&t_step_rise"

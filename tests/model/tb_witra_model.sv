@@ -43,6 +43,13 @@ module tb_witra_model;
     #(ENABLE_NS - RESET_NS) en = 1'b1;
   end
 
+  // ENABLE EDGES
+  // printed with the wake, so that a block bench can enable the rails at the same times
+  realtime ref_en_ns = -1.0, en_1v0_ns = -1.0, en_0v5_ns = -1.0;
+  always @(posedge ref_en) if (ref_en_ns < 0.0) ref_en_ns = $realtime;
+  always @(posedge en_1v0) if (en_1v0_ns < 0.0) en_1v0_ns = $realtime;
+  always @(posedge en_0v5) if (en_0v5_ns < 0.0) en_0v5_ns = $realtime;
+
   // WAKE
   // A wake that never ends prints no figure, so the run counts as failed.
   initial begin
@@ -52,6 +59,9 @@ module tb_witra_model;
         $display("wake_us = %.6g", ($realtime - ENABLE_NS) * 1e-3);
         $display("vout_1v0 = %.6g", vout_1v0_v);
         $display("vout_0v5 = %.6g", vout_0v5_v);
+        $display("edge_ref_en_us = %.6g", (ref_en_ns - ENABLE_NS) * 1e-3);
+        $display("edge_en_1v0_us = %.6g", (en_1v0_ns - ENABLE_NS) * 1e-3);
+        $display("edge_en_0v5_us = %.6g", (en_0v5_ns - ENABLE_NS) * 1e-3);
       end
       begin
         #(TIMEOUT_NS);

@@ -143,8 +143,9 @@ Verilog, Yosys, KLayout and signoff. The kit is found through PDK_ROOT (default 
 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and
 `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md).
-`make model-check` and `make sweep-temp` run the real-number model (model/witra_model.sv), and
-`make plots` remakes the datasheet's plot, and installs matplotlib from PyPI first where it is missing. The datasheet is doc/datasheet.md, the design review
+`make model-check CORNER=ss` compares the real-number model (model/witra_model.sv) with the
+transistors at one corner (tt, ss or ff, tt by default), `make sweep-temp` runs the model alone
+from 0 to 70 C, and `make plots` remakes the datasheet's plot, and installs matplotlib from PyPI first where it is missing. The datasheet is doc/datasheet.md, the design review
 doc/design_review.rst, and each design failure met so far has a note in doc/notes/.
 
 `signoff` is a tool the project needs: it runs the benches at the typical, slow and fast corners
