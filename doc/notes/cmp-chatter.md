@@ -73,3 +73,6 @@ again, since the block bench's 0.5 V peak, 0.5154 V, stayed under the model's tr
 +5.1 % and bleeds down slowly, which the sequenced wake does not do (power_good at 91.7 us with
 the rail at 0.999 V). The model stays without the window; the record is `signoff sim
 signoff/witra.toml model --corner ss|tt|ff` on that change (schematic).
+
+The second attempt, in model-window.md, gives the model the window with its parameters from a
+block bench that enables the rails at the sequencer's own edges.

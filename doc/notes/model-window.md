@@ -40,7 +40,7 @@ We saved the comparator and reference nodes in copies of the ss wake deck and of
 (runs `/work/runs/model/dbg`, schematic, trim code 5) and found three causes.
 
 - The trip was read on a triangle of 1 mV/us, which put it at 0.5181 V at ss. The comparator
-  integrates a few nA into its mirror node and is slow near its trip. On the ramp of 0.01 %/us
+  runs on a few nA and is slow near its trip. On the ramp of 0.01 %/us
   it trips at 0.5151 V (0.9990 of vhi) and clears at 0.5135 V (0.9960). The old rails.sp
   had the hold all along: its own over_0v5 is set from 158.1 to 197.6 us.
 - rails.sp enables the 0.5 V rail 90 us after the 1.0 V rail. The sequencer enables it 1.8 us
@@ -51,6 +51,8 @@ We saved the comparator and reference nodes in copies of the ss wake deck and of
 - rails.sp, like benches/fixture.inc, sets rshunt=1e12. With it the 1.0 V rail at ff peaks at
   +5.1 % and stays 4 % high, so the window holds it for hundreds of microseconds (the 721 us
   of the first attempt). Without it the same bench peaks at +0.1 %, as the macro does.
+
+Runs `/work/runs/model/seqff` and `/work/runs/model/fvt` (trim code 9, schematic):
 
 | sequenced.sp at ff, options | 1.0 V peak |
 |---|---|
@@ -82,17 +84,23 @@ hold the wake would be about 40 us shorter.
 ## Results
 
 `signoff sim signoff/witra.toml model --corner CORNER -j 1` on the schematic, runs in
-/work/runs/model/CORNER_v5:
+/work/runs/model/CORNER_v6:
 
 | Corner | Model | Transistors | model_wake_up | Before |
 |---|---|---|---|---|
-| tt | 112.76 us | 112.75 us | 0.004 % | 0.69 % |
+| tt | 111.98 us | 112.75 us | 0.69 % | 0.69 % |
 | ss | 173.70 us | 177.60 us | 2.20 % | 22.9 % |
 | ff | 91.67 us | 91.66 us | 0.004 % | 6.82 % |
 
 At ss the 0.5 V rail is 0.51306 V at power_good in both. At tt and ff neither rail reaches its
 trip (the 0.5 V rail peaks 2.7 mV and 2.1 mV under it). sequenced.sp adds 35 to 60 s to each
 model run, and the ramp lengthens ref.sp from 280 to 410 us of simulated time.
+
+With the planted pass_1v0 fault (tests/faults/pass_1v0_limit_sense.patch) applied to a copy of
+the tree, `signoff sim signoff/witra.toml model_predict --corner ss` predicts 290.9 us, so
+model_wake_predicted is missed as it should be (run /work/runs/model/fault_predict_ss2). The
+same copy predicts 198.7 us at tt and 162.8 us at ff, under the limit, so the fault is caught
+at ss alone.
 
 The regulated value leaves out each loop's systematic offset (vfb sits about 5 mV above vref
 at tt). A rail reaches it only long after power_good, so no figure above depends on it.
