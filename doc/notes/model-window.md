@@ -97,8 +97,9 @@ trip (the 0.5 V rail peaks 2.7 mV and 2.1 mV under it). sequenced.sp adds 35 to 
 model run, and the ramp lengthens ref.sp from 280 to 410 us of simulated time.
 
 With the planted pass_1v0 fault (tests/faults/pass_1v0_limit_sense.patch) applied to a copy of
-the tree, `signoff sim signoff/witra.toml model_predict --corner ss` predicts 290.9 us, so
-model_wake_predicted is missed as it should be (run /work/runs/model/fault_predict_ss2). The
+the tree, `signoff sim signoff/witra.toml model_predict --corner ss` predicts 290.9 us against
+173.7 us without it, so model_wake_predicted is missed as it should be (runs
+/work/runs/model/fault_predict_ss2 and /work/runs/model/predict_ss). The
 same copy predicts 198.7 us at tt and 162.8 us at ff, under the limit, so the fault is caught
 at ss alone.
 
