@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import benchrun  # noqa: E402
 from benchrun import BenchError, parse_figures, single  # noqa: E402
+from netlists import cell_netlist, describe, leaf_netlists  # noqa: E402
 
 CELLS = ("ref", "ota", "pass_1v0", "pass_0v5", "div", "pgcmp", "ovcmp", "pgwin", "uvlo", "lvlshift")
 MODEL_SOURCES = ("tests/model/tb_witra_model.sv", "model/witra_model.sv", "rtl/witra_seq.sv")
@@ -363,7 +364,7 @@ def signoff_run(root, transistors=True):
     run = Run(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
               float(os.environ["SIGNOFF_VKA"]), corner)
     code, trim = run.trim()
-    origin = (f"schematic block benches at {corner}, {os.environ['SIGNOFF_TEMP']} C, "
+    origin = (f"block benches ({describe(leaf_netlists())}) at {corner}, {os.environ['SIGNOFF_TEMP']} C, "
               f"vdd {os.environ['SIGNOFF_VDD']} V, vka {os.environ['SIGNOFF_VKA']} V, trim code {code}, "
               f"run {folder}")
     params = run.block_parameters(trim, origin)
@@ -392,11 +393,11 @@ def local_run(root, folder, process, vdd, temp, vka, transistors):
         handle.write(local_header(process, vdd, temp, vka))
     netlist = os.path.join(folder, "cells.sp")
     with open(netlist, "w") as handle:
-        handle.writelines(f".include {os.path.join(root, 'netlist', cell + '.sp')}\n" for cell in CELLS)
+        handle.writelines(f".include {cell_netlist(cell)}\n" for cell in CELLS)
     corner = f"{process} {temp:g} C"
     run = Run(root, header, netlist, folder, vka, corner)
     code, trim = run.trim()
-    origin = (f"schematic block benches at {process}, {temp:g} C, vdd {vdd:g} V, vka {vka:g} V, "
+    origin = (f"block benches ({describe(leaf_netlists())}) at {process}, {temp:g} C, vdd {vdd:g} V, vka {vka:g} V, "
               f"trim code {code}, run {folder}")
     params = run.block_parameters(trim, origin)
     model = run.model(params, origin)
@@ -439,7 +440,7 @@ def sweep(root, folder, process, vdd, vka):
         else:
             rows.append(f"{temp},,,,,{status}")
         failures += [f"{temp} C: {reason}" for reason in reasons]
-    origin = f"model with schematic block-bench parameters at {process}, vdd {vdd:g} V, vka {vka:g} V"
+    origin = f"model with block-bench parameters ({describe(leaf_netlists())}) at {process}, vdd {vdd:g} V, vka {vka:g} V"
     with open(os.path.join(folder, "results.csv"), "w") as handle:
         handle.write("\n".join(rows) + "\n")
     with open(os.path.join(folder, "failures.txt"), "w") as handle:
