@@ -1,3 +1,8 @@
+* CONVERGENCE
+* A 1e15 ohm shunt on every node, 1 fA per volt, lets the operating point of the powered-down
+* macro converge at ss with the drawn OTA, where gmin and source stepping failed without it.
+.options rshunt=1e15
+
 * SUPPLIES
 * Each deck sets vsup itself, because some of them ramp the input rail.
 rsup vsup vin 1

@@ -1,6 +1,6 @@
-.subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass
+.subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass tap
 xota vin vss vout vref gate en_h ib_ota ota
-xpass vin vss gate vout en_h ib_pass pass_0v5
+xpass vin vss gate vout en_h ib_pass tap pass_0v5
 * wiring estimates of the OTA's bias input and output, moved up from ota.sp
 cib_ota ib_ota vss 3f
 cgate gate vss 3f

@@ -1,4 +1,4 @@
-.subckt pass_0v5 vin vss gate vout en_h ib
+.subckt pass_0v5 vin vss gate vout en_h ib tap
 
 * PASS DEVICE
 * 286 uA at ss, 0 C, vin 1.8 V, gate 0.15 V; leakage at ff far below the bleed
@@ -7,7 +7,9 @@ cgate gate vss 10f
 
 * BLEED
 * Permanent 1 Mohm to vss: 0.5 uA at 0.5 V, and holds the rail low against pass leakage when off.
-xrbleed vout vss vss rhigh w=0.5u l=308u
+* The tap at 98.5 % of the rail feeds the discharge comparator, which trips near +1.4 % of vref.
+xrbleed_top vout tap vss rhigh w=0.5u l=4.62u
+xrbleed tap vss vss rhigh w=0.5u l=303.38u
 
 * ENABLE
 xminvp enb en_h vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

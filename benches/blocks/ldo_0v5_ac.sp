@@ -25,7 +25,7 @@ xota vin 0 inp vref gate en_h ib_ota ota
 * wiring estimates of the OTA's bias input and output, as in the rail's netlist
 cib_ota ib_ota 0 3f
 cgate gate 0 3f
-xpass vin 0 gate vout en_h ib_pass pass_0v5
+xpass vin 0 gate vout en_h ib_pass tap pass_0v5
 lbreak vout inp 1e6
 cinj inp ac_src 1
 vac ac_src 0 dc 0 ac 1

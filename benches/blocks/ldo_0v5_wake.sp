@@ -20,7 +20,7 @@ fota ib_ota 0 vstr_sense {0.5u / istr_tt}
 bpass ib_pass 0 i = 0.25u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 0) / 0.05))
 
 * REGULATOR
-xldo vin 0 vref vout en_h ib_ota ib_pass ldo_0v5
+xldo vin 0 vref vout en_h ib_ota ib_pass tap ldo_0v5
 
 * LOAD
 * iop comes from the command line, for example sim.sh tt DECK RUNDIR NETLISTS -- iop=0

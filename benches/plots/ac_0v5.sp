@@ -9,9 +9,9 @@
 * lbreak closes the loop at DC, and cinj drives loop_in alone at AC. ebuffer keeps the
 * inductor's current off the return node, which would otherwise load it below a few Hz.
 .global loop_in
-.subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass
+.subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass tap
 xota vin vss loop_in vref gate en_h ib_ota ota
-xpass vin vss gate vout en_h ib_pass pass_0v5
+xpass vin vss gate vout en_h ib_pass tap pass_0v5
 * wiring estimates of the OTA's bias input and output, moved up from ota.sp
 cib_ota ib_ota vss 3f
 cgate gate vss 3f
