@@ -279,3 +279,72 @@ landed figures, and small ngspice runs on the kit.
      - risks power-down current
      - Accepted: the switch is driven from the complementary output, at vin in that state.
      - benches/blocks/lvlshift.sp and uvlo.sp
+
+Review of the over-voltage discharge plan
+-----------------------------------------
+
+With the drawn OTA simulated from its extraction, the 0.5 V rail's light-load wake overshoots
+further (block bench at tt: +2.79 % against +2.36 % on the schematic; sequenced wake at tt:
++3.48 % of vref at 112 us) and passes its over-voltage trip, so power_good waits for the 0.5 uA
+bleed. The plan was a bare NMOS from the rail to vss, gated by the over-voltage flag over_0v5.
+A reviewer with only the specification and the one-page plan worked the cases below by hand.
+The discharge was then built as changed by D1 and D2 (doc/notes/wake-discharge.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - D1
+     - Released at the flag's clear level (about +2.1 % of vref), the rail stays there, since
+       only the bleed moves it. With the trim at +1.2 % (code 8 at tt) that is +3.3 % of
+       nominal at power_good, against 3 %.
+     - blocks the plan
+     - Accepted. A comparator (xdc5, an ovcmp) on a 98.5 % tap of the 1 Mohm bleed (still
+       0.5 uA) against vref sets near +1.4 % and clears near +1.1 % of vref. The trim's half
+       step (1.2 %) plus the release level stays inside 3 %: 2.66 % at power_good at tt.
+     - cycle, wake_full, vin_late, repower at every corner
+   * - D2
+     - A bare NMOS gated at vka carries 2x or more over process and temperature, and with a
+       few us of comparator delay it can pull the rail under vref and restart the overshoot.
+     - blocks the plan as sized
+     - Accepted. The sink is a 0.3 by 4 um lv NMOS gated at vka, 8.6 to 9.3 uA at 0.5 V over
+       the three corners at their own temperatures (scripts/sim.sh). Not run: ff at 0 C and ss
+       at 70 C.
+     - cycle (rails after the release)
+   * - D3
+     - The measured flag stayed high well past the point where the bleed would have cleared
+       it, so the hysteresis or the offset differs from the plan.
+     - must be simulated
+     - Explained: in the cycle deck the 500 uA and 50 uA load steps at 200 us pulled the rail
+       back into the window, and the 206.5 us wake is that edge plus the settling count. The
+       light-load wake alone would take longer.
+     - cycle at tt (run in doc/notes/extracted-coupling.md's folder)
+   * - D4
+     - The 1.0 V rail's light-load peak (+1.6 % at tt) has under 1 % to its trip, and its 100 nF
+       bleeds at 0.001 %/us.
+     - must be simulated
+     - Open. The 1.0 V rail has no discharge; the whole-macro rows at every corner bound it.
+     - cycle, vin_late, repower
+   * - D5
+     - The model must gain the discharge, or model_wake_up misses.
+     - blocks landing
+     - Accepted: the model gains the discharge, with its levels and current from block benches.
+     - model
+   * - D6
+     - A re-enable with the rails still charged may find the flag up before vref is valid.
+     - must be simulated
+     - The discharge comparator is enabled with the reference, like the window's. A
+       re-enable with charged rails is the repower bench (en low for 3 us); the longer gaps
+       were not run.
+     - repower
+   * - D7
+     - With vin late the rail can exceed the lv rating of the NMOS.
+     - minor
+     - Open: the lv NMOS is rated for 1.2 V plus margin, and vin_late_range_0v5 bounds the
+       rail's highest reading with vin late.
+     - vin_late

@@ -16,7 +16,14 @@ network settles in tens of microseconds at full load and keeps a low zero at lig
 power_good is truthful in either order of the supplies and the enable: each rail's power-good
 is a window (above 95 % and below 102.5 % of its target, against taps of the reference string),
 and an undervoltage lockout on vin (about 1.70 V rising) holds the sequencer in its REF state,
-or takes the rails down through its DROP state, while the input rail is too low.
+or takes the rails down through its DROP state, while the input rail is too low. The 0.5 V
+rail's light-load wake overshoots past its window, so a comparator on a tap of its bleed turns on
+a 9 uA discharge above about +1.4 % of vref and releases it near +1.1 %.
+
+The core (ref, the OTA used by both rails, and the 1.0 V divider) is drawn by layout/core.py on
+the kit's PCells, with the OTA's input pair and the divider in common centroid. signoff/core.toml
+checks its DRC and LVS and holds one row on each drawn cell alone, and every witra bench simulates
+the drawn cells from their extraction and the other cells from their schematic (doc/layout.md).
 
 ```
  vka ──┬──────────────┬──────────────────────┐
@@ -136,9 +143,10 @@ Verilog, Yosys, KLayout and signoff. The kit is found through PDK_ROOT (default 
 | `make ac RAIL=1v0` | breaks that rail's loop at the OTA input and prints gain, crossover, gate pole and phase margin |
 | `make seq` | the sequencer testbench in Icarus Verilog, then the stock OpenROAD flow |
 | `make seq-flow` | the stock OpenROAD flow on the sequencer alone, with its routing and slack figures |
-| `make layout` | draws the core's cells from layout/core.py on the kit's PCells into build/layout/ (the divider so far) |
+| `make layout` | draws the core's cells (ref, ota, div) from layout/core.py on the kit's PCells into build/layout/ |
 | `make drc` | the kit's KLayout DRC deck on each drawn cell, on one thread, density aside |
 | `make lvs` | Magic's extraction and netgen's match of each drawn cell through signoff/core.toml |
+| `make pex` | the drawn cells' wiring capacitance through signoff/core.toml; `make extract` writes the extractions, and their copies with the coupling decoupled to vss that the witra benches simulate, to build/extracted/ |
 | `make op-guess` | remakes benches/op_guess.inc, the operating-point guess that every fixture deck starts Newton from, after a netlist change |
 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and

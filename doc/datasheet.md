@@ -170,6 +170,12 @@ From `scripts/sim.sh CORNER benches/blocks/pgcmp.sp` and `lvlshift.sp`. At ff th
 is only 1.7 % below vtap, outside the intended 2 to 3 %. The level shifter also flips at ss,
 0 C, vka 1.14 V and vin 3.3 V, with 2.2 ns of delay.
 
+The 0.5 V rail's light-load wake overshoots past its window (+3.5 % of vref at tt with the drawn
+OTA), and its 0.5 uA bleed alone would take about 100 us to bring it back. A third ovcmp on the
+rail compares a 98.5 % tap of the bleed with vref and turns on a 9 uA NMOS sink above about
++1.4 % of vref, which it releases near +1.1 % (doc/notes/wake-discharge.md). The comparator is
+enabled with the reference, and its sink never acts inside the regulation band.
+
 ## Sequencer
 
 | Figure | Value | Run |

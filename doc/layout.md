@@ -175,7 +175,7 @@ build/extracted/ref.spice).
 | vhi | Metal2 | buffer output, top of the string |
 | vtap | Metal2 | 95 % tap |
 | ready | Metal2 | ready flag |
-| ib_ota1, ib_ota2, ib_pass1, ib_pass2, ib_bleed, ib_cmp1 to ib_cmp5 | Metal2 | bias sink drains |
+| ib_ota1, ib_ota2, ib_pass1, ib_pass2, ib_bleed, ib_cmp1 to ib_cmp6 | Metal2 | bias sink drains |
 
 ## Checks
 
@@ -188,9 +188,9 @@ build/extracted/ref.spice).
 | OTA offset under mismatch, 3 sigma of 30 samples at 1 uA, extracted (limit 3.8 mV) | `signoff sim signoff/core.toml ota_cell` | 3.39 mV tt, 3.35 mV ss, 3.44 mV ff |
 | OTA DC gain at 1 uA, extracted (at least 80 dB) | same | 105.9 dB tt, 103.4 dB ss, 87.8 dB ff |
 | DRC of ref, as above | `make drc` | 0 errors |
-| LVS of ref | `make lvs` | 124 devices and 21 ports match |
-| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3397 fF |
-| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2, ref 108932 um2 |
+| LVS of ref | `make lvs` | 125 devices and 22 ports match |
+| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3432 fF |
+| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2, ref 113060 um2 |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
 | vref at trim code 8, extracted, tt ss ff (limits 0.434 and 0.590 V) | `signoff run signoff/core.toml` | 0.4832 to 0.5399 V |
