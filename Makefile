@@ -97,12 +97,12 @@ drc: layout
 			grep -h "Violated rules" build/drc/$$cell.log; echo "make drc: $$cell failed"; exit 1; }; \
 	done
 
-# The extractions feed every witra bench, op_guess.py and the plots, with their coupling
-# capacitors decoupled to vss (scripts/decouple_caps.py); signoff/core.toml judges Magic's own.
+# The extractions feed every witra bench, op_guess.py and the plots, reduced for the
+# whole-macro transients (scripts/reduce_extraction.py); signoff/core.toml judges Magic's own.
 extract: layout
 	signoff extract signoff/core.toml $(LAYOUT_CELLS)
 	@for cell in $(LAYOUT_CELLS); do \
-		python3 scripts/decouple_caps.py build/extracted/$$cell.spice build/extracted/$$cell.decoupled.spice || exit 1; \
+		python3 scripts/reduce_extraction.py build/extracted/$$cell.spice build/extracted/$$cell.reduced.spice || exit 1; \
 	done
 
 lvs: extract

@@ -1,5 +1,5 @@
 """The netlist that each leaf cell is simulated from: the extraction of a cell drawn in
-signoff/core.toml with its coupling capacitors decoupled (make extract), else its schematic, as
+signoff/core.toml as make extract reduces it (scripts/reduce_extraction.py), else its schematic, as
 the layout and extracted keys of signoff/witra.toml make signoff do."""
 
 import os
@@ -10,7 +10,7 @@ from benchrun import BenchError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MACRO_CONFIG = "signoff/witra.toml"
 LAYOUT_CONFIG = "signoff/core.toml"
-EXTRACTED = "build/extracted/{cell}.decoupled.spice"
+EXTRACTED = "build/extracted/{cell}.reduced.spice"
 
 
 def read_config(path):

@@ -50,7 +50,7 @@ class LeafNetlists(unittest.TestCase):
         self.assertEqual(leaves, [
             ("ref", "netlist/ref.sp", "schematic"),
             ("ota", "netlist/ota.sp", "schematic"),
-            ("div", "build/extracted/div.decoupled.spice", "extracted"),
+            ("div", "build/extracted/div.reduced.spice", "extracted"),
         ])
 
     def test_extraction_of_an_undrawn_cell_is_not_used(self):

@@ -146,7 +146,7 @@ Verilog, Yosys, KLayout and signoff. The kit is found through PDK_ROOT (default 
 | `make layout` | draws the core's cells (ref, ota, div) from layout/core.py on the kit's PCells into build/layout/ |
 | `make drc` | the kit's KLayout DRC deck on each drawn cell, on one thread, density aside |
 | `make lvs` | Magic's extraction and netgen's match of each drawn cell through signoff/core.toml |
-| `make pex` | the drawn cells' wiring capacitance through signoff/core.toml; `make extract` writes the extractions, and their copies with the coupling decoupled to vss that the witra benches simulate, to build/extracted/ |
+| `make pex` | the drawn cells' wiring capacitance through signoff/core.toml; `make extract` writes the extractions, and the reduced copies that the witra benches simulate (fingers and segments joined, coupling decoupled to vss), to build/extracted/ |
 | `make op-guess` | remakes benches/op_guess.inc, the operating-point guess that every fixture deck starts Newton from, after a netlist change |
 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and

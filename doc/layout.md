@@ -226,9 +226,10 @@ segment, where the schematic's single device has one, and the segment lengths ar
 
 signoff/witra.toml gives every drawn cell its layout key, so every witra bench simulates the
 drawn cells from their extraction and the others from the schematic with their estimated wire
-loads. `make extract` writes the same extractions to build/extracted/, from which
-scripts/op_guess.py and the datasheet plots take them (scripts/netlists.py picks the netlist of
-each cell). After a layout change `make op-guess` must be run again, because the extracted nets
+loads. `make extract` writes the same extractions to build/extracted/, with a reduced copy of
+each (fingers and segments joined, coupling capacitors decoupled to vss,
+doc/notes/extracted-coupling.md) that signoff/witra.toml, scripts/op_guess.py and the datasheet
+plots simulate (scripts/netlists.py picks the netlist of each cell). After a layout change `make op-guess` must be run again, because the extracted nets
 are named after their place in the cell.
 
 ## Layout fault
