@@ -52,8 +52,8 @@ module witra_model (
   // Once the gate has slewed (the start delay), the pass device charges the load capacitor at
   // its limit less the load current, up to the knee. From there the rail settles to its final
   // value with one time constant. A rail that overshoots goes to its peak instead, where the
-  // pass device turns off, and then falls at its bleed current until the loop holds it again
-  // at its regulated value.
+  // pass device turns off, and then falls at its bleed current, and the 0.5 V rail at its
+  // discharge current as well, until the loop holds it again at its regulated value.
   logic charging_1v0, charging_0v5;
   logic peaked_1v0, peaked_0v5;
   initial {charging_1v0, charging_0v5, peaked_1v0, peaked_0v5} = 4'b0000;
@@ -68,15 +68,17 @@ module witra_model (
     else          charging_0v5 <= 1'b0;
   end
 
+  // sink_a is a discharge current, which acts once the pass device is off. During the charge
+  // it is already in the charging current and the peak of the block bench.
   function automatic real rail_step(input logic charging, input logic peaked, input real volts,
                                     input real charge_a, input real load_a, input real cap_f,
                                     input real knee_v, input real final_v, input real tau_s,
-                                    input real bleed_a, input real regulated_v);
+                                    input real bleed_a, input real regulated_v, input real sink_a);
     real next_v;
     if (!charging)
-      next_v = volts - load_a / cap_f * STEP_S;
+      next_v = volts - (load_a + sink_a) / cap_f * STEP_S;
     else if (peaked) begin
-      next_v = volts - (bleed_a + load_a) / cap_f * STEP_S;
+      next_v = volts - (bleed_a + load_a + sink_a) / cap_f * STEP_S;
       if (next_v < regulated_v) next_v = regulated_v;
     end else if (volts < knee_v)
       next_v = volts + (charge_a - load_a) / cap_f * STEP_S;
@@ -91,6 +93,30 @@ module witra_model (
     return charging && (peaked || (bleed_a > 0.0 && volts > final_v - 1e-6));
   endfunction
 
+  // OVER-SHOOT DISCHARGE
+  // A comparator enabled with the reference turns the 0.5 V rail's sink on above a set level and
+  // off below a clear level, both ratios of the rail to vref. The clear level is read where the
+  // comparator cleared under the sink, so it holds the comparator's lag at that rate of fall.
+  // The sink current is interpolated between its values at the clear level and at the peak.
+  logic discharging;
+  real  discharge_a;
+  initial discharging = 1'b0;
+
+  always @(vout_0v5_v or vref_v or ref_en) begin
+    if (!ref_en)
+      discharging = 1'b0;
+    else if (vout_0v5_v > DIS_RISE_RATIO * vref_v)
+      discharging = 1'b1;
+    else if (vout_0v5_v < DIS_FALL_RATIO * vref_v)
+      discharging = 1'b0;
+  end
+
+  always_comb
+    discharge_a = discharging
+                  ? DIS_SINK_LOW_A + (DIS_SINK_HIGH_A - DIS_SINK_LOW_A)
+                    * (vout_0v5_v - DIS_SINK_LOW_V) / (DIS_SINK_HIGH_V - DIS_SINK_LOW_V)
+                  : 0.0;
+
   initial begin
     vout_1v0_v = 0.0;
     vout_0v5_v = 0.0;
@@ -98,10 +124,11 @@ module witra_model (
       #(STEP_S * NS_PER_S);
       vout_1v0_v = rail_step(charging_1v0, peaked_1v0, vout_1v0_v, RAIL_1V0_CHARGE_A,
                              RAIL_1V0_LOAD_A, RAIL_1V0_CAP_F, RAIL_1V0_KNEE_V, RAIL_1V0_FINAL_V,
-                             RAIL_1V0_TAU_S, RAIL_1V0_BLEED_A, RAIL_1V0_REGULATED_V);
+                             RAIL_1V0_TAU_S, RAIL_1V0_BLEED_A, RAIL_1V0_REGULATED_V, 0.0);
       vout_0v5_v = rail_step(charging_0v5, peaked_0v5, vout_0v5_v, RAIL_0V5_CHARGE_A,
                              RAIL_0V5_LOAD_A, RAIL_0V5_CAP_F, RAIL_0V5_KNEE_V, RAIL_0V5_FINAL_V,
-                             RAIL_0V5_TAU_S, RAIL_0V5_BLEED_A, RAIL_0V5_REGULATED_V);
+                             RAIL_0V5_TAU_S, RAIL_0V5_BLEED_A, RAIL_0V5_REGULATED_V,
+                             discharge_a);
       peaked_1v0 = rail_peaked(charging_1v0, peaked_1v0, vout_1v0_v, RAIL_1V0_FINAL_V,
                                RAIL_1V0_BLEED_A);
       peaked_0v5 = rail_peaked(charging_0v5, peaked_0v5, vout_0v5_v, RAIL_0V5_FINAL_V,

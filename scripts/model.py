@@ -73,8 +73,17 @@ def ref_parameters(raw):
     over_fall = single(raw, "raw_vinp_ov_fall") / single(raw, "raw_vhi_ov_fall")
     if not 0.95 < over_fall < over_rise < 1.05:
         raise BenchError(f"over-voltage trips out of order, rising {over_rise}, falling {over_fall}")
+    ordered([("enable", t_en), ("discharge trip", single(raw, "raw_t_dis_rise")),
+             ("discharge release", single(raw, "raw_t_dis_fall"))])
+    discharge_rise = single(raw, "raw_vinp_dis_rise") / single(raw, "raw_vref_dis_rise")
+    discharge_fall = single(raw, "raw_vinp_dis_fall") / single(raw, "raw_vref_dis_fall")
+    if not 0.95 < discharge_fall < discharge_rise < 1.05:
+        raise BenchError(f"discharge trips out of order, rising {discharge_rise}, "
+                         f"falling {discharge_fall}")
     return {
         "REF_VREF_V": vref,
+        "DIS_RAMP_RISE_RATIO": discharge_rise,
+        "DIS_RAMP_FALL_RATIO": discharge_fall,
         "REF_TAP_RATIO": vtap / vref,
         "REF_VHI_RATIO": vhi / vref,
         "OV_RISE_RATIO": over_rise,
@@ -176,6 +185,54 @@ def window_parameters(raw, rise, fall):
         params[f"OV_{name}_RISE_RATIO"] = rail_rise
         params[f"OV_{name}_FALL_RATIO"] = rail_fall
     return params
+
+
+def discharge_levels(raw, rise, fall):
+    """Set and clear levels of the 0.5 V rail's discharge, as ratios of the rail to vref.
+
+    Where the discharge comparator switched in benches/model/sequenced.sp, the levels are the
+    rail's voltage there. Otherwise they come from rise and fall, its trips on the ramp of
+    benches/model/ref.sp, which compare the bleed tap with vref, over the tap's ratio.
+    """
+    vref = single(raw, "raw_vref_end")
+    tap = single(raw, "raw_tap5_end") / single(raw, "raw_v5_end")
+    if not 0.9 < tap < 1.0:
+        raise BenchError(f"bleed tap at {tap} of the 0.5 V rail")
+    level_rise, level_fall = rise / tap, fall / tap
+    t_set = single(raw, "raw_t5_dis")
+    if t_set > 0:
+        # A comparator that sets only at the peak is taken as set on the way up, at its ramp
+        # level but under the peak, because the model's sink acts only once the pass device is
+        # off, from the peak.
+        if t_set < single(raw, "raw_t5_peak"):
+            level_rise = single(raw, "raw_v5_dis") / vref
+        else:
+            level_rise = min(level_rise, (single(raw, "raw_v5_peak") - OVERSHOOT_V) / vref)
+        t_clear = single(raw, "raw_t5_undis")
+        if t_clear > 0:
+            ordered([("discharge set", t_set), ("discharge clear", t_clear)])
+            level_fall = single(raw, "raw_v5_undis") / vref
+    if not 0.95 < level_fall < level_rise < 1.1:
+        raise BenchError(f"discharge levels out of order, set {level_rise}, clear {level_fall}")
+    return {"DIS_RISE_RATIO": level_rise, "DIS_FALL_RATIO": level_fall}
+
+
+def sink_parameters(raw):
+    """Discharge sink at its clear level and at the peak, and the 0.5 V rail's bleed.
+
+    The bleed replaces the one read from the fall in benches/model/sequenced.sp, because once the
+    discharge has cleared, the loop takes the rail back and that fall is its recovery.
+    """
+    low, high = single(raw, "raw_dis_v_low"), single(raw, "raw_dis_v_high")
+    current_low, current_high = single(raw, "raw_dis_i_low"), single(raw, "raw_dis_i_high")
+    bleed = single(raw, "raw_bleed_i_low")
+    if not low < high or not 0 < current_low <= current_high:
+        raise BenchError(f"discharge sink {current_low} A at {low} V and {current_high} A at {high} V")
+    if not 0 < bleed < current_low:
+        raise BenchError(f"bleed of {bleed} A on the 0.5 V rail")
+    return {"DIS_SINK_LOW_V": low, "DIS_SINK_HIGH_V": high,
+            "DIS_SINK_LOW_A": current_low, "DIS_SINK_HIGH_A": current_high,
+            "RAIL_0V5_BLEED_A": bleed}
 
 
 def sequenced_times(wake):
@@ -299,8 +356,13 @@ class Run:
         # rails.sp holds each rail long after its enable, so its values after the knee are not
         # those of a sequenced wake, and the first wake leaves the over-voltage windows open.
         rise, fall = params.pop("OV_RISE_RATIO"), params.pop("OV_FALL_RATIO")
+        discharge_rise = params.pop("DIS_RAMP_RISE_RATIO")
+        discharge_fall = params.pop("DIS_RAMP_FALL_RATIO")
         opened = {f"OV_{rail}_{edge}_RATIO": OPEN_WINDOW_RATIO
                   for rail in ("1V0", "0V5") for edge in ("RISE", "FALL")}
+        opened.update({"DIS_RISE_RATIO": OPEN_WINDOW_RATIO, "DIS_FALL_RATIO": OPEN_WINDOW_RATIO,
+                       "DIS_SINK_LOW_V": 0.0, "DIS_SINK_HIGH_V": 1.0,
+                       "DIS_SINK_LOW_A": 0.0, "DIS_SINK_HIGH_A": 0.0})
         first = self.model({**params, **opened},
                            f"{origin}, rails enabled one at a time, windows open", "first")
         times = sequenced_times(first)
@@ -308,6 +370,12 @@ class Run:
         raw = parse_figures(log, "raw_")
         params.update(rails_parameters(raw, sequenced=True))
         params.update(window_parameters(raw, rise, fall))
+        params.update(discharge_levels(raw, discharge_rise, discharge_fall))
+        levels = {"v_low": params["DIS_FALL_RATIO"] * params["REF_VREF_V"],
+                  "v_high": max(params["RAIL_0V5_FINAL_V"],
+                                params["DIS_RISE_RATIO"] * params["REF_VREF_V"])}
+        log = self.simulate("benches/model/discharge.sp", "discharge", levels)
+        params.update(sink_parameters(parse_figures(log, "raw_")))
         return params
 
     def model(self, params, origin, name="model"):

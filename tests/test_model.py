@@ -38,6 +38,12 @@ def ref_raw():
         "raw_vhi_ov_rise": [0.5125],
         "raw_vinp_ov_fall": [0.5100],
         "raw_vhi_ov_fall": [0.5125],
+        "raw_t_dis_rise": [160e-6],
+        "raw_t_dis_fall": [320e-6],
+        "raw_vinp_dis_rise": [0.4995],
+        "raw_vref_dis_rise": [0.5],
+        "raw_vinp_dis_fall": [0.4980],
+        "raw_vref_dis_fall": [0.5],
     }
 
 
@@ -74,6 +80,23 @@ class RefParameters(unittest.TestCase):
         self.assertAlmostEqual(params["CMP_FALL_RATIO"], 0.4620 / 0.4750, places=9)
         self.assertAlmostEqual(params["CMP_RISE_DELAY_S"], 0.245e-6, delta=1e-12)
         self.assertAlmostEqual(params["CMP_FALL_DELAY_S"], 0.995e-6, delta=1e-12)
+
+    def test_discharge_ramp(self):
+        params = model.ref_parameters(ref_raw())
+        self.assertAlmostEqual(params["DIS_RAMP_RISE_RATIO"], 0.999, places=9)
+        self.assertAlmostEqual(params["DIS_RAMP_FALL_RATIO"], 0.996, places=9)
+
+    def test_swapped_discharge_trips_fail(self):
+        raw = ref_raw()
+        raw["raw_vinp_dis_rise"], raw["raw_vinp_dis_fall"] = [0.4980], [0.4995]
+        with self.assertRaises(BenchError):
+            model.ref_parameters(raw)
+
+    def test_discharge_release_before_trip_fails(self):
+        raw = ref_raw()
+        raw["raw_t_dis_rise"], raw["raw_t_dis_fall"] = [320e-6], [160e-6]
+        with self.assertRaises(BenchError):
+            model.ref_parameters(raw)
 
     def test_over_voltage_window(self):
         params = model.ref_parameters(ref_raw())
@@ -236,6 +259,87 @@ def window_raw(over_1v0=(-1.0, -1.0), over_0v5=(-1.0, -1.0), levels_1v0=(-1.0, -
     }
 
 
+def discharge_raw(edges=(-1.0, -1.0), levels=(-1.0, -1.0), tap=0.985):
+    """Discharge edges of benches/model/sequenced.sp, vref at 0.5 V and the rail at 0.505 V."""
+    return {
+        "raw_vref_end": [0.5], "raw_v5_end": [0.505], "raw_tap5_end": [tap * 0.505],
+        "raw_t5_dis": [edges[0]], "raw_t5_undis": [edges[1]],
+        "raw_v5_dis": [levels[0]], "raw_v5_undis": [levels[1]],
+        "raw_t5_peak": [112e-6], "raw_v5_peak": [0.5115],
+    }
+
+
+class DischargeParameters(unittest.TestCase):
+    def test_no_switch_takes_the_ramp_over_the_tap(self):
+        params = model.discharge_levels(discharge_raw(), 0.999, 0.996)
+        self.assertAlmostEqual(params["DIS_RISE_RATIO"], 0.999 / 0.985, places=9)
+        self.assertAlmostEqual(params["DIS_FALL_RATIO"], 0.996 / 0.985, places=9)
+
+    def test_levels_on_the_rail(self):
+        raw = discharge_raw(edges=(110e-6, 125e-6), levels=(0.5070, 0.5050))
+        params = model.discharge_levels(raw, 0.999, 0.996)
+        self.assertAlmostEqual(params["DIS_RISE_RATIO"], 1.014, places=9)
+        self.assertAlmostEqual(params["DIS_FALL_RATIO"], 1.010, places=9)
+
+    def test_set_at_the_peak_stays_under_it(self):
+        raw = discharge_raw(edges=(112e-6, 125e-6), levels=(0.5115, 0.5050))
+        params = model.discharge_levels(raw, 1.01, 0.996)
+        self.assertAlmostEqual(params["DIS_RISE_RATIO"], 1.0228, places=9)
+
+    def test_set_after_the_peak_keeps_the_ramp_level(self):
+        raw = discharge_raw(edges=(113e-6, 125e-6), levels=(0.5112, 0.5050))
+        params = model.discharge_levels(raw, 0.999, 0.996)
+        self.assertAlmostEqual(params["DIS_RISE_RATIO"], 0.999 / 0.985, places=9)
+
+    def test_set_without_clear_keeps_the_ramp_clear(self):
+        raw = discharge_raw(edges=(110e-6, -1.0), levels=(0.5070, -1.0))
+        params = model.discharge_levels(raw, 0.999, 0.996)
+        self.assertAlmostEqual(params["DIS_RISE_RATIO"], 1.014, places=9)
+        self.assertAlmostEqual(params["DIS_FALL_RATIO"], 0.996 / 0.985, places=9)
+
+    def test_clear_over_set_fails(self):
+        raw = discharge_raw(edges=(110e-6, 125e-6), levels=(0.5050, 0.5070))
+        with self.assertRaises(BenchError):
+            model.discharge_levels(raw, 0.999, 0.996)
+
+    def test_clear_before_set_fails(self):
+        raw = discharge_raw(edges=(125e-6, 110e-6), levels=(0.5070, 0.5050))
+        with self.assertRaises(BenchError):
+            model.discharge_levels(raw, 0.999, 0.996)
+
+    def test_tap_out_of_range_fails(self):
+        with self.assertRaises(BenchError):
+            model.discharge_levels(discharge_raw(tap=1.2), 0.999, 0.996)
+
+    def test_sink(self):
+        raw = {"raw_dis_v_low": [0.505], "raw_dis_v_high": [0.5175],
+               "raw_dis_i_low": [8.9e-6], "raw_dis_i_high": [9.1e-6],
+               "raw_bleed_i_low": [0.5e-6]}
+        params = model.sink_parameters(raw)
+        self.assertEqual(params["DIS_SINK_HIGH_A"], 9.1e-6)
+        self.assertEqual(params["DIS_SINK_LOW_V"], 0.505)
+        self.assertEqual(params["RAIL_0V5_BLEED_A"], 0.5e-6)
+
+    def test_sink_falling_with_voltage_fails(self):
+        raw = {"raw_dis_v_low": [0.505], "raw_dis_v_high": [0.5175],
+               "raw_dis_i_low": [9.1e-6], "raw_dis_i_high": [8.9e-6],
+               "raw_bleed_i_low": [0.5e-6]}
+        with self.assertRaises(BenchError):
+            model.sink_parameters(raw)
+
+    def test_bleed_over_the_sink_fails(self):
+        raw = {"raw_dis_v_low": [0.505], "raw_dis_v_high": [0.5175],
+               "raw_dis_i_low": [8.9e-6], "raw_dis_i_high": [9.1e-6],
+               "raw_bleed_i_low": [9.5e-6]}
+        with self.assertRaises(BenchError):
+            model.sink_parameters(raw)
+
+    def test_missing_sink_fails(self):
+        with self.assertRaises(BenchError):
+            model.sink_parameters({"raw_dis_v_low": [0.505], "raw_dis_v_high": [0.5175],
+                                   "raw_dis_i_low": [8.9e-6]})
+
+
 class WindowParameters(unittest.TestCase):
     def test_no_trip_keeps_the_ramp(self):
         params = model.window_parameters(window_raw(), 0.999, 0.996)
@@ -371,6 +475,8 @@ def ideal_params(charge_1v0):
         "RAIL_0V5_BLEED_A": 0.0, "RAIL_0V5_REGULATED_V": 0.5,
         "REF_VHI_RATIO": 1.025, "OV_1V0_RISE_RATIO": 1.0, "OV_1V0_FALL_RATIO": 0.995,
         "OV_0V5_RISE_RATIO": 1.0, "OV_0V5_FALL_RATIO": 0.995,
+        "DIS_RISE_RATIO": 2.0, "DIS_FALL_RATIO": 2.0, "DIS_SINK_LOW_V": 0.5,
+        "DIS_SINK_HIGH_V": 0.52, "DIS_SINK_LOW_A": 0.0, "DIS_SINK_HIGH_A": 0.0,
     }
 
 
@@ -424,6 +530,28 @@ class ModelTestbench(unittest.TestCase):
         below = self.wake(2.5e-3, RAIL_0V5_FINAL_V=0.51, RAIL_0V5_TAU_S=model.NO_TAIL_S,
                           RAIL_0V5_BLEED_A=1e-6, RAIL_0V5_REGULATED_V=0.5)
         self.assertAlmostEqual(below["wake_us"], plain["wake_us"], delta=0.8)
+
+    def test_discharge_shortens_the_hold(self):
+        # The sink of 9 uA with the 1 uA bleed takes the rail from 0.52 V at 1 mV/us. It clears at
+        # 1.01 of vref (0.505 V), after the window has cleared at 0.50994 V, 10.06 us after the
+        # peak instead of 100.6 us, and the rail then falls at 0.1 mV/us again.
+        plain = self.wake(2.5e-3)
+        held = dict(RAIL_0V5_FINAL_V=0.52, RAIL_0V5_TAU_S=model.NO_TAIL_S,
+                    RAIL_0V5_BLEED_A=1e-6, RAIL_0V5_REGULATED_V=0.5)
+        sunk = self.wake(2.5e-3, DIS_RISE_RATIO=1.014, DIS_FALL_RATIO=1.01,
+                         DIS_SINK_LOW_A=9e-6, DIS_SINK_HIGH_A=9e-6, **held)
+        self.assertAlmostEqual(sunk["wake_us"] - plain["wake_us"], 10.06, delta=1.6)
+
+    def test_sink_follows_the_rail(self):
+        # A sink of 4 uA at 0.5 V rising to 14 uA at 0.52 V takes the rail from 0.52 V to the
+        # window's release (0.50994 V) in 20 us times ln(15 / 9.97), 8.17 us, against 10.06 us
+        # at a steady 9 uA.
+        held = dict(RAIL_0V5_FINAL_V=0.52, RAIL_0V5_TAU_S=model.NO_TAIL_S,
+                    RAIL_0V5_BLEED_A=1e-6, RAIL_0V5_REGULATED_V=0.5,
+                    DIS_RISE_RATIO=1.014, DIS_FALL_RATIO=1.01)
+        steady = self.wake(2.5e-3, DIS_SINK_LOW_A=9e-6, DIS_SINK_HIGH_A=9e-6, **held)
+        sloped = self.wake(2.5e-3, DIS_SINK_LOW_A=4e-6, DIS_SINK_HIGH_A=14e-6, **held)
+        self.assertAlmostEqual(steady["wake_us"] - sloped["wake_us"], 1.89, delta=0.8)
 
     def test_edges(self):
         wake = self.wake(2.5e-3)

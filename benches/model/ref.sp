@@ -38,7 +38,6 @@ rbleed sink ib_bleed 10k
 vcmp_unused cmp_unused 0 0.7
 rcmp3 cmp_unused ib_cmp3 10k
 rcmp5 cmp_unused ib_cmp5 10k
-rcmp6 cmp_unused ib_cmp6 10k
 cvhi vhi 0 0.2p
 
 * COMPARATORS
@@ -64,8 +63,17 @@ rov ov_src inp_ov 1k
 xcmp_ov vka 0 inp_ov vhi over_ramp en ib_cmp4 ovcmp
 cover_ramp over_ramp 0 5f
 
+* DISCHARGE COMPARATOR
+* The 0.5 V rail's discharge comparator on its own sink sees the same offset ramp on vref, for
+* its trips where the rail in sequenced.sp does not take it across them.
+bdis_offset dis_src 0 v = v(vref) * (1 + v(ov_offset))
+rdis dis_src inp_dis 1k
+xcmp_dis vka 0 inp_dis vref dis_ramp en ib_cmp6 ovcmp
+vdis_rail dis_rail 0 0.5
+xdis_load dis_rail 0 dis_ramp discharge
+
 .csparam vka_half={vka/2}
-.save v(en) v(vref) v(vhi) v(vtap) v(ready) v(inp_tri) v(pg_tri) v(step) v(pg_step) v(inp_ov) v(over_ramp)
+.save v(en) v(vref) v(vhi) v(vtap) v(ready) v(inp_tri) v(pg_tri) v(step) v(pg_step) v(inp_ov) v(over_ramp) v(inp_dis) v(dis_ramp)
 
 .control
 optran 1 1 1 0 0 0
@@ -114,6 +122,20 @@ meas tran vhi_ov_rise find v(vhi) at=t_ov_rise
 meas tran vinp_ov_fall find v(inp_ov) at=t_ov_fall
 meas tran vhi_ov_fall find v(vhi) at=t_ov_fall
 
+* DISCHARGE TRIPS ON THE RAMP
+let t_dis_rise = -1
+let t_dis_fall = -1
+meas tran t_dis_rise when v(dis_ramp)=$&vka_half rise=1 from=40u
+meas tran t_dis_fall when v(dis_ramp)=$&vka_half fall=1 from=230u
+let vinp_dis_rise = -1
+let vref_dis_rise = -1
+let vinp_dis_fall = -1
+let vref_dis_fall = -1
+meas tran vinp_dis_rise find v(inp_dis) at=t_dis_rise
+meas tran vref_dis_rise find v(vref) at=t_dis_rise
+meas tran vinp_dis_fall find v(inp_dis) at=t_dis_fall
+meas tran vref_dis_fall find v(vref) at=t_dis_fall
+
 * DELAYS ON THE STEPS
 let t_step_up = -1
 let t_step_down = -1
@@ -142,6 +164,12 @@ echo "raw_vinp_ov_rise = $&vinp_ov_rise"
 echo "raw_vhi_ov_rise = $&vhi_ov_rise"
 echo "raw_vinp_ov_fall = $&vinp_ov_fall"
 echo "raw_vhi_ov_fall = $&vhi_ov_fall"
+echo "raw_t_dis_rise = $&t_dis_rise"
+echo "raw_t_dis_fall = $&t_dis_fall"
+echo "raw_vinp_dis_rise = $&vinp_dis_rise"
+echo "raw_vref_dis_rise = $&vref_dis_rise"
+echo "raw_vinp_dis_fall = $&vinp_dis_fall"
+echo "raw_vref_dis_fall = $&vref_dis_fall"
 echo "raw_t_step_up = $&t_step_up"
 echo "raw_t_step_down = $&t_step_down"
 echo "raw_t_step_rise = $&t_step_rise"

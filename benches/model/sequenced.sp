@@ -50,7 +50,7 @@ cout5 vout_0v5 0 10n
 .csparam t_end={t_end}
 .csparam t_last={t_end - 1u}
 .save v(en_1v0) v(en_0v5) v(xdut.en_h1) v(xdut.en_h5) v(vout_1v0) v(vout_0v5) v(xdut.vfb) v(xdut.vref) v(xdut.vhi)
-.save v(xdut.over_1v0) v(xdut.over_0v5)
+.save v(xdut.over_1v0) v(xdut.over_0v5) v(xdut.discharge_0v5) v(xdut.tap_0v5)
 
 .control
 optran 1 1 1 0 0 0
@@ -62,11 +62,13 @@ let v5_end = -1
 let vfb_end = -1
 let vref_end = -1
 let vhi_end = -1
+let tap5_end = -1
 meas tran v1_end find v(vout_1v0) at=$&t_last
 meas tran v5_end find v(vout_0v5) at=$&t_last
 meas tran vfb_end find v(xdut.vfb) at=$&t_last
 meas tran vref_end find v(xdut.vref) at=$&t_last
 meas tran vhi_end find v(xdut.vhi) at=$&t_last
+meas tran tap5_end find v(xdut.tap_0v5) at=$&t_last
 if vref_end < 0.35 | vref_end > 0.65 | v1_end < 0.8 | v1_end > 1.2 | v5_end < 0.4 | v5_end > 0.6
   echo "ERROR: reference or rails out of range at the end, vref $&vref_end V, rails $&v1_end V and $&v5_end V"
   quit 1
@@ -140,9 +142,39 @@ if v5_knee < v5_end & v5_peak < v5_end + 1e-4
   let level = v5_knee + 0.3 * (v5_end - v5_knee)
   meas tran t5_tail when v(vout_0v5)=$&level rise=1 from=$&t5_knee
 end
+
+* DISCHARGE EDGES
+* The 0.5 V rail's discharge comparator, read at the rail as the over-voltage edges below.
+* Its clear lags the fast fall under the sink, and the rail's voltage there holds that lag.
+let t5_dis = -1
+let t5_undis = -1
+let v5_dis = -1
+let v5_undis = -1
+let dis_high = -1
+let dis_last = -1
+meas tran dis_high max v(xdut.discharge_0v5) from=$&t_0v5 to=$&t_last
+meas tran dis_last find v(xdut.discharge_0v5) at=$&t_last
+if dis_high > vka_half
+  meas tran t5_dis when v(xdut.discharge_0v5)=$&vka_half rise=1 from=$&t_0v5
+  meas tran v5_dis find v(vout_0v5) at=$&t5_dis
+  if dis_last < vka_half
+    meas tran t5_undis when v(xdut.discharge_0v5)=$&vka_half fall=1 from=$&t5_dis
+    meas tran v5_undis find v(vout_0v5) at=$&t5_undis
+  end
+end
+
+* The fall starts 10 us after the peak, or after the discharge has cleared. On the 0.5 V rail
+* the loop is back by then, and model.py takes that rail's bleed from discharge.sp instead.
 let t_fall_start = t5_peak + 10u
-let t_fall_end = t5_peak + 40u
-if v5_peak >= v5_end + 1e-4 & t_fall_end < t_end
+if t5_undis > t5_peak
+  let t_fall_start = t5_undis + 10u
+end
+let t_fall_end = t_fall_start + 30u
+let dis_done = 1
+if t5_dis > 0 & t5_undis < 0
+  let dis_done = 0
+end
+if v5_peak >= v5_end + 1e-4 & t_fall_end < t_end & dis_done
   meas tran v5_fall_start find v(vout_0v5) at=$&t_fall_start
   meas tran v5_fall_end find v(vout_0v5) at=$&t_fall_end
 end
@@ -191,6 +223,7 @@ echo "raw_v5_end = $&v5_end"
 echo "raw_vfb_end = $&vfb_end"
 echo "raw_vref_end = $&vref_end"
 echo "raw_vhi_end = $&vhi_end"
+echo "raw_tap5_end = $&tap5_end"
 echo "raw_t1_en = $&t1_en"
 echo "raw_t1_h = $&t1_h"
 echo "raw_t1_10 = $&t1_10"
@@ -221,5 +254,9 @@ echo "raw_t5_over = $&t5_over"
 echo "raw_t5_clear = $&t5_clear"
 echo "raw_v5_over = $&v5_over"
 echo "raw_v5_clear = $&v5_clear"
+echo "raw_t5_dis = $&t5_dis"
+echo "raw_t5_undis = $&t5_undis"
+echo "raw_v5_dis = $&v5_dis"
+echo "raw_v5_undis = $&v5_undis"
 .endc
 .end
