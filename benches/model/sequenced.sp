@@ -1,8 +1,9 @@
 * witra model: both rails at light load, enabled at the times that the sequencer gives them
-* No rshunt, as in the whole-macro decks. With rshunt=1e12 the 1.0 V rail's limit detector at
-* ff started the other way at enable, and the rail peaked at +5.1 % instead of +0.1 %. vntol
-* stays, because without it the operating point failed at ss with the 1.0 V limit slipped.
-.options method=gear reltol=1e-4 vntol=1e-4
+* rshunt is 1e15, as in benches/macro.inc, and never 1e12 as in rails.sp. With 1e12 the 1.0 V
+* rail's limit detector at ff started the other way at enable, and the rail peaked at +5.1 %
+* instead of +0.1 %. vntol and the 1 fA/V shunt are both needed for the operating point at ss
+* with the drawn OTA and the 1.0 V limit slipped.
+.options method=gear reltol=1e-4 vntol=1e-4 rshunt=1e15
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp

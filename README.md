@@ -60,7 +60,7 @@ doc/layout.md; no row of this table uses a drawn cell yet. A fresh-clone `.ci/ru
 | wake_rails, error at power_good | at most 3 % | 2.61 % (CI) | ss |
 | quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.31 uA (CI), settled from the operating point, sequencer cells included | tt |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 49.8 pA (CI) | tt |
-| model_wake_up, model against transistors | at most 10 % | 2.20 % at ss (`signoff sim`, not yet in CI); 0.69 % at tt, 0.004 % at ff | ss |
+| model_wake_up, model against transistors | at most 10 % | 1.50 % at ss (`signoff sim`, not yet in CI); 0.61 % at tt, 0.84 % at ff | ss |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 (CI) | Icarus |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns (CI) | sequencer layout, slow and fast corners |
 | wake_inrush (stretch) | at most 5 mA | 4.70 mA (CI) | ff |
@@ -78,7 +78,7 @@ The project's own rows add cases from the design reviews:
 | settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % (CI) | ss, tt |
 | settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.68 % (CI) | ss |
 | vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (CI) | ff, tt |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 173.7 us (`signoff sim model`, not yet in CI) | ss |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 154.2 us (`signoff sim model`, not yet in CI) | ss |
 | wake_up_full_load | at most 200 us | 144.0 us (CI) | ss |
 | wake_rails_full_load | at most 3 % | 2.94 % (CI) | tt |
 | vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (CI); 0.65 % at tt | ss |

@@ -1,11 +1,16 @@
 # Power-good window in the model
 
 At a light-load wake each rail overshoots. Once the pass device is off, only the bleed pulls
-the rail down, so it falls at its bleed current into its capacitor (0.39 uA into 10 nF on the
-0.5 V rail at ss, 0.039 mV/us). Each rail is good above the 95 % tap and below its over-voltage
-trip on vhi. A rail that peaks over the trip holds pg low until it has fallen under the
-release level, and the sequencer's settling count starts only then. At ss this costs the wake
-about 40 us (cmp-chatter.md).
+the 1.0 V rail down, so it falls at its bleed current into its capacitor. The 0.5 V rail
+overshoots further (+3.4 % of vref at tt in sequenced.sp), and its over-shoot discharge brings it
+back. A comparator (xdc5, an ovcmp) compares the bleed's 98.5 % tap with vref and turns on a
+9 uA sink (xdis5) above about +1.4 % of vref and off below about +1.1 %. The 0.5 V rail
+therefore falls at the sink and bleed currents into its 10 nF from the peak to the discharge's
+clear level, and at the bleed alone below it.
+
+Each rail is good above the 95 % tap and below its over-voltage trip on vhi. A rail that peaks
+over the trip holds pg low until it has fallen under the release level, and the sequencer's
+settling count starts only then (cmp-chatter.md).
 
 ## Model
 
@@ -16,6 +21,11 @@ model/witra_model.sv follows these equations for each rail:
 - a rail that overshoots goes to its peak instead and then falls at its bleed current until it
   reaches its regulated value (vref on the 0.5 V rail, vref over the divider ratio on the
   1.0 V rail);
+- the 0.5 V rail's discharge comparator sets above a set level and clears below a clear level,
+  both as ratios of the rail to vref, and while it is set the rail falls at the sink current
+  as well, once the pass device is off;
+- the sink current is interpolated linearly between its values at the clear level and at the
+  peak;
 - its over-voltage comparator sets above a trip and clears below a release level, both as
   ratios to vhi (vhi is REF_VHI_RATIO times vref);
 - pg is the power-good comparator, after its delay, and not over-voltage.
@@ -24,15 +34,44 @@ model/witra_model.sv follows these equations for each rail:
 |---|---|---|
 | REF_VHI_RATIO | benches/model/ref.sp | vhi over vref, settled |
 | over-voltage trips on a ramp | benches/model/ref.sp | the 0.5 V rail's comparator on its own sink, with vhi offset from -1.2 % to +0.6 % and back at 0.01 %/us |
-| enable edges | first model wake | on the parameters of benches/model/rails.sp, windows open |
+| discharge trips on a ramp | benches/model/ref.sp | the discharge comparator on its own sink (ib_cmp6), loaded with its sink, on the same offset ramp applied to vref |
+| enable edges | first model wake | on the parameters of benches/model/rails.sp, windows open, no discharge |
 | start, charge, knee, peak, final value | benches/model/sequenced.sp | both rails enabled at those edges |
-| RAIL_*_BLEED_A | benches/model/sequenced.sp | fall over 30 us from 10 us after the peak, times the capacitor |
+| RAIL_1V0_BLEED_A | benches/model/sequenced.sp | fall over 30 us from 10 us after the peak, times the capacitor |
 | OV_*_RISE_RATIO, OV_*_FALL_RATIO | benches/model/sequenced.sp | rail voltage where its own comparator set and cleared, over vhi; the ramp's trips where it did not switch |
+| DIS_RISE_RATIO, DIS_FALL_RATIO | benches/model/sequenced.sp | rail voltage where the discharge comparator set and cleared, over vref; the ramp's trips over the tap's ratio (tap over rail, settled) where it did not switch |
+| DIS_SINK_LOW_A, DIS_SINK_HIGH_A | benches/model/discharge.sp | xdis5's cell with its gate at vka, at the clear level and at the peak of sequenced.sp |
+| RAIL_0V5_BLEED_A | benches/model/discharge.sp | current into pass_0v5, disabled, at the clear level |
 
-No parameter comes from the transistor wake, and none is set per corner. The first model wake
-only places the enables of sequenced.sp. It runs with the windows open, because rails.sp holds
-each rail for up to 160 us after its enable, and its values after the knee are not those of a
-sequenced wake.
+No parameter comes from the transistor wake, and none is set per corner. The sink current and
+the tap are read through the cells themselves (discharge.sp, pass_0v5.sp), so a resized sink or
+tap reaches the model without an edit. The first model wake only places the enables of
+sequenced.sp. It runs with the windows open, because rails.sp holds each rail for up to 160 us
+after its enable, and its values after the knee are not those of a sequenced wake.
+
+## Discharge
+
+Two features of the transistor run decide how the levels are read.
+
+- The discharge comparator runs on a few nA and lags the rail on its way up. It sets at the
+  peak, and it is the sink that ends the rise, in sequenced.sp at tt (104.01 us for both) and in
+  the macro wake at tt (114.70 us, 114.69 us peak), and 0.3 us after the peak at ss. A set level
+  read at the rail is then the peak itself, which the model's rail may miss by a few microvolts
+  because its vref comes from ref.sp. Where the comparator set at or after the peak, the model
+  takes the ramp's level, kept 0.1 mV under the peak. This changes nothing in the wake, because
+  the model applies the sink only once the pass device is off, from the peak.
+- The comparator also lags the fall of about 0.95 mV/us under the sink, so the discharge clears
+  far under the designed +1.1 %. At tt it cleared at 0.5067 V (1.0018 of vref) in sequenced.sp
+  and at 0.5068 V in the macro. The clear level is read at the rail for that reason, and it
+  holds the lag at exactly the fall rate of the wake.
+
+At tt and ss the clear is under the loop's own value (sequenced.sp ends at 0.5081 V at tt), so
+the loop turns the pass device on again and the rail comes back up to about 0.5102 V, which is
+where power_good finds it in the macro. The model leaves this recovery out, and its 0.5 V rail
+at power_good is about 4 mV lower than the transistors' (table below). The fall that
+sequenced.sp reads after the clear is this recovery and not the bleed (0.31 uA at tt, 0.10 uA at
+ss, against 0.51 uA into pass_0v5 at tt). The model therefore takes the 0.5 V rail's bleed from
+discharge.sp.
 
 ## Why the first attempt failed
 
@@ -71,37 +110,46 @@ margin. sequenced.sp carries no rshunt, as in the whole-macro decks, but which s
 silicon takes at ff is not settled by these runs. It keeps vntol=1e-4, because without it the
 operating point failed at ss with the planted pass_1v0 fault applied.
 
-## The trip at ss is marginal
-
-At ss the 0.5 V rail peaks 0.1 mV under the ramp's trip. The comparator still sets, about
-7 us after the peak, because vhi dips by 0.6 mV while the 0.5 V loop starts and the comparator
-integrates its overdrive. In sequenced.sp it set with the rail at 0.51470 V (0.9983 of vhi) and
-cleared at 0.51359 V (0.9961). In the macro it set at 0.51475 V and cleared at 0.51360 V. The
-model therefore takes each rail's trips from its own comparator in sequenced.sp. The margin is
-small: the model's rail peaks 0.26 mV over the level where the comparator set, and without the
-hold the wake would be about 40 us shorter.
-
 ## Results
 
-`signoff sim signoff/witra.toml model --corner CORNER -j 1` on the schematic, runs in
-/work/runs/model/CORNER_v6:
+`signoff sim signoff/witra.toml model --corner CORNER -j 1`, with ref, ota and div simulated
+from their extraction and every other cell from its schematic, runs in /work/runs/model2/v2_CORNER:
 
-| Corner | Model | Transistors | model_wake_up | Before |
+| Corner | Model | Transistors | model_wake_up | 0.5 V rail at power_good, model and transistors |
 |---|---|---|---|---|
-| tt | 111.98 us | 112.75 us | 0.69 % | 0.69 % |
-| ss | 173.70 us | 177.60 us | 2.20 % | 22.9 % |
-| ff | 91.67 us | 91.66 us | 0.004 % | 6.82 % |
+| tt | 126.82 us | 127.60 us | 0.61 % | 0.5062 V, 0.5102 V |
+| ss | 154.16 us | 156.51 us | 1.50 % | 0.5028 V, 0.5052 V |
+| ff | 94.01 us | 93.22 us | 0.84 % | 0.5104 V, 0.5117 V |
 
-At ss the 0.5 V rail is 0.51306 V at power_good in both. At tt and ff neither rail reaches its
-trip (the 0.5 V rail peaks 2.7 mV and 2.1 mV under it). sequenced.sp adds 35 to 60 s to each
-model run, and the ramp lengthens ref.sp from 280 to 410 us of simulated time.
+The discharge parameters of the same runs:
+
+| Corner | Set, rail over vref | Clear, rail over vref | Sink at clear and peak | 0.5 V bleed | 0.5 V peak |
+|---|---|---|---|---|---|
+| tt | 1.0155 (ramp) | 1.0018 | 9.38, 9.55 uA | 0.508 uA | 0.5229 V |
+| ss | 1.0144 (ramp) | 1.0002 | 8.61, 8.72 uA | 0.379 uA | 0.5185 V |
+| ff | 1.0172 (ramp) | 1.0081 | 9.07, 9.18 uA | 0.754 uA | 0.5193 V |
+
+The 0.5 V rail trips its over-voltage window at tt and ss and falls through the release
+(1.0125 of vref at tt, 1.0129 at ss) before the discharge clears, so the window holds
+power_good for about 10 us instead of the 40 us of the bleed alone. At ff it peaks under the
+trip.
+
+Before the discharge was modelled, the model took the 0.5 V rail down on its bleed alone and
+predicted 222.1 us at tt against 127.6 us (run /work/runs/model2/base_tt, on a copy of the
+tree before this change).
 
 With the planted pass_1v0 fault (tests/faults/pass_1v0_limit_sense.patch) applied to a copy of
-the tree, `signoff sim signoff/witra.toml model_predict --corner ss` predicts 290.9 us against
-173.7 us without it, so model_wake_predicted is missed as it should be (runs
-/work/runs/model/fault_predict_ss2 and /work/runs/model/predict_ss). The
-same copy predicts 198.7 us at tt and 162.8 us at ff, under the limit, so the fault is caught
-at ss alone.
+the tree, `signoff sim signoff/witra.toml model_predict --corner ss` predicts 254.9 us against
+154.2 us without it, so model_wake_predicted is missed as it should be (runs
+/work/runs/model2/fault_ss2 and /work/runs/model2/v2_ss). The first try (run
+/work/runs/model2/fault_ss) gave no figure, because the operating point of sequenced.sp failed
+at ss with the drawn OTA and the slipped limit. sequenced.sp now carries rshunt=1e15, the 1 fA/V
+of benches/macro.inc that the transistor wake already has. The three corner runs above were
+made before that line was added.
 
 The regulated value leaves out each loop's systematic offset (vfb sits about 5 mV above vref
-at tt). A rail reaches it only long after power_good, so no figure above depends on it.
+at tt). The 1.0 V rail reaches it only long after power_good, and the 0.5 V rail's recovery
+after the discharge is left out as described above, so no wake figure depends on it.
+
+A bench trap met here: in an ngspice control block, `let x = a < 0` takes the `<` for an input
+redirection and leaves x undefined. sequenced.sp sets such flags with an `if` instead.
