@@ -55,7 +55,8 @@ Two features of the transistor run decide how the levels are read.
 
 - The discharge comparator runs on a few nA and lags the rail on its way up. It sets at the
   peak, and it is the sink that ends the rise, in sequenced.sp at tt (104.01 us for both) and in
-  the macro wake at tt (114.70 us, 114.69 us peak), and 0.3 us after the peak at ss. A set level
+  the macro wake at tt (114.70 us, 114.69 us peak, in a copy of wake.sp that saves the
+  comparator nodes, run /work/runs/model2/dbg_tt), and 0.3 us after the peak at ss. A set level
   read at the rail is then the peak itself, which the model's rail may miss by a few microvolts
   because its vref comes from ref.sp. Where the comparator set at or after the peak, the model
   takes the ramp's level, kept 0.1 mV under the peak. This changes nothing in the wake, because
@@ -68,7 +69,7 @@ Two features of the transistor run decide how the levels are read.
 At tt and ss the clear is under the loop's own value (sequenced.sp ends at 0.5081 V at tt), so
 the loop turns the pass device on again and the rail comes back up to about 0.5102 V, which is
 where power_good finds it in the macro. The model leaves this recovery out, and its 0.5 V rail
-at power_good is about 4 mV lower than the transistors' (table below). The fall that
+at power_good is 2 to 4 mV lower than the transistors' (table below). The fall that
 sequenced.sp reads after the clear is this recovery and not the bleed (0.31 uA at tt, 0.10 uA at
 ss, against 0.51 uA into pass_0v5 at tt). The model therefore takes the 0.5 V rail's bleed from
 discharge.sp.
