@@ -232,8 +232,9 @@ def reduce(lines):
     if ports is None:
         raise ValueError("no subcircuit in the netlist")
     transistors = join_fingers(transistors)
-    resistors, capacitors = join_segments(resistors, transistors + others, capacitors, ports)
+    # decoupled first, so that every capacitor has one end on vss when the chains move it
     capacitors = decouple(capacitors, ports)
+    resistors, capacitors = join_segments(resistors, transistors + others, capacitors, ports)
     body = [device.line() for device in transistors + resistors + others
             if device.model != "resistor"] + raw
     body += [" ".join(cap) for cap in capacitors]

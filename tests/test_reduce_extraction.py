@@ -22,6 +22,7 @@ X7 vss d1 vss rhigh l=10u w=0.5u b=0
 X8 d1 vss vss rhigh l=10u w=0.5u b=0
 C0 s1 vss 4e-15
 C1 a out 1e-15
+C2 s1 s2 6e-15
 Rfloat0 n9 0 1e15
 .ends cell
 """
@@ -59,6 +60,12 @@ class Reduce(unittest.TestCase):
         self.assertIn("C1a a vss 1e-15", caps)
         self.assertIn("C1b out vss 1e-15", caps)
         self.assertIn("Rfloat0 n9 0 1e15", self.out)
+
+    def test_no_capacitor_left_on_a_dropped_net(self):
+        nets = {word for line in self.out if line.startswith("C") for word in line.split()[1:3]}
+        self.assertFalse(nets & {"s1", "s2", "d1"})
+        total = sum(float(line.split()[3]) for line in self.out if line.startswith("C"))
+        self.assertAlmostEqual(total, 4e-15 + 2e-15 + 12e-15)
 
     def test_no_ground_port_fails(self):
         with self.assertRaises(ValueError):
