@@ -27,6 +27,7 @@ import sys
 GROUND = "vss"
 MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
 PARAM = re.compile(r"^(\w+)=(\S+)$")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # rhigh contact resistance and sheet resistance (the kit's resistors_mod.lib: rz = rzspec / w,
@@ -93,17 +94,15 @@ def join_fingers(transistors):
     for members in groups.values():
         first = members[0]
         drain = first.nodes[0]
-        width = areas = None
         sums = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
         fingers = 0
         for device in members:
             flipped = device.nodes[0] != drain
             for key in sums:
-                source_key = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key, key) if flipped else key
-                if source_key in device.params:
-                    sums[key] += value(device.params[source_key])
+                taken = SWAPPED.get(key, key) if flipped else key
+                if taken in device.params:
+                    sums[key] += value(device.params[taken])
             fingers += int(float(device.params.get("ng", "1")))
-        del width, areas
         merged = Device(first.line())
         for key, total in sums.items():
             if key in first.params:
@@ -145,8 +144,8 @@ def join_segments(resistors, others, capacitors, ports):
     for start in resistors:
         if id(start) in done:
             continue
-        # walk to one end of the chain
-        chain, node, device = [start], None, start
+        # walk out to both ends of the chain
+        chain = [start]
         for side in (0, 1):
             node, device = start.nodes[side], start
             while inner(node):
