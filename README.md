@@ -45,64 +45,68 @@ the drawn cells from their extraction and the other cells from their schematic (
 ## Results
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
-0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V). Every figure comes from
-the schematic (junction areas and estimated wire loads), from the `.ci/run` of commit 4fd1cae
-in a clean clone with an empty HOME (CI), which gave every figure exactly as the run of 232258b
-before the divider was drawn. The divider's own rows on its extracted layout are in
-doc/layout.md; no row of this table uses a drawn cell yet. A fresh-clone `.ci/run` of f0557b6
-(which only tidies scripts/op_guess.py) gave every figure exactly again.
+0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V), from the `.ci/run` of
+commit f5d5445 in a clean clone with an empty HOME (CI). ref, ota and div are simulated from
+their extracted layout (reduced as doc/notes/extracted-coupling.md describes) in every bench,
+and every other cell from its schematic with junction areas and estimated wire loads. signoff
+labels a row "on the schematic" while any cell of its bench is still a schematic; the rows on
+the drawn cells alone (signoff/core.toml, SIGNOFF PASS in the same run) are in doc/layout.md.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, settled error of either rail | at most 3 % | 2.43 % (CI) | tt |
-| function, settled error of either rail | at most 3 % | 2.52 % (CI) | ss |
-| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.984 to 1.014 V (CI) | ff, tt |
-| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.989 to 1.012 V (CI) | tt |
-| line_regulation | at most 10 mV/V | 0.18 mV/V (CI) | ss |
-| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.5 mV (CI) | ff |
-| phase_margin_1v0, zero and full load | at least 55 deg | 64.9 deg (CI) | ff |
-| phase_margin_0v5, zero and full load | at least 55 deg | 72.8 deg (CI) | ff |
-| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.458 to 0.546 V (CI) | tt, ss |
-| wake_up, en to power_good | at most 200 us | 177.6 us (CI) | ss |
-| wake_rails, error at power_good | at most 3 % | 2.61 % (CI) | ss |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.31 uA (CI), settled from the operating point, sequencer cells included | tt |
-| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 49.8 pA (CI) | tt |
-| model_wake_up, model against transistors | at most 10 % | 1.50 % at ss (`signoff sim`, not yet in CI); 0.61 % at tt, 0.84 % at ff | ss |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 (CI) | Icarus |
-| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns (CI) | sequencer layout, slow and fast corners |
-| wake_inrush (stretch) | at most 5 mA | 4.70 mA (CI) | ff |
-| psrr at 100 kHz (stretch) | at least 40 dB | 48.5 dB (CI) | ss, full load |
-| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.104 V at +3 sigma, missed (CI) | tt |
+| function_tt, settled error of either rail | at most 3 % | 2.33 % | tt |
+| function, settled error of either rail | at most 3 % | 2.49 % | ff |
+| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.997 to 1.014 V | tt |
+| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.989 to 1.012 V | tt |
+| line_regulation, extracted core | at most 10 mV/V | 0.18 mV/V | ss |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.2 mV | ff |
+| phase_margin_1v0, zero and full load, extracted core | at least 55 deg | 65.2 deg | ff |
+| phase_margin_0v5, zero and full load | at least 55 deg | 72.4 deg | ff |
+| reference_startup, vref when ready rises (ref alone, extracted) | 0.4 to 0.6 V | 0.460 to 0.599 V, 1.3 mV under the limit at ff | ff |
+| wake_up, en to power_good | at most 200 us | 155.7 us | ss |
+| wake_rails, error at power_good | at most 3 % | 2.68 % | tt |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA, sequencer cells included | tt |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.18 nA (12.7 pA at tt) | ff process |
+| model_wake_up, model against transistors | at most 10 % | 1.90 % (0.84 to 1.90 %) | tt |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus |
+| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | sequencer layout, slow and fast corners |
+| wake_inrush (stretch) | at most 5 mA | 4.76 mA | ff |
+| psrr at 100 kHz (stretch) | at least 40 dB | 47.9 dB | ss, full load |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.094 V at +3 sigma | tt |
 
 The project's own rows add cases from the design reviews:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.492 to 0.506 V (CI) | tt |
-| vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV (CI) | ff |
-| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles (CI) | ss |
-| trim_code_inside, with mismatch | codes 1 to 14 | codes 5 to 9 (CI) | ss, tt samples |
-| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % (CI) | ss, tt |
-| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.68 % (CI) | ss |
-| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.41 %, 0.03 % (CI) | ff, tt |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 154.2 us (`signoff sim model`, not yet in CI) | ss |
-| wake_up_full_load | at most 200 us | 144.0 us (CI) | ss |
-| wake_rails_full_load | at most 3 % | 2.94 % (CI) | tt |
-| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.39 % (CI); 0.65 % at tt | ss |
-| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.78 %, 4.80 % at ss, missed (CI, pending) | ss |
-| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.30 % (CI) | tt |
-| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.11 %, 1.68 % (CI) | tt, ss |
+| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.494 to 0.507 V | tt |
+| vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV | ff |
+| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles | tt |
+| trim_code_inside, with mismatch | codes 1 to 14 | codes 5 to 10 | ss, ff |
+| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.43 % | ss |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.54 % | ss |
+| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.24 %, 0.03 % | ff, tt |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 154.2 us | ss |
+| wake_up_full_load | at most 200 us | 148.7 us | ss |
+| wake_rails_full_load | at most 3 % | 1.77 % | ff |
+| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.43 % | ff |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.84 %, 3.42 to 4.48 %, missed at every corner (pending) | tt, ss |
+| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.85 % | ff |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.91 %, 1.63 % | ff |
 
-Every row that is still missed stands in signoff/pending with its figures and the reason.
+Every row that is still missed stands in signoff/pending with its figures and the reason. The
+thinnest margins are reference_startup at ff, where the extracted reference overshoots about
+2 % when ready rises (doc/layout.md), and wake_rails at tt, where the trim sits at +1.2 % and
+the 0.5 V rail is released by its discharge near +1.1 % of vref.
 
-CI time. The clean-clone `.ci/run` of 4fd1cae took 1980 s (33 minutes) on 8 cores with the
-machine otherwise idle, against the specification's aim of 30 minutes and its limit of 120. The
-drawn divider's configuration (signoff/core.toml) took under a minute, the witra benches 1713 s
-and its three faults 228 s after them. The longest runs are the whole-macro cycle and vin_late
-(about 6 minutes each at ss); the longest fault is the model-moving one, which reruns
-model_predict at each corner. The fresh-clone run of f0557b6 took 1759 s (29 minutes), with
-the witra benches at 1530 s and the faults at 185 s. The run of 9d4f9eb had taken 5536 s;
-doc/notes/ci-time.md has what changed.
+CI time. The clean-clone `.ci/run` of f5d5445 took 3234 s (54 minutes) on 8 cores, against the
+specification's aim of 30 minutes and its limit of 120; `make sweep-temp` and `make plots` ran
+beside it for about its first half. signoff/core.toml gave SIGNOFF PASS in under 2 minutes, and
+the witra spec check took 2589 s with every row met but vin_late_range_0v5 (pending). That run
+ended in SIGNOFF FAIL on one fault: ref_startup_cut cut the injector from the schematic only,
+and with ref now drawn the extraction no longer matched it, so the row gave no value instead of
+a failing one. The patch now cuts it from the layout too and its build extracts the cell again;
+that fault was checked with `signoff run signoff/witra.toml --only faults` on a checkout, and no
+second clean-clone run was made. doc/notes/ci-time.md has what the drawn core cost.
 
 ## Ports
 
@@ -123,13 +127,14 @@ doc/notes/ci-time.md has what changed.
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit per block: leaves ref, ota, pass_1v0, pass_0v5, div, pgcmp, ovcmp, pgwin, uvlo, lvlshift; parents ldo_1v0, ldo_0v5, witra_core, witra; the sequencer's co-simulation wrapper |
+| netlist/ | one hand-written SPICE subcircuit per block: leaves ref, ota, pass_1v0, pass_0v5, div, pgcmp, ovcmp, pgwin, uvlo, lvlshift, discharge; parents ldo_1v0, ldo_0v5, witra_core, witra; the sequencer's co-simulation wrapper |
 | rtl/ | witra_seq.sv and its one-vector shell for Verilator |
 | benches/ | the ngspice testbenches that signoff runs, the shared fixtures (fixture.inc for operating-point benches with its generated operating-point guess op_guess.inc, macro.inc for whole-macro transients) and the trim search; benches/blocks/ holds the block benches used while designing |
-| scripts/ | benchrun.py, the command benches (trim search, then a whole-macro transient, or for iq the core's settled operating point and the sequencer's cells); op_guess.py, which writes benches/op_guess.inc |
-| signoff/ | witra.toml, the locked limits it includes, and the pending list |
+| layout/ | core.py, the klayout.db script that draws ref, ota and div on the kit's PCells |
+| scripts/ | benchrun.py, the command benches (trim search, then a whole-macro transient, or for iq the core's settled operating point and the sequencer's cells); model.py, the model bench; op_guess.py, which writes benches/op_guess.inc; reduce_extraction.py and netlists.py, the reduced extraction of the drawn cells and the choice of netlist for each cell; the plot generators and device_area.py |
+| signoff/ | witra.toml, the locked limits it includes, core.toml for the drawn cells, and the pending list |
 | tests/ | unit tests of the project's own measurement code, the sequencer testbench, planted faults, test cases |
-| doc/ | design review table and the notes on each design failure |
+| doc/ | datasheet, layout notes, design review table and the notes on each design failure |
 
 ## Running
 

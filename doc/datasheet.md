@@ -6,8 +6,10 @@ divider midpoint to vref, and the 0.5 V LDO follows vref with unity feedback. Bo
 the input rail, 1.8 to 3.3 V. The sequencer wakes the reference, then the 1.0 V rail, then the
 0.5 V rail, and asserts power_good 16 clock cycles after both comparators report 95 %.
 
-Every figure in the tables comes from the schematic, with junction areas and estimated wire
-loads, and the run that made it is named beside it. The plots are remade by `make plots`, which
+The drawn cells (ref, ota, div) are simulated from their reduced extraction in every witra bench
+and in the plots, and every other cell from its schematic with junction areas and estimated wire
+loads. A table's figures come from the schematic where it says so, and the run that made each
+figure is named beside it. The plots are remade by `make plots`, which
 extracts every cell listed in signoff/core.toml (`signoff extract`) and simulates that cell from
 build/extracted/CELL.spice and every other cell from its schematic. The second line of each
 plot's title says which cells were extracted, and the plot generator stops without an image
@@ -16,13 +18,11 @@ when a listed cell has no extraction.
 ## Sign-off figures
 
 The figures of every row of the specification, worst over the locked corners, are in the
-README's results table, from the clean-clone CI run of commit 4fd1cae. The main ones at the
-typical corner (schematic, same run): wake-up 112.8 us from en to power_good with both rails
-within 0.62 %, quiescent current 15.3 uA at 2.0 V with the sequencer's cells included, phase
-margins of 67.5 and 74.8 degrees on the 1.0 V and 0.5 V loops (both at full load, the
-lower of the two loads), a 23.1 mV dip for
-the 10 to 500 uA step with the rail within 0.15 % of its final value 100 us later, and a
-power-down current of 49.8 pA at 3.3 V.
+README's results table, from the clean-clone CI run of commit f5d5445, with ref, ota and div
+extracted. The main ones at the typical corner (same run): wake-up 122.9 us from en to
+power_good with both rails within 2.68 % of nominal (trim code 8), quiescent current 15.8 uA at
+2.0 V with the sequencer's cells included, a settled error of 2.33 % at light load, and a
+power-down current of 12.7 pA at 3.3 V (1.2 nA with the ff process). The phase margins at tt are in the loop-gain table below.
 
 ## Reference
 
@@ -77,9 +77,9 @@ at 27 C, 2.5 V and vka 1.2 V. The drift in the legend is the box method over the
 
 | Corner | Trimmed code | Drift at code 8 | Drift at the trimmed code |
 |---|---|---|---|
-| tt | 7 | 11.2 ppm/C | 11.1 ppm/C |
-| ss | 5 | 119.7 ppm/C | 118.5 ppm/C |
-| ff | 9 | 52.0 ppm/C | 51.6 ppm/C |
+| tt | 8 | 12.0 ppm/C | 12.0 ppm/C |
+| ss | 5 | 121.1 ppm/C | 120.0 ppm/C |
+| ff | 10 | 50.6 ppm/C | 50.0 ppm/C |
 
 The trim changes the drift by less than 2 %. At ff the box over 15 temperatures is wider than
 the three-point figure in the table above, because vref peaks inside the range, near 50 C.
@@ -116,8 +116,8 @@ writes its waveforms into build/plots/, so every plot prints the figures that it
 
 The step bench (benches/plots/step.sp, `python3 scripts/plot_datasheet.py step`) loads the
 trimmed 1.0 V rail with 10 uA, steps it to 500 uA in 100 ns at 20 us and back at 140 us. The
-rail dips 23.1 mV and is within 0.15 % of its final value 100 us after the step. On the release
-it overshoots 17.4 mV and is within 0.44 % 100 us later. The release recovers slowly because the
+rail dips 22.8 mV and is within 0.14 % of its final value 100 us after the step. On the release
+it overshoots 17.4 mV and is within 0.42 % 100 us later. The release recovers slowly because the
 pass device is off and only the 10 uA load, the 4 uA bleed and the divider discharge the
 100 nF output.
 
@@ -131,10 +131,10 @@ and on the phase plot a line from -180 degrees up to the phase at crossover span
 
 | Loop | Load | Crossover | Phase margin |
 |---|---|---|---|
-| 1.0 V | 0 | 5.35 kHz | 71.5 deg |
-| 1.0 V | 500 uA | 21.4 kHz | 67.5 deg |
-| 0.5 V | 0 | 11.9 kHz | 75.2 deg |
-| 0.5 V | 50 uA | 53.1 kHz | 74.8 deg |
+| 1.0 V | 0 | 5.50 kHz | 71.6 deg |
+| 1.0 V | 500 uA | 21.7 kHz | 67.6 deg |
+| 0.5 V | 0 | 12.2 kHz | 74.3 deg |
+| 0.5 V | 50 uA | 54.0 kHz | 73.7 deg |
 
 ### Line regulation
 
@@ -142,13 +142,14 @@ and on the phase plot a line from -180 degrees up to the phase at crossover span
 
 The line bench (benches/plots/line.sp, `python3 scripts/plot_datasheet.py line`) sweeps the vin
 source from 1.8 to 3.3 V, ahead of the bench's 1 ohm, at zero load and at 500 uA. The 1.0 V
-rail moves by 14.3 uV/V at zero load and 21.3 uV/V at 500 uA, and the 0.34 mV between the two
+rail moves by 13.4 uV/V at zero load and 21.6 uV/V at 500 uA, and the gap between the two
 curves is the load regulation.
 
-The light-load wake still overshoots: the block benches give +1.6 % on the 1.0 V rail and
-+2.35 to +3.01 % on the 0.5 V rail, which only the bleeds pull back. With the power-good window
-this delays power_good at vin 2.0 V and is a listed miss at ss when vin arrives late
-(doc/notes/loop-wake-overshoot.md).
+The light-load wake still overshoots: the block benches gave +1.6 % on the 1.0 V rail and
++2.35 to +3.01 % on the 0.5 V rail on the schematic, and the 0.5 V rail reaches +3.5 % of vref
+in the sequenced wake with the drawn OTA. The 1.0 V rail's bleed and the 0.5 V rail's discharge
+pull them back (doc/notes/wake-discharge.md). With vin arriving late the 0.5 V rail still peaks
+past 3 % at ss, a listed miss (doc/notes/loop-wake-overshoot.md).
 
 ## Power-good window, lockout and level shifters
 
@@ -194,8 +195,39 @@ load step (benches/plots/wake.sp, `python3 scripts/plot_datasheet.py wake`). It 
 benchrun.py's trim search and sequenced run, with the sequencer co-simulated, and keeps the cycle
 bench's time step and tolerance. en rises at 10 us and ref_en follows through the sequencer's
 synchroniser. Once ready has risen and the count has run, the 1.0 V rail ramps at the current limit
-(3.4 mA from vin), then the 0.5 V rail ramps, and power_good rises 112.8 us after en with both
-rails within 0.61 %. The peak current from vin is 3.79 mA.
+(3.4 mA from vin), then the 0.5 V rail ramps and overshoots until its discharge pulls it back,
+and power_good rises 122.9 us after en with both rails within 2.68 % of nominal (trim code 8,
+vref 1.2 % high). The peak current from vin is 3.82 mA.
+
+## Temperature sweep of the model
+
+`make sweep-temp` runs the real-number model alone at tt, vin 2.5 V and vka 1.2 V from 0 to 70 C
+in 5 C steps, with its block benches run again at every temperature on the extracted ref, ota
+and div and the schematic otherwise (build/model/sweep/results.csv, failures.txt). The run of
+commit f5d5445 gave:
+
+| Temperature | Trim code | Wake-up (model) | vout_1v0 | vout_0v5 | Result |
+|---|---|---|---|---|---|
+| 0 C | 8 | 119.8 us | 1.0286 V | 0.5073 V | pass |
+| 5 C | 8 | 119.8 us | 1.0281 V | 0.5072 V | pass |
+| 10 C | 8 | 119.0 us | 1.0277 V | 0.5072 V | pass |
+| 15 C | 8 | 117.4 us | 1.0278 V | 0.5073 V | pass |
+| 20 C | 8 | 116.7 us | 1.0274 V | 0.5073 V | pass |
+| 25 C | | | | | fail: the sequenced block bench stopped with an ngspice error |
+| 30 C | 8 | 126.0 us | 1.0264 V | 0.5063 V | pass |
+| 35 C | 8 | 323.7 us | 1.0160 V | 0.5113 V | fail: wake over 200 us |
+| 40 C | 8 | 126.0 us | 1.0262 V | 0.5064 V | pass |
+| 45 C | 8 | 125.3 us | 1.0259 V | 0.5066 V | pass |
+| 50 C | 8 | 313.5 us | 1.0154 V | 0.5115 V | fail: wake over 200 us |
+| 55 C | 8 | 123.7 us | 1.0256 V | 0.5070 V | pass |
+| 60 C | 8 | 124.5 us | 1.0258 V | 0.5071 V | pass |
+| 65 C | 8 | 288.5 us | 1.0162 V | 0.5121 V | fail: wake over 200 us |
+| 70 C | 8 | 121.4 us | 1.0255 V | 0.5077 V | pass |
+
+The rails are the model's at its power_good. The three long wakes come with a higher 0.5 V rail
+at power_good and a lower 1.0 V rail, so the model's window held power_good there; whether its
+discharge parameters were read at those temperatures has not been looked at, and the transistor
+wake was not run at them. The failures are kept as found.
 
 ## Area
 

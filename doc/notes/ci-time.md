@@ -75,3 +75,13 @@ reads only the model, so it now sits on a bench of its own, model_predict (`scri
 fault applied it gave 237.8 us at ss against 200 (caught) and 198.7 and 162.8 us at tt and ff,
 about 3 minutes a corner; the clean netlists give 137.8 us at ss
 (`signoff sim signoff/witra.toml model_predict --corner CORNER -j 1`, schematic).
+
+## The drawn core
+
+Simulating ref, ota and div from Magic's extraction first made the macro benches several times
+slower (doc/notes/extracted-coupling.md): one operating point of the dc deck (tt, 0 C, 1.8 V,
+sample 1, ngspice alone with `rusage all`) spent 6.4 s in loading its 16 iterations, and a
+40 us stretch of the cycle deck spent 126 s in factoring against 4 s on the schematic. With the
+reduced extraction that signoff/witra.toml now simulates, the same operating point took 1.4 s
+in all (0.32 s of loading), and the whole dc run of that sample 40 s against 36 s for the same
+run on the schematic of f0557b6.

@@ -34,3 +34,11 @@ ready still stops the bench with an error, since its output would sit inside the
 crossing is measured only once ready has reached half of vka, so that a dead reference leaves
 no failed measure, which signoff also reads as no value. The clean bench gives 0.458 to
 0.516 V at tt as before.
+
+## The fault on the drawn reference
+
+In the clean-clone CI of f5d5445 the planted start-up fault was not caught: the patch removed
+xmkick from ref.sp only, and with ref drawn signoff simulates its extraction, which then no
+longer matched the patched schematic, so reference_startup gave no value at any corner instead
+of a failing one. The patch now removes xmkick from layout/core.py as well, and the fault's
+build (`make extract`) draws and extracts the cell again before the bench runs.
