@@ -55,7 +55,9 @@ ren3 rail3 en3 10k
 x3 rail3 en3 vref3 vtap3 ready3 startup_case
 
 .csparam vk={vka}
-.options method=gear reltol=1e-4 vntol=1e-7
+* A 1e15 ohm shunt on every node (1 fA per volt) keeps the 1 ms vka ramp running at ss with a
+* dead reference, where it stopped with 'timestep too small' and gave no value.
+.options method=gear reltol=1e-4 vntol=1e-7 rshunt=1e15
 .save v(vref1) v(vref2) v(vref3) v(ready1) v(ready2) v(ready3) v(x1.load) i(vka1) v(x1.ota1) v(x1.bleed)
 
 .control

@@ -42,3 +42,9 @@ xmkick from ref.sp only, and with ref drawn signoff simulates its extraction, wh
 longer matched the patched schematic, so reference_startup gave no value at any corner instead
 of a failing one. The patch now removes xmkick from layout/core.py as well, and the fault's
 build (`make extract`) draws and extracts the cell again before the bench runs.
+
+With the injector cut from the drawn cell, the 1 ms vka ramp case at ss then stopped with
+'timestep too small' on its rail node, so the row still had no value at ss. startup.sp now adds
+a 1e15 ohm shunt on every node. On a patched checkout `signoff sim signoff/witra.toml startup
+--corner ss` then failed the row with 1.4e-05 V, and on the clean tree the three corners gave the
+same figures as the CI of f5d5445 (0.460 to 0.599 V). The whole faults check was not run again.
