@@ -2,6 +2,7 @@
 signoff/core.toml as make extract reduces it (scripts/reduce_extraction.py), else its schematic, as
 the layout and extracted keys of signoff/witra.toml make signoff do."""
 
+import functools
 import os
 import tomllib
 
@@ -14,7 +15,13 @@ EXTRACTED = "build/extracted/{cell}.reduced.spice"
 
 
 def read_config(path):
-    with open(os.path.join(ROOT, path), "rb") as handle:
+    """A configuration of the project, read once per process for each place it is read from."""
+    return _load(os.path.join(ROOT, path))
+
+
+@functools.cache
+def _load(absolute):
+    with open(absolute, "rb") as handle:
         return tomllib.load(handle)
 
 

@@ -70,7 +70,9 @@ class Device:
         return f"{self.name} {' '.join(self.nodes)} {self.model} {params}"
 
 
-def decouple(capacitors, ports):
+def decouple(capacitors):
+    """Every coupling capacitor between two signal nets becomes one of the same value from each
+    net to vss (the two ends' loads kept, their coupling dropped)."""
     out = []
     for name, first, second, text in capacitors:
         if GROUND not in (first, second):
@@ -232,7 +234,7 @@ def reduce(lines):
         raise ValueError("no subcircuit in the netlist")
     transistors = join_fingers(transistors)
     # decoupled first, so that every capacitor has one end on vss when the chains move it
-    capacitors = decouple(capacitors, ports)
+    capacitors = decouple(capacitors)
     resistors, capacitors = join_segments(resistors, transistors + others, capacitors, ports)
     body = [device.line() for device in transistors + resistors + others
             if device.model != "resistor"] + raw
