@@ -63,7 +63,7 @@ plots: extract seq-models
 # The whole-macro cycle runs at the two supply ends that no locked corner pairs with its process.
 CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passives shifter_worst
 MACRO_CROSSINGS := slow_cold_high fast_hot_low_vka
-crossings: seq-models
+crossings: seq-models extract
 	@mkdir -p build/crossings
 	@for corner in $(MACRO_CROSSINGS); do \
 		signoff sim crossings/witra.toml cycle --corner $$corner -j 1 \

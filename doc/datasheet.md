@@ -231,6 +231,27 @@ wake was not run at them. The failures are kept as found.
 
 ## Area
 
-The core is not drawn yet, so no area is reported. The two lag capacitors take about
-17,500 um2 of hv PMOS gate area (75,000 um2 in the first landing), and the two reference
-filters about 2,700 um2 of cmim.
+The drawn cells' areas are signoff's figures from `make lvs` (the bounding box of each cell's
+GDS, layout/core.py as committed). The cells still drawn only as schematics have no layout yet,
+so they are counted by their device area: gate area of every MOS (the hv PMOS accumulation
+capacitors C_z included), body area of every rhigh and plate area of every MIM, times the
+number of times witra_core places them, from `python3 scripts/device_area.py --top witra_core
+--drawn ref,ota,div`. Device area leaves out wiring, spacing, wells and guard rings, so the
+macro's drawn area will be larger than this sum.
+
+| Part | Placed | Area | Source |
+|---|---|---|---|
+| ref (core, start-up, buffer, string, taps, trim switches, bias sinks) | 1 | 113,060 um2 | drawn |
+| ota | 2 | 28,352 um2 each, 56,704 um2 | drawn |
+| div | 1 | 8,356 um2 | drawn |
+| pass_1v0 (C_z 12,500 um2, R_z 625 um2, current-limit resistor 1,838 um2) | 1 | 15,213 um2 | device area |
+| pass_0v5 (C_z 5,000 um2, R_z 1,250 um2) | 1 | 6,500 um2 | device area |
+| uvlo | 1 | 1,793 um2 | device area |
+| ovcmp (two windows and the 0.5 V discharge) | 3 | 241 um2 each, 722 um2 | device area |
+| pgcmp | 3 | 62 um2 each, 186 um2 | device area |
+| lvlshift, pgwin, discharge | 3, 2, 1 | 22 um2 together | device area |
+| witra_seq on the kit's standard cells | 1 | 2,426 um2 of cells (37 % of its core) | the sequencer's flow (`make seq-flow`, 6_report.log) |
+| Whole macro | | about 205,000 um2 (0.21 mm2) | drawn cells, device area and the sequencer's cells |
+
+The reference is most of it: its layout is a first cut whose 62-net wiring channel leaves most
+of the cell empty (doc/layout.md), so it is where a second layout pass would save area.
