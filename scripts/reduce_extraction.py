@@ -9,7 +9,9 @@ iteration of the macro nine times as costly as on the schematic, and the couplin
 tied the nets into one dense block of the matrix (doc/notes/extracted-coupling.md). The copy
 written here is the same circuit with:
 
-- each coupling capacitor replaced by one of the same value from each of its nets to vss;
+- each coupling capacitor under 1 fF between two signal nets replaced by one of the same value
+  from each of its nets to vss (those with an end on a supply port, vss, vka or vin, and the
+  larger ones kept as they are);
 - the fingers of one transistor (same model, gate, bulk, length and source-drain pair) joined
   into one device with their widths, finger counts and junction areas summed;
 - transistors with every terminal on one net left out, as LVS leaves them;
@@ -25,6 +27,14 @@ import re
 import sys
 
 GROUND = "vss"
+# supply ports that keep their coupling capacitors: one node each, so they add one dense row and
+# column to the matrix, not a dense block
+SUPPLIES = {"vss", "vka", "vin"}
+# coupling capacitors at least this large stay coupling: on ref they are 147 of 1958 and hold
+# 85 % of its coupling capacitance (the Miller paths inside its buffer and between its bias
+# lines among them), while the many smaller ones, between the tracks of a row and the channel
+# lines that cross them, made the dense block (doc/notes/extracted-coupling.md)
+KEEP_COUPLING = 1e-15
 MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
 PARAM = re.compile(r"^(\w+)=(\S+)$")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
@@ -70,12 +80,13 @@ class Device:
         return f"{self.name} {' '.join(self.nodes)} {self.model} {params}"
 
 
-def decouple(capacitors):
-    """Every coupling capacitor between two signal nets becomes one of the same value from each
-    net to vss (the two ends' loads kept, their coupling dropped)."""
+def decouple(capacitors, supplies):
+    """Every coupling capacitor below KEEP_COUPLING between two signal nets becomes one of the
+    same value from each net to vss (the two ends' loads kept, their coupling dropped). A
+    capacitor with an end on a supply port, and every larger one, stays as it is."""
     out = []
     for name, first, second, text in capacitors:
-        if GROUND not in (first, second):
+        if not {first, second} & supplies and value(text) < KEEP_COUPLING:
             out.append((name + "a", first, GROUND, text))
             out.append((name + "b", second, GROUND, text))
         else:
@@ -179,21 +190,23 @@ def join_segments(resistors, others, capacitors, ports):
         merged.params["l"] = number(length)
         out.append(merged)
 
-    # capacitors of the dropped nets go half to each end
+    # capacitors of the dropped nets go half to each end of their chain, at either end of the
+    # capacitor (a kept coupling capacitor can join two dropped nets)
+    def shares(node):
+        if node in moved:
+            left, right = moved[node]
+            return [("l", left, 0.5), ("r", right, 0.5)]
+        return [("", node, 1.0)]
+
     caps = []
     for name, first, second, text in capacitors:
-        if first in moved:
-            left, right = moved[first]
-            half = number(value(text) / 2)
-            caps.append((name + "l", left, second, half))
-            caps.append((name + "r", right, second, half))
-        elif second in moved:
-            left, right = moved[second]
-            half = number(value(text) / 2)
-            caps.append((name + "l", first, left, half))
-            caps.append((name + "r", first, right, half))
-        else:
+        if first not in moved and second not in moved:
             caps.append((name, first, second, text))
+            continue
+        for tag_a, node_a, part_a in shares(first):
+            for tag_b, node_b, part_b in shares(second):
+                caps.append((name + tag_a + tag_b, node_a, node_b,
+                             number(value(text) * part_a * part_b)))
     return out, [cap for cap in caps if cap[1] != cap[2]]
 
 
@@ -233,8 +246,7 @@ def reduce(lines):
     if ports is None:
         raise ValueError("no subcircuit in the netlist")
     transistors = join_fingers(transistors)
-    # decoupled first, so that every capacitor has one end on vss when the chains move it
-    capacitors = decouple(capacitors)
+    capacitors = decouple(capacitors, SUPPLIES & ports)
     resistors, capacitors = join_segments(resistors, transistors + others, capacitors, ports)
     body = [device.line() for device in transistors + resistors + others
             if device.model != "resistor"] + raw

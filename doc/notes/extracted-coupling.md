@@ -54,3 +54,49 @@ whose sheet resistance equals the pair's contact resistance (2 rz weff / rsh, 0.
 dropped nets are split between the chain's ends, and a chain with both ends on one net (the
 divider's dummies) is left out. ref then has 94 transistors and 24 rhigh devices, ota 15 and 4,
 and div 2 resistors.
+
+## The reference's start-up on the decoupled copy
+
+### Symptom
+
+In the CI of f5d5445, reference_startup passed at ff with 0.599 V against its 0.6 V limit. The
+worst case was the start-up bench's fast keep-alive ramp (vka to 1.26 V in 1 us, en tied
+high): on the reduced copy of ref, vref overshot to 0.70 V at 2 us and ready rose at 4.66 us
+with vref still at 0.599 V, against a settled 0.483 V. The same case on Magic's own netlist
+(`scripts/sim.sh ff` on a copy of benches/startup.sp that writes the waveforms, with
+build/extracted/ref.spice) peaked at 0.532 V and gave 0.508 V at ready; on the schematic,
+0.500 V and 0.500 V.
+
+### Cause
+
+The decoupling dropped every coupling capacitor between two nets, and the largest ones in ref
+sit where the circuit needs them: pbias to vka (27 fF), which lets the PMOS mirror gates follow
+vka as it ramps, nbias to pbias (25 fF), and amp_mirror to amp_out (20 fF) inside the buffer.
+Tied to vss instead, pbias lagged the ramp, every PMOS mirror ran far above its current and the
+buffer drove vref up. Keeping only the couplings to the supply ports gave a peak of 0.647 V.
+
+### Fix
+
+The reduced copy now keeps every coupling capacitor of at least 1 fF, and every one with an end
+on a supply port (vss, vka, vin), as Magic wrote it, and decouples only the smaller ones between
+two signal nets. That keeps 186 of ref's 1958 couplings between signal nets (85 % of their
+capacitance), 83 of ota's 470 and 3 of div's 119. A kept coupling whose ends are both inside one
+joined rhigh chain goes a quarter to each pair of the chain's ends. With it (runs of `signoff
+sim signoff/witra.toml BENCH --corner CORNER -j 1` on the drawn cells, schematic otherwise):
+
+| Run | Decoupled copy | Copy with the larger couplings kept |
+|---|---|---|
+| startup, vref at ready over the three cases, tt | 0.460 to 0.549 V | 0.458 to 0.521 V |
+| startup, ss | 0.554 to 0.563 V | 0.536 to 0.550 V |
+| startup, ff | 0.468 to 0.599 V | 0.468 to 0.509 V |
+| ac_1v0 at tt, phase margin at full and zero load | 67.58 and 71.64 deg (above) | 67.06 and 71.00 deg |
+| cycle at tt: wake, error at power_good, settled error | 122.9 us, 2.68 %, 2.33 % | 126.8 us, 2.77 %, 2.45 % |
+| cycle at tt, time of the run | 4 min 50 s | 4 min 53 s |
+| cycle at ss: wake, error at power_good, settled error | 155.7 us wake (CI) | 160.4 us, 2.25 %, 2.14 % |
+| cycle at ff: wake, error at power_good, settled error | 2.49 % settled (CI) | 93.2 us, 2.49 %, 2.51 % |
+
+The phase margin now agrees with Magic's netlist (67.07 and 71.04 deg) to 0.04 degrees, and the
+run takes the same time, so the larger couplings do not rebuild the dense block. The cycle's
+1.0 V rail sits 0.1 % higher at power_good: its light-load level after the wake is still the
+wake's overshoot bleeding off through the divider, and the kept couplings inside the OTA slow
+its recovery a little.
