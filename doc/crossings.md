@@ -95,3 +95,39 @@ schematic; the whole run took 9 min 51 s.
   stays within 1.2 % of vtap; the falling trip barely moved.
 - slow_cold_high again stopped at the transient's initial operating point, as before, and
   stays listed in signoff/pending. It was not rerun with the transient operating point.
+
+## On the drawn core
+
+`make crossings` on commit ee40f4f plus the regenerated op_guess.inc (27 min on a machine shared
+with two other workers): ref, ota and div are simulated from their reduced extraction (the
+copy with couplings of 1 fF and more kept, doc/notes/extracted-coupling.md), the discharge is in
+the macro, and every other cell is its schematic. crossings/witra.toml now gives the drawn cells
+their layout and extracted keys as signoff/witra.toml does, and lists the discharge cell, which
+its cycle bench lacked.
+
+| Crossing | PM 1.0 V, lower / higher | PM 0.5 V, lower / higher | vref at ready | pgcmp trips, rise / fall | lvlshift delay |
+|---|---|---|---|---|---|
+| slow_cold | 71.57 / 74.11 deg | 73.13 / 73.19 deg | 0.536 to 0.550 V | -0.63 / -2.71 % | 5.6 ns |
+| fast_hot_low | 64.46 / 67.40 deg | 71.02 / 72.44 deg | 0.443 to 0.500 V | +1.15 / -1.58 % | 5.2 ns |
+| fast_mos_slow_passives | 63.35 / 72.22 deg | 72.85 / 73.15 deg | 0.431 to 0.470 V | -0.05 / -2.49 % | 1.9 ns |
+| slow_mos_fast_passives | 66.17 / 70.05 deg | 71.76 / 73.67 deg | 0.429 to 0.604 V | -0.39 / -3.12 % | 6.8 ns |
+| shifter_worst | 66.21 / 73.70 deg | 73.23 / 73.52 deg | 0.536 to 0.550 V | -0.63 / -2.71 % | 2.3 ns |
+
+| Crossing | Trim code | Wake-up | Rails at power_good | Settled error | Peak input current |
+|---|---|---|---|---|---|
+| fast_hot_low_vka | 10 | 107.3 us | 2.79 % | 2.48 % | 4.57 mA |
+| slow_cold_high | 5 | 147.1 us | 2.42 % | 2.25 % | 3.16 mA |
+
+- Every loop keeps at least 63 degrees at every crossing.
+- vref at ready goes over the reference_startup row's 0.6 V at slow_mos_fast_passives (ss MOS,
+  bcs passives, 1.8 V, vka 1.14 V, 70 C): 0.604 V with en stepped and 0.604 V on the 1 us vka
+  ramp, on the extracted ref (0.586 V on the schematic in the run above). It is vref at trim
+  code 8, untrimmed, and the row is locked at tt, ss and ff, where it holds (0.458 to 0.550 V
+  with this netlist); the crossing is outside it and is recorded here, not gated.
+- The cycle at slow_cold_high now passes its initial operating point and runs through, as the
+  CI's decks run it (no transient operating point). The same deck with the previous reduced
+  copy (every coupling decoupled to vss) still stopped there earlier in the same session
+  (`signoff sim crossings/witra.toml cycle --corner slow_cold_high -j 1`), so the converging
+  case is one netlist away from the failing one; the 1e15 ohm shunt of benches/macro.inc was in
+  both.
+- pgcmp and the level shifter are schematics and gave the same figures as before.
