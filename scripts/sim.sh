@@ -1,6 +1,7 @@
 #!/bin/bash
 # Block bench outside signoff: sim.sh CORNER DECK RUNDIR NETLIST... [-- name=value ...]
-# with VDD=, TEMP= and VKA= overriding the corner's own values.
+# with VDD=, TEMP= and VKA= overriding the corner's own values, and MISMATCH=1 with SEED=N
+# for one mismatch sample (the kit's own MOS and resistor mismatch libraries).
 set -e
 corner=$1; deck=$(readlink -f $2); rundir=$3; shift 3
 nets=(); while [ $# -gt 0 ] && [ "$1" != "--" ]; do nets+=("$(readlink -f $1)"); shift; done
@@ -12,6 +13,8 @@ case $corner in
  *) echo "unknown corner $corner"; exit 2;;
 esac
 v=${VDD:-$v}; t=${TEMP:-$t}; k=${VKA:-$k}
+seed=${SEED:-1}
+[ "${MISMATCH:-0}" == "1" ] && { mos=${mos}_mismatch; res=${res}_mismatch; }
 M=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 mkdir -p $rundir; cd $rundir
 cat > .spiceinit <<EOI
@@ -24,14 +27,14 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 EOI
 {
-echo "* run at $corner, $v V, $t C"
+echo "* run at $corner, $v V, $t C, $mos, $res, seed $seed"
 echo ".lib $M/cornerMOSlv.lib $mos"
 echo ".lib $M/cornerMOShv.lib $mos"
 echo ".lib $M/cornerRES.lib $res"
 echo ".lib $M/cornerCAP.lib $cap"
 echo ".lib $M/cornerHBT.lib $hbt"
 echo ".lib $M/cornerDIO.lib dio_tt"
-echo ".option seed=1"
+echo ".option seed=$seed"
 echo ".temp $t"
 echo ".param vdd=$v"
 echo ".param vka=$k"
