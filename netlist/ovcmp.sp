@@ -14,7 +14,10 @@ xmp_inn x inn tail tail sg13_lv_pmos w=6u l=3u ng=1 ad=2.04p as=2.04p pd=12.68u 
 
 * MIRROR LOAD WITH SWITCHED LEG
 xmn_diode d1 d1 vss vss sg13_lv_nmos w=4u l=21u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u      ; 25 nA, W/L 0.19 lifts v(d1), 84 um2 for matching
-xmn_main x d1 vss vss sg13_lv_nmos w=3.82u l=21u ng=1 ad=1.3p as=1.3p pd=8.52u ps=8.52u     ; sets the falling trip
+* Main plus leg is 0.96 of the diode, so the rising trip sits about 0.3 % under inn at tt.
+* Centred on inn, the trip reached +3.0 % of vref in the ff mismatch samples
+* (doc/notes/pg-window-mismatch.md).
+xmn_main x d1 vss vss sg13_lv_nmos w=3.68u l=21u ng=1 ad=1.25p as=1.25p pd=8.04u ps=8.04u     ; sets the falling trip
 * The switch sits under the leg, so that the edges of outb couple into xs and not into x,
 * which carries a few nA. With the switch on x the comparator chattered for up to 13 us
 * while its input crossed the trip slowly (doc/notes/cmp-chatter.md).

@@ -35,3 +35,7 @@ Schematic, `scripts/sim.sh CORNER benches/blocks/ovcmp.sp` with vhi = 0.5125 V (
 Ten mismatch samples at tt (mos_tt_mismatch, seeds 1 to 10) gave over_rise_pct from 2.36 to 3.03 %, mean 2.60 %. One sample of ten is above 3.0 %, so the offset is nearer 0.65 % than 0.5 % at 3 sigma.
 
 A larger pair (10u/5u) with a 6u/32u mirror, for about 0.45 % at 3 sigma, moved the trip to 2.75 % at ff and stopped the tt bench with 'timestep too small' at node ib on the falling trip, so it was not kept.
+
+The mismatch run of the whole window and the discharge (pg-window-mismatch.md) then reached
++2.99 % at ff, so xmn_main went down to 3.68 um and every trip above moved down by about
+0.35 %.
