@@ -7,7 +7,7 @@ cgate gate vss 10f
 
 * BLEED
 * Permanent 1 Mohm to vss: 0.5 uA at 0.5 V, and holds the rail low against pass leakage when off.
-* The tap at 98.5 % of the rail feeds the discharge comparator, which trips near +1.4 % of vref.
+* The tap at 98.5 % of the rail feeds the discharge comparator, which trips near +1.2 % of vref.
 xrbleed_top vout tap vss rhigh w=0.5u l=4.62u
 xrbleed tap vss vss rhigh w=0.5u l=303.38u
 

@@ -36,7 +36,7 @@ xwin5 vka vss above_0v5 over_0v5 pg_0v5 pgwin
 * OVER-SHOOT DISCHARGE
 * The 0.5 V rail's light-load wake overshoots past its window, and its 0.5 uA bleed alone takes
 * about 100 us to bring it back. A comparator on the bleed's 98.5 % tap against vref turns on a
-* 9 uA sink above about +1.4 % of vref and off below about +1.1 %, under the window's own trip.
+* 9 uA sink above about +1.2 % of vref and off below about +0.75 %, under the window's own trip.
 xdc5 vka vss tap_0v5 vref discharge_0v5 ref_en ib_cmp6 ovcmp
 xdis5 vout_0v5 vss discharge_0v5 discharge
 .ends witra_core

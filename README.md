@@ -18,7 +18,7 @@ is a window (above 95 % and below 102.5 % of its target, against taps of the ref
 and an undervoltage lockout on vin (about 1.70 V rising) holds the sequencer in its REF state,
 or takes the rails down through its DROP state, while the input rail is too low. The 0.5 V
 rail's light-load wake overshoots past its window, so a comparator on a tap of its bleed turns on
-a 9 uA discharge above about +1.4 % of vref and releases it near +1.1 %.
+a 9 uA discharge above about +1.2 % of vref and releases it near +0.75 %.
 
 The core (ref, the OTA used by both rails, and the 1.0 V divider) is drawn by layout/core.py on
 the kit's PCells, with the OTA's input pair and the divider in common centroid. signoff/core.toml
@@ -96,7 +96,7 @@ The project's own rows add cases from the design reviews:
 Every row that is still missed stands in signoff/pending with its figures and the reason. The
 thinnest margins are reference_startup at ff, where the extracted reference overshoots about
 2 % when ready rises (doc/layout.md), and wake_rails at tt, where the trim sits at +1.2 % and
-the 0.5 V rail is released by its discharge near +1.1 % of vref.
+the 0.5 V rail is released by its discharge near +0.75 % of vref.
 
 CI time. The clean-clone `.ci/run` of f5d5445 took 3234 s (54 minutes) on 8 cores, against the
 specification's aim of 30 minutes and its limit of 120; `make sweep-temp` and `make plots` ran

@@ -153,11 +153,11 @@ past 3 % at ss, a listed miss (doc/notes/loop-wake-overshoot.md).
 
 ## Power-good window, lockout and level shifters
 
-Each rail's pg is pgwin(above, over): pgcmp trips rising at 95 % against vtap, and ovcmp at
-+2.5 % against vhi, a tap above vref on the reference string. The lockout compares a switched
+Each rail's pg is pgwin(above, over): pgcmp trips rising at 95 % against vtap, and ovcmp about
+0.3 % under vhi, a tap 2.5 % above vref on the reference string. The lockout compares a switched
 10.7 Mohm divider on vin against vtap with a pgcmp and gives vin_ok near 1.70 V rising. Their
 figures over corners and crossings are in doc/notes/pg-window-lockout.md and
-doc/notes/ovcmp-offset.md. The tables below are for pgcmp and the level shifter.
+doc/notes/ovcmp-offset.md, and under mismatch in doc/notes/pg-window-mismatch.md. The tables below are for pgcmp and the level shifter.
 
 | Figure (block benches, schematic) | tt | ss | ff |
 |---|---|---|---|
@@ -174,7 +174,8 @@ is only 1.7 % below vtap, outside the intended 2 to 3 %. The level shifter also 
 The 0.5 V rail's light-load wake overshoots past its window (+3.5 % of vref at tt with the drawn
 OTA), and its 0.5 uA bleed alone would take about 100 us to bring it back. A third ovcmp on the
 rail compares a 98.5 % tap of the bleed with vref and turns on a 9 uA NMOS sink above about
-+1.4 % of vref, which it releases near +1.1 % (doc/notes/wake-discharge.md). The comparator is
++1.2 % of vref, which it releases near +0.75 % (doc/notes/wake-discharge.md and
+doc/notes/pg-window-mismatch.md, tt). The comparator is
 enabled with the reference, and its sink never acts inside the regulation band.
 
 ## Sequencer
