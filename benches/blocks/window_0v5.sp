@@ -1,5 +1,6 @@
 0.5 V rail power-good window and discharge trip levels
 .options method=gear reltol=1e-4 rshunt=1e12
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND BIAS
 vsup vin 0 {vdd}
