@@ -46,6 +46,18 @@ def ordered(names_and_times):
             raise BenchError(f"{second} at {late} s does not follow {first} at {early} s")
 
 
+def trip_ratios(raw, t_en, name, prefix, reference, low, high):
+    """Trip and release of one comparator on the ramp of benches/model/ref.sp, each as the ratio
+    of its input to its reference there. Both must lie in low to high, the release under the trip."""
+    ordered([("enable", t_en), (f"{name} trip", single(raw, f"raw_t_{prefix}rise")),
+             (f"{name} release", single(raw, f"raw_t_{prefix}fall"))])
+    rise, fall = (single(raw, f"raw_vinp_{prefix}{edge}") / single(raw, f"raw_{reference}_{prefix}{edge}")
+                  for edge in ("rise", "fall"))
+    if not low < fall < rise < high:
+        raise BenchError(f"{name} trips out of order, rising {rise}, falling {fall}")
+    return rise, fall
+
+
 def ref_parameters(raw):
     vref = single(raw, "raw_vref")
     vtap = single(raw, "raw_vtap")
@@ -54,32 +66,16 @@ def ref_parameters(raw):
     t_en = single(raw, "raw_t_en")
     ordered([("enable", t_en), ("vref at 90 %", single(raw, "raw_t_vref"))])
     ordered([("enable", t_en), ("ready", single(raw, "raw_t_ready"))])
-    ordered([("enable", t_en), ("triangle trip", single(raw, "raw_t_rise")),
-             ("triangle release", single(raw, "raw_t_fall"))])
+    rise_ratio, fall_ratio = trip_ratios(raw, t_en, "power-good", "", "vtap", 0.8, 1.2)
     ordered([("step up", single(raw, "raw_t_step_up")),
              ("comparator rise", single(raw, "raw_t_step_rise")),
              ("step down", single(raw, "raw_t_step_down")),
              ("comparator fall", single(raw, "raw_t_step_fall"))])
-    rise_ratio = single(raw, "raw_vinp_rise") / single(raw, "raw_vtap_rise")
-    fall_ratio = single(raw, "raw_vinp_fall") / single(raw, "raw_vtap_fall")
-    if not 0.8 < fall_ratio < rise_ratio < 1.2:
-        raise BenchError(f"comparator trips out of order, rising {rise_ratio}, falling {fall_ratio}")
     vhi = single(raw, "raw_vhi")
     if not vref < vhi < 1.1 * vref:
         raise BenchError(f"over-voltage tap {vhi} V out of range against vref {vref} V")
-    ordered([("enable", t_en), ("over-voltage trip", single(raw, "raw_t_ov_rise")),
-             ("over-voltage release", single(raw, "raw_t_ov_fall"))])
-    over_rise = single(raw, "raw_vinp_ov_rise") / single(raw, "raw_vhi_ov_rise")
-    over_fall = single(raw, "raw_vinp_ov_fall") / single(raw, "raw_vhi_ov_fall")
-    if not 0.95 < over_fall < over_rise < 1.05:
-        raise BenchError(f"over-voltage trips out of order, rising {over_rise}, falling {over_fall}")
-    ordered([("enable", t_en), ("discharge trip", single(raw, "raw_t_dis_rise")),
-             ("discharge release", single(raw, "raw_t_dis_fall"))])
-    discharge_rise = single(raw, "raw_vinp_dis_rise") / single(raw, "raw_vref_dis_rise")
-    discharge_fall = single(raw, "raw_vinp_dis_fall") / single(raw, "raw_vref_dis_fall")
-    if not 0.95 < discharge_fall < discharge_rise < 1.05:
-        raise BenchError(f"discharge trips out of order, rising {discharge_rise}, "
-                         f"falling {discharge_fall}")
+    over_rise, over_fall = trip_ratios(raw, t_en, "over-voltage", "ov_", "vhi", 0.95, 1.05)
+    discharge_rise, discharge_fall = trip_ratios(raw, t_en, "discharge", "dis_", "vref", 0.95, 1.05)
     return {
         "REF_VREF_V": vref,
         "DIS_RAMP_RISE_RATIO": discharge_rise,
@@ -203,11 +199,15 @@ def discharge_levels(raw, rise, fall):
     if t_set > 0:
         # A comparator that sets only at the peak is taken as set on the way up, at its ramp
         # level but under the peak, because the model's sink acts only once the pass device is
-        # off, from the peak.
-        if t_set < single(raw, "raw_t5_peak"):
-            level_rise = single(raw, "raw_v5_dis") / vref
+        # off, from the peak. Where the sink itself ends the rise, the set lands a few ns before
+        # the peak's sample at the peak's voltage, so it counts as on the way up only when the
+        # rail there is also clearly under the peak. Read at the rail, such a level would sit
+        # over the model's own peak, whose vref comes from ref.sp, and the sink would never set.
+        v_set, peak = single(raw, "raw_v5_dis"), single(raw, "raw_v5_peak")
+        if t_set < single(raw, "raw_t5_peak") and v_set < peak - OVERSHOOT_V:
+            level_rise = v_set / vref
         else:
-            level_rise = min(level_rise, (single(raw, "raw_v5_peak") - OVERSHOOT_V) / vref)
+            level_rise = min(level_rise, (peak - OVERSHOOT_V) / vref)
         t_clear = single(raw, "raw_t5_undis")
         if t_clear > 0:
             ordered([("discharge set", t_set), ("discharge clear", t_clear)])

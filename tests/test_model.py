@@ -286,6 +286,11 @@ class DischargeParameters(unittest.TestCase):
         params = model.discharge_levels(raw, 1.01, 0.996)
         self.assertAlmostEqual(params["DIS_RISE_RATIO"], 1.0228, places=9)
 
+    def test_set_just_before_the_peak_at_its_voltage_keeps_the_ramp_level(self):
+        raw = discharge_raw(edges=(112e-6 - 4e-9, 125e-6), levels=(0.5115, 0.5050))
+        params = model.discharge_levels(raw, 0.999, 0.996)
+        self.assertAlmostEqual(params["DIS_RISE_RATIO"], 0.999 / 0.985, places=9)
+
     def test_set_after_the_peak_keeps_the_ramp_level(self):
         raw = discharge_raw(edges=(113e-6, 125e-6), levels=(0.5112, 0.5050))
         params = model.discharge_levels(raw, 0.999, 0.996)
