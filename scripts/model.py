@@ -48,11 +48,12 @@ def ordered(names_and_times):
 
 def trip_ratios(raw, t_en, name, prefix, reference, low, high):
     """Trip and release of one comparator on the ramp of benches/model/ref.sp, each as the ratio
-    of its input to its reference there. Both must lie in low to high, the release under the trip."""
+    of its input to its reference there. Both lie between low and high, the release under the
+    trip."""
     ordered([("enable", t_en), (f"{name} trip", single(raw, f"raw_t_{prefix}rise")),
              (f"{name} release", single(raw, f"raw_t_{prefix}fall"))])
-    rise, fall = (single(raw, f"raw_vinp_{prefix}{edge}") / single(raw, f"raw_{reference}_{prefix}{edge}")
-                  for edge in ("rise", "fall"))
+    rise, fall = (single(raw, f"raw_vinp_{prefix}{edge}")
+                  / single(raw, f"raw_{reference}_{prefix}{edge}") for edge in ("rise", "fall"))
     if not low < fall < rise < high:
         raise BenchError(f"{name} trips out of order, rising {rise}, falling {fall}")
     return rise, fall
@@ -203,9 +204,9 @@ def discharge_levels(raw, rise, fall):
         # the peak's sample at the peak's voltage, so it counts as on the way up only when the
         # rail there is also clearly under the peak. Read at the rail, such a level would sit
         # over the model's own peak, whose vref comes from ref.sp, and the sink would never set.
-        v_set, peak = single(raw, "raw_v5_dis"), single(raw, "raw_v5_peak")
-        if t_set < single(raw, "raw_t5_peak") and v_set < peak - OVERSHOOT_V:
-            level_rise = v_set / vref
+        rail_at_set, peak = single(raw, "raw_v5_dis"), single(raw, "raw_v5_peak")
+        if t_set < single(raw, "raw_t5_peak") and rail_at_set < peak - OVERSHOOT_V:
+            level_rise = rail_at_set / vref
         else:
             level_rise = min(level_rise, (peak - OVERSHOOT_V) / vref)
         t_clear = single(raw, "raw_t5_undis")

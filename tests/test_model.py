@@ -98,6 +98,15 @@ class RefParameters(unittest.TestCase):
         with self.assertRaises(BenchError):
             model.ref_parameters(raw)
 
+    def test_trips_outside_their_bounds_fail(self):
+        with self.assertRaises(BenchError):
+            model.trip_ratios(ref_raw(), 5e-6, "over-voltage", "ov_", "vhi", 0.9995, 1.05)
+
+    def test_trips_of_each_comparator(self):
+        raw = ref_raw()
+        self.assertEqual(model.trip_ratios(raw, 5e-6, "discharge", "dis_", "vref", 0.95, 1.05),
+                         (0.4995 / 0.5, 0.4980 / 0.5))
+
     def test_over_voltage_window(self):
         params = model.ref_parameters(ref_raw())
         self.assertAlmostEqual(params["REF_VHI_RATIO"], 1.025, places=9)

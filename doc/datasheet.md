@@ -204,7 +204,7 @@ vref 1.2 % high). The peak current from vin is 3.82 mA.
 `make sweep-temp` runs the real-number model alone at tt, vin 2.5 V and vka 1.2 V from 0 to 70 C
 in 5 C steps, with its block benches run again at every temperature on the extracted ref, ota
 and div and the schematic otherwise (build/model/sweep/results.csv, failures.txt). The run of
-commit f5d5445 gave:
+commit 2d32fd0 gave:
 
 | Temperature | Trim code | Wake-up (model) | vout_1v0 | vout_0v5 | Result |
 |---|---|---|---|---|---|
@@ -213,21 +213,28 @@ commit f5d5445 gave:
 | 10 C | 8 | 119.0 us | 1.0277 V | 0.5072 V | pass |
 | 15 C | 8 | 117.4 us | 1.0278 V | 0.5073 V | pass |
 | 20 C | 8 | 116.7 us | 1.0274 V | 0.5073 V | pass |
-| 25 C | | | | | fail: the sequenced block bench stopped with an ngspice error |
+| 25 C | | | | | fail: the sequenced block bench found no operating point |
 | 30 C | 8 | 126.0 us | 1.0264 V | 0.5063 V | pass |
-| 35 C | 8 | 323.7 us | 1.0160 V | 0.5113 V | fail: wake over 200 us |
+| 35 C | 8 | 126.0 us | 1.0264 V | 0.5063 V | pass |
 | 40 C | 8 | 126.0 us | 1.0262 V | 0.5064 V | pass |
 | 45 C | 8 | 125.3 us | 1.0259 V | 0.5066 V | pass |
-| 50 C | 8 | 313.5 us | 1.0154 V | 0.5115 V | fail: wake over 200 us |
+| 50 C | 8 | 124.5 us | 1.0256 V | 0.5068 V | pass |
 | 55 C | 8 | 123.7 us | 1.0256 V | 0.5070 V | pass |
 | 60 C | 8 | 124.5 us | 1.0258 V | 0.5071 V | pass |
-| 65 C | 8 | 288.5 us | 1.0162 V | 0.5121 V | fail: wake over 200 us |
-| 70 C | 8 | 121.4 us | 1.0255 V | 0.5077 V | pass |
+| 65 C | 8 | 122.1 us | 1.0255 V | 0.5074 V | pass |
+| 70 C | 8 | 121.4 us | 1.0254 V | 0.5077 V | pass |
 
-The rails are the model's at its power_good. The three long wakes come with a higher 0.5 V rail
-at power_good and a lower 1.0 V rail, so the model's window held power_good there; whether its
-discharge parameters were read at those temperatures has not been looked at, and the transistor
-wake was not run at them. The failures are kept as found.
+The rails are the model's at its power_good. At 25 C benches/model/sequenced.sp still finds no
+operating point for the powered-down macro, and this is open. The step of about 9 us between
+20 and 30 C is the circuit's own. From 30 C up the 0.5 V rail overshoots about 5 mV further
+and trips its over-voltage window, which holds power_good until the discharge has brought it
+back, and the transistor wake steps the same way (115.9 us at 25 C, 122.9 us at 27 C,
+129.2 us at 35 C).
+
+The run of commit f5d5445 also failed at 35, 50 and 65 C, where the model woke in 323.7, 313.5
+and 288.5 us. The discharge's set level had been read over the model's own 0.5 V peak there, so
+the discharge never set. That reader is fixed, and the transistor wake at 35 C gave 129.2 us.
+The causes, the runs and the attempts at 25 C are in doc/notes/model-temperature.md.
 
 ## Area
 

@@ -59,8 +59,10 @@ Two features of the transistor run decide how the levels are read.
   comparator nodes, run /work/runs/model2/dbg_tt), and 0.3 us after the peak at ss. A set level
   read at the rail is then the peak itself, which the model's rail may miss by a few microvolts
   because its vref comes from ref.sp. Where the comparator set at or after the peak, the model
-  takes the ramp's level, kept 0.1 mV under the peak. This changes nothing in the wake, because
-  the model applies the sink only once the pass device is off, from the peak.
+  takes the ramp's level, kept 0.1 mV under the peak. A set a few ns before the peak's sample
+  with the rail within 0.1 mV of the peak counts as at the peak (model-temperature.md). This
+  changes nothing in the wake, because the model applies the sink only once the pass device is
+  off, from the peak.
 - The comparator also lags the fall of about 0.95 mV/us under the sink, so the discharge clears
   far under the designed +1.1 %. At tt it cleared at 0.5067 V (1.0018 of vref) in sequenced.sp
   and at 0.5068 V in the macro. The clear level is read at the rail for that reason, and it
