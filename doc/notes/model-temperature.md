@@ -131,6 +131,7 @@ on the same commit (extracted ref, ota and div, schematic otherwise):
 | Corner | Trim code | Model | Transistors | model_wake_up |
 |---|---|---|---|---|
 | tt | 8 | 120.57 us | 122.91 us | 1.90 % |
+| ss | 5 | 154.16 us | 155.73 us | 1.00 % |
 | ff | 10 | 94.01 us | 93.22 us | 0.84 % |
 
 ## Open
