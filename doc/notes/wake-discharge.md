@@ -48,3 +48,12 @@ after gmin and source stepping had both failed. With the OTA drawn, more of its 
 few nA when the reference is off. A shunt of 1e15 ohm on every node (1 fA per volt, in
 benches/macro.inc for the whole-macro transients) let dynamic gmin stepping finish. The benches
 that start from an operating point with the macro on keep the 1e12 ohm of benches/fixture.inc.
+
+## Levels after the ovcmp change
+
+The set and release levels above (+1.4 and +1.1 %) are those of the cell as first landed. ovcmp's
+trips later moved about 0.35 % of vref lower (doc/notes/pg-window-mismatch.md), and the
+discharge, being an ovcmp, moved with them: +1.20 % set and +0.74 % release at tt on the block
+bench (`signoff sim signoff/witra.toml window_0v5 --corner tt`, schematic), and over ten mismatch
+samples at ff +1.16 to +1.72 % set and +0.68 to +1.34 % release. The levels in doc/design_review.rst
+are the review's, as it saw them.
