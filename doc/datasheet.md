@@ -116,8 +116,8 @@ writes its waveforms into build/plots/, so every plot prints the figures that it
 
 The step bench (benches/plots/step.sp, `python3 scripts/plot_datasheet.py step`) loads the
 trimmed 1.0 V rail with 10 uA, steps it to 500 uA in 100 ns at 20 us and back at 140 us. The
-rail dips 22.8 mV and is within 0.14 % of its final value 100 us after the step. On the release
-it overshoots 17.4 mV and is within 0.42 % 100 us later. The release recovers slowly because the
+rail dips 23.0 mV and is within 0.14 % of its final value 100 us after the step. On the release
+it overshoots 17.7 mV and is within 0.42 % 100 us later. The release recovers slowly because the
 pass device is off and only the 10 uA load, the 4 uA bleed and the divider discharge the
 100 nF output.
 
@@ -131,10 +131,10 @@ and on the phase plot a line from -180 degrees up to the phase at crossover span
 
 | Loop | Load | Crossover | Phase margin |
 |---|---|---|---|
-| 1.0 V | 0 | 5.50 kHz | 71.6 deg |
-| 1.0 V | 500 uA | 21.7 kHz | 67.6 deg |
-| 0.5 V | 0 | 12.2 kHz | 74.3 deg |
-| 0.5 V | 50 uA | 54.0 kHz | 73.7 deg |
+| 1.0 V | 0 | 5.47 kHz | 71.0 deg |
+| 1.0 V | 500 uA | 21.6 kHz | 67.1 deg |
+| 0.5 V | 0 | 12.1 kHz | 73.0 deg |
+| 0.5 V | 50 uA | 53.1 kHz | 73.1 deg |
 
 ### Line regulation
 
@@ -142,7 +142,7 @@ and on the phase plot a line from -180 degrees up to the phase at crossover span
 
 The line bench (benches/plots/line.sp, `python3 scripts/plot_datasheet.py line`) sweeps the vin
 source from 1.8 to 3.3 V, ahead of the bench's 1 ohm, at zero load and at 500 uA. The 1.0 V
-rail moves by 13.4 uV/V at zero load and 21.6 uV/V at 500 uA, and the gap between the two
+rail moves by 13.4 uV/V at zero load and 21.5 uV/V at 500 uA, and the gap between the two
 curves is the load regulation.
 
 The light-load wake still overshoots: the block benches gave +1.6 % on the 1.0 V rail and
@@ -197,8 +197,8 @@ benchrun.py's trim search and sequenced run, with the sequencer co-simulated, an
 bench's time step and tolerance. en rises at 10 us and ref_en follows through the sequencer's
 synchroniser. Once ready has risen and the count has run, the 1.0 V rail ramps at the current limit
 (3.4 mA from vin), then the 0.5 V rail ramps and overshoots until its discharge pulls it back,
-and power_good rises 122.9 us after en with both rails within 2.68 % of nominal (trim code 8,
-vref 1.2 % high). The peak current from vin is 3.82 mA.
+and power_good rises 129.2 us after en with both rails within 2.76 % of nominal (trim code 8,
+vref 1.2 % high). The peak current from vin is 3.81 mA.
 
 ## Temperature sweep of the model
 
