@@ -2,8 +2,15 @@
 * rshunt is 1e15, as in benches/macro.inc, and never 1e12 as in rails.sp. With 1e12 the 1.0 V
 * rail's limit detector at ff started the other way at enable, and the rail peaked at +5.1 %
 * instead of +0.1 %. vntol and the 1 fA/V shunt are both needed for the operating point at ss
-* with the drawn OTA and the 1.0 V limit slipped.
-.options method=gear reltol=1e-4 vntol=1e-4 rshunt=1e15
+* with the drawn OTA and the 1.0 V limit slipped. reltol is 1e-3, as in wake.sp and the cycle
+* bench. At 1e-4 gmin and source stepping both failed on the powered-down macro at 25 C, and with
+* the reduced extraction that keeps couplings of 1 fF and more the transient stopped at ss with
+* 'timestep too small' on vin 8.3 us after ref_en rose (CI of 4c0c821). At 1e-3 it
+* runs at tt, ss and ff on these netlists (with every coupling decoupled, 1e-3 had stopped at ff
+* instead), and at 30 C it moved the rail peaks by under 0.2 mV. The transient operating point is
+* no way out, because it leaves the disabled OTAs' tails near vin instead of their DC 64 mV, and
+* at 30 C that took 4.9 mV off the 0.5 V peak.
+.options method=gear reltol=1e-3 vntol=1e-4 rshunt=1e15
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp
