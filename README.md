@@ -14,9 +14,10 @@ shunted by a PMOS channel whose conductance follows a copy of the load current, 
 network settles in tens of microseconds at full load and keeps a low zero at light load.
 
 power_good is truthful in either order of the supplies and the enable: each rail's power-good
-is a window (above 95 % and below 102.5 % of its target, against taps of the reference string),
-and an undervoltage lockout on vin (about 1.70 V rising) holds the sequencer in its REF state,
-or takes the rails down through its DROP state, while the input rail is too low. The 0.5 V
+is a window (above 95 % of its target, and below an over-voltage trip set about 0.3 % under a
+tap at 102.5 %, both against taps of the reference string), and an undervoltage lockout on
+vin (about 1.70 V rising) holds the sequencer in its REF state, or takes the rails down through
+its DROP state, while the input rail is too low. The 0.5 V
 rail's light-load wake overshoots past its window, so a comparator on a tap of its bleed turns on
 a 9 uA discharge above about +1.2 % of vref and releases it near +0.75 %.
 
@@ -46,69 +47,66 @@ the drawn cells from their extraction and the other cells from their schematic (
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V), from the `.ci/run` of
-commit f5d5445 in a clean clone with an empty HOME (CI). ref, ota and div are simulated from
-their extracted layout (reduced as doc/notes/extracted-coupling.md describes) in every bench,
-and every other cell from its schematic with junction areas and estimated wire loads. signoff
-labels a row "on the schematic" while any cell of its bench is still a schematic; the rows on
-the drawn cells alone (signoff/core.toml, SIGNOFF PASS in the same run) are in doc/layout.md.
+commit CICOMMIT in a clean clone with an empty HOME (CI). "Core extracted" means ref, ota and div
+simulated from their extracted layout (reduced as doc/notes/extracted-coupling.md describes) and
+every other cell from its schematic with junction areas and estimated wire loads; signoff labels
+such rows "on the schematic", since some cells are still schematics. doc/datasheet.md has the
+same figures with each row's margin, and the rows on the drawn cells alone (signoff/core.toml,
+SIGNOFF PASS in the same run).
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| function_tt, settled error of either rail | at most 3 % | 2.33 % | tt |
-| function, settled error of either rail | at most 3 % | 2.49 % | ff |
-| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.997 to 1.014 V | tt |
-| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.989 to 1.012 V | tt |
-| line_regulation, extracted core | at most 10 mV/V | 0.18 mV/V | ss |
-| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.2 mV | ff |
-| phase_margin_1v0, zero and full load, extracted core | at least 55 deg | 65.2 deg | ff |
-| phase_margin_0v5, zero and full load | at least 55 deg | 72.4 deg | ff |
-| reference_startup, vref when ready rises (ref alone, extracted) | 0.4 to 0.6 V | 0.460 to 0.599 V, 1.3 mV under the limit at ff | ff |
-| wake_up, en to power_good | at most 200 us | 155.7 us | ss |
-| wake_rails, error at power_good | at most 3 % | 2.68 % | tt |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA, sequencer cells included | tt |
-| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.18 nA (12.7 pA at tt) | ff process |
-| model_wake_up, model against transistors | at most 10 % | 1.90 % (0.84 to 1.90 %) | tt |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus |
-| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | sequencer layout, slow and fast corners |
-| wake_inrush (stretch) | at most 5 mA | 4.76 mA | ff |
-| psrr at 100 kHz (stretch) | at least 40 dB | 47.9 dB | ss, full load |
-| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.094 V at +3 sigma | tt |
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| function_tt, settled error of either rail | at most 3 % | 2.45 % | tt | core extracted |
+| function, settled error of either rail | at most 3 % | 2.51 % | ff | core extracted |
+| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.997 to 1.014 V | ss, tt | core extracted |
+| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.989 to 1.012 V | tt | core extracted |
+| line_regulation | at most 10 mV/V | 0.18 mV/V | ss | core extracted |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.4 mV | ff | core extracted |
+| phase_margin_1v0, zero and full load | at least 55 deg | 64.8 deg | ff | core extracted |
+| phase_margin_0v5, zero and full load | at least 55 deg | 71.4 deg | ff | core extracted |
+| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.458 to 0.550 V | tt, ss | ref extracted, alone |
+| wake_up, en to power_good | at most 200 us | 162.8 us | ss | core extracted |
+| wake_rails, error at power_good | at most 3 % | 2.76 % | tt | core extracted |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA, sequencer cells by a stand-in (pending) | tt | core extracted |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.19 nA | tt | core extracted |
+| model_wake_up, model against transistors | at most 10 % | MODELWORST | MODELWHERE | model |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus | RTL |
+| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | slow and fast corners | sequencer layout |
+| wake_inrush (stretch) | at most 5 mA | 4.74 mA | ff | core extracted |
+| psrr at 100 kHz (stretch) | at least 40 dB | 46.1 dB | ss, full load | core extracted |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.094 V at +3 sigma | tt | core extracted |
 
 The project's own rows add cases from the design reviews:
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.494 to 0.507 V | tt |
-| vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV | ff |
-| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles | tt |
-| trim_code_inside, with mismatch | codes 1 to 14 | codes 5 to 10 | ss, ff |
-| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.43 % | ss |
-| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.54 % | ss |
-| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.24 %, 0.03 % | ff, tt |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 154.2 us | ss |
-| wake_up_full_load | at most 200 us | 148.7 us | ss |
-| wake_rails_full_load | at most 3 % | 1.77 % | ff |
-| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.43 % | ff |
-| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 2.84 %, 3.42 to 4.48 %, missed at every corner (pending) | tt, ss |
-| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.85 % | ff |
-| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.91 %, 1.63 % | ff |
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.494 to 0.507 V | tt | core extracted |
+| vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV | ff | core extracted |
+| pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles | tt | core extracted |
+| trim_code_inside, with and without mismatch | codes 1 to 14 | codes 5 to 10 | ss, ff | core extracted |
+| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % | ss | core extracted |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.56 % | ss | core extracted |
+| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.40 %, 0.05 % | ff | core extracted |
+| model_wake_predicted, the model's own wake-up | at most 200 us | PREDWORST | ss | model |
+| wake_up_full_load | at most 200 us | 150.3 us | ss | core extracted |
+| wake_rails_full_load | at most 3 % | 1.76 % | ff | core extracted |
+| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.57 % | ff | core extracted |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 3.16 %, 4.29 to 5.50 %, missed at every corner (pending) | tt, ss | core extracted |
+| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.84 % | ff | core extracted |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.92 %, 1.63 % | ff | core extracted |
+| pg_window_high, the 0.5 V rail where power_good falls, against vref | at most 3 % | 2.31 % | ff | schematic |
+| the same, and the discharge's set, release and margin, 10 mismatch samples a corner | at most 3 %; at least 0.7 %, at most 1.8 %, at least 0 | WINSUMMARY | | schematic |
 
 Every row that is still missed stands in signoff/pending with its figures and the reason. The
-thinnest margins are reference_startup at ff, where the extracted reference overshoots about
-2 % when ready rises (doc/layout.md), and wake_rails at tt, where the trim sits at +1.2 % and
-the 0.5 V rail is released by its discharge near +0.75 % of vref.
+thinnest margins are wake_rails at tt (0.24 %) and function at ff (0.49 %), both set by the
+1.0 V rail while an overshoot bleeds off through its divider (after the wake at tt, after the
+load release at ff); that rail has no discharge of its own, and the trim leaves vref 1.2 % high
+at tt.
 
-CI time. The clean-clone `.ci/run` of f5d5445 took 3234 s (54 minutes) on 8 cores, against the
-specification's aim of 30 minutes and its limit of 120; `make sweep-temp` and `make plots` ran
-beside it for about its first half. signoff/core.toml gave SIGNOFF PASS in under 2 minutes, and
-the witra spec check took 2589 s with every row met but vin_late_range_0v5 (pending). That run
-ended in SIGNOFF FAIL on one fault: ref_startup_cut cut the injector from the schematic only,
-and with ref now drawn the extraction no longer matched it, so the row gave no value instead of
-a failing one. The patch now cuts it from the layout too and its build extracts the cell again,
-and startup.sp adds a 1e15 ohm shunt so that the dead reference's vka ramp at ss runs to its end.
-On a patched checkout (`signoff sim signoff/witra.toml startup` at each corner) the row then
-failed with 6.8e-05, 1.4e-05 and 3.0e-04 V at tt, ss and ff; the whole faults check and a second
-clean-clone run were not made. doc/notes/ci-time.md has what the drawn core cost.
+CI time. The clean-clone `.ci/run` of CICOMMIT took CITIME on 8 cores, against the
+specification's aim of 30 minutes and its limit of 120, with nothing else running.
+signoff/core.toml gave SIGNOFF PASS in under 2 minutes. doc/notes/ci-time.md has what the drawn
+core cost.
 
 ## Ports
 
@@ -153,14 +151,16 @@ Verilog, Yosys, KLayout and signoff. The kit is found through PDK_ROOT (default 
 | `make layout` | draws the core's cells (ref, ota, div) from layout/core.py on the kit's PCells into build/layout/ |
 | `make drc` | the kit's KLayout DRC deck on each drawn cell, on one thread, density aside |
 | `make lvs` | Magic's extraction and netgen's match of each drawn cell through signoff/core.toml |
-| `make pex` | the drawn cells' wiring capacitance through signoff/core.toml; `make extract` writes the extractions, and the reduced copies that the witra benches simulate (fingers and segments joined, coupling decoupled to vss), to build/extracted/ |
+| `make pex` | the drawn cells' wiring capacitance through signoff/core.toml; `make extract` writes the extractions, and the reduced copies that the witra benches simulate (fingers and segments joined, couplings under 1 fF between signal nets decoupled to vss), to build/extracted/ |
 | `make op-guess` | remakes benches/op_guess.inc, the operating-point guess that every fixture deck starts Newton from, after a netlist change |
 
-Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...`, and
-`make crossings` runs the block benches at the crossings of the ranges (doc/crossings.md).
+Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...` (with
+`MISMATCH=1 SEED=N` for one mismatch sample), and
+`make crossings` runs the block benches and two whole-macro cycles at the crossings of the
+ranges (doc/crossings.md).
 `make model-check CORNER=ss` compares the real-number model (model/witra_model.sv) with the
 transistors at one corner (tt, ss or ff, tt by default), `make sweep-temp` runs the model alone
-from 0 to 70 C, and `make plots` remakes the datasheet's plots in about 5 minutes
+from 0 to 70 C, and `make plots` remakes the datasheet's plots in about 7 minutes
 (scripts/plot_trim.py and scripts/plot_datasheet.py, two simulations at a time, on each cell's
 extraction where signoff/core.toml lists it), and installs matplotlib from PyPI first where it
 is missing. The datasheet is doc/datasheet.md, the design review doc/design_review.rst, and

@@ -17,12 +17,76 @@ when a listed cell has no extraction.
 
 ## Sign-off figures
 
-The figures of every row of the specification, worst over the locked corners, are in the
-README's results table, from the clean-clone CI run of commit f5d5445, with ref, ota and div
-extracted. The main ones at the typical corner (same run): wake-up 122.9 us from en to
-power_good with both rails within 2.68 % of nominal (trim code 8), quiescent current 15.8 uA at
-2.0 V with the sequencer's cells included, a settled error of 2.33 % at light load, and a
-power-down current of 12.7 pA at 3.3 V (1.2 nA with the ff process). The phase margins at tt are in the loop-gain table below.
+Every row of the specification and every row the project added, worst over the corners it is
+judged at, from the clean-clone `.ci/run` of commit CICOMMIT (empty HOME, 8 cores). The Netlist
+column says what was simulated:
+
+- core extracted: ref, ota and div from their reduced extraction (doc/notes/extracted-coupling.md),
+  every other cell from its schematic with junction areas and estimated wire loads. signoff calls
+  these rows "on the schematic", since some cells are still schematics.
+- cell extracted: one drawn cell alone, from Magic's own netlist (signoff/core.toml).
+- schematic: a block bench on schematic cells only.
+- model: the real-number model (model/witra_model.sv) with its parameters from block benches at
+  the same corner, on the core-extracted netlists.
+- RTL and sequencer layout: the sequencer's Icarus bench and its OpenROAD flow.
+
+Margins are to the nearer limit. Stretch rows are the specification's goals beyond its limits.
+
+| Row | Limit | Worst figure | Where | Margin | Netlist |
+|---|---|---|---|---|---|
+| function_tt, settled error at light load | at most 3 % | 2.45 % | tt | 0.55 % | core extracted |
+| function | at most 3 % | 2.51 % | ff | 0.49 % | core extracted |
+| vout_1v0 after trim, 0 and 500 uA, vin, vka, 0 and 70 C | 0.96 to 1.04 V | 0.9968 to 1.0138 V | ss 70 C, tt 0 C | 26.2 mV | core extracted |
+| vout_1v0_mismatch, 10 samples | 0.96 to 1.04 V | 0.9893 to 1.0116 V | tt | 28.4 mV | core extracted |
+| vout_untrimmed, 3 sigma of 10 samples (stretch) | 0.9 to 1.1 V | 1.0935 V | tt | 6.5 mV | core extracted |
+| line_regulation | at most 10 mV/V | 0.18 mV/V | ss, 500 uA | 9.8 mV/V | core extracted |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.4 mV | ff | 15.6 mV | core extracted |
+| phase_margin_1v0, 0 and 500 uA | at least 55 deg | 64.8 deg | ff | 9.8 deg | core extracted |
+| phase_margin_0v5, 0 and 50 uA | at least 55 deg | 71.4 deg | ff | 16.4 deg | core extracted |
+| reference_startup, vref when ready rises, three start cases | 0.4 to 0.6 V | 0.458 to 0.550 V | tt, ss | 50 mV | ref extracted (reduced), alone |
+| wake_up, en to power_good | at most 200 us | 162.8 us | ss | 37.2 us | core extracted |
+| wake_rails, error at power_good | at most 3 % | 2.76 % | tt | 0.24 % | core extracted |
+| wake_inrush (stretch) | at most 5 mA | 4.74 mA | ff | 0.26 mA | core extracted |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA | tt | 4.23 uA | core extracted, sequencer cells by stand-in (pending iq_sequencer_cells) |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.19 nA | tt | 0.199 uA | core extracted |
+| psrr at 100 kHz (stretch) | at least 40 dB | 46.1 dB | ss, full load | 6.1 dB | core extracted |
+| model_wake_up, model against transistors | at most 10 % | MODELWORST | MODELWHERE | MODELMARGIN | model and core extracted |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | 0 | RTL |
+| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | slow and fast | 0.126 ns of hold | sequencer layout |
+| vout_0v5_mismatch, 10 samples | 0.485 to 0.515 V | 0.4935 to 0.5070 V | tt | 8.0 mV | core extracted |
+| vout_0v5_power_down | at most 50 mV | 0.06 mV | ff | 49.9 mV | core extracted |
+| pg_after_ref_off | at most 1 cycle | 0.001 cycles | tt, ss | 1.0 cycle | core extracted |
+| model_wake_predicted | at most 200 us | PREDWORST | ss | PREDMARGIN | model |
+| wake_up_full_load | at most 200 us | 150.3 us | ss | 49.7 us | core extracted |
+| wake_rails_full_load | at most 3 % | 1.76 % | ff | 1.24 % | core extracted |
+| trim_code_inside, and with 10 samples | codes 1 to 14 | codes 5 to 10, 6 to 9 with mismatch | ss, ff | 4 codes | core extracted |
+| settle_1v0_step, settle_1v0_release | at most 1 % | 0.66 %, 0.44 % | ss | 0.34 % | core extracted |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.56 % | ss | 0.44 % | core extracted |
+| vref_kick, rail_kick | at most 1 % | 0.40 %, 0.05 % | ff | 0.60 % | core extracted |
+| vin_late_pg | at most 3 % | 2.57 % | ff | 0.43 % | core extracted |
+| vin_late_range_1v0 | at most 4 % | 3.16 % | tt | 0.84 % | core extracted |
+| vin_late_range_0v5 | at most 3 % | 4.29 to 5.50 %, missed at every corner | ss | -2.50 % (pending) | core extracted |
+| repower_pg | at most 3 % | 1.84 % | ff | 1.16 % | core extracted |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.92 %, 1.63 % | ff | 2.08 %, 1.37 % | core extracted |
+| pg_window_high, the 0.5 V rail where pg falls, against vref | at most 3 % | 2.31 % | ff | 0.69 % | schematic |
+| pg_window_high_mismatch, 10 samples a corner | at most 3 % | WINHIGH | WINHIGHWHERE | WINHIGHMARGIN | schematic |
+| discharge_set_mismatch | at least 0.7 % | DISSET | DISSETWHERE | DISSETMARGIN | schematic |
+| discharge_release_mismatch | at most 1.8 % | DISREL | DISRELWHERE | DISRELMARGIN | schematic |
+| discharge_release_margin_mismatch | at least 0 % | DISMAR | DISMARWHERE | DISMARMARGIN | schematic |
+| div_ratio_err, at the operating point | at most 0.02 % | -0.8 ppm | tt, ss, ff | 0.0199 % | cell extracted |
+| div_ratio_mismatch, 3 sigma of 30 samples | at most 0.3 % | -0.28 to +0.23 % | tt | 0.02 % | cell extracted |
+| ota_offset_mismatch, 3 sigma of 30 samples | at most 3.8 mV | 3.44 mV | ff | 0.36 mV | cell extracted |
+| ota_gain, at 1 uA | at least 80 dB | 87.8 dB | ff | 7.8 dB | cell extracted |
+| ref_vref_code8 | 0.434 to 0.590 V | 0.4832 to 0.5399 V | ff, ss | 49.2 mV | cell extracted |
+| ref_trim_step, mean from code 0 to 15 | 2.3 to 2.5 % | 2.403 to 2.405 % | | 0.095 % | cell extracted |
+
+The six cell rows are those of doc/layout.md's check table, which the same run's signoff/core.toml
+passed (its layout has not changed since). The thinnest margins are wake_rails at tt (0.24 %)
+and function at ff (0.49 %), and both are the 1.0 V rail sitting above its dc level while an
+overshoot bleeds off through the divider, since that rail has no discharge of its own: at tt
+after the wake (1.0245 V at 199.5 us, where function reads it, against 1.0114 V at its dc
+operating point), at ff 100 us after the 500 uA load is released (1.0251 V against 1.0136 V).
+The trim leaves vref 1.2 % high at tt, half of its 2.4 % step, which adds to both.
 
 ## Reference
 

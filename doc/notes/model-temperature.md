@@ -141,3 +141,17 @@ on the same commit (extracted ref, ota and div, schematic otherwise):
   of the solve, checked against the DC state at 30 C and then at every corner and temperature.
 - The 0.5 V overshoot's dependence on temperature and on the disabled OTA's floating tail, for
   the loop's owners.
+
+## reltol 1e-3 again, on the later netlists
+
+With the reduced extraction that keeps couplings of 1 fF and more (extracted-coupling.md) and
+ovcmp's lower trips (pg-window-mismatch.md), the clean-clone CI of 4c0c821 ran sequenced.sp at
+reltol 1e-4 and its transient stopped at ss with 'timestep too small' on vin at 10.3 us, 8.3 us
+after ref_en rose, so model_wake_up and model_wake_predicted gave no value at ss and the planted
+pass_1v0 fault could not be judged. A copy of that run's deck at reltol 1e-3 ran through at tt,
+ss and ff, so the deck is at 1e-3 again, as wake.sp and the cycle bench are. With it, `signoff
+sim signoff/witra.toml model --corner tt,ss,ff -j 3` on bbe2b77 gave model_wake_up 1.81 % at tt
+(126.82 against 129.16 us), 1.44 % at ss (160.41 against 162.75 us) and 1.53 % at ff (100.26
+against 101.82 us). The tt figure is the one the 1e-4 deck gave in the CI to the digits printed:
+the model's wake moves in steps of the sequencer's clock. `make sweep-temp` was not run again
+on these netlists, so whether 25 C now passes with them is not known.
