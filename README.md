@@ -47,7 +47,7 @@ the drawn cells from their extraction and the other cells from their schematic (
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V), from the `.ci/run` of
-commit CICOMMIT in a clean clone with an empty HOME (CI). "Core extracted" means ref, ota and div
+commit f50d0fc in a clean clone with an empty HOME (CI). "Core extracted" means ref, ota and div
 simulated from their extracted layout (reduced as doc/notes/extracted-coupling.md describes) and
 every other cell from its schematic with junction areas and estimated wire loads; signoff labels
 such rows "on the schematic", since some cells are still schematics. doc/datasheet.md has the
@@ -69,7 +69,7 @@ SIGNOFF PASS in the same run).
 | wake_rails, error at power_good | at most 3 % | 2.76 % | tt | core extracted |
 | quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA, sequencer cells by a stand-in (pending) | tt | core extracted |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.19 nA | tt | core extracted |
-| model_wake_up, model against transistors | at most 10 % | MODELWORST | MODELWHERE | model |
+| model_wake_up, model against transistors | at most 10 % | 1.81 % (1.44 to 1.81 %) | tt | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus | RTL |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | slow and fast corners | sequencer layout |
 | wake_inrush (stretch) | at most 5 mA | 4.74 mA | ff | core extracted |
@@ -87,7 +87,7 @@ The project's own rows add cases from the design reviews:
 | settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % | ss | core extracted |
 | settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.56 % | ss | core extracted |
 | vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.40 %, 0.05 % | ff | core extracted |
-| model_wake_predicted, the model's own wake-up | at most 200 us | PREDWORST | ss | model |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 160.4 us | ss | model |
 | wake_up_full_load | at most 200 us | 150.3 us | ss | core extracted |
 | wake_rails_full_load | at most 3 % | 1.76 % | ff | core extracted |
 | vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.57 % | ff | core extracted |
@@ -95,7 +95,7 @@ The project's own rows add cases from the design reviews:
 | repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.84 % | ff | core extracted |
 | repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.92 %, 1.63 % | ff | core extracted |
 | pg_window_high, the 0.5 V rail where power_good falls, against vref | at most 3 % | 2.31 % | ff | schematic |
-| the same, and the discharge's set, release and margin, 10 mismatch samples a corner | at most 3 %; at least 0.7 %, at most 1.8 %, at least 0 | WINSUMMARY | | schematic |
+| the same, and the discharge's set, release and margin, 10 mismatch samples a corner | at most 3 %; at least 0.7 %, at most 1.8 %, at least 0 | 2.63 % (ff); 0.84 % (ss), 1.34 % (ff), 0.71 % | | schematic |
 
 Every row that is still missed stands in signoff/pending with its figures and the reason. The
 thinnest margins are wake_rails at tt (0.24 %) and function at ff (0.49 %), both set by the
@@ -103,7 +103,7 @@ thinnest margins are wake_rails at tt (0.24 %) and function at ff (0.49 %), both
 load release at ff); that rail has no discharge of its own, and the trim leaves vref 1.2 % high
 at tt.
 
-CI time. The clean-clone `.ci/run` of CICOMMIT took CITIME on 8 cores, against the
+CI time. The clean-clone `.ci/run` of f50d0fc took 2954 s (49 minutes) on 8 cores, against the
 specification's aim of 30 minutes and its limit of 120, with nothing else running.
 signoff/core.toml gave SIGNOFF PASS in under 2 minutes. doc/notes/ci-time.md has what the drawn
 core cost.

@@ -18,7 +18,7 @@ when a listed cell has no extraction.
 ## Sign-off figures
 
 Every row of the specification and every row the project added, worst over the corners it is
-judged at, from the clean-clone `.ci/run` of commit CICOMMIT (empty HOME, 8 cores). The Netlist
+judged at, from the clean-clone `.ci/run` of commit f50d0fc (empty HOME, 8 cores). The Netlist
 column says what was simulated:
 
 - core extracted: ref, ota and div from their reduced extraction (doc/notes/extracted-coupling.md),
@@ -50,13 +50,13 @@ Margins are to the nearer limit. Stretch rows are the specification's goals beyo
 | quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA | tt | 4.23 uA | core extracted, sequencer cells by stand-in (pending iq_sequencer_cells) |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.19 nA | tt | 0.199 uA | core extracted |
 | psrr at 100 kHz (stretch) | at least 40 dB | 46.1 dB | ss, full load | 6.1 dB | core extracted |
-| model_wake_up, model against transistors | at most 10 % | MODELWORST | MODELWHERE | MODELMARGIN | model and core extracted |
+| model_wake_up, model against transistors | at most 10 % | 1.81 % (1.44 to 1.81 %) | tt | 8.19 % | model and core extracted |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | 0 | RTL |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | slow and fast | 0.126 ns of hold | sequencer layout |
 | vout_0v5_mismatch, 10 samples | 0.485 to 0.515 V | 0.4935 to 0.5070 V | tt | 8.0 mV | core extracted |
 | vout_0v5_power_down | at most 50 mV | 0.06 mV | ff | 49.9 mV | core extracted |
 | pg_after_ref_off | at most 1 cycle | 0.001 cycles | tt, ss | 1.0 cycle | core extracted |
-| model_wake_predicted | at most 200 us | PREDWORST | ss | PREDMARGIN | model |
+| model_wake_predicted | at most 200 us | 160.4 us | ss | 39.6 us | model |
 | wake_up_full_load | at most 200 us | 150.3 us | ss | 49.7 us | core extracted |
 | wake_rails_full_load | at most 3 % | 1.76 % | ff | 1.24 % | core extracted |
 | trim_code_inside, and with 10 samples | codes 1 to 14 | codes 5 to 10, 6 to 9 with mismatch | ss, ff | 4 codes | core extracted |
@@ -69,10 +69,10 @@ Margins are to the nearer limit. Stretch rows are the specification's goals beyo
 | repower_pg | at most 3 % | 1.84 % | ff | 1.16 % | core extracted |
 | repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.92 %, 1.63 % | ff | 2.08 %, 1.37 % | core extracted |
 | pg_window_high, the 0.5 V rail where pg falls, against vref | at most 3 % | 2.31 % | ff | 0.69 % | schematic |
-| pg_window_high_mismatch, 10 samples a corner | at most 3 % | WINHIGH | WINHIGHWHERE | WINHIGHMARGIN | schematic |
-| discharge_set_mismatch | at least 0.7 % | DISSET | DISSETWHERE | DISSETMARGIN | schematic |
-| discharge_release_mismatch | at most 1.8 % | DISREL | DISRELWHERE | DISRELMARGIN | schematic |
-| discharge_release_margin_mismatch | at least 0 % | DISMAR | DISMARWHERE | DISMARMARGIN | schematic |
+| pg_window_high_mismatch, 10 samples a corner | at most 3 % | 2.63 % | ff | 0.37 % | schematic |
+| discharge_set_mismatch | at least 0.7 % | 0.84 % | ss | 0.14 % | schematic |
+| discharge_release_mismatch | at most 1.8 % | 1.34 % | ff | 0.46 % | schematic |
+| discharge_release_margin_mismatch | at least 0 % | 0.71 % | tt, ss, ff | 0.71 % | schematic |
 | div_ratio_err, at the operating point | at most 0.02 % | -0.8 ppm | tt, ss, ff | 0.0199 % | cell extracted |
 | div_ratio_mismatch, 3 sigma of 30 samples | at most 0.3 % | -0.28 to +0.23 % | tt | 0.02 % | cell extracted |
 | ota_offset_mismatch, 3 sigma of 30 samples | at most 3.8 mV | 3.44 mV | ff | 0.36 mV | cell extracted |

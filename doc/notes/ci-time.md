@@ -85,3 +85,13 @@ sample 1, ngspice alone with `rusage all`) spent 6.4 s in loading its 16 iterati
 reduced extraction that signoff/witra.toml now simulates, the same operating point took 1.4 s
 in all (0.32 s of loading), and the whole dc run of that sample 40 s against 36 s for the same
 run on the schematic of f0557b6.
+
+## With the window bench and the larger couplings
+
+The clean-clone run of f50d0fc took 2954 s (49 minutes), with nothing else on the machine:
+signoff/core.toml under 2 minutes, the witra spec check 2395 s and its three faults 489 s. The
+run of 4c0c821 the same evening, before the window's mismatch rows ran at ss and ff as well as
+tt, took 2443 s (41 minutes) but gave no value for the model rows at ss. The window bench adds
+33 runs of about 2.3 minutes each (nominal and ten mismatch samples at each corner), and they
+were among the last runs of the spec check; the reduced extraction with its larger couplings
+kept ran the cycle at tt in the same time as before (4 min 53 s against 4 min 50 s).
