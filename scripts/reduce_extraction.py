@@ -30,10 +30,10 @@ GROUND = "vss"
 # supply ports that keep their coupling capacitors: one node each, so they add one dense row and
 # column to the matrix, not a dense block
 SUPPLIES = {"vss", "vka", "vin"}
-# coupling capacitors at least this large stay coupling: on ref they are 147 of 1958 and hold
-# 85 % of its coupling capacitance (the Miller paths inside its buffer and between its bias
-# lines among them), while the many smaller ones, between the tracks of a row and the channel
-# lines that cross them, made the dense block (doc/notes/extracted-coupling.md)
+# coupling capacitors at least this large stay coupling: on ref they are 147 of the 1958 that do
+# not touch vss and hold 85 % of that capacitance (the Miller paths inside its buffer and between
+# its bias lines among them), while the many smaller ones, between the tracks of a row and the
+# channel lines that cross them, made the dense block (doc/notes/extracted-coupling.md)
 KEEP_COUPLING = 1e-15
 MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
 PARAM = re.compile(r"^(\w+)=(\S+)$")

@@ -79,8 +79,10 @@ buffer drove vref up. Keeping only the couplings to the supply ports gave a peak
 
 The reduced copy now keeps every coupling capacitor of at least 1 fF, and every one with an end
 on a supply port (vss, vka, vin), as Magic wrote it, and decouples only the smaller ones between
-two signal nets. That keeps 186 of ref's 1958 couplings between signal nets (85 % of their
-capacitance), 83 of ota's 470 and 3 of div's 119. A kept coupling whose ends are both inside one
+two signal nets. Of the 1958 capacitors in ref's extraction that do not touch vss (its supply
+couplings among them), the reduced copy keeps 186 as Magic wrote them, the 147 of 1 fF and more
+among them, which hold 85 % of that capacitance; ota keeps 83 of its 470 and div 3 of its 119
+(counted in the reduced files, after the chains are joined). A kept coupling whose ends are both inside one
 joined rhigh chain goes a quarter to each pair of the chain's ends. With it (runs of `signoff
 sim signoff/witra.toml BENCH --corner CORNER -j 1` on the drawn cells, schematic otherwise):
 

@@ -37,6 +37,8 @@ one of 400 V/s moved the over-voltage trip up by 0.21 % and its clear down by 0.
 One sample is one run of `MISMATCH=1 SEED=N scripts/sim.sh CORNER
 benches/blocks/window_0v5.sp RUNDIR netlist/pgcmp.sp netlist/ovcmp.sp netlist/pgwin.sp
 netlist/discharge.sp netlist/pass_0v5.sp $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`.
+The deck has since included the kit's standard cells itself, as signoff runs it, so that last
+argument is no longer needed (given, the cells are read twice and ngspice ignores the second).
 MISMATCH=1 selects the kit's mos_CORNER_mismatch and res_CORNER_mismatch libraries, and SEED
 sets `.option seed`. Seeds 1 to 30 ran at tt and seeds 1 to 10 at ss and at ff, each corner
 also without mismatch. Every block-bench figure in this note is from the schematic, one
