@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 include mk/model.mk
 
-.PHONY: all test unit sim ac seq seq-models lock op-guess layout extract drc lvs pex crossings plots clean
+.PHONY: all test unit sim ac seq seq-models lock op-guess layout extract drc lvs pex crossings mismatch-wake plots clean
 
 all: seq-models
 
@@ -60,22 +60,31 @@ plots: extract seq-models
 
 # CROSSINGS
 # Block benches at the crossings of the ranges, outside CI; each run prints its figures.
-# The whole-macro cycle runs at the two supply ends that no locked corner pairs with its process.
+# The whole-macro cycle runs at every process corner, both ends of vin and both ends of
+# temperature, four at a time.
 CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passives shifter_worst
-MACRO_CROSSINGS := slow_cold_high fast_hot_low_vka
+MACRO_CROSSINGS := $(foreach process,tt ss ff,$(foreach vin,1v8 3v3,$(foreach temp,0c 70c,wake_$(process)_$(vin)_$(temp))))
 crossings: seq-models extract
 	@mkdir -p build/crossings
-	@for corner in $(MACRO_CROSSINGS); do \
-		signoff sim crossings/witra.toml cycle --corner $$corner -j 1 \
-			--out build/crossings/cycle.$$corner > build/crossings/cycle.$$corner.txt 2>&1 & \
-	done; \
-	for corner in $(CROSSINGS); do \
+	@for corner in $(CROSSINGS); do \
 		for bench in ac_1v0 ac_0v5 startup pgcmp lvlshift; do \
 			signoff sim crossings/witra.toml $$bench --corner $$corner -j 1 \
 				--out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1 & \
 		done; wait; \
 	done
+	@echo $(MACRO_CROSSINGS) | tr ' ' '\n' | xargs -P 4 -I CORNER sh -c \
+		'signoff sim crossings/witra.toml cycle --corner CORNER --samples 0 -j 1 \
+			--out build/crossings/cycle.CORNER > build/crossings/cycle.CORNER.txt 2>&1'
 	@cat build/crossings/*.txt
+
+# MISMATCH RUN OF THE WAKE
+# Ten fixed-seed samples of the cycle at each locked corner, outside CI (about 30 runs of the
+# whole macro), beside the nominal run of each corner.
+mismatch-wake: seq-models extract
+	@mkdir -p build/mismatch-wake
+	signoff sim crossings/witra.toml cycle --corner tt,ss,ff --samples 10 -j 4 \
+		--out build/mismatch-wake/cycle > build/mismatch-wake/cycle.txt 2>&1; \
+		status=$$?; cat build/mismatch-wake/cycle.txt; exit $$status
 
 # LAYOUT
 # Density is left to the finished macro, as in signoff's own DRC of a cell.

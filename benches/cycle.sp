@@ -36,6 +36,13 @@ meas tran v5_pg find v(vout_0v5) when v(power_good)=$VKAHALF rise=1
 let iin = -i(vsup)
 meas tran iin_peak max iin from=10u to=199u
 
+* PEAKS
+* each rail's highest from enable to the load step, and after the load release
+meas tran v1_peak_wake max v(vout_1v0) from=10u to=200u
+meas tran v5_peak_wake max v(vout_0v5) from=10u to=200u
+meas tran v1_peak_release max v(vout_1v0) from=300u to=400u
+meas tran v5_peak_release max v(vout_0v5) from=300u to=400u
+
 * SETTLED READINGS
 * light load just before the step, then 100 us after each load edge
 meas tran v1_light find v(vout_1v0) at=199.5u
@@ -53,6 +60,12 @@ meas tran t_pg1_low when v(xdut.pg_1v0)=$VKAHALF fall=last
 meas tran t_pg5_low when v(xdut.pg_0v5)=$VKAHALF fall=last
 meas tran pg_after_off max v(power_good) from=408u to=415u
 
+* POWER_GOOD IN ON
+* from its first rise until en falls, through both load edges
+let t_on = t_pg + 0.5u
+meas tran pg_on_min min v(power_good) from=$&t_on to=401u
+let pg_on_frac = pg_on_min / (2 * $VKAHALF)
+
 echo "raw_t_en = $&t_en"
 echo "raw_t_pg = $&t_pg"
 echo "raw_v1_pg = $&v1_pg"
@@ -69,5 +82,10 @@ echo "raw_t_ref_off = $&t_ref_off"
 echo "raw_t_pg1_low = $&t_pg1_low"
 echo "raw_t_pg5_low = $&t_pg5_low"
 echo "raw_pg_after_off = $&pg_after_off"
+echo "raw_pg_on_frac = $&pg_on_frac"
+echo "raw_v1_peak_wake = $&v1_peak_wake"
+echo "raw_v5_peak_wake = $&v5_peak_wake"
+echo "raw_v1_peak_release = $&v1_peak_release"
+echo "raw_v5_peak_release = $&v5_peak_release"
 .endc
 .end

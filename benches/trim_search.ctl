@@ -70,8 +70,10 @@ while trim_pass < 5
     let trim_step = trim_step / 2
   else
     * nearer of the last code below target and the next one up
+    let trim_chosen = trim_below
     if trim_below > 0 & abs(trim_vout - 1.0) < abs(trim_below - 1.0)
       let trim_code = trim_try
+      let trim_chosen = trim_vout
     end
   end
   let trim_pass = trim_pass + 1
@@ -88,4 +90,7 @@ alterparam trim1=$&trim_b1
 alterparam trim0=$&trim_b0
 reset
 echo "trim_code = $&trim_code"
+* residual of the chosen code at the trim condition; no code below target reads as -1 V
+let trim_err_pct = abs(trim_chosen - 1.0) * 100
+echo "trim_err_pct = $&trim_err_pct"
 .endc

@@ -67,6 +67,13 @@ def rail_error_pct(volts, nominal):
     return abs(volts - nominal) / nominal * 100
 
 
+def above_pct(volts, nominal):
+    """Signed distance above nominal, in percent; negative when the rail stays below it."""
+    if nominal <= 0:
+        raise BenchError("nominal rail voltage must be positive")
+    return (volts - nominal) / nominal * 100
+
+
 def worst_rail_error_pct(readings):
     """Largest error of (volts, nominal) pairs, in percent."""
     if not readings:
@@ -109,6 +116,16 @@ def cycle_figures(raw):
         "iin_peak_ma": single(raw, "raw_iin_peak") * 1e3,
         "ika_off_ua": single(raw, "raw_ika_off") * 1e6,
         "pg_fall_cycles": max(pg_low - t_ref_off, 0.0) / CLOCK_PERIOD_S,
+        "pg_on_min_frac": single(raw, "raw_pg_on_frac"),
+        "v1_peak_pct": above_pct(single(raw, "raw_v1_peak_wake"), NOMINAL_1V0),
+        "wake_peak_pct": max(
+            above_pct(single(raw, "raw_v1_peak_wake"), NOMINAL_1V0),
+            above_pct(single(raw, "raw_v5_peak_wake"), NOMINAL_0V5),
+        ),
+        "release_peak_pct": max(
+            above_pct(single(raw, "raw_v1_peak_release"), NOMINAL_1V0),
+            above_pct(single(raw, "raw_v5_peak_release"), NOMINAL_0V5),
+        ),
     })
     return figures
 

@@ -108,6 +108,30 @@ class CycleFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["iin_peak_ma"], 3.2, places=6)
         self.assertAlmostEqual(figures["ika_off_ua"], 0.05, places=6)
         self.assertAlmostEqual(figures["pg_fall_cycles"], 0.5 * 1.28, places=6)
+        self.assertAlmostEqual(figures["pg_on_min_frac"], 0.9998, places=6)
+
+    def test_peaks_take_the_worse_rail(self):
+        raw = benchrun.parse_figures(read_case("cycle_good.log"), "raw_")
+        figures = benchrun.cycle_figures(raw)
+        # 1.0 V at +1.2 % beats 0.5 V at +0.6 % in the wake, and 0.5 V at +2.3 % wins the release
+        self.assertAlmostEqual(figures["v1_peak_pct"], 1.2, places=6)
+        self.assertAlmostEqual(figures["wake_peak_pct"], 1.2, places=6)
+        self.assertAlmostEqual(figures["release_peak_pct"], 2.3, places=6)
+
+    def test_peak_below_nominal_is_negative(self):
+        self.assertAlmostEqual(benchrun.above_pct(0.99, 1.0), -1.0, places=6)
+        self.assertAlmostEqual(benchrun.above_pct(0.51, 0.5), 2.0, places=6)
+
+    def test_power_good_dropping_in_on_is_read(self):
+        raw = benchrun.parse_figures(read_case("cycle_good.log"), "raw_")
+        raw["raw_pg_on_frac"] = [0.02]
+        self.assertAlmostEqual(benchrun.cycle_figures(raw)["pg_on_min_frac"], 0.02, places=6)
+
+    def test_missing_power_good_hold_fails(self):
+        raw = benchrun.parse_figures(read_case("cycle_good.log"), "raw_")
+        del raw["raw_pg_on_frac"]
+        with self.assertRaises(benchrun.BenchError):
+            benchrun.cycle_figures(raw)
 
     def test_power_good_before_enable_fails(self):
         raw = benchrun.parse_figures(read_case("cycle_good.log"), "raw_")
