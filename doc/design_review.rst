@@ -348,3 +348,145 @@ The discharge was then built as changed by D1 and D2 (doc/notes/wake-discharge.m
      - Open: the lv NMOS is rated for 1.2 V plus margin, and vin_late_range_0v5 bounds the
        rail's highest reading with vin late.
      - vin_late
+
+Review of the second landing
+----------------------------
+
+The landing of c3b33c0 was read by a reviewer with no part in it, who ran transients of its
+netlists (drawn cells from their reduced extraction) at tt with trim code 8 unless said. The
+cases below failed there, or passed only at the locked corners. S4 to S6 (supply faults and
+the stability of the reference buffer and the current limit) are not answered in this table
+and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - power_good can drop in ON after an ordinary load release: the 1.0 V release overshoots
+       +1.77 % at tt against an over-voltage trip at +2.16 % of vref with about 0.29 % of
+       sigma, and only the bleed brings the rail back.
+     - risks power_good in ON
+     - A discharge on the 1.0 V rail (set about +1.2 %, release about +0.75 %), and the
+       sequencer filters an over-voltage flag in ON for OV_FILTER_CYCLES while a rail below its
+       window still drops power_good at once.
+     - S1_COVER
+   * - S2
+     - The 3 % rows close only at the locked corners: the trim residual (up to 1.2 %), drift,
+       both OTA offsets and the divider, and the 0.5 V discharge's release add to 3.4 % at ff.
+     - risks function and wake_rails under mismatch
+     - S2_FIX
+     - S2_COVER
+   * - S3
+     - At tt the 1.0 V rail reads 2.8 to 3.0 % high at power_good in several wakes: trim
+       residual plus a wake overshoot that bleeds at 0.05 mV/us.
+     - thin margin on wake_rails
+     - The closed-loop soft start removes the wake overshoot (next table), and the trim
+       residual shrinks with S2.
+     - S3_COVER
+   * - S7
+     - The cycle at ss with vin at 1.8 V and 70 C misses wake_up (208.1 us) and wake_rails
+       (3.67 %), because power_good waits for the 1.0 V overshoot to bleed back.
+     - blocks wake_up and wake_rails at a crossing
+     - Mended with S1 to S3. The whole wake runs at every process corner and both ends of vin
+       and temperature (make crossings), and this crossing is kept in CI as rows
+       wake_up_slow_hot and wake_rails_slow_hot.
+     - S7_COVER
+   * - S8
+     - In one of nine ff mismatch samples the 1.0 V rail overshot to 1.084 V at the end of its
+       open-loop ramp, the race between the limit detector and C_z going the wrong way.
+     - blocks vout_1v0 and wake_up in that sample
+     - The closed-loop soft start: the loop follows a ramped reference, so the current limit
+       no longer sets the ramp and no catch at the top is needed.
+     - S8_COVER
+
+Review of the closed-loop wake plan
+-----------------------------------
+
+The plan (a soft-start input on each OTA, a discharge on the 1.0 V rail, and an over-voltage
+filter in ON) went on one page to a reviewer with only the specification and that page, who
+worked the cases by hand and with small runs on the kit's models (rhigh, MIM, the three-input
+pair, a 200-sample run of the sense divider, the discharge NMOS over corners). The plan was
+revised before anything was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A re-enable with the outputs still charged: the soft-start capacitor restarts from vss,
+       both windows are good at once and power_good rises about 22 us after en_1v0 while ss
+       still holds the pass device off. A 10 to 500 uA step then drops the 1.0 V rail by 150
+       to 240 mV with power_good high.
+     - blocks load_step_dip and vout_1v0 in that mode
+     - While a rail is disabled its soft-start capacitor is held at that rail's own feedback
+       node, so a charged rail restarts its ramp from where it sits.
+     - P1_COVER
+   * - P2
+     - An RC ramp from vka through rhigh spreads 2.6 to 1 over the corners; at ss, 0 C, 1.14 V
+       the two ramps take 88 to 99 and 36 to 40 us and the wake 202 to 230 us.
+     - blocks wake_up
+     - The ramp is linear, charged by a fixed fraction of the OTA's own bias (vref across
+       rhigh), so vka leaves it and the slope follows the current limit.
+     - P2_COVER
+   * - P3
+     - At bcs passives, 70 C, vka 1.26 V and 500 uA the RC ramp asks for 3.9 mA, above the
+       limit, so the limit and the C_z hold act mid-ramp and the old catch returns.
+     - risk of the old overshoot
+     - The slope is sized to ask for at most about 0.8 of the limit, which follows the same
+       rhigh, at every corner and crossing.
+     - P3_COVER
+   * - P4
+     - The 0.5 V ramp with 50 uA asks for 290 uA nominal against 286 uA available at ss, and
+       401 uA with fast passives at 0 C.
+     - risk of the 0.5 V catch returning
+     - The 0.5 V slope is sized for about 0.8 of what its pass gives at ss.
+     - P4_COVER
+   * - P5
+     - With xmp_ss as large as a pair device it still carries 2 to 6 % of its side 150 mV
+       past vref, which leaves 0.2 to 0.9 % on the rail, against the plan's 0.1 %.
+     - low
+     - xmp_ss is narrower than the pair devices, and the handover is taken from simulation.
+     - P5_COVER
+   * - P6
+     - With vin after en the plan named the wrong rail; the 1.0 V rail would lose its soft
+       start if its ramp ran before vin.
+     - risk
+     - The lockout holds the sequencer in REF until vin is good, so both ramps start with vin
+       above about 1.7 V.
+     - vin_late
+   * - P7
+     - The 1.0 V discharge's release (+0.75 %) sits about 0.25 % above the regulation band at
+       3 sigma; a 0.5 um sense divider alone has 0.52 % at 3 sigma. A sample whose release
+       falls inside the band keeps 46 to 100 uA standing.
+     - risks quiescent_current in such a sample
+     - The sense divider is at least 2 um wide, and the set and release levels are held
+       against the regulation point by mismatch rows at tt, ss and ff.
+     - P7_COVER
+   * - P8
+     - The over-voltage filter has no upper bound: power_good holds for the count at any
+       level above the trip.
+     - risk to the 3 % window of power_good
+     - Not changed: no unfiltered hard trip was added. The count is short (24 cycles,
+       18.75 us), one per rail, and the ON-events bench shows no ordinary event above the
+       trip for longer than the count. A fault that drives a rail above +3 % in ON keeps
+       power_good high for up to 18.75 us.
+     - P8_COVER
+   * - P9
+     - The plan left open en falling during a count, two flags sharing one count, and how an
+       under-voltage rail is checked.
+     - low
+     - One count per rail, never restarted by the other; the under-voltage check is a level
+       every cycle; en takes priority. The sequencer testbench covers each case.
+     - sequencer_bench
+
