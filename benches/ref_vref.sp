@@ -1,6 +1,6 @@
 * witra ref_vref: reference output at trim code 8 and the step of the 16 codes, at the operating point
 .include $ROOT/netlist/ref.sp
-xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready d_ota1 d_ota2 d_pass1 d_pass2 d_bleed d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5 d_cmp6 ref
+xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready d_ota1 d_ota2 d_pass1 d_pass2 d_bleed d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5 d_cmp6 d_cmp7 ref
 
 * SUPPLY AND PINS
 vka vka 0 {vka}
@@ -34,6 +34,7 @@ rsink8 d_ota1 d_cmp3 1
 rsink9 d_ota1 d_cmp4 1
 rsink10 d_ota1 d_cmp5 1
 rsink11 d_ota1 d_cmp6 1
+rsink12 d_ota1 d_cmp7 1
 
 * The operating point has a zero-current solution as well. Start the solver in the running state
 * and reject any point where the core is not running.

@@ -2,7 +2,7 @@ reference start-up from enable and from keep-alive ramps
 
 * ONE CASE: ref with its loads
 .subckt startup_case rail en vref vtap ready
-xref rail 0 en_pin low low low high vref vhi vtap ready ota1 ota2 pass1 pass2 bleed cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 ref
+xref rail 0 en_pin low low low high vref vhi vtap ready ota1 ota2 pass1 pass2 bleed cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 ref
 ren en en_pin 1k
 rlow low 0 10k
 rhigh high rail 10k
@@ -35,6 +35,7 @@ rcmp3 load cmp3 10k
 rcmp4 load cmp4 10k
 rcmp5 load cmp5 10k
 rcmp6 load cmp6 10k
+rcmp7 load cmp7 10k
 .ends startup_case
 
 * CASE 1: en rises at 20 us, vka steady

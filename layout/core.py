@@ -367,7 +367,7 @@ def draw_ota(layout):
 REF_CHANNEL = [
     "vka", "vss", "en", "trim0", "trim1", "trim2", "trim3", "vref", "vhi", "vtap", "ready",
     "ib_ota1", "ib_ota2", "ib_pass1", "ib_pass2", "ib_bleed",
-    "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5", "ib_cmp6",
+    "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5", "ib_cmp6", "ib_cmp7",
     "en_b", "pbias", "nbias", "core_src", "kick", "idle", "vcore", "core_diode", "amp_tail",
     "amp_mirror", "amp_out", "fb", "ready_tap"] + [f"tap{code}" for code in range(16)] + [
     "trim0_b", "trim1_b", "trim2_b", "trim3_b", "sink_gate", "cmp_tail", "cmp_a", "cmp_b",
@@ -375,7 +375,7 @@ REF_CHANNEL = [
 REF_X = len(REF_CHANNEL) * TRACK + 3.0
 REF_PORTS = ["vka", "vss", "en", "trim0", "trim1", "trim2", "trim3", "vref", "vhi", "vtap",
              "ready", "ib_ota1", "ib_ota2", "ib_pass1", "ib_pass2", "ib_bleed",
-             "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5", "ib_cmp6"]
+             "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5", "ib_cmp6", "ib_cmp7"]
 
 # Tap string, top to bottom, as (length, segments, upper net, lower net)
 STRING = [
@@ -690,7 +690,7 @@ def draw_ref(layout):
     top = rows_top(row, 2.0)
 
     below = ["vss", "sink_gate", "ib_ota1", "ib_ota2", "ib_pass1", "ib_pass2",
-             "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5", "ib_cmp6"]
+             "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5", "ib_cmp6", "ib_cmp7"]
     above = ["sink_gate", "vss"]
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
@@ -703,6 +703,7 @@ def draw_ref(layout):
         "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp4", "vss"]),     # xmcmp4
         "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp5", "vss"]),     # xmcmp5
         "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp6", "vss"]),     # xmcmp6
+        "tap", ("nmosHV", 2.0, 4.0, 2, "sink_gate", ["vss", "ib_cmp7", "vss"]),     # xmcmp7
     ] + sink("ib_pass1", 5) + sink("ib_ota2", 5) + sink("ib_ota1", 10) + ["tap", sink_dummy, "tap"],
         "ptap1", "vss", 2.0, 1.0) - 1.0
     # One ThickGateOx over the row keeps the ties' active clear of oxide edges (TGO.b).

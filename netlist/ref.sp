@@ -1,4 +1,4 @@
-.subckt ref vka vss en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6
+.subckt ref vka vss en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 ib_cmp7
 
 * ENABLE
 xmen_p en_b en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -127,6 +127,7 @@ xmcmp3 ib_cmp3 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p p
 xmcmp4 ib_cmp4 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xmcmp5 ib_cmp5 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 xmcmp6 ib_cmp6 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmcmp7 ib_cmp7 sink_gate vss vss sg13_hv_nmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * READY
 xmcmp_tail cmp_tail pbias vka vka sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u

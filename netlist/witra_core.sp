@@ -2,7 +2,7 @@
 
 * REFERENCE
 * The 4 uA bleed sink lands on vout_1v0, so the rail's lightest load is 5 uA with the divider.
-xref vka vss ref_en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 vout_1v0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 ref
+xref vka vss ref_en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 vout_1v0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 ib_cmp7 ref
 * wiring outside the cell on the reference's port nets, moved up from ref.sp
 cwire_vhi vhi vss 30f
 cwire_vref vref vss 20f

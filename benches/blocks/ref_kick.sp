@@ -1,5 +1,5 @@
 ref: vref disturbance when an OTA input behind its own filter is enabled
-xref vka 0 en low low low high vref vhi vtap ready d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 ref
+xref vka 0 en low low low high vref vhi vtap ready d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 ref
 vka vka 0 {vka}
 ven en 0 {vka}
 rlow low 0 10k
@@ -25,6 +25,7 @@ rd8 d1 d8 1
 rd9 d1 d9 1
 rd10 d1 d10 1
 rd11 d1 d11 1
+rd12 d1 d12 1
 * input pair charge when the OTA is enabled: 0.15 pF stepped by 0.3 V in 100 ns, both signs
 ckick filt1 kick 0.15p
 vkick kick 0 pwl(0 0 20u 0 20.1u 0.3 120u 0.3 120.1u 0)

@@ -18,7 +18,7 @@ ven en_s 0 pwl(0 0 5u 0 5.01u {vka})
 ren en_s en 1k
 
 * REFERENCE
-xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 ref
+xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready ib_ota1 ib_ota2 ib_pass1 ib_pass2 ib_bleed ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 ib_cmp7 ref
 cvref vref 0 1p
 cready ready 0 5f
 * wiring outside the cell on the reference's port nets, moved up from ref.sp
@@ -34,10 +34,11 @@ rpass1 sink ib_pass1 10k
 rpass2 sink ib_pass2 10k
 rbleed sink ib_bleed 10k
 
-* the 1.0 V over-voltage and the lockout comparators' sinks, on vka through their diodes' drop
+* the 1.0 V over-voltage, lockout and seventh comparators' sinks, on vka through their diodes' drop
 vcmp_unused cmp_unused 0 0.7
 rcmp3 cmp_unused ib_cmp3 10k
 rcmp5 cmp_unused ib_cmp5 10k
+rcmp7 cmp_unused ib_cmp7 10k
 cvhi vhi 0 0.2p
 
 * COMPARATORS

@@ -1,6 +1,6 @@
 * witra plot ref_temp: vref from 0 to 70 C at code 8 and at the trimmed code, written out
 
-xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready d_ota1 d_ota2 d_pass1 d_pass2 d_bleed d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5 d_cmp6 ref
+xref vka 0 en trim0 trim1 trim2 trim3 vref vhi vtap ready d_ota1 d_ota2 d_pass1 d_pass2 d_bleed d_cmp1 d_cmp2 d_cmp3 d_cmp4 d_cmp5 d_cmp6 d_cmp7 ref
 
 * SUPPLY AND PINS
 vka vka 0 {vka}
@@ -35,6 +35,7 @@ vcmp3 d_cmp3 0 1.0
 vcmp4 d_cmp4 0 1.0
 vcmp5 d_cmp5 0 1.0
 vcmp6 d_cmp6 0 1.0
+vcmp7 d_cmp7 0 1.0
 
 * The operating point has a zero-current solution as well. Start the solver in the running state
 * and reject any point where the core is not running.

@@ -175,7 +175,7 @@ build/extracted/ref.spice).
 | vhi | Metal2 | buffer output, top of the string |
 | vtap | Metal2 | 95 % tap |
 | ready | Metal2 | ready flag |
-| ib_ota1, ib_ota2, ib_pass1, ib_pass2, ib_bleed, ib_cmp1 to ib_cmp6 | Metal2 | bias sink drains |
+| ib_ota1, ib_ota2, ib_pass1, ib_pass2, ib_bleed, ib_cmp1 to ib_cmp7 | Metal2 | bias sink drains |
 
 ## Checks
 
