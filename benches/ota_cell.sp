@@ -13,7 +13,7 @@ cout out 0 3f
 vbase base 0 {vdd - 0.8}
 vstep target base 0
 einp inp inn target out 1
-xdut vin 0 inp inn out en_h ib ota
+xdut vin 0 inp inn out en_h ib vin ota
 
 .control
 dc vstep 0 0.1 0.1

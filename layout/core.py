@@ -142,7 +142,7 @@ def draw_div(layout):
 TRACK = 1.0            # Metal2 track and Metal3 channel pitch
 WIRE = 0.4
 CHANNEL = ["vin", "vss", "inp", "inn", "innf", "out", "en_h", "ib", "pb", "vbnc", "vbn",
-           "tail", "f1", "f2", "x", "p5", "p6"]
+           "tail", "f1", "f2", "x", "p5", "p6", "ss"]
 ROW_X = len(CHANNEL) * TRACK + 3.0
 
 
@@ -316,7 +316,7 @@ def draw_ota(layout):
     # as the sinks. Every device here has its bulk on vin, in one well, with ties placed as in
     # the NMOS row.
     y = 120.0
-    row = Row(cell, rails, y, ["vin", "out", "pb", "vbnc", "tail", "p5", "p6", "x"], ["en_h", "pb", "x", "ib"], 8.0)
+    row = Row(cell, rails, y, ["vin", "out", "pb", "vbnc", "tail", "p5", "p6", "x", "ss"], ["en_h", "pb", "x", "ib"], 8.0)
     start = ROW_X
     x = start
     for model, w, l, ng, gate, columns in [
@@ -328,6 +328,7 @@ def draw_ota(layout):
         ("pmosHV", 16.0, 8.0, 2, "x", ["vin", "p6", "vin"]),            # xmp6
         ("pmosHV", 4.0, 1.0, 1, "ib", ["p5", "x"]),                     # xmp7
         ("pmosHV", 4.0, 1.0, 1, "ib", ["p6", "out"]),                   # xmp8
+        ("pmosHV", 0.5, 2.0, 1, "pb", ["vin", "ss"]),                   # xmpss
     ]:
         x = row.tap("ntap1", x, 8.0, "vin") + 1.5
         x = row.mos(model, x, w, l, ng, gate, columns) + 1.5
@@ -352,11 +353,21 @@ def draw_ota(layout):
             oxide(cell, x - 0.7, y - 0.7, x + 7.3, y + 5.7)
         row.tracks()
 
+    # SOFT-START INPUT
+    # xmp_ss sits in a row of its own above the pair, so the pair keeps its common centroid.
+    y = 175.0
+    row = Row(cell, rails, y, ["tail", "f2"], ["ss"], 5.0)
+    row.tap("ntap1", ROW_X, 5.0, "tail")
+    row.mos("pmosHV", ROW_X + 2.0, 2.5, 4.0, 1, "ss", ["tail", "f2"])
+    well(cell, ROW_X - 0.7, y - 0.7, ROW_X + 7.3, y + 5.7)
+    oxide(cell, ROW_X - 0.7, y - 0.7, ROW_X + 7.3, y + 5.7)
+    row.tracks()
+
     # CHANNEL
     join(cell, rails, CHANNEL)
 
     # PORTS
-    for net in ["vin", "vss", "inp", "inn", "out", "en_h", "ib"]:
+    for net in ["vin", "vss", "inp", "inn", "out", "en_h", "ib", "ss"]:
         y = min(rails[net])
         x = channel_x(net)
         port(cell, METAL2, net, x + 0.3, y - WIRE / 2, x + 1.0, y + WIRE / 2)

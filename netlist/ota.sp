@@ -1,4 +1,4 @@
-.subckt ota vin vss inp inn out en_h ib
+.subckt ota vin vss inp inn out en_h ib ss
 
 * ENABLE
 * Only the output is clamped to vin while disabled. The bias, the pair and the folding branch
@@ -33,6 +33,17 @@ xcf innf vss cap_cmim w=36.5u l=36.5u
 xmpt tail pb vin vin sg13_hv_pmos w=24u l=2u ng=6 ad=4.56p as=5.92p pd=25.5u ps=27.4u
 xmp1 f1 inp tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 xmp2 f2 innf tail tail sg13_hv_pmos w=20u l=4u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+
+* SOFT START
+* xmp_ss shares the reference side of the pair, so the loop follows the lower of ss and vref.
+* At an eighth of xmp2 it leaves under 0.1 % of vref once ss is 150 mV above vref. Its offset
+* against xmp1 (about 150 mV at the feedback node) lets a discharged rail rise on the current
+* limit, with C_z held, until the loop takes it over near 90 %, which leaves C_z less to move
+* at the top than a ramp under the loop from the start (doc/notes/loop-soft-start.md).
+xmp_ss f2 ss tail tail sg13_hv_pmos w=2.5u l=4u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+* ib/16 into the rail's C_ss sets the ramp. The bias and the 1.0 V current limit are both set
+* by rhigh, so the ramp follows the limit over the resistor corners.
+xmpss ss pb vin vin sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * FOLDING SINKS AND CASCODES
 * sinks carry 1.87 ib, cascodes 0.37 ib at balance
