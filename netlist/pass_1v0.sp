@@ -1,9 +1,16 @@
-.subckt pass_1v0 vin vss gate vout en_h ib
+.subckt pass_1v0 vin vss gate vout en_h ib tap
 
 * PASS DEVICE
 * 4.1 mA at ss, 0 C, vin 1.8 V, gate 0.15 V; 1 nA at ff, 70 C, 3.3 V, gate at vin - 30 mV
 xmpass vout gate vin vin sg13_hv_pmos w=150u l=0.5u ng=30 ad=28.5p as=31.1p pd=168u ps=181u
 cgate gate vss 20f
+
+* DISCHARGE SENSE
+* 5 Mohm (0.2 uA at 1.0 V) with its tap at 0.985 of half the rail, so the discharge comparator
+* against vref trips near +1.2 % of the target. The 2 um width keeps the ratio's mismatch small
+* against the OTA's offset.
+xrsense_top vout tap vss rhigh w=2u l=3731u
+xrsense tap vss vss rhigh w=2u l=3621u
 
 * ENABLE
 xminvp enb en_h vin vin sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

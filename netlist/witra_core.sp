@@ -14,7 +14,7 @@ xls5 vka vin vss en_0v5 en_h5 en_h5b lvlshift
 xlsr vka vin vss ref_en ref_en_h ref_en_hb lvlshift
 
 * RAILS
-xldo1 vin vss vref vout_1v0 vfb en_h1 ib_ota1 ib_pass1 ldo_1v0
+xldo1 vin vss vref vout_1v0 vfb en_h1 ib_ota1 ib_pass1 tap_1v0 ldo_1v0
 xldo5 vin vss vref vout_0v5 en_h5 ib_ota2 ib_pass2 tap_0v5 ldo_0v5
 
 * INPUT-RAIL LOCKOUT
@@ -39,4 +39,8 @@ xwin5 vka vss above_0v5 over_0v5 pg_0v5 pgwin
 * 9 uA sink above about +1.2 % of vref and off below about +0.75 %, under the window's own trip.
 xdc5 vka vss tap_0v5 vref discharge_0v5 ref_en ib_cmp6 ovcmp
 xdis5 vout_0v5 vss discharge_0v5 discharge
+* The 1.0 V rail's own, on its sense tap at 0.985 of half the rail, sinks about 70 uA from the
+* 100 nF above about +1.2 % and lets go near +0.75 %.
+xdc1 vka vss tap_1v0 vref discharge_1v0 ref_en ib_cmp7 ovcmp
+xdis1 vout_1v0 vss discharge_1v0 discharge width=1.8u
 .ends witra_core

@@ -12,7 +12,7 @@ import benchrun  # noqa: E402
 from benchrun import BenchError, parse_figures, single  # noqa: E402
 from netlists import cell_netlist, describe, leaf_netlists  # noqa: E402
 
-CELLS = ("ref", "ota", "pass_1v0", "pass_0v5", "div", "pgcmp", "ovcmp", "pgwin", "uvlo", "lvlshift", "discharge")
+CELLS = ("ref", "ota", "pass_1v0", "pass_0v5", "div", "pgcmp", "ovcmp", "pgwin", "uvlo", "lvlshift", "discharge", "softstart")
 MODEL_SOURCES = ("tests/model/tb_witra_model.sv", "model/witra_model.sv", "rtl/witra_seq.sv")
 
 # bench loads, the same in benches/model/rails.sp and benches/model/wake.sp

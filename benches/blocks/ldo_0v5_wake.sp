@@ -48,6 +48,7 @@ let v95 = 0.95 * vfinal
 meas tran t95 when v(vout)=v95 rise=1
 meas tran vmax max v(vout) from=10u to=200u
 meas tran v150 find v(vout) at=150u
+meas tran ipeak min i(vsup) from=10u to=200u
 if t95 <= 0
   echo "ERROR: the rail never reached 95 %"
   quit 1
@@ -62,6 +63,8 @@ echo "wake_us = $&wake"
 echo "peak_pct = $&peak"
 echo "err20_pct = $&err20"
 echo "err150_pct = $&err150"
+let ipeak_ma = -ipeak * 1000
+echo "ipeak_ma = $&ipeak_ma"
 quit 0
 .endc
 .end

@@ -22,7 +22,7 @@ bpass ib_pass 0 i = 0.5u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 0
 bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.05))
 
 * REGULATOR
-xldo vin 0 vref vout vfb en_h ib_ota ib_pass ldo_1v0
+xldo vin 0 vref vout vfb en_h ib_ota ib_pass tap ldo_1v0
 
 * LOAD
 * wake at zero load, 10 uA from 400 us, step to 500 uA at 600 us

@@ -21,7 +21,7 @@ bpass ib_pass 0 i = 0.5u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 0
 bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.05))
 
 * REGULATOR
-xldo vin 0 vref vout vfb en_h ib_ota ib_pass ldo_1v0
+xldo vin 0 vref vout vfb en_h ib_ota ib_pass tap ldo_1v0
 
 * LOAD
 * iop comes from the command line, for example sim.sh tt DECK RUNDIR NETLISTS -- iop=0
@@ -50,6 +50,7 @@ let v95 = 0.95 * vfinal
 meas tran t95 when v(vout)=v95 rise=1
 meas tran vmax max v(vout) from=10u to=200u
 meas tran v150 find v(vout) at=150u
+meas tran ipeak min i(vsup) from=10u to=200u
 if t95 <= 0
   echo "ERROR: the rail never reached 95 %"
   quit 1
@@ -64,6 +65,8 @@ echo "wake_us = $&wake"
 echo "peak_pct = $&peak"
 echo "err20_pct = $&err20"
 echo "err150_pct = $&err150"
+let ipeak_ma = -ipeak * 1000
+echo "ipeak_ma = $&ipeak_ma"
 quit 0
 .endc
 .end

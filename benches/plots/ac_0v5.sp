@@ -10,7 +10,8 @@
 * inductor's current off the return node, which would otherwise load it below a few Hz.
 .global loop_in
 .subckt ldo_0v5 vin vss vref vout en_h ib_ota ib_pass tap
-xota vin vss loop_in vref gate en_h ib_ota ota
+xota vin vss loop_in vref gate en_h ib_ota ss ota
+xss vin vss en_h ss vout softstart side=31
 xpass vin vss gate vout en_h ib_pass tap pass_0v5
 * wiring estimates of the OTA's bias input and output, moved up from ota.sp
 cib_ota ib_ota vss 3f

@@ -9,9 +9,10 @@
 * lbreak closes the loop at DC, and cinj drives loop_in alone at AC. ebuffer keeps the
 * inductor's current off the return node, which would otherwise load it below a few Hz.
 .global loop_in
-.subckt ldo_1v0 vin vss vref vout vfb en_h ib_ota ib_pass
-xota vin vss loop_in vref gate en_h ib_ota ota
-xpass vin vss gate vout en_h ib_pass pass_1v0
+.subckt ldo_1v0 vin vss vref vout vfb en_h ib_ota ib_pass tap
+xota vin vss loop_in vref gate en_h ib_ota ss ota
+xss vin vss en_h ss vfb softstart side=74
+xpass vin vss gate vout en_h ib_pass tap pass_1v0
 xdiv vout vfb vss div
 cvfb vfb vss 10f
 * wiring estimates of the OTA's bias input and output, moved up from ota.sp
