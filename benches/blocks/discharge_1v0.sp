@@ -28,7 +28,7 @@ bbleed vreg vss i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vreg), 0) / 0
 * The enabled 1.0 V rail at its lightest load gives the regulation point of this sample, with
 * the OTA's and the divider's own mismatch.
 xota vin vss vfb vref gate en_hv ib_ota ss ota
-xss vin vss en_hv ss vfb softstart side=74
+xss vin vss en_hv ss vfb softstart side=76
 xpass_reg vin vss gate vreg en_hv ib_pass tap_reg pass_1v0
 xdiv vreg vfb vss div
 ven_hv en_hv 0 {vdd}

@@ -24,7 +24,7 @@ bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.0
 * The OTA input sees the AC drive through cinj and the DC loop through lbreak. A dummy OTA
 * loads vfb so that the divider pole stays in the loop.
 xota vin 0 inp vref gate en_h ib_ota ss ota
-xss vin 0 en_h ss inp softstart side=74
+xss vin 0 en_h ss inp softstart side=76
 * wiring estimates of the OTA's bias input and output, as in the rail's netlist
 cib_ota ib_ota 0 3f
 cgate gate 0 3f

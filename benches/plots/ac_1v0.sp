@@ -11,7 +11,7 @@
 .global loop_in
 .subckt ldo_1v0 vin vss vref vout vfb en_h ib_ota ib_pass tap
 xota vin vss loop_in vref gate en_h ib_ota ss ota
-xss vin vss en_h ss vfb softstart side=74
+xss vin vss en_h ss vfb softstart side=76
 xpass vin vss gate vout en_h ib_pass tap pass_1v0
 xdiv vout vfb vss div
 cvfb vfb vss 10f
