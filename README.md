@@ -127,7 +127,7 @@ core cost.
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one hand-written SPICE subcircuit per block: leaves ref, ota, pass_1v0, pass_0v5, div, pgcmp, ovcmp, pgwin, uvlo, lvlshift, discharge; parents ldo_1v0, ldo_0v5, witra_core, witra; the sequencer's co-simulation wrapper |
+| netlist/ | one hand-written SPICE subcircuit per block: leaves ref, ota, pass_1v0, pass_0v5, div, pgcmp, ovcmp, pgwin, uvlo, lvlshift, discharge, softstart; parents ldo_1v0, ldo_0v5, witra_core, witra; the sequencer's co-simulation wrapper |
 | rtl/ | witra_seq.sv and its one-vector shell for Verilator |
 | benches/ | the ngspice testbenches that signoff runs, the shared fixtures (fixture.inc for operating-point benches with its generated operating-point guess op_guess.inc, macro.inc for whole-macro transients) and the trim search; benches/blocks/ holds the block benches used while designing |
 | layout/ | core.py, the klayout.db script that draws ref, ota and div on the kit's PCells |
