@@ -21,6 +21,11 @@ its DROP state, while the input rail is too low. The 0.5 V
 rail's light-load wake overshoots past its window, so a comparator on a tap of its bleed turns on
 a 9 uA discharge above about +1.2 % of vref and releases it near +0.75 %.
 
+Both rails wake under a soft start. A third input of each OTA follows a ramp on a MIM capacitor
+(the softstart cell), so after a discharged rail has risen on its current limit the loop takes
+it over near 90 % and follows the ramp to vref. The 1.0 V rail has a discharge of its own, about
+70 uA from +1.2 % of its target down to +0.75 % (doc/notes/loop-soft-start.md).
+
 The core (ref, the OTA used by both rails, and the 1.0 V divider) is drawn by layout/core.py on
 the kit's PCells, with the OTA's input pair and the divider in common centroid. signoff/core.toml
 checks its DRC and LVS and holds one row on each drawn cell alone, and every witra bench simulates
