@@ -110,6 +110,18 @@ Before these changes the same bench gave 127.6, 156.5 and 93.2 us of wake-up wit
 ends at the discharge's release level instead of bleeding down, which is what brought the
 settled error down at tt and ss.
 
+Loop and input-rail benches on the same netlists, `signoff sim signoff/witra.toml BENCH
+--corner CORNER -j 1` (extracted ref, ota and div), with ss at the top of its ramp:
+
+| Bench | tt | ss | ff | Run |
+|---|---|---|---|---|
+| ac_1v0, phase margin at 0 / 500 uA | 71.3 / 67.0 deg | 74.4 / 71.7 deg | 65.2 / 65.5 deg | `/work/runs/loops/ac2` |
+| ac_0v5, phase margin at 0 / 50 uA | 73.0 / 73.0 deg | 73.2 deg, one load read | 71.4 deg, one load read | `/work/runs/loops/ac2` |
+| vin_late, error at power_good, 1.0 V and 0.5 V excursion | 2.17 %, 1.76 %, 2.51 % | not run | not run | `/work/runs/loops/vl_tt` |
+
+vin_late_range_0v5 is met at tt (2.51 %, against 4.29 % before), because ss is held at the rail
+while vin is low and only ramps once the loop can act.
+
 ## Open
 
 - The wake peaks are above the +0.5 % aimed at: up to +1.0 % on the 1.0 V rail and +2.8 % on
