@@ -116,11 +116,13 @@ Loop and input-rail benches on the same netlists, `signoff sim signoff/witra.tom
 | Bench | tt | ss | ff | Run |
 |---|---|---|---|---|
 | ac_1v0, phase margin at 0 / 500 uA | 71.3 / 67.0 deg | 74.4 / 71.7 deg | 65.2 / 65.5 deg | `/work/runs/loops/ac2` |
-| ac_0v5, phase margin at 0 / 50 uA | 73.0 / 73.0 deg | 73.2 deg, one load read | 71.4 deg, one load read | `/work/runs/loops/ac2` |
+| ac_0v5, phase margin at 0 / 50 uA | 73.0 / 73.0 deg | 73.2 deg at 0 uA, no value at 50 uA | 71.4 to 72.3 deg | `/work/runs/loops/ac2` |
 | vin_late, error at power_good, 1.0 V and 0.5 V excursion | 2.17 %, 1.76 %, 2.51 % | not run | not run | `/work/runs/loops/vl_tt` |
 
-vin_late_range_0v5 is met at tt (2.51 %, against 4.29 % before), because ss is held at the rail
-while vin is low and only ramps once the loop can act.
+At ss the full-load operating point of ac_0v5 put vout_0v5 at 1.76 V, with vref at 0.503 V and
+vout_1v0 at 1.006 V, and the bench stopped on it. vin_late_range_0v5, missed at every corner
+before (4.29 to 5.50 %), is met at tt; the reason was not examined, and the other corners were
+not run.
 
 ## Open
 
@@ -130,3 +132,7 @@ while vin is low and only ramps once the loop can act.
   though both are inside the 3 % rows. The 0.5 V rail's peak sets the first.
 - The 0.5 V ramp asks for more than its pass gives with fast resistors at 70 C (table above).
 - The wake-up at ss and 0 C grew by 25 us, because the 1.0 V rail follows ss for its last part.
+- ac_0v5 at ss gave no value at full load (false operating point above). step, step_0v5 and
+  kick were not run on these netlists, nor vin_late at ss and ff, nor the block benches at the
+  crossing of ss MOS with bcs passives.
+- The discharge's mismatch samples at ff were not run.
