@@ -222,7 +222,9 @@ Cases found in transients of the landed netlists at tt (trim code 8). The figure
      - risks vout_1v0
      - The string steps 2.4 % per code on a geometric law centred between codes 7 and 8,
        covering the corners plus 3 sigma of mismatch (doc/notes/ref-trim-range.md). Half a step
-       is now 12 mV on the 1.0 V rail.
+       was then 12 mV on the 1.0 V rail. Later the core's mirrors and NMOS pair were enlarged,
+       which cut the mismatch spread by 2.6 times, and the step narrowed to 1.58 %
+       (doc/notes/ref-trim-step.md).
      - dc (rows trim_code_inside, trim_code_inside_mismatch)
 
 Review of the fast-settling plan

@@ -382,23 +382,23 @@ STRING = [
     (38.56, 2, "vhi", "vref"),        # xrs_top
     (77.11, 2, "vref", "vtap"),       # xrs0
     (77.11, 2, "vtap", "ready_tap"),  # xrs1
-    (54.17, 2, "ready_tap", "tap0"),  # xrs2
-    (31.26, 2, "tap0", "tap1"),       # xrs3
-    (30.53, 2, "tap1", "tap2"),       # xrs4
-    (29.81, 2, "tap2", "tap3"),       # xrs5
-    (29.11, 2, "tap3", "tap4"),       # xrs6
-    (28.43, 2, "tap4", "tap5"),       # xrs7
-    (27.77, 2, "tap5", "tap6"),       # xrs8
-    (27.12, 2, "tap6", "tap7"),       # xrs9
-    (26.48, 2, "tap7", "tap8"),       # xrs10
-    (25.86, 2, "tap8", "tap9"),       # xrs11
-    (25.25, 2, "tap9", "tap10"),      # xrs12
-    (24.66, 2, "tap10", "tap11"),     # xrs13
-    (24.08, 2, "tap11", "tap12"),     # xrs14
-    (23.52, 2, "tap12", "tap13"),     # xrs15
-    (22.97, 2, "tap13", "tap14"),     # xrs16
-    (22.43, 2, "tap14", "tap15"),     # xrs17
-    (934.55, 24, "tap15", "vss"),     # xrs18
+    (124.52, 2, "ready_tap", "tap0"), # xrs2
+    (19.60, 2, "tap0", "tap1"),       # xrs3
+    (19.28, 2, "tap1", "tap2"),       # xrs4
+    (18.98, 2, "tap2", "tap3"),       # xrs5
+    (18.70, 2, "tap3", "tap4"),       # xrs6
+    (18.40, 2, "tap4", "tap5"),       # xrs7
+    (18.12, 2, "tap5", "tap6"),       # xrs8
+    (17.84, 2, "tap6", "tap7"),       # xrs9
+    (17.56, 2, "tap7", "tap8"),       # xrs10
+    (17.28, 2, "tap8", "tap9"),       # xrs11
+    (17.02, 2, "tap9", "tap10"),      # xrs12
+    (16.76, 2, "tap10", "tap11"),     # xrs13
+    (16.50, 2, "tap11", "tap12"),     # xrs14
+    (16.24, 2, "tap12", "tap13"),     # xrs15
+    (15.98, 2, "tap13", "tap14"),     # xrs16
+    (15.74, 2, "tap14", "tap15"),     # xrs17
+    (999.36, 24, "tap15", "vss"),     # xrs18
 ]
 
 # Trim mux, as (gate, source, drain): a bit's switch pairs take the even input on the bit's
@@ -513,7 +513,7 @@ def draw_ref(layout):
     x = resistor(row, x, 38.56, 2, "vss", "vss", gap=0)
     for length, segments, upper, lower in STRING:
         x = resistor(row, x, length, segments, upper, lower, gap=0)
-    x = resistor(row, x, 77.88, 2, "vss", "vss")
+    x = resistor(row, x, 83.28, 2, "vss", "vss")
 
     x = resistor(row, x, 3086.0, 52, "kick", "vss")               # xrkick
     x = resistor(row, x, 200.0, 4, "core_src", "core_mid")        # xrc1
@@ -528,9 +528,10 @@ def draw_ref(layout):
     start = REF_X
 
     # PMOS MIRRORS
-    # Every pbias and amp_out mirror sits in this row in one orientation on the 4 um length of
-    # xmp2, between shorted dummies, so the core's currents and their copies track. The row
-    # lies right above the resistors, with xmout next to the channel, to keep vhi light.
+    # Every pbias and amp_out mirror sits in this row in one orientation, between shorted
+    # dummies, so the core's currents and their copies track. The core mirrors xmp1 to xmp3 are
+    # 6 x 12 um, because their mismatch sets much of the spread of vref. The row lies right
+    # above the resistors, with xmout next to the channel, to keep vhi light.
     below = ["vka", "nbias", "pbias", "vcore", "kick", "cmp_tail", "dly_src", "settle_b",
              "amp_mirror", "amp_out", "sink_gate", "vhi"]
     above = ["vka", "pbias", "amp_mirror", "amp_out"]
@@ -545,9 +546,10 @@ def draw_ref(layout):
         ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_out"]),     # xmload_b
         ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_mirror"]),  # xmload_a
         "tap",
-        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "vcore"]),         # xmp3
-        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "pbias"]),         # xmp2
-        ("pmos", 2.0, 4.0, 1, "pbias", ["vka", "nbias"]),         # xmp1
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "vcore"]),        # xmp3
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "pbias"]),        # xmp2
+        "tap",
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "nbias"]),        # xmp1
         "tap",
         ("pmos", 8.0, 4.0, 2, "pbias", ["vka", "kick", "vka"]),   # xmkick_up
         "tap",
@@ -661,30 +663,41 @@ def draw_ref(layout):
     top = rows_top(row, 1.0)
 
     # HV NMOS
-    # Three rows under one ThickGateOx each: the core pair and one half of xmbleed, the other
-    # sinks, and the other half of xmbleed. Every sink is built from the 1 x 4 um finger of
-    # xmsink_ref, in pieces of at most five between ties (LU.b), all in one orientation, so the
-    # mirror ratios are finger counts. xmsink_ref sits in the middle of the sink row with the
-    # pieces of each larger sink split evenly to both sides, and the bleed halves lie below
-    # and above, so every sink's centroid falls near xmsink_ref. Shorted dummies close each
-    # row.
+    # Four rows under one ThickGateOx each: the core pair with the buffer tail, one half of
+    # xmbleed, the other sinks, and the other half of xmbleed. Every sink is built from the
+    # 1 x 4 um finger of xmsink_ref, in pieces of at most five between ties (LU.b), all in one
+    # orientation, so the mirror ratios are finger counts. xmsink_ref sits in the middle of the
+    # sink row with the pieces of each larger sink split evenly to both sides, and the bleed
+    # halves lie below and above, so every sink's centroid falls near xmsink_ref. Shorted
+    # dummies close each row.
     sink_dummy = ("nmosHV", 1.0, 4.0, 1, "vss", ["vss", "vss"])
 
-    below = ["vss", "nbias", "pbias", "core_src", "amp_tail", "ib_bleed"]
-    above = ["nbias", "sink_gate", "vss"]
+    below = ["vss", "nbias", "pbias", "core_src", "amp_tail"]
+    above = ["nbias", "vss"]
+    y = next_y(top, below)
+    row = Row(cell, rails, y, below, above, 3.0, REF_CHANNEL)
+    # xmn1 is two 3 x 12 um fingers and xmn2 eight pieces of two such fingers (LU.b), with xmn1
+    # in the middle, so the 1:8 pair shares one centroid. Their mismatch sets most of the spread
+    # of vref, hence the long fingers.
+    xmn2 = ("nmosHV", 6.0, 12.0, 2, "nbias", ["core_src", "pbias", "core_src"])
+    dummy = ("nmosHV", 3.0, 12.0, 1, "vss", ["vss", "vss"])
+    x = lay(row, start, [
+        "tap", dummy, "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap",
+        ("nmosHV", 6.0, 12.0, 2, "nbias", ["vss", "nbias", "vss"]),  # xmn1
+        "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap", dummy, "tap",
+        ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "amp_tail"]),    # xmtail
+        "tap",
+    ], "ptap1", "vss", 3.0, 1.0) - 1.0
+    oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 3.6)
+    row.tracks()
+    top = rows_top(row, 3.0)
+
+    below = ["vss", "ib_bleed"]
+    above = ["sink_gate", "vss"]
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
-    # xmn2 is four pieces of two 2 um fingers, xmn1's own finger, with xmn1 in the middle, so
-    # the 1:8 pair shares one centroid.
-    xmn2 = ("nmosHV", 4.0, 4.0, 2, "nbias", ["core_src", "pbias", "core_src"])
-    dummy = ("nmosHV", 2.0, 4.0, 1, "vss", ["vss", "vss"])
-    x = lay(row, start, [
-        "tap", dummy, "tap", xmn2, "tap", xmn2, "tap",
-        ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "nbias"]),       # xmn1
-        "tap", xmn2, "tap", xmn2, "tap", dummy, "tap",
-        ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "amp_tail"]),    # xmtail
-        "tap", sink_dummy,
-    ] + sink("ib_bleed", 40) + ["tap", sink_dummy, "tap"], "ptap1", "vss", 2.0, 1.0) - 1.0
+    x = lay(row, start, ["tap", sink_dummy] + sink("ib_bleed", 40) + ["tap", sink_dummy, "tap"],
+            "ptap1", "vss", 2.0, 1.0) - 1.0
     oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 2.6)
     row.tracks()
     top = rows_top(row, 2.0)

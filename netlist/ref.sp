@@ -7,10 +7,10 @@ xmoff_p pbias en vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 xmoff_n nbias en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ core off: nmos gates low
 
 * CORE
-xmp1 nbias pbias vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp2 pbias pbias vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmn1 nbias nbias vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ thick oxide for low leakage
-xmn2 pbias nbias core_src vss sg13_hv_nmos w=16u l=4u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ 8 units of mn1
+xmp1 nbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp2 pbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmn1 nbias nbias vss vss sg13_hv_nmos w=6u l=12u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ thick oxide for low leakage
+xmn2 pbias nbias core_src vss sg13_hv_nmos w=48u l=12u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u $ 8 units of mn1
 xrc1 core_src core_mid vss rhigh w=0.5u l=200u $ 2 units, about 1.3 Mohm
 xrc2 core_mid vss vss rhigh w=0.5u l=200u
 xmleak nbias vss vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ sinks the pmos leakage so that the zero-current state holds
@@ -18,7 +18,7 @@ xmleak nbias vss vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u
 * START-UP
 xmkick_en kick_src en_b vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmkick nbias kick kick_src vka sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ injects into nbias until kick is pulled up
-xmkick_up kick pbias vka vka sg13_lv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=9.76u ps=13.44u $ 4 units of mp2, wins over rkick once the core runs
+xmkick_up kick pbias vka vka sg13_lv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=9.76u ps=13.44u $ four times the W/L of mp2, wins over rkick once the core runs
 xrkick kick vss vss rhigh w=0.5u l=3086u $ 10 Mohm, holds kick low in DC while the core is dead
 xmkick_rst kick en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmidle_p idle kick vka vka sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -26,7 +26,7 @@ xmidle_n idle kick vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.
 xmclamp vhi idle vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the string low until the core runs
 
 * BIAS VOLTAGE
-xmp3 vcore pbias vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmp3 vcore pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrb1 vcore bias_1 vss rhigh w=0.5u l=237u $ 5 units, ptat term
 xrb2 bias_1 bias_2 vss rhigh w=0.5u l=237u
 xrb3 bias_2 bias_3 vss rhigh w=0.5u l=237u
@@ -48,28 +48,29 @@ xcc comp_mid vhi cap_cmim w=25u l=25u $ about 0.95 pF
 
 * STRING
 * The buffer drives vhi, which sits at 102.5 % of vref. vtap at 95 %, ready tap at 90 %, and the
-* feedback tap of code k at 0.5 V x 1.024^(k - 7.5) for the tt core. The ready tap must stay
-* above tap0, or ready never rises at code 0.
+* feedback tap of code k at 0.5 V x 1.01575^(k - 7.89) for the tt core, so that the slow and fast
+* corners with three sigma of mismatch land equally far inside codes 1 and 14. The ready tap must
+* stay above tap0, or ready never rises at code 0.
 xrs_top vhi vref vss rhigh w=0.5u l=38.56u
 xrs0 vref vtap vss rhigh w=0.5u l=77.11u
 xrs1 vtap ready_tap vss rhigh w=0.5u l=77.11u
-xrs2 ready_tap tap0 vss rhigh w=0.5u l=54.17u
-xrs3 tap0 tap1 vss rhigh w=0.5u l=31.26u
-xrs4 tap1 tap2 vss rhigh w=0.5u l=30.53u
-xrs5 tap2 tap3 vss rhigh w=0.5u l=29.81u
-xrs6 tap3 tap4 vss rhigh w=0.5u l=29.11u
-xrs7 tap4 tap5 vss rhigh w=0.5u l=28.43u
-xrs8 tap5 tap6 vss rhigh w=0.5u l=27.77u
-xrs9 tap6 tap7 vss rhigh w=0.5u l=27.12u
-xrs10 tap7 tap8 vss rhigh w=0.5u l=26.48u
-xrs11 tap8 tap9 vss rhigh w=0.5u l=25.86u
-xrs12 tap9 tap10 vss rhigh w=0.5u l=25.25u
-xrs13 tap10 tap11 vss rhigh w=0.5u l=24.66u
-xrs14 tap11 tap12 vss rhigh w=0.5u l=24.08u
-xrs15 tap12 tap13 vss rhigh w=0.5u l=23.52u
-xrs16 tap13 tap14 vss rhigh w=0.5u l=22.97u
-xrs17 tap14 tap15 vss rhigh w=0.5u l=22.43u
-xrs18 tap15 vss vss rhigh w=0.5u l=934.55u
+xrs2 ready_tap tap0 vss rhigh w=0.5u l=124.52u
+xrs3 tap0 tap1 vss rhigh w=0.5u l=19.60u
+xrs4 tap1 tap2 vss rhigh w=0.5u l=19.28u
+xrs5 tap2 tap3 vss rhigh w=0.5u l=18.98u
+xrs6 tap3 tap4 vss rhigh w=0.5u l=18.70u
+xrs7 tap4 tap5 vss rhigh w=0.5u l=18.40u
+xrs8 tap5 tap6 vss rhigh w=0.5u l=18.12u
+xrs9 tap6 tap7 vss rhigh w=0.5u l=17.84u
+xrs10 tap7 tap8 vss rhigh w=0.5u l=17.56u
+xrs11 tap8 tap9 vss rhigh w=0.5u l=17.28u
+xrs12 tap9 tap10 vss rhigh w=0.5u l=17.02u
+xrs13 tap10 tap11 vss rhigh w=0.5u l=16.76u
+xrs14 tap11 tap12 vss rhigh w=0.5u l=16.50u
+xrs15 tap12 tap13 vss rhigh w=0.5u l=16.24u
+xrs16 tap13 tap14 vss rhigh w=0.5u l=15.98u
+xrs17 tap14 tap15 vss rhigh w=0.5u l=15.74u
+xrs18 tap15 vss vss rhigh w=0.5u l=999.36u
 
 * TRIM MUX
 * the taps carry no dc current, so the switch resistance adds no error

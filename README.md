@@ -7,7 +7,7 @@ up to 50 uA for analog loads. A small sequencer on vka, written in SystemVerilog
 reference and the rails in order and reports power_good.
 
 Both rails share the one nanopower reference. The 1.0 V rail is trimmed to 1.000 V within half
-a 2.4 % step, and the 0.5 V rail follows the same vref with unity feedback, so one 4-bit code
+a 1.58 % step, and the 0.5 V rail follows the same vref with unity feedback, so one 4-bit code
 sets both. Each OTA takes vref through its own RC filter and keeps its bias running whenever the
 reference is on, so enabling one rail does not move the other. Each loop's lag resistor is
 shunted by a PMOS channel whose conductance follows a copy of the load current, so the lag
@@ -120,7 +120,7 @@ core cost.
 | en | input | vka | wake when high, orderly power-down when low |
 | clk | input | vka | 1.28 MHz clock |
 | rst_n | input | vka | asynchronous reset, active low |
-| trim[3:0] | input | vka | static reference trim, 2.4 % a code; the typical part sits between codes 7 and 8 |
+| trim[3:0] | input | vka | static reference trim, 1.58 % a code; the typical part sits near code 8 |
 | power_good | output | vka | both rails inside their power-good window after the settling count, and vin above the lockout |
 
 ## Layout of the repository

@@ -102,9 +102,10 @@ The reference is drawn in the style of the OTA. Its rows are, bottom to top:
 | lv PMOS switches | delay switch and ready buffers, enable and start-up switches, trim inverters, the ready pair |
 | lv NMOS | ready detector, enable and start-up switches, xmleak, clamp, trim inverters, xmn3, the buffer pair, the ready mirror |
 | trim mux | the 30 switches xmsel* |
-| hv NMOS 1 | xmn1 and xmn2, xmtail, one half of xmbleed |
-| hv NMOS 2 | xmsink_ref and the other sinks |
-| hv NMOS 3 | the other half of xmbleed |
+| hv NMOS 1 | xmn1 and xmn2, xmtail |
+| hv NMOS 2 | one half of xmbleed |
+| hv NMOS 3 | xmsink_ref and the other sinks |
+| hv NMOS 4 | the other half of xmbleed |
 
 Each row has its own Metal2 tracks, and the Metal3 channel at the left edge (62 nets) joins the
 tracks of a net across rows. A net that stays on one track, such as the string's inner nodes and
@@ -127,13 +128,15 @@ Matching:
 - The string's units (xrs_top, xrs0 to xrs18) are side by side at one 1.5 um pitch, every segment
   0.5 um wide and in the same direction, so the tap ratios depend on the lengths alone. A shorted
   pair of segments at each end gives the end units the same neighbours as the inner ones.
-- xmn2 is drawn as four pieces of two 2 um fingers, the size of xmn1's one finger, with xmn1 in
-  the middle and a shorted dummy at each end. The 1:8 pair has one centroid.
+- xmn2 is drawn as eight pieces of two 3 um by 12 um fingers, the finger of xmn1, with xmn1 in
+  the middle and a shorted dummy at each end. The 1:8 pair has one centroid. The pair has a row
+  of its own because its long fingers set the spread of vref (doc/notes/ref-trim-step.md).
 - Every sink is made of the 1 um by 4 um finger of xmsink_ref, in pieces of at most five fingers
   between ties, all in one orientation. xmsink_ref is in the middle of the sink row. The pieces of
   xmota1, xmota2 and xmpass1 are split evenly to both sides of it, and the two halves of xmbleed
   lie in the rows below and above, so each sink's centroid is near xmsink_ref.
-- The PMOS mirrors share one row, one orientation and the 4 um length, between shorted dummies.
+- The PMOS mirrors share one row and one orientation, between shorted dummies. The core mirrors
+  xmp1 to xmp3 are 6 um by 12 um, the others keep the 4 um length.
 - The buffer pair xmin_fb and xmin_ref is side by side between shorted dummies. The ready pair
   xmcmp_tap and xmcmp_core is side by side.
 
@@ -188,13 +191,13 @@ build/extracted/ref.spice).
 | OTA offset under mismatch, 3 sigma of 30 samples at 1 uA, extracted (limit 3.8 mV) | `signoff sim signoff/core.toml ota_cell` | 3.39 mV tt, 3.35 mV ss, 3.44 mV ff |
 | OTA DC gain at 1 uA, extracted (at least 80 dB) | same | 105.9 dB tt, 103.4 dB ss, 87.8 dB ff |
 | DRC of ref, as above | `make drc` | 0 errors |
-| LVS of ref | `make lvs` | 125 devices and 22 ports match |
-| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3432 fF |
-| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2, ref 113060 um2 |
+| LVS of ref | `make lvs` | 126 devices and 23 ports match |
+| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3691 fF |
+| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2, ref 120640 um2 |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
-| vref at trim code 8, extracted, tt ss ff (limits 0.434 and 0.590 V) | `signoff run signoff/core.toml` | 0.4832 to 0.5399 V |
-| Mean trim step from code 0 to 15, extracted, tt ss ff (limits 2.3 and 2.5 %) | `signoff run signoff/core.toml` | 2.403 to 2.405 % |
+| vref at trim code 8, extracted, tt ss ff (limits 0.455 and 0.558 V) | `signoff sim signoff/core.toml ref_vref` | 0.4753 to 0.5361 V |
+| Mean trim step from code 0 to 15, extracted, tt ss ff (limits 1.55 and 1.60 %) | `signoff sim signoff/core.toml ref_vref` | 1.582 to 1.587 % |
 
 The ratio bench is benches/div_ratio.sp. It drives top at 1.0 V rather than from vdd, because the
 divider hangs from the regulated rail.
@@ -207,20 +210,20 @@ gain. The schematic gives -0.3, +0.1 and -9.7 uV of systematic offset at tt, ss 
 The reference bench is benches/ref_vref.sp, with en high, the sinks into 1.0 V, the loads of
 ref_trim.sp and the port wiring moved out of ref.sp. It finds the operating point from the running
 state and voids the run when the core is off. Codes 1 to 14 still reach 0.500 V while code 8 lies
-between 0.434 and 0.590 V, because the taps are 2.4 % apart.
+between 0.455 and 0.558 V, because the taps are 1.58 % apart.
 
 Extracted cell against schematic on the same bench (`signoff sim signoff/core.toml ref_vref
 --corner X -j 1` and `scripts/sim.sh X` on netlist/ref.sp):
 
 | Corner | vref at code 8, schematic | extracted | Trim step, schematic | extracted |
 |---|---|---|---|---|
-| tt | 0.50588 V | 0.50565 V | 2.4021 % | 2.4043 % |
-| ss | 0.54010 V | 0.53994 V | 2.4012 % | 2.4030 % |
-| ff | 0.48355 V | 0.48316 V | 2.4023 % | 2.4054 % |
+| tt | 0.50076 V | 0.50055 V | 1.5795 % | 1.5841 % |
+| ss | 0.53623 V | 0.53608 V | 1.5782 % | 1.5820 % |
+| ff | 0.47567 V | 0.47529 V | 1.5810 % | 1.5872 % |
 
-The shifts stay under 0.1 % of vref. A folded unit carries one pair of contact heads per
-segment, where the schematic's single device has one, and the segment lengths are rounded to
-10 nm.
+The shifts in vref stay under 0.1 %. The extracted step is about 0.005 % larger, because a folded
+unit carries one pair of contact heads per segment where the schematic's single device has one,
+and the short tap units feel that most.
 
 ## In the macro
 

@@ -67,3 +67,5 @@ with the binary search every dc run at ff stops at its trial of code 12 (bench-c
   to 0.508 V.
 - vref spans 0.40 V (ff, code 0) to 0.64 V (ss, code 15). The range checks in
   benches/ref_trim.sp and in the trim search were widened to match.
+
+The step was later narrowed to 1.58 % with a smaller mismatch spread (ref-trim-step.md).
