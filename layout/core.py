@@ -382,23 +382,23 @@ STRING = [
     (38.56, 2, "vhi", "vref"),        # xrs_top
     (77.11, 2, "vref", "vtap"),       # xrs0
     (77.11, 2, "vtap", "ready_tap"),  # xrs1
-    (92.12, 2, "ready_tap", "tap0"),  # xrs2
-    (20.10, 2, "tap0", "tap1"),       # xrs3
-    (19.78, 2, "tap1", "tap2"),       # xrs4
-    (19.48, 2, "tap2", "tap3"),       # xrs5
-    (19.18, 2, "tap3", "tap4"),       # xrs6
-    (18.88, 2, "tap4", "tap5"),       # xrs7
-    (18.58, 2, "tap5", "tap6"),       # xrs8
-    (18.30, 2, "tap6", "tap7"),       # xrs9
-    (18.02, 2, "tap7", "tap8"),       # xrs10
-    (17.74, 2, "tap8", "tap9"),       # xrs11
-    (17.46, 2, "tap9", "tap10"),      # xrs12
-    (17.18, 2, "tap10", "tap11"),     # xrs13
-    (16.92, 2, "tap11", "tap12"),     # xrs14
-    (16.66, 2, "tap12", "tap13"),     # xrs15
-    (16.40, 2, "tap13", "tap14"),     # xrs16
-    (16.14, 2, "tap14", "tap15"),     # xrs17
-    (1025.04, 24, "tap15", "vss"),    # xrs18
+    (124.52, 2, "ready_tap", "tap0"), # xrs2
+    (19.60, 2, "tap0", "tap1"),       # xrs3
+    (19.28, 2, "tap1", "tap2"),       # xrs4
+    (18.98, 2, "tap2", "tap3"),       # xrs5
+    (18.70, 2, "tap3", "tap4"),       # xrs6
+    (18.40, 2, "tap4", "tap5"),       # xrs7
+    (18.12, 2, "tap5", "tap6"),       # xrs8
+    (17.84, 2, "tap6", "tap7"),       # xrs9
+    (17.56, 2, "tap7", "tap8"),       # xrs10
+    (17.28, 2, "tap8", "tap9"),       # xrs11
+    (17.02, 2, "tap9", "tap10"),      # xrs12
+    (16.76, 2, "tap10", "tap11"),     # xrs13
+    (16.50, 2, "tap11", "tap12"),     # xrs14
+    (16.24, 2, "tap12", "tap13"),     # xrs15
+    (15.98, 2, "tap13", "tap14"),     # xrs16
+    (15.74, 2, "tap14", "tap15"),     # xrs17
+    (999.36, 24, "tap15", "vss"),     # xrs18
 ]
 
 # Trim mux, as (gate, source, drain): a bit's switch pairs take the even input on the bit's
@@ -513,16 +513,16 @@ def draw_ref(layout):
     x = resistor(row, x, 38.56, 2, "vss", "vss", gap=0)
     for length, segments, upper, lower in STRING:
         x = resistor(row, x, length, segments, upper, lower, gap=0)
-    x = resistor(row, x, 85.42, 2, "vss", "vss")
+    x = resistor(row, x, 83.28, 2, "vss", "vss")
 
     x = resistor(row, x, 3086.0, 52, "kick", "vss")               # xrkick
     x = resistor(row, x, 200.0, 4, "core_src", "core_mid")        # xrc1
     x = resistor(row, x, 200.0, 4, "core_mid", "vss")             # xrc2
-    x = resistor(row, x, 249.0, 6, "vcore", "bias_1")             # xrb1
-    x = resistor(row, x, 249.0, 6, "bias_1", "bias_2")            # xrb2
-    x = resistor(row, x, 249.0, 6, "bias_2", "bias_3")            # xrb3
-    x = resistor(row, x, 249.0, 6, "bias_3", "bias_4")            # xrb4
-    x = resistor(row, x, 249.0, 6, "bias_4", "core_diode")        # xrb5
+    x = resistor(row, x, 237.0, 4, "vcore", "bias_1")             # xrb1
+    x = resistor(row, x, 237.0, 4, "bias_1", "bias_2")            # xrb2
+    x = resistor(row, x, 237.0, 4, "bias_2", "bias_3")            # xrb3
+    x = resistor(row, x, 237.0, 4, "bias_3", "bias_4")            # xrb4
+    x = resistor(row, x, 237.0, 4, "bias_4", "core_diode")        # xrb5
     row.tracks()
     top = y + 60.0  # above the 59.35 um segments of xrkick
     start = REF_X

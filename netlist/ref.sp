@@ -27,11 +27,11 @@ xmclamp vhi idle vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 
 * BIAS VOLTAGE
 xmp3 vcore pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xrb1 vcore bias_1 vss rhigh w=0.5u l=249u $ 5 units, ptat term, balanced for the drift over the corners
-xrb2 bias_1 bias_2 vss rhigh w=0.5u l=249u
-xrb3 bias_2 bias_3 vss rhigh w=0.5u l=249u
-xrb4 bias_3 bias_4 vss rhigh w=0.5u l=249u
-xrb5 bias_4 core_diode vss rhigh w=0.5u l=249u
+xrb1 vcore bias_1 vss rhigh w=0.5u l=237u $ 5 units, ptat term
+xrb2 bias_1 bias_2 vss rhigh w=0.5u l=237u
+xrb3 bias_2 bias_3 vss rhigh w=0.5u l=237u
+xrb4 bias_3 bias_4 vss rhigh w=0.5u l=237u
+xrb5 bias_4 core_diode vss rhigh w=0.5u l=237u
 xmn3 core_diode core_diode vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ctat term
 
 * BUFFER
@@ -48,29 +48,29 @@ xcc comp_mid vhi cap_cmim w=25u l=25u $ about 0.95 pF
 
 * STRING
 * The buffer drives vhi, which sits at 102.5 % of vref. vtap at 95 %, ready tap at 90 %, and the
-* feedback tap of code k at 0.5 V x 1.01575^(k - 7.84) for the tt core, so that the slow and fast
+* feedback tap of code k at 0.5 V x 1.01575^(k - 7.89) for the tt core, so that the slow and fast
 * corners with three sigma of mismatch land equally far inside codes 1 and 14. The ready tap must
 * stay above tap0, or ready never rises at code 0.
 xrs_top vhi vref vss rhigh w=0.5u l=38.56u
 xrs0 vref vtap vss rhigh w=0.5u l=77.11u
 xrs1 vtap ready_tap vss rhigh w=0.5u l=77.11u
-xrs2 ready_tap tap0 vss rhigh w=0.5u l=92.12u
-xrs3 tap0 tap1 vss rhigh w=0.5u l=20.10u
-xrs4 tap1 tap2 vss rhigh w=0.5u l=19.78u
-xrs5 tap2 tap3 vss rhigh w=0.5u l=19.48u
-xrs6 tap3 tap4 vss rhigh w=0.5u l=19.18u
-xrs7 tap4 tap5 vss rhigh w=0.5u l=18.88u
-xrs8 tap5 tap6 vss rhigh w=0.5u l=18.58u
-xrs9 tap6 tap7 vss rhigh w=0.5u l=18.30u
-xrs10 tap7 tap8 vss rhigh w=0.5u l=18.02u
-xrs11 tap8 tap9 vss rhigh w=0.5u l=17.74u
-xrs12 tap9 tap10 vss rhigh w=0.5u l=17.46u
-xrs13 tap10 tap11 vss rhigh w=0.5u l=17.18u
-xrs14 tap11 tap12 vss rhigh w=0.5u l=16.92u
-xrs15 tap12 tap13 vss rhigh w=0.5u l=16.66u
-xrs16 tap13 tap14 vss rhigh w=0.5u l=16.40u
-xrs17 tap14 tap15 vss rhigh w=0.5u l=16.14u
-xrs18 tap15 vss vss rhigh w=0.5u l=1025.04u
+xrs2 ready_tap tap0 vss rhigh w=0.5u l=124.52u
+xrs3 tap0 tap1 vss rhigh w=0.5u l=19.60u
+xrs4 tap1 tap2 vss rhigh w=0.5u l=19.28u
+xrs5 tap2 tap3 vss rhigh w=0.5u l=18.98u
+xrs6 tap3 tap4 vss rhigh w=0.5u l=18.70u
+xrs7 tap4 tap5 vss rhigh w=0.5u l=18.40u
+xrs8 tap5 tap6 vss rhigh w=0.5u l=18.12u
+xrs9 tap6 tap7 vss rhigh w=0.5u l=17.84u
+xrs10 tap7 tap8 vss rhigh w=0.5u l=17.56u
+xrs11 tap8 tap9 vss rhigh w=0.5u l=17.28u
+xrs12 tap9 tap10 vss rhigh w=0.5u l=17.02u
+xrs13 tap10 tap11 vss rhigh w=0.5u l=16.76u
+xrs14 tap11 tap12 vss rhigh w=0.5u l=16.50u
+xrs15 tap12 tap13 vss rhigh w=0.5u l=16.24u
+xrs16 tap13 tap14 vss rhigh w=0.5u l=15.98u
+xrs17 tap14 tap15 vss rhigh w=0.5u l=15.74u
+xrs18 tap15 vss vss rhigh w=0.5u l=999.36u
 
 * TRIM MUX
 * the taps carry no dc current, so the switch resistance adds no error

@@ -192,11 +192,11 @@ build/extracted/ref.spice).
 | OTA DC gain at 1 uA, extracted (at least 80 dB) | same | 105.9 dB tt, 103.4 dB ss, 87.8 dB ff |
 | DRC of ref, as above | `make drc` | 0 errors |
 | LVS of ref | `make lvs` | 126 devices and 23 ports match |
-| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3702 fF |
+| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3691 fF |
 | Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2, ref 120640 um2 |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
-| vref at trim code 8, extracted, tt ss ff (limits 0.455 and 0.558 V) | `signoff run signoff/core.toml` | 0.4792 to 0.5343 V |
+| vref at trim code 8, extracted, tt ss ff (limits 0.455 and 0.558 V) | `signoff run signoff/core.toml` | 0.4753 to 0.5361 V |
 | Mean trim step from code 0 to 15, extracted, tt ss ff (limits 1.55 and 1.60 %) | `signoff run signoff/core.toml` | 1.582 to 1.587 % |
 
 The ratio bench is benches/div_ratio.sp. It drives top at 1.0 V rather than from vdd, because the
@@ -217,9 +217,9 @@ Extracted cell against schematic on the same bench (`signoff sim signoff/core.to
 
 | Corner | vref at code 8, schematic | extracted | Trim step, schematic | extracted |
 |---|---|---|---|---|
-| tt | 0.50125 V | 0.50127 V | 1.5794 % | 1.5840 % |
-| ss | 0.53432 V | 0.53434 V | 1.5783 % | 1.5819 % |
-| ff | 0.47922 V | 0.47919 V | 1.5806 % | 1.5867 % |
+| tt | 0.50076 V | 0.50055 V | 1.5795 % | 1.5841 % |
+| ss | 0.53623 V | 0.53608 V | 1.5782 % | 1.5820 % |
+| ff | 0.47567 V | 0.47529 V | 1.5810 % | 1.5872 % |
 
 The shifts in vref stay under 0.1 %. The extracted step is about 0.005 % larger, because a folded
 unit carries one pair of contact heads per segment where the schematic's single device has one,
