@@ -155,6 +155,9 @@ at 27 C, 2.5 V and vka 1.2 V. The drift in the legend is the box method over the
 The trim changes the drift by less than 2 %. At ff the box over 15 temperatures is wider than
 the three-point figure in the table above, because vref peaks inside the range, near 50 C.
 
+The two reference plots and this table predate the mismatch and trim step change of
+doc/notes/ref-trim-step.md and have not been remade.
+
 ## Regulators
 
 Each pass gate is shunted to vin by a lag network: rhigh R_0 in series with an hv PMOS
