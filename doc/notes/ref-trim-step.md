@@ -168,6 +168,8 @@ ss and ff, about +-70 ppm/C.
    deck). The same 30 us ran through with a 200 ns step (wk_s2), with the
    previous reference (wk_base) and with the reference of this note (wk_t2), so it is the
    simulator stall of the tool notes, but the cycle bench at tt would likely meet it too.
+   With the reference of this note the whole 190 us of that deck runs through, and power_good
+   rises 129.2 us after en with the rails at 1.0178 V and 0.5058 V (/work/runs/ref/wk_full).
 2. The CTAT diode's size, xmn3 at 1/4, 4/4, 2/8, 2/2 and 0.5/4 um (g2). The ss to ff gap stayed
    between 4.5 and 7.1 mV in every case, so no PTAT gain could meet 40 ppm/C. Not kept.
 3. The pair deeper in weak inversion: xmn1 and xmn2 at twice the W/L (12/12 um, 96/12 um), the
