@@ -9,6 +9,8 @@ module witra_seq (
   input  logic vin_ok,
   input  logic pg_1v0,
   input  logic pg_0v5,
+  input  logic over_1v0,
+  input  logic over_0v5,
   output logic ref_en,
   output logic en_1v0,
   output logic en_0v5,
@@ -27,32 +29,59 @@ module witra_seq (
     DROP     = 3'd7
   } state_t;
 
-  localparam int REF_CYCLES    = 32;
-  localparam int SETTLE_CYCLES = 16;
+  localparam int REF_CYCLES       = 32;
+  localparam int SETTLE_CYCLES    = 16;
+  localparam int OV_FILTER_CYCLES = 24;   // 18.75 us
+  localparam int OV_COUNT_BITS    = $clog2(OV_FILTER_CYCLES + 1);
 
   state_t     state;
   logic [4:0] count;
   logic       gap;      // spaces the shutdown and drop steps two cycles apart
 
   // SYNCHRONISERS
-  logic en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta;
-  logic en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s;
+  logic en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta, over_1v0_meta, over_0v5_meta;
+  logic en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s, over_1v0_s, over_0v5_s;
   logic both_good, supplies_ok, rails_up;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta} <= '0;
-      {en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s}                <= '0;
+      {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta, over_1v0_meta, over_0v5_meta} <= '0;
+      {en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s, over_1v0_s, over_0v5_s}                      <= '0;
     end else begin
-      {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta} <= {en, ready, vin_ok, pg_1v0, pg_0v5};
-      {en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s} <=
-          {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta};
+      {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta, over_1v0_meta, over_0v5_meta} <=
+          {en, ready, vin_ok, pg_1v0, pg_0v5, over_1v0, over_0v5};
+      {en_s, ready_s, vin_ok_s, pg_1v0_s, pg_0v5_s, over_1v0_s, over_0v5_s} <=
+          {en_meta, ready_meta, vin_ok_meta, pg_1v0_meta, pg_0v5_meta, over_1v0_meta, over_0v5_meta};
     end
   end
 
   assign both_good   = pg_1v0_s && pg_0v5_s;
   assign supplies_ok = ready_s && vin_ok_s;
   assign rails_up    = state == RAIL_1V0 || state == RAIL_0V5 || state == SETTLE || state == ON;
+
+  // OVER-VOLTAGE FILTER
+  // Each rail counts the cycles its own over flag has been high in ON, and clears its count as
+  // soon as the flag is low. pg rises a pgwin delay after the flag clears, and the two
+  // synchronisers can catch that gap, so a rail is judged below its window only when its count
+  // was already zero.
+  logic [OV_COUNT_BITS-1:0] over_count_1v0, over_count_0v5;
+  logic under_1v0, under_0v5, over_long_1v0, over_long_0v5, window_lost;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      over_count_1v0 <= '0;
+      over_count_0v5 <= '0;
+    end else begin
+      over_count_1v0 <= state == ON && over_1v0_s ? over_count_1v0 + 1'b1 : '0;
+      over_count_0v5 <= state == ON && over_0v5_s ? over_count_0v5 + 1'b1 : '0;
+    end
+  end
+
+  assign under_1v0     = !pg_1v0_s && !over_1v0_s && over_count_1v0 == '0;
+  assign under_0v5     = !pg_0v5_s && !over_0v5_s && over_count_0v5 == '0;
+  assign over_long_1v0 = over_1v0_s && over_count_1v0 == OV_COUNT_BITS'(OV_FILTER_CYCLES - 1);
+  assign over_long_0v5 = over_0v5_s && over_count_0v5 == OV_COUNT_BITS'(OV_FILTER_CYCLES - 1);
+  assign window_lost   = under_1v0 || under_0v5 || over_long_1v0 || over_long_0v5;
 
   // STATE MACHINE
   // Every output is a flop of its own, set and cleared on the state transitions.
@@ -119,7 +148,7 @@ module witra_seq (
 
         ON: begin
           count <= '0;
-          if (!both_good) begin
+          if (window_lost) begin
             state      <= SETTLE;
             power_good <= 1'b0;
           end

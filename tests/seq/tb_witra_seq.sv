@@ -11,10 +11,12 @@ module tb_witra_seq;
   localparam int      WAKE_SETTLE   = SYNC + 16;
   localparam int      RESTORE       = 2 + 16;
   localparam int      STEP          = 2;
+  localparam int      OV_FILTER     = 24;
+  localparam int      OV_LATENCY    = SYNC + OV_FILTER - 1;
   localparam int      TIMEOUT_US    = 20000;
 
   logic clk = 1'b0;
-  logic rst_n, en, ready, vin_ok, pg_1v0, pg_0v5;
+  logic rst_n, en, ready, vin_ok, pg_1v0, pg_0v5, over_1v0, over_0v5;
   wire  ref_en, en_1v0, en_0v5, power_good;
 
   int failures        = 0;
@@ -23,7 +25,7 @@ module tb_witra_seq;
 
   witra_seq dut (
     .clk(clk), .rst_n(rst_n), .en(en), .ready(ready), .vin_ok(vin_ok),
-    .pg_1v0(pg_1v0), .pg_0v5(pg_0v5),
+    .pg_1v0(pg_1v0), .pg_0v5(pg_0v5), .over_1v0(over_1v0), .over_0v5(over_0v5),
     .ref_en(ref_en), .en_1v0(en_1v0), .en_0v5(en_0v5), .power_good(power_good)
   );
 
@@ -66,6 +68,18 @@ module tb_witra_seq;
 
   task automatic idle_inputs();
     en = 1'b0; ready = 1'b0; vin_ok = 1'b0; pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    over_1v0 = 1'b0; over_0v5 = 1'b0;
+  endtask
+
+  // An over flag takes its own pg low, as pgwin does.
+  task automatic set_over(input logic rail_1v0, input logic rail_0v5);
+    if (rail_1v0) begin over_1v0 = 1'b1; pg_1v0 = 1'b0; end
+    if (rail_0v5) begin over_0v5 = 1'b1; pg_0v5 = 1'b0; end
+  endtask
+
+  task automatic clear_over(input logic rail_1v0, input logic rail_0v5);
+    if (rail_1v0) begin over_1v0 = 1'b0; pg_1v0 = 1'b1; end
+    if (rail_0v5) begin over_0v5 = 1'b0; pg_0v5 = 1'b1; end
   endtask
 
   // Drops en and checks the order and spacing of the shutdown from the present outputs.
@@ -88,7 +102,7 @@ module tb_witra_seq;
       if (n >= fall_ref) expected[3] = 1'b0;
       expect_outputs(expected, $sformatf("shutdown from %s, cycle %0d", from, n));
     end
-    ready = 1'b0; pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    ready = 1'b0; pg_1v0 = 1'b0; pg_0v5 = 1'b0; over_1v0 = 1'b0; over_0v5 = 1'b0;
     cycles(4);
   endtask
 
@@ -110,7 +124,7 @@ module tb_witra_seq;
       if (n >= fall_1v0) expected[2] = 1'b0;
       expect_outputs(expected, $sformatf("drop from %s, cycle %0d", from, n));
     end
-    pg_1v0 = 1'b0; pg_0v5 = 1'b0;
+    pg_1v0 = 1'b0; pg_0v5 = 1'b0; over_1v0 = 1'b0; over_0v5 = 1'b0;
     hold_outputs(4'b1000, 40, $sformatf("ref held after a drop from %s", from));
   endtask
 
@@ -170,6 +184,7 @@ module tb_witra_seq;
     force clk = 1'bx;
     rst_n = 1'b0;
     en = 1'bx; ready = 1'bx; vin_ok = 1'bx; pg_1v0 = 1'bx; pg_0v5 = 1'bx;
+    over_1v0 = 1'bx; over_0v5 = 1'bx;
     #(10);
     count_unknown("inputs unknown");
     release clk;
@@ -178,6 +193,7 @@ module tb_witra_seq;
     count_unknown("inputs unknown, clock running");
 
     en = 1'b1; ready = 1'b1; vin_ok = 1'b1; pg_1v0 = 1'b1; pg_0v5 = 1'b1;
+    over_1v0 = 1'b1; over_0v5 = 1'b1;
     cycles(4);
     count_unknown("inputs high");
 
@@ -222,6 +238,96 @@ module tb_witra_seq;
     expect_after(4'b1110, SYNC - 1, "power_good off on a short pg_0v5 drop");
     expect_after(4'b1111, RESTORE - 2, "power_good back after a short drop");
 
+    // OVER-VOLTAGE FILTER
+    // one cycle short of the count holds power_good, on either rail
+    set_over(1, 0);
+    hold_outputs(4'b1111, OV_FILTER - 1, "on with over_1v0 high");
+    clear_over(1, 0);
+    hold_outputs(4'b1111, 30, "on after over_1v0 shorter than the count");
+    set_over(0, 1);
+    hold_outputs(4'b1111, OV_FILTER - 1, "on with over_0v5 high");
+    clear_over(0, 1);
+    hold_outputs(4'b1111, 30, "on after over_0v5 shorter than the count");
+
+    // pg back one cycle after its over flag clears, as the synchronisers can see pgwin's delay
+    set_over(0, 1);
+    cycles(10);
+    over_0v5 = 1'b0;
+    cycles(1);
+    pg_0v5 = 1'b1;
+    hold_outputs(4'b1111, 30, "on with pg_0v5 one cycle behind over_0v5");
+
+    // exactly the count drops power_good, then the wake settles again
+    set_over(1, 0);
+    cycles(OV_FILTER);
+    clear_over(1, 0);
+    expect_after(4'b1110, OV_LATENCY - OV_FILTER, "power_good off after over_1v0 for the count");
+    expect_after(4'b1111, RESTORE - 2, "power_good back after over_1v0 for the count");
+
+    // a flag that stays high holds SETTLE until it clears
+    set_over(0, 1);
+    expect_after(4'b1110, OV_LATENCY, "power_good off on a long over_0v5");
+    hold_outputs(4'b1110, 40, "settle while over_0v5 stays high");
+    clear_over(0, 1);
+    expect_after(4'b1111, RESTORE, "power_good back after a long over_0v5");
+
+    // a rail that falls from above its window to below it is dropped one cycle after the flag
+    set_over(1, 0);
+    cycles(10);
+    over_1v0 = 1'b0;
+    expect_after(4'b1110, SYNC + 1, "power_good off on pg_1v0 low after over_1v0");
+    pg_1v0 = 1'b1;
+    expect_after(4'b1111, RESTORE, "power_good back after pg_1v0 under its window");
+
+    // one rail below its window during the other one's count drops power_good at once
+    set_over(0, 1);
+    cycles(10);
+    pg_1v0 = 1'b0;
+    expect_after(4'b1110, SYNC, "power_good off on pg_1v0 during an over_0v5 count");
+    clear_over(0, 1);
+    pg_1v0 = 1'b1;
+    expect_after(4'b1111, RESTORE, "power_good back after pg_1v0 during a count");
+
+    // both flags at once, shorter than the count, then as long as it
+    set_over(1, 1);
+    hold_outputs(4'b1111, OV_FILTER - 1, "on with both over flags high");
+    clear_over(1, 1);
+    hold_outputs(4'b1111, 30, "on after both over flags shorter than the count");
+    set_over(1, 1);
+    expect_after(4'b1110, OV_LATENCY, "power_good off on both over flags");
+    clear_over(1, 1);
+    expect_after(4'b1111, RESTORE, "power_good back after both over flags");
+
+    // each rail counts from its own flag, whatever the other flag does
+    set_over(1, 0);
+    cycles(10);
+    set_over(0, 1);
+    cycles(10);
+    clear_over(1, 0);
+    expect_after(4'b1110, OV_LATENCY - 10, "power_good off on over_0v5 counted from its own rise");
+    clear_over(0, 1);
+    expect_after(4'b1111, RESTORE, "power_good back after the staggered flags");
+    set_over(1, 0);
+    for (int i = 0; i < 2; i++) begin
+      hold_outputs(4'b1111, 4, "on with over_1v0 counting");
+      set_over(0, 1);
+      hold_outputs(4'b1111, 4, "on with over_1v0 counting and over_0v5 high");
+      clear_over(0, 1);
+    end
+    expect_after(4'b1110, OV_LATENCY - 16, "power_good off on over_1v0 with over_0v5 pulsing");
+    clear_over(1, 0);
+    expect_after(4'b1111, RESTORE, "power_good back after over_1v0 with over_0v5 pulsing");
+
+    // a flag that clears restarts its own count
+    set_over(0, 1);
+    cycles(OV_FILTER - 4);
+    clear_over(0, 1);
+    cycles(2);
+    set_over(0, 1);
+    hold_outputs(4'b1111, OV_FILTER - 1, "on with over_0v5 high again after a clear");
+    clear_over(0, 1);
+    hold_outputs(4'b1111, 30, "on after two short over_0v5 flags");
+
     // comparator drops in SETTLE restart the count
     shutdown("on");
     to_ref();
@@ -247,6 +353,16 @@ module tb_witra_seq;
 
     // en falls in every state
     shutdown("on, after a pg_0v5 drop in settle");
+
+    // en falling during a count, and on the very cycle the count ends
+    to_on();
+    set_over(1, 0);
+    cycles(10);
+    shutdown("on, during an over_1v0 count");
+    to_on();
+    set_over(0, 1);
+    cycles(OV_FILTER - 1);
+    shutdown("on, as the over_0v5 count ends");
 
     // a one-cycle en pulse wakes the reference, then shuts it down again
     en = 1'b1;
