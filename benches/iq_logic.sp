@@ -1,7 +1,7 @@
 * witra iq logic part: the sequencer's kit cells in ON, on the bench clock
 * The iq command adds these to the analog core's operating point: the buffer that takes the
 * clock pin in, one reset flop that stands in for each flop of the synthesised netlist, and the
-* ten input and output buffers of netlist/witra_seq_cosim.sp held at their ON levels, each
+* twelve input and output buffers of netlist/witra_seq_cosim.sp held at their ON levels, each
 * group on its own vka source.
 .options method=gear reltol=1e-3
 .include $STDCELLS
@@ -17,7 +17,8 @@ xbuf clk_b clk vka_buf 0 sg13g2_buf_1
 cw_clk clk_b 0 4f
 
 * STATIC CELLS
-* rst_n, en, ready, vin_ok and both pg inputs high; ref_en, en_1v0, en_0v5 and power_good high
+* rst_n, en, ready, vin_ok and both pg inputs high, both over inputs low; ref_en, en_1v0, en_0v5
+* and power_good high
 vkacells vka_cells 0 {vka}
 vhigh high 0 {vka}
 xin_rst in_rst high vka_cells 0 sg13g2_buf_1
@@ -26,6 +27,8 @@ xin_ready in_ready high vka_cells 0 sg13g2_buf_1
 xin_vin_ok in_vin_ok high vka_cells 0 sg13g2_buf_1
 xin_pg1 in_pg1 high vka_cells 0 sg13g2_buf_1
 xin_pg2 in_pg2 high vka_cells 0 sg13g2_buf_1
+xin_ov1 in_ov1 0 vka_cells 0 sg13g2_buf_1
+xin_ov2 in_ov2 0 vka_cells 0 sg13g2_buf_1
 xout_ref out_ref high vka_cells 0 sg13g2_buf_1
 xout_1v0 out_1v0 high vka_cells 0 sg13g2_buf_1
 xout_0v5 out_0v5 high vka_cells 0 sg13g2_buf_1

@@ -8,6 +8,8 @@ module witra_model (
   output logic ready,
   output logic pg_1v0,
   output logic pg_0v5,
+  output logic over_1v0,
+  output logic over_0v5,
   output real  vref_v,
   output real  vout_1v0_v,
   output real  vout_0v5_v
@@ -144,7 +146,7 @@ module witra_model (
   real vhi_v;
   always_comb vhi_v = REF_VHI_RATIO * vref_v;
 
-  logic above_1v0, above_0v5, good_1v0, good_0v5, over_1v0, over_0v5;
+  logic above_1v0, above_0v5, good_1v0, good_0v5;
   initial {above_1v0, above_0v5, good_1v0, good_0v5, over_1v0, over_0v5} = 6'b000000;
 
   always @(vout_1v0_v or vtap_v or ref_en) begin

@@ -1,4 +1,4 @@
-.subckt witra_core vin vka vss vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5
+.subckt witra_core vin vka vss vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 over_1v0 over_0v5
 
 * REFERENCE
 * The 4 uA bleed sink lands on vout_1v0, so the rail's lightest load is 5 uA with the divider.

@@ -21,11 +21,13 @@ ven5 en_0v5_s 0 pwl(0 0 10u 0 10.01u {vka} 100u {vka} 100.01u 0 103u 0 103.01u {
 ren5 en_0v5_s en_0v5 1k
 
 * MACRO CORE
-xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 witra_core
+xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 over_1v0 over_0v5 witra_core
 cready ready 0 5f
 cvin_ok vin_ok 0 5f
 cpg1 pg_1v0 0 5f
 cpg5 pg_0v5 0 5f
+cov1 over_1v0 0 5f
+cov5 over_0v5 0 5f
 
 * LOADS
 cout1 vout_1v0 esr1 100n

@@ -22,9 +22,11 @@ rready high_s ready 1k
 rvin_ok high_s vin_ok 1k
 rpg1 high_s pg_1v0 1k
 rpg2 high_s pg_0v5 1k
+rov1 over_1v0 0 1k
+rov2 over_0v5 0 1k
 
 * DEVICE AND LOAD
-xseq vka_logic 0 clk rst_n en ready vin_ok pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
+xseq vka_logic 0 clk rst_n en ready vin_ok pg_1v0 pg_0v5 over_1v0 over_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
 cload_ref ref_en 0 10f
 cload_1v0 en_1v0 0 10f
 cload_0v5 en_0v5 0 10f

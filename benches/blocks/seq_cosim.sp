@@ -28,9 +28,11 @@ xpg1 pg_1v0 pg1_rc vka vss sg13g2_buf_1
 rpg2 en_0v5 pg2_rc 1meg
 cpg2 pg2_rc 0 10p
 xpg2 pg_0v5 pg2_rc vka vss sg13g2_buf_1
+rov1 over_1v0 0 1k
+rov2 over_0v5 0 1k
 
 * DEVICE AND LOAD
-xseq vka vss clk rst_n en ready vin_ok pg_1v0 pg_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
+xseq vka vss clk rst_n en ready vin_ok pg_1v0 pg_0v5 over_1v0 over_0v5 ref_en en_1v0 en_0v5 power_good witra_seq
 cload_ref ref_en 0 10f
 cload_1v0 en_1v0 0 10f
 cload_0v5 en_0v5 0 10f

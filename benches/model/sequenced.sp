@@ -40,11 +40,13 @@ ren1 en_1v0_s en_1v0 1k
 ren5 en_0v5_s en_0v5 1k
 
 * MACRO CORE
-xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 witra_core
+xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 over_1v0 over_0v5 witra_core
 cready ready 0 5f
 cvin_ok vin_ok 0 5f
 cpg1 pg_1v0 0 5f
 cpg5 pg_0v5 0 5f
+cov1 over_1v0 0 5f
+cov5 over_0v5 0 5f
 
 * LOADS
 cout1 vout_1v0 esr1 100n
@@ -58,7 +60,7 @@ cout5 vout_0v5 0 10n
 .csparam t_end={t_end}
 .csparam t_last={t_end - 1u}
 .save v(en_1v0) v(en_0v5) v(xdut.en_h1) v(xdut.en_h5) v(vout_1v0) v(vout_0v5) v(xdut.vfb) v(xdut.vref) v(xdut.vhi)
-.save v(xdut.over_1v0) v(xdut.over_0v5) v(xdut.discharge_0v5) v(xdut.tap_0v5)
+.save v(over_1v0) v(over_0v5) v(xdut.discharge_0v5) v(xdut.tap_0v5)
 
 .control
 optran 1 1 1 0 0 0
@@ -199,13 +201,13 @@ let vfb_clear = -1
 * measured only where the comparator's output shows one.
 let over_high = -1
 let over_last = -1
-meas tran over_high max v(xdut.over_1v0) from=$&t_1v0 to=$&t_last
-meas tran over_last find v(xdut.over_1v0) at=$&t_last
+meas tran over_high max v(over_1v0) from=$&t_1v0 to=$&t_last
+meas tran over_last find v(over_1v0) at=$&t_last
 if over_high > vka_half
-  meas tran t1_over when v(xdut.over_1v0)=$&vka_half rise=1 from=$&t_1v0
+  meas tran t1_over when v(over_1v0)=$&vka_half rise=1 from=$&t_1v0
   meas tran vfb_over find v(xdut.vfb) at=$&t1_over
   if over_last < vka_half
-    meas tran t1_clear when v(xdut.over_1v0)=$&vka_half fall=1 from=$&t1_over
+    meas tran t1_clear when v(over_1v0)=$&vka_half fall=1 from=$&t1_over
     meas tran vfb_clear find v(xdut.vfb) at=$&t1_clear
   end
 end
@@ -215,13 +217,13 @@ let v5_over = -1
 let v5_clear = -1
 let over_high = -1
 let over_last = -1
-meas tran over_high max v(xdut.over_0v5) from=$&t_0v5 to=$&t_last
-meas tran over_last find v(xdut.over_0v5) at=$&t_last
+meas tran over_high max v(over_0v5) from=$&t_0v5 to=$&t_last
+meas tran over_last find v(over_0v5) at=$&t_last
 if over_high > vka_half
-  meas tran t5_over when v(xdut.over_0v5)=$&vka_half rise=1 from=$&t_0v5
+  meas tran t5_over when v(over_0v5)=$&vka_half rise=1 from=$&t_0v5
   meas tran v5_over find v(vout_0v5) at=$&t5_over
   if over_last < vka_half
-    meas tran t5_clear when v(xdut.over_0v5)=$&vka_half fall=1 from=$&t5_over
+    meas tran t5_clear when v(over_0v5)=$&vka_half fall=1 from=$&t5_over
     meas tran v5_clear find v(vout_0v5) at=$&t5_clear
   end
 end

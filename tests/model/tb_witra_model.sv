@@ -12,18 +12,18 @@ module tb_witra_model;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
-  logic ready, pg_1v0, pg_0v5;
+  logic ready, pg_1v0, pg_0v5, over_1v0, over_0v5;
   logic vin_ok = 1'b1;                        // the model has no input rail to lose
   logic ref_en, en_1v0, en_0v5, power_good;
   real  vref_v, vout_1v0_v, vout_0v5_v;
 
   witra_seq sequencer (
-    .clk, .rst_n, .en, .ready, .vin_ok, .pg_1v0, .pg_0v5,
+    .clk, .rst_n, .en, .ready, .vin_ok, .pg_1v0, .pg_0v5, .over_1v0, .over_0v5,
     .ref_en, .en_1v0, .en_0v5, .power_good
   );
 
   witra_model analog (
-    .ref_en, .en_1v0, .en_0v5, .ready, .pg_1v0, .pg_0v5,
+    .ref_en, .en_1v0, .en_0v5, .ready, .pg_1v0, .pg_0v5, .over_1v0, .over_0v5,
     .vref_v, .vout_1v0_v, .vout_0v5_v
   );
 
