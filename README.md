@@ -19,7 +19,11 @@ tap at 102.5 %, both against taps of the reference string), and an undervoltage 
 vin (about 1.70 V rising) holds the sequencer in its REF state, or takes the rails down through
 its DROP state, while the input rail is too low. The 0.5 V
 rail's light-load wake overshoots past its window, so a comparator on a tap of its bleed turns on
-a 9 uA discharge above about +1.2 % of vref and releases it near +0.75 %.
+a 9 uA discharge above about +1.2 % of vref and releases it near +0.75 %. Once power_good is
+high, a rail that falls below its window takes it low at once, while a rail above its window
+(its over-voltage flag, which the core passes to the sequencer beside pg) takes it low only
+after 24 clock cycles (18.75 us), so that a load release or a step of vin that the discharge
+brings back does not drop it (doc/notes/witra_seq-ov-filter.md).
 
 The core (ref, the OTA used by both rails, and the 1.0 V divider) is drawn by layout/core.py on
 the kit's PCells, with the OTA's input pair and the divider in common centroid. signoff/core.toml
@@ -121,7 +125,7 @@ core cost.
 | clk | input | vka | 1.28 MHz clock |
 | rst_n | input | vka | asynchronous reset, active low |
 | trim[3:0] | input | vka | static reference trim, 2.4 % a code; the typical part sits between codes 7 and 8 |
-| power_good | output | vka | both rails inside their power-good window after the settling count, and vin above the lockout |
+| power_good | output | vka | both rails inside their power-good window after the settling count, and vin above the lockout; in ON, a rail above its window for less than 18.75 us is filtered |
 
 ## Layout of the repository
 

@@ -4,7 +4,9 @@ witra regulates two always-on rails from one sub-threshold MOS reference. The re
 from the 1.2 V keep-alive rail and gives vref = 0.500 V after trim. The 1.0 V LDO regulates its
 divider midpoint to vref, and the 0.5 V LDO follows vref with unity feedback. Both LDOs run from
 the input rail, 1.8 to 3.3 V. The sequencer wakes the reference, then the 1.0 V rail, then the
-0.5 V rail, and asserts power_good 16 clock cycles after both comparators report 95 %.
+0.5 V rail, and asserts power_good 16 clock cycles after both comparators report 95 %. In ON
+it takes power_good low at once when a rail falls below its window, and after 24 cycles
+(18.75 us) when a rail stays above it.
 
 The drawn cells (ref, ota, div) are simulated from their reduced extraction in every witra bench
 and in the plots, and every other cell from its schematic with junction areas and estimated wire
