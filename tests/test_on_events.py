@@ -9,7 +9,7 @@ import unittest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$", re.MULTILINE)
-END_US = 440.0
+END_US = 470.0
 EDGE_US = 0.01
 HIGH = 1.2
 
@@ -18,18 +18,23 @@ def measurement_lines():
     """The bench's control lines after its transient, up to .endc."""
     with open(os.path.join(ROOT, "benches", "on_events.sp")) as handle:
         lines = handle.read().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith("tran 250n 440u")) + 1
+    start = next(k for k, line in enumerate(lines) if line.startswith("tran 250n 470u")) + 1
     end = next(k for k in range(start, len(lines)) if lines[k].strip() == ".endc")
     return lines[start:end]
 
 
 def pwl(name, node, high_stretches, low=0.0, high=HIGH):
     """A source that is high over each (start, end) stretch in us and low elsewhere."""
-    points = [(0.0, low)]
+    points = []
     for start, end in high_stretches:
-        points += [(start, low), (start + EDGE_US, high)]
+        if start == 0.0:
+            points.append((0.0, high))
+        else:
+            points += [(start, low), (start + EDGE_US, high)]
         if end < END_US:
             points += [(end, high), (end + EDGE_US, low)]
+    if not points or points[0][0] > 0.0:
+        points.insert(0, (0.0, low))
     text = " ".join(f"{time:g}u {value:g}" for time, value in points)
     return f"{name} {node} 0 pwl({text})"
 
@@ -62,14 +67,14 @@ def deck(over_1v0, over_0v5, under_1v0=(), under_0v5=(), above=True, pg_early=Tr
     pg_1v0, above_1v0 = window(over_1v0, under_1v0, skew_us=0.02)
     pg_0v5, above_0v5 = window(over_0v5, under_0v5, skew_us=0.02)
     if not pg_early:
-        pg_1v0 = [(12.0, END_US)]
+        pg_1v0 = [(42.0, END_US)]
     sources = [
         pwl("vover1", "over_1v0", over_1v0),
         pwl("vover5", "over_0v5", over_0v5),
         pwl("vpg1", "pg_1v0", pg_1v0),
         pwl("vpg5", "pg_0v5", pg_0v5),
-        rail("vrail1", "vout_1v0", 1.0, [(200.0, 1.03), (300.0, 0.97)]),
-        rail("vrail5", "vout_0v5", 0.5, [(100.0, 0.51), (150.0, 0.495)]),
+        rail("vrail1", "vout_1v0", 1.0, [(230.0, 1.03), (330.0, 0.97)]),
+        rail("vrail5", "vout_0v5", 0.5, [(130.0, 0.51), (180.0, 0.495)]),
     ]
     sources += [".subckt core gnd"]
     if above:
@@ -96,14 +101,14 @@ class OnEventsMeasurement(unittest.TestCase):
 
     def test_known_stretches(self):
         code, log, figures = self.run_deck(deck(
-            over_1v0=[(20.0, 25.0), (100.0, 112.0)], over_0v5=[(30.0, 38.0), (60.0, 63.0)],
-            under_1v0=[(150.0, 154.0)], under_0v5=[(152.0, 155.0)]))
+            over_1v0=[(50.0, 55.0), (130.0, 142.0)], over_0v5=[(60.0, 68.0), (90.0, 93.0)],
+            under_1v0=[(180.0, 184.0)], under_0v5=[(182.0, 185.0)]))
         self.assertEqual(code, 0, log[-2000:])
         self.assertAlmostEqual(figures["over_us_1v0"], 12.0, delta=0.05)
         self.assertAlmostEqual(figures["over_us_0v5"], 8.0, delta=0.05)
         self.assertAlmostEqual(figures["over_us"], 12.0, delta=0.05)
         self.assertEqual(figures["over_stretches"], 4)
-        # the two rails overlap from 152 to 154 us, so the union is 5 us, not 7
+        # the two rails overlap from 182 to 184 us, so the union is 5 us, not 7
         self.assertAlmostEqual(figures["under_us"], 5.0, delta=0.05)
         self.assertAlmostEqual(figures["v1_high_pct"], 3.0, delta=0.01)
         self.assertAlmostEqual(figures["v1_low_pct"], -3.0, delta=0.01)
@@ -112,7 +117,7 @@ class OnEventsMeasurement(unittest.TestCase):
 
     def test_longest_in_the_other_order(self):
         code, log, figures = self.run_deck(deck(
-            over_1v0=[(20.0, 32.0), (100.0, 105.0)], over_0v5=[(40.0, 43.0), (200.0, 215.0)]))
+            over_1v0=[(50.0, 62.0), (130.0, 135.0)], over_0v5=[(70.0, 73.0), (230.0, 245.0)]))
         self.assertEqual(code, 0, log[-2000:])
         self.assertAlmostEqual(figures["over_us_1v0"], 12.0, delta=0.05)
         self.assertAlmostEqual(figures["over_us_0v5"], 15.0, delta=0.05)
@@ -121,18 +126,18 @@ class OnEventsMeasurement(unittest.TestCase):
 
     def test_flag_high_at_the_end_counts_to_the_end(self):
         code, log, figures = self.run_deck(deck(
-            over_1v0=[(20.0, 28.0), (430.0, END_US)], over_0v5=[]))
+            over_1v0=[(50.0, 58.0), (460.0, END_US)], over_0v5=[]))
         self.assertEqual(code, 0, log[-2000:])
         self.assertAlmostEqual(figures["over_us"], 10.0, delta=0.05)
         self.assertEqual(figures["over_stretches"], 2)
 
     def test_pg_behind_a_clearing_flag_is_not_under(self):
-        code, log, figures = self.run_deck(deck(over_1v0=[(20.0, 25.0)], over_0v5=[(30.0, 31.0)]))
+        code, log, figures = self.run_deck(deck(over_1v0=[(50.0, 55.0)], over_0v5=[(60.0, 61.0)]))
         self.assertEqual(code, 0, log[-2000:])
         self.assertEqual(figures["under_us"], 0.0)
 
     def test_missing_pgcmp_output_fails(self):
-        code, log, figures = self.run_deck(deck(over_1v0=[(20.0, 25.0)], over_0v5=[],
+        code, log, figures = self.run_deck(deck(over_1v0=[(50.0, 55.0)], over_0v5=[],
                                                 above=False))
         self.assertNotEqual(code, 0)
         self.assertNotIn("under_us", figures)

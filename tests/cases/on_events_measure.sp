@@ -8,7 +8,7 @@
 * SOURCES
 
 .control
-tran 250n 440u
+tran 250n 470u
 * MEASUREMENT
 .endc
 .end
