@@ -26,6 +26,12 @@ xmn_switch xs outb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=
 
 * GAIN STAGE
 xmn_gain y x vss vss sg13_lv_nmos w=0.6u l=12u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u  ; diode's W/L/4 and L at ib/16, flips with x near v(d1)
+* ib/32 more is switched onto y while out is low, so that the gain stage has a hysteresis of its
+* own. On a slowly falling input y crosses the output's threshold in about 0.5 us, and the
+* charge that the leg draws when its switch closes lifted x by 8 mV and turned y back, so out
+* switched three times (doc/notes/cmp-chatter.md).
+xmp_hold hold ib vka vka sg13_lv_pmos w=0.25u l=16u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u  ; half of xmp_load
+xmp_hold_switch y out hold vka sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * DISABLE
 * The x clamp is an hv device because the lv one leaked 1.3 nA at ff and 70 C,
@@ -53,6 +59,7 @@ cw_d1 d1 vss 2f
 cw_x x vss 2f
 cw_xs xs vss 1f
 cw_y y vss 2f
+cw_hold hold vss 0.5f
 cw_enb enb vss 1f
 cw_out out vss 3f
 cw_outb outb vss 1f

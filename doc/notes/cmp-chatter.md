@@ -76,3 +76,61 @@ signoff/witra.toml model --corner ss|tt|ff` on that change (schematic).
 
 The second attempt, in model-window.md, gives the model the window with its parameters from a
 block bench that enables the rails at the sequencer's own edges.
+
+## Release chatter at tt
+
+The fix above left a shorter burst at tt. In 28 of 30 tt samples of the window bench the
+discharge gate switched four times instead of twice as its input fell slowly through the
+release (doc/notes/pg-window-mismatch.md), and pg switched six times in 3 of them. A copy of
+benches/blocks/window_0v5.sp with the discharge comparator's nodes saved (tt, no mismatch,
+schematic, run /work/runs/seq/chat/diag_tt) shows the sequence:
+
+- y rises slowly (about 5 mV/us) through the output NOR's threshold, so out falls slowly and
+  outb rises.
+- When outb closes the leg's switch, xs falls from 0.1 V to 0 within 10 ns. The leg's 12 um2
+  channel takes its extra charge partly from x, which jumps up by 8 mV, and d1 dips by 1.7 mV.
+- x up turns the gain stage back on, y falls by about 1 mV, and out rises again (at 1125.63 us,
+  58 ns after its first fall). The leg's current then pulls x down and out falls for good at
+  1125.85 us.
+
+The leg's own feedback is only about 2 nA, too slow to outrun that kick. We gave the gain stage a
+hysteresis of its own instead: a second mirror of ib (ib/32, half of xmp_load) is switched onto
+y by a PMOS whose gate is out, so while out is low y has 1.5 times the pull-up. Once out starts
+to fall the extra current pushes y up, and to turn y back x would have to rise by about 14 mV.
+The cell draws 3 nA more while out is low.
+
+Window bench at tt, no mismatch (`scripts/sim.sh tt` on a copy of window_0v5.sp, schematic),
+before, with ib/16 switched and with ib/32 switched:
+
+| Figure | Before | ib/16 | ib/32 (kept) |
+|---|---|---|---|
+| dis_edges | 4 | 2 | 2 |
+| pg_edges | 4 | 4 | 4 |
+| over_rise_pct | 2.155 | 2.246 | 2.211 |
+| over_clear_pct | 1.701 | 1.704 | 1.704 |
+| dis_set_pct | 1.202 | 1.294 | 1.258 |
+| dis_release_pct | 0.744 | 0.747 | 0.747 |
+| release_margin_pct | 0.957 | 0.957 | 0.957 |
+
+The releases do not move. The rising trips move up by 0.06 %, because on a ramp this slow x has
+14 mV more to travel at a few nA before y turns. ib/16 moved them by 0.09 %, so we kept ib/32.
+
+`signoff sim signoff/witra.toml window_0v5 --corner tt --samples 10 -j 1` on copies of the tree
+with and without the change (runs /work/runs/seq/win_fix_tt and win_base_tt, schematic). A
+sample number is not the same draw in both, because the two added devices shift the mismatch
+draws of the cells after them.
+
+| Run | Samples with dis_edges 4 | Samples with pg_edges 6 |
+|---|---|---|
+| before, nominal and the first samples that finished | 6 of 7 | 1 of 7 |
+| after, nominal and ten samples | 0 of 11 | 0 of 11 |
+
+After the change every tt row of the window bench was met: pg_window_high 2.21 % and over the
+samples 2.09 to 2.52 % (at most 3), discharge set 1.02 to 1.56 % (at least 0.7), release 0.51 to
+1.07 % (at most 1.8) and release margin 0.63 to 1.31 % (at least 0).
+
+Not run on the change: the window bench's mismatch rows at ss and ff, the ovcmp block bench
+(benches/blocks/ovcmp.sp) and any whole-macro bench. The rising trips move up by about 0.06 %,
+which the ff high tail (2.63 % at most in pg-window-mismatch.md) can take under the 3 %, and
+the set level moves away from its lower limit. benches/op_guess.inc was made again for the new
+nodes.
