@@ -43,8 +43,8 @@ deck's measurement lines on flags and rails of known timing.
 
 `signoff sim signoff/witra.toml on_events --corner CORNER --samples 10 -j 1 --out
 /work/runs/seq/on_events_CORNER`, one run per corner, each giving the nominal run and ten
-mismatch samples (ref, ota and div extracted, every other cell from its schematic). Every row
-was met.
+mismatch samples (ref, ota and div extracted, every other cell from its schematic), on the
+ovcmp as it was before its chatter fix (cmp-chatter.md). Every row was met.
 
 | Corner | Trim codes | under_us | over_us, nominal | over_us, samples | Highest, 1.0 V and 0.5 V | Lowest, 1.0 V and 0.5 V |
 |---|---|---|---|---|---|---|
