@@ -19,7 +19,11 @@ tap at 102.5 %, both against taps of the reference string), and an undervoltage 
 vin (about 1.70 V rising) holds the sequencer in its REF state, or takes the rails down through
 its DROP state, while the input rail is too low. The 0.5 V
 rail's light-load wake overshoots past its window, so a comparator on a tap of its bleed turns on
-a 9 uA discharge above about +1.2 % of vref and releases it near +0.75 %.
+a 9 uA discharge above about +1.2 % of vref and releases it near +0.75 %. Once power_good is
+high, a rail that falls below its window takes it low at once, while a rail above its window
+(its over-voltage flag, which the core passes to the sequencer beside pg) takes it low only
+after 24 clock cycles (18.75 us), so that a load release or a step of vin that the discharge
+brings back does not drop it (doc/notes/witra_seq-ov-filter.md).
 
 Both rails wake under a soft start. A third input of each OTA follows a ramp on a MIM capacitor
 (the softstart cell), so after a discharged rail has risen on its current limit the loop takes
@@ -126,7 +130,7 @@ core cost.
 | clk | input | vka | 1.28 MHz clock |
 | rst_n | input | vka | asynchronous reset, active low |
 | trim[3:0] | input | vka | static reference trim, 1.58 % a code; the typical part sits near code 8 |
-| power_good | output | vka | both rails inside their power-good window after the settling count, and vin above the lockout |
+| power_good | output | vka | both rails inside their power-good window after the settling count, and vin above the lockout; in ON, a rail above its window for less than 18.75 us is filtered |
 
 ## Layout of the repository
 
