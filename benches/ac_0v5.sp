@@ -33,7 +33,7 @@ vac ac_src 0 dc 0 ac 1
 
 .control
 foreach load 0 50u
-  alter iout5 dc = $load
+  alter vload5 dc = $load
   op
   let vref_op = v(xdut.vref)
   let v1 = v(vout_1v0)

@@ -35,8 +35,8 @@ echo "vout_0v5 = $&v5"
 * A fresh operating point from the deck's nodesets, as the trim search takes it. A sweep up
 * from no load lost one mismatch sample (tt, 0 C, 1.8 V, sample 9): its third point failed
 * gmin and source stepping, and the sweep ended with zeros after the transient fallback.
-alter iout1 dc = 500u
-alter iout5 dc = 50u
+alter vload1 dc = 500u
+alter vload5 dc = 50u
 op
 let vref_op = v(xdut.vref)
 let v1 = v(vout_1v0)
@@ -49,8 +49,8 @@ echo "vout_1v0 = $&v1"
 echo "vout_0v5 = $&v5"
 
 * MIDDLE CODE, at no load
-alter iout1 dc = 0
-alter iout5 dc = 0
+alter vload1 dc = 0
+alter vload5 dc = 0
 alterparam trim3 = 1
 alterparam trim2 = 0
 alterparam trim1 = 0

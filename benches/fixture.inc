@@ -25,13 +25,18 @@ ren1 en_1v0_s en_1v0 1k
 ren5 en_0v5_s en_0v5 1k
 
 * LOADS
-* 100 nF with 50 mohm ESR on the 1.0 V rail, 10 nF on the 0.5 V rail
+* 100 nF with 50 mohm ESR on the 1.0 V rail, 10 nF on the 0.5 V rail. Each load current fades
+* out below 50 mV, as a real load does, and is set by alter on vload1 and vload5 (1 V per A).
+* An ideal sink pulled the 0.5 V rail below ground during gmin stepping, where the soft-start
+* hold switch then tied ss to the rail, and ac_0v5's full-load operating point at ss failed.
 .param iload1=0 iload5=0
 cout1 vout_1v0 esr1 100n
 resr1 esr1 0 50m
-iout1 vout_1v0 0 {iload1}
+vload1 load1 0 {iload1}
+bout1 vout_1v0 0 i = v(load1) * (1 - exp(-max(v(vout_1v0), 0) / 0.05))
 cout5 vout_0v5 0 10n
-iout5 vout_0v5 0 {iload5}
+vload5 load5 0 {iload5}
+bout5 vout_0v5 0 i = v(load5) * (1 - exp(-max(v(vout_0v5), 0) / 0.05))
 
 * CONVERGENCE
 * 1 Tohm from every node to ground and a 100 uV voltage tolerance. Without them gmin and source

@@ -16,7 +16,7 @@ cov5 over_0v5 0 5f
 .control
 alter vsup ac = 1
 foreach load 0 500u
-  alter iout1 dc = $load
+  alter vload1 dc = $load
   op
   let vref_op = v(xdut.vref)
   let v1 = v(vout_1v0)

@@ -18,7 +18,7 @@ istep vout_0v5 0 pwl(0 0 20u 0 20.1u 50u 140u 50u 140.1u 0)
 .control
 * FINAL VALUES
 * operating points at each load, with the fixture's load carrying the 50 uA
-alter iout5 dc = 50u
+alter vload5 dc = 50u
 op
 let vref_op = v(xdut.vref)
 let v1 = v(vout_0v5)
@@ -27,7 +27,7 @@ if vref_op < 0.35 | vref_op > 0.65 | v1 < 0.4 | v1 > 0.6
   quit 1
 end
 set vfull_op = "$&v1"
-alter iout5 dc = 0
+alter vload5 dc = 0
 op
 let vref_op = v(xdut.vref)
 let v1 = v(vout_0v5)

@@ -35,7 +35,7 @@ vac ac_src 0 dc 0 ac 1
 
 .control
 foreach load 0 500u
-  alter iout1 dc = $load
+  alter vload1 dc = $load
   op
   let vref_op = v(xdut.vref)
   let v1 = v(vout_1v0)

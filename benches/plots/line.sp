@@ -15,7 +15,7 @@ cov5 over_0v5 0 5f
 
 .control
 foreach load 0 500u
-  alter iout1 dc = $load
+  alter vload1 dc = $load
   op
   let vref_op = v(xdut.vref)
   let v1 = v(vout_1v0)

@@ -18,7 +18,7 @@ istep vout_1v0 0 pwl(0 10u 20u 10u 20.1u 500u 140u 500u 140.1u 10u)
 .control
 * FINAL VALUES
 * operating points at each load, with the fixture's load carrying the extra 490 uA
-alter iout1 dc = 490u
+alter vload1 dc = 490u
 op
 let vref_op = v(xdut.vref)
 let v1 = v(vout_1v0)
@@ -27,7 +27,7 @@ if vref_op < 0.35 | vref_op > 0.65 | v1 < 0.8 | v1 > 1.2
   quit 1
 end
 set vfull_op = "$&v1"
-alter iout1 dc = 0
+alter vload1 dc = 0
 op
 let vref_op = v(xdut.vref)
 let v1 = v(vout_1v0)
