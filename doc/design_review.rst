@@ -377,20 +377,20 @@ and stay open.
      - A discharge on the 1.0 V rail (set about +1.2 %, release about +0.75 %), and the
        sequencer filters an over-voltage flag in ON for OV_FILTER_CYCLES while a rail below its
        window still drops power_good at once.
-     - S1_COVER
+     - on_events and its mismatch rows (no rail under its window, over-voltage flags within the count, 10 samples at tt, ss and ff), discharge_1v0_set_mismatch and discharge_1v0_release_mismatch, pg_held on the cycle, sequencer_bench
    * - S2
      - The 3 % rows close only at the locked corners: the trim residual (up to 1.2 %), drift,
        both OTA offsets and the divider, and the 0.5 V discharge's release add to 3.4 % at ff.
      - risks function and wake_rails under mismatch
-     - S2_FIX
-     - S2_COVER
+     - The reference's core mirrors and NMOS pair grew at the same W/L, which cuts the sigma of vref from 3.3 to 1.3 % at tt (extracted), and the trim step narrowed from 2.4 to 1.58 %, so half a step is 0.79 % (doc/notes/ref-trim-step.md).
+     - trim_residual and trim_residual_mismatch (within 0.8 % at the trim condition), trim_code_inside and its mismatch row. The mismatch run of the whole wake (make mismatch-wake) was not run on this landing.
    * - S3
      - At tt the 1.0 V rail reads 2.8 to 3.0 % high at power_good in several wakes: trim
        residual plus a wake overshoot that bleeds at 0.05 mV/us.
      - thin margin on wake_rails
      - The closed-loop soft start removes the wake overshoot (next table), and the trim
        residual shrinks with S2.
-     - S3_COVER
+     - wake_rails_margin and wake_rails_full_load_margin (within 2 %; see signoff/pending for the corners that still miss)
    * - S7
      - The cycle at ss with vin at 1.8 V and 70 C misses wake_up (208.1 us) and wake_rails
        (3.67 %), because power_good waits for the 1.0 V overshoot to bleed back.
@@ -398,14 +398,14 @@ and stay open.
      - Mended with S1 to S3. The whole wake runs at every process corner and both ends of vin
        and temperature (make crossings), and this crossing is kept in CI as rows
        wake_up_slow_hot and wake_rails_slow_hot.
-     - S7_COVER
+     - wake_up_slow_hot and wake_rails_slow_hot on the cycle at ss with 70 C; the twelve whole-wake crossings of make crossings were not run on this landing
    * - S8
      - In one of nine ff mismatch samples the 1.0 V rail overshot to 1.084 V at the end of its
        open-loop ramp, the race between the limit detector and C_z going the wrong way.
      - blocks vout_1v0 and wake_up in that sample
      - The closed-loop soft start: the loop follows a ramped reference, so the current limit
        no longer sets the ramp and no catch at the top is needed.
-     - S8_COVER
+     - wake_peak_1v0 at the locked corners; the mismatch run of the wake (make mismatch-wake) was not run on this landing, so the ff sample that overshot has not been rerun
 
 Review of the closed-loop wake plan
 -----------------------------------
@@ -433,33 +433,33 @@ revised before anything was built.
      - blocks load_step_dip and vout_1v0 in that mode
      - While a rail is disabled its soft-start capacitor is held at that rail's own feedback
        node, so a charged rail restarts its ramp from where it sits.
-     - P1_COVER
+     - repower (en low for 3 us with both outputs charged)
    * - P2
      - An RC ramp from vka through rhigh spreads 2.6 to 1 over the corners; at ss, 0 C, 1.14 V
        the two ramps take 88 to 99 and 36 to 40 us and the wake 202 to 230 us.
      - blocks wake_up
      - The ramp is linear, charged by a fixed fraction of the OTA's own bias (vref across
        rhigh), so vka leaves it and the slope follows the current limit.
-     - P2_COVER
+     - wake_up, wake_up_full_load and wake_up_slow_hot
    * - P3
      - At bcs passives, 70 C, vka 1.26 V and 500 uA the RC ramp asks for 3.9 mA, above the
        limit, so the limit and the C_z hold act mid-ramp and the old catch returns.
      - risk of the old overshoot
      - The slope is sized to ask for at most about 0.8 of the limit, which follows the same
        rhigh, at every corner and crossing.
-     - P3_COVER
+     - wake_inrush and wake_peak_1v0. As built, a discharged 1.0 V rail still rises on its current limit to about 90 %, because a loop that carried the whole ramp let C_z follow the gate down and overshot more (doc/notes/loop-soft-start-cz.md).
    * - P4
      - The 0.5 V ramp with 50 uA asks for 290 uA nominal against 286 uA available at ss, and
        401 uA with fast passives at 0 C.
      - risk of the 0.5 V catch returning
      - The 0.5 V slope is sized for about 0.8 of what its pass gives at ss.
-     - P4_COVER
+     - wake_rails and wake_rails_margin; with fast resistors at 70 C and 1.8 V the 0.5 V ramp still asks for 1.2 to 1.6 times what its pass gives (doc/notes/loop-soft-start.md)
    * - P5
      - With xmp_ss as large as a pair device it still carries 2 to 6 % of its side 150 mV
        past vref, which leaves 0.2 to 0.9 % on the rail, against the plan's 0.1 %.
      - low
      - xmp_ss is narrower than the pair devices, and the handover is taken from simulation.
-     - P5_COVER
+     - function and function_tt; xmp_ss is an eighth of the pair side
    * - P6
      - With vin after en the plan named the wrong rail; the 1.0 V rail would lose its soft
        start if its ramp ran before vin.
@@ -474,7 +474,7 @@ revised before anything was built.
      - risks quiescent_current in such a sample
      - The sense divider is at least 2 um wide, and the set and release levels are held
        against the regulation point by mismatch rows at tt, ss and ff.
-     - P7_COVER
+     - discharge_1v0_set_mismatch and discharge_1v0_release_mismatch (benches/blocks/discharge_1v0.sp)
    * - P8
      - The over-voltage filter has no upper bound: power_good holds for the count at any
        level above the trip.
@@ -483,7 +483,7 @@ revised before anything was built.
        18.75 us), one per rail, and the ON-events bench shows no ordinary event above the
        trip for longer than the count. A fault that drives a rail above +3 % in ON keeps
        power_good high for up to 18.75 us.
-     - P8_COVER
+     - on_events_over and on_events_over_mismatch
    * - P9
      - The plan left open en falling during a count, two flags sharing one count, and how an
        under-voltage rail is checked.
