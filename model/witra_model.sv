@@ -53,7 +53,8 @@ module witra_model (
   // RAILS
   // Once the gate has slewed (the start delay), the pass device charges the load capacitor at
   // its limit less the load current, up to the knee. From there the rail settles to its final
-  // value with one time constant. A rail that overshoots goes to its peak instead, where the
+  // value with one time constant, or under its soft start follows the ramp at the follow
+  // current. A rail that overshoots goes to its peak instead, where the
   // pass device turns off, and then falls at its bleed current, and the 0.5 V rail at its
   // discharge current as well, until the loop holds it again at its regulated value.
   logic charging_1v0, charging_0v5;
@@ -73,7 +74,8 @@ module witra_model (
   // sink_a is a discharge current, which acts once the pass device is off. During the charge
   // it is already in the charging current and the peak of the block bench.
   function automatic real rail_step(input logic charging, input logic peaked, input real volts,
-                                    input real charge_a, input real load_a, input real cap_f,
+                                    input real charge_a, input real follow_a,
+                                    input real load_a, input real cap_f,
                                     input real knee_v, input real final_v, input real tau_s,
                                     input real bleed_a, input real regulated_v, input real sink_a);
     real next_v;
@@ -84,6 +86,9 @@ module witra_model (
       if (next_v < regulated_v) next_v = regulated_v;
     end else if (volts < knee_v)
       next_v = volts + (charge_a - load_a) / cap_f * STEP_S;
+    else if (follow_a > 0.0)
+      next_v = volts + follow_a / cap_f * STEP_S > final_v ? final_v
+               : volts + follow_a / cap_f * STEP_S;
     else
       next_v = final_v - (final_v - volts) * $exp(-STEP_S / tau_s);
     return next_v > 0.0 ? next_v : 0.0;
@@ -125,10 +130,10 @@ module witra_model (
     forever begin
       #(STEP_S * NS_PER_S);
       vout_1v0_v = rail_step(charging_1v0, peaked_1v0, vout_1v0_v, RAIL_1V0_CHARGE_A,
-                             RAIL_1V0_LOAD_A, RAIL_1V0_CAP_F, RAIL_1V0_KNEE_V, RAIL_1V0_FINAL_V,
+                             RAIL_1V0_FOLLOW_A, RAIL_1V0_LOAD_A, RAIL_1V0_CAP_F, RAIL_1V0_KNEE_V, RAIL_1V0_FINAL_V,
                              RAIL_1V0_TAU_S, RAIL_1V0_BLEED_A, RAIL_1V0_REGULATED_V, 0.0);
       vout_0v5_v = rail_step(charging_0v5, peaked_0v5, vout_0v5_v, RAIL_0V5_CHARGE_A,
-                             RAIL_0V5_LOAD_A, RAIL_0V5_CAP_F, RAIL_0V5_KNEE_V, RAIL_0V5_FINAL_V,
+                             RAIL_0V5_FOLLOW_A, RAIL_0V5_LOAD_A, RAIL_0V5_CAP_F, RAIL_0V5_KNEE_V, RAIL_0V5_FINAL_V,
                              RAIL_0V5_TAU_S, RAIL_0V5_BLEED_A, RAIL_0V5_REGULATED_V,
                              discharge_a);
       peaked_1v0 = rail_peaked(charging_1v0, peaked_1v0, vout_1v0_v, RAIL_1V0_FINAL_V,

@@ -28,6 +28,7 @@ NO_TAIL_S = 1e-9  # settling time constant of a rail that overshoots at the knee
 START_SLACK_S = 1e-6  # extrapolated ramp start allowed before the shifter edge
 OVERSHOOT_V = 1e-4  # peak over the final value that counts as an overshoot, as in rails.sp
 FALL_WINDOW_S = 30e-6  # the fall after a peak in benches/model/sequenced.sp
+NOT_MEASURED = -1.0  # what the model benches print for a crossing they did not reach
 REF_EDGE_S = 2e-6  # ref_en in benches/model/sequenced.sp
 SEQUENCED_TAIL_S = 120e-6  # run of benches/model/sequenced.sp after the 0.5 V enable
 OPEN_WINDOW_RATIO = 2.0  # over-voltage trip of the first model wake, out of every rail's reach
@@ -117,10 +118,14 @@ def rail_parameters(raw, rail, cap_f, load_a, regulated=None):
     if regulated is not None and peak > final + OVERSHOOT_V:
         start = single(raw, f"raw_v{rail}_fall_start")
         end = single(raw, f"raw_v{rail}_fall_end")
-        if not 0 < end < start:
-            raise BenchError(f"rail v{rail} does not fall after its peak ({start} V, then {end} V)")
         top = peak
-        bleed = (start - end) / FALL_WINDOW_S * cap_f
+        # A rail that peaks too late for the fall window (the end of a slow soft-start ramp)
+        # is held at its peak.
+        if start != NOT_MEASURED or end != NOT_MEASURED:
+            if not 0 < end < start:
+                raise BenchError(
+                    f"rail v{rail} does not fall after its peak ({start} V, then {end} V)")
+            bleed = (start - end) / FALL_WINDOW_S * cap_f
     names = ("en", "h", "10", "70", "knee") + (() if overshoot else ("tail",))
     times = [(name, single(raw, f"raw_t{rail}_{name}")) for name in names]
     ordered(times)
@@ -133,10 +138,19 @@ def rail_parameters(raw, rail, cap_f, load_a, regulated=None):
         raise BenchError(f"rail v{rail} rises {-start} s before its level shifter switches")
     start = max(start, 0.0)
     name = {1: "RAIL_1V0", 5: "RAIL_0V5"}[rail]
+    # Past the knee the rail follows its soft-start ramp up to 95 % of its final value, where
+    # that is measured; a follow current of zero leaves the one-time-constant settling.
+    follow = 0.0
+    t_95 = single(raw, f"raw_t{rail}_95") if f"raw_t{rail}_95" in raw else NOT_MEASURED
+    if t_95 != NOT_MEASURED:
+        if not t_95 > t_knee:
+            raise BenchError(f"rail v{rail} reaches 95 % at {t_95} s, not after its knee {t_knee} s")
+        follow = (0.95 * final - knee) / (t_95 - t_knee) * cap_f
     return {
         f"SHIFT_DELAY_{name[5:]}_S": t_shifted - t_en,
         f"{name}_START_S": start,
         f"{name}_CHARGE_A": slope * cap_f,
+        f"{name}_FOLLOW_A": follow,
         f"{name}_KNEE_V": min(knee, top),
         f"{name}_TAU_S": NO_TAIL_S if overshoot
         else (times[5][1] - t_knee) / math.log(1 / (1 - TAIL_FRACTION)),

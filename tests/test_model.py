@@ -214,11 +214,41 @@ class RailParameters(unittest.TestCase):
         self.assertAlmostEqual(params["RAIL_1V0_REGULATED_V"], 1.002)
 
     def test_sequenced_peak_without_fall_fails(self):
-        for fall in ((-1.0, -1.0), (1.0, 1.0015)):
+        for fall in ((1.0, 1.0015), (-1.0, 1.0), (1.0, -1.0)):
             raw = rail_raw(knee=0.98, peak=1.002, fall=fall)
             raw["raw_t1_tail"] = [-1.0]
             with self.subTest(fall=fall), self.assertRaises(BenchError):
                 model.rail_parameters(raw, 1, 100e-9, 0.0, 0.99)
+
+    def test_late_peak_is_held(self):
+        # the fall window did not fit after the peak: the rail is held at its peak, no bleed
+        raw = rail_raw(knee=0.98, peak=1.002)
+        raw["raw_t1_tail"] = [-1.0]
+        params = model.rail_parameters(raw, 1, 100e-9, 0.0, 0.99)
+        self.assertEqual(params["RAIL_1V0_BLEED_A"], 0.0)
+        self.assertAlmostEqual(params["RAIL_1V0_FINAL_V"], 1.002)
+
+    def test_follow_current_from_the_95_percent_crossing(self):
+        raw = rail_raw(knee=0.88)
+        t_knee = raw["raw_t1_knee"][0]
+        # 0.95 - 0.88 = 70 mV in 35 us on 100 nF is 200 uA, and in 3.5 us 2 mA
+        raw["raw_t1_95"] = [t_knee + 35e-6]
+        self.assertAlmostEqual(model.rail_parameters(raw, 1, 100e-9, 0.0)["RAIL_1V0_FOLLOW_A"],
+                               200e-6, delta=1e-12)
+        raw["raw_t1_95"] = [t_knee + 3.5e-6]
+        self.assertAlmostEqual(model.rail_parameters(raw, 1, 100e-9, 0.0)["RAIL_1V0_FOLLOW_A"],
+                               2e-3, delta=1e-12)
+
+    def test_follow_current_without_crossing_is_zero(self):
+        raw = rail_raw(knee=0.88)
+        raw["raw_t1_95"] = [-1.0]
+        self.assertEqual(model.rail_parameters(raw, 1, 100e-9, 0.0)["RAIL_1V0_FOLLOW_A"], 0.0)
+
+    def test_95_percent_before_the_knee_fails(self):
+        raw = rail_raw(knee=0.88)
+        raw["raw_t1_95"] = [raw["raw_t1_knee"][0] - 1e-6]
+        with self.assertRaises(BenchError):
+            model.rail_parameters(raw, 1, 100e-9, 0.0)
 
     def test_first_pass_has_no_bleed(self):
         raw = rail_raw(knee=0.98, peak=1.002)
@@ -481,6 +511,7 @@ def ideal_params(charge_1v0):
         "CMP_RISE_RATIO": 1.0, "CMP_FALL_RATIO": 0.975, "CMP_RISE_DELAY_S": 0.2e-6,
         "CMP_FALL_DELAY_S": 1e-6, "SHIFT_DELAY_1V0_S": 2e-9, "SHIFT_DELAY_0V5_S": 2e-9,
         "RAIL_1V0_START_S": 4e-6, "RAIL_1V0_CHARGE_A": charge_1v0, "RAIL_1V0_KNEE_V": 0.96,
+        "RAIL_1V0_FOLLOW_A": 0.0, "RAIL_0V5_FOLLOW_A": 0.0,
         "RAIL_1V0_TAU_S": 5e-6, "RAIL_1V0_FINAL_V": 1.0, "RAIL_1V0_CAP_F": 100e-9,
         "RAIL_1V0_LOAD_A": 0.0, "RAIL_0V5_START_S": 8e-6, "RAIL_0V5_CHARGE_A": 1e-3,
         "RAIL_0V5_KNEE_V": 0.48, "RAIL_0V5_TAU_S": 1e-6, "RAIL_0V5_FINAL_V": 0.5,

@@ -116,6 +116,13 @@ let slope1 = deriv(v(vout_1v0))
 let level = 0.3 * v1_end / (t1_70 - t1_10)
 meas tran t1_knee when slope1=$&level fall=1 from=$&t1_70
 meas tran v1_knee find v(vout_1v0) at=$&t1_knee
+* Past the knee a rail under its soft start follows the ramp; 95 % of the end value is where
+* its window's low edge lets the sequencer go on, so the model takes the follow slope up to it.
+let t1_95 = -1
+let level = 0.95 * v1_end
+if v1_knee < level
+  meas tran t1_95 when v(vout_1v0)=$&level rise=1 from=$&t1_knee
+end
 meas tran v1_peak max v(vout_1v0) from=$&t1_knee to=$&t_last
 meas tran t1_peak max_at v(vout_1v0) from=$&t1_knee to=$&t_last
 if v1_knee < v1_end & v1_peak < v1_end + 1e-4
@@ -146,6 +153,13 @@ let slope5 = deriv(v(vout_0v5))
 let level = 0.3 * v5_end / (t5_70 - t5_10)
 meas tran t5_knee when slope5=$&level fall=1 from=$&t5_70
 meas tran v5_knee find v(vout_0v5) at=$&t5_knee
+* Past the knee a rail under its soft start follows the ramp; 95 % of the end value is where
+* its window's low edge lets the sequencer go on, so the model takes the follow slope up to it.
+let t5_95 = -1
+let level = 0.95 * v5_end
+if v5_knee < level
+  meas tran t5_95 when v(vout_0v5)=$&level rise=1 from=$&t5_knee
+end
 meas tran v5_peak max v(vout_0v5) from=$&t5_knee to=$&t_last
 meas tran t5_peak max_at v(vout_0v5) from=$&t5_knee to=$&t_last
 if v5_knee < v5_end & v5_peak < v5_end + 1e-4
@@ -241,6 +255,7 @@ echo "raw_t1_70 = $&t1_70"
 echo "raw_t1_knee = $&t1_knee"
 echo "raw_v1_knee = $&v1_knee"
 echo "raw_t1_tail = $&t1_tail"
+echo "raw_t1_95 = $&t1_95"
 echo "raw_v1_peak = $&v1_peak"
 echo "raw_t1_peak = $&t1_peak"
 echo "raw_v1_fall_start = $&v1_fall_start"
@@ -252,6 +267,7 @@ echo "raw_t5_70 = $&t5_70"
 echo "raw_t5_knee = $&t5_knee"
 echo "raw_v5_knee = $&v5_knee"
 echo "raw_t5_tail = $&t5_tail"
+echo "raw_t5_95 = $&t5_95"
 echo "raw_v5_peak = $&v5_peak"
 echo "raw_t5_peak = $&t5_peak"
 echo "raw_v5_fall_start = $&v5_fall_start"

@@ -13,8 +13,7 @@ reference is on, so enabling one rail does not move the other. Each loop's lag r
 shunted by a PMOS channel whose conductance follows a copy of the load current, so the lag
 network settles in tens of microseconds at full load and keeps a low zero at light load.
 
-power_good is truthful in either order of the supplies and the enable: each rail's power-good
-is a window (above 95 % of its target, and below an over-voltage trip set about 0.3 % under a
+Each rail's power-good is a window (above 95 % of its target, and below an over-voltage trip set about 0.3 % under a
 tap at 102.5 %, both against taps of the reference string), and an undervoltage lockout on
 vin (about 1.70 V rising) holds the sequencer in its REF state, or takes the rails down through
 its DROP state, while the input rail is too low. The 0.5 V
@@ -24,6 +23,14 @@ high, a rail that falls below its window takes it low at once, while a rail abov
 (its over-voltage flag, which the core passes to the sequencer beside pg) takes it low only
 after 24 clock cycles (18.75 us), so that a load release or a step of vin that the discharge
 brings back does not drop it (doc/notes/witra_seq-ov-filter.md).
+
+power_good reports both rails within 3 % in the cases that CI runs: a wake at light and at full
+load (cycle, wake_full), vin arriving after en (vin_late), a re-enable with both outputs still
+charged (repower), and in ON through load steps and releases on both rails and vin stepping
+between 1.8 and 3.3 V (on_events, nominal and 10 mismatch samples at tt, ss and ff). The cycle
+also reads that power_good stays high from its first rise until en falls (pg_held). It is not
+shown for the keep-alive rail lost in ON, for a dip of vin below the lockout, or for a fault that
+drives a rail above +3 % in ON, which keeps power_good high for up to the 24-cycle filter.
 
 Both rails wake under a soft start. A third input of each OTA follows a ramp on a MIM capacitor
 (the softstart cell), so after a discharged rail has risen on its current limit the loop takes

@@ -131,3 +131,27 @@ its cycle bench lacked.
   case is one netlist away from the failing one; the 1e15 ohm shunt of benches/macro.inc was in
   both.
 - pgcmp and the level shifter are schematics and gave the same figures as before.
+
+## Whole wake at every process corner and supply and temperature end
+
+The two whole-macro crossings above (slow_cold_high and fast_hot_low_vka) are now two of twelve.
+crossings/witra.toml names the whole wake at tt, ss and ff, each at vin 1.8 and 3.3 V and at 0
+and 70 C, with vka and the passives at the process corner's own values (wake_PROCESS_VIN_TEMP),
+and `make crossings` runs the cycle at all twelve, four at a time, with rows for the settled
+error, the wake, the error at power_good (3 % and 2 %), the 1.0 V wake peak and power_good held
+in ON. The same file holds the three locked corners with ten-sample mismatch rows for
+`make mismatch-wake`.
+
+A review of the landing of c3b33c0 found that the cycle at ss with vin at 1.8 V and 70 C misses
+two locked rows. We ran it on that landing with
+`signoff sim signoff/witra.toml cycle --corner ss --at temp=70 -j 1` (core extracted, run folder
+/work/runs/me/cycle.ss70.base): wake 208.07 us, error at power_good 3.67 %, 1.0 V wake peak
++2.22 %. A copy of that deck with the sequencer's flags measured showed ready at 30.5 us after
+en, the 0.5 V window last rising at 141.9 us and power_good at 208.1 us, so about 66 us went in
+waiting for the 1.0 V rail's overshoot to bleed back under its over-voltage clear level. This
+crossing is kept in CI as rows wake_up_slow_hot and wake_rails_slow_hot; their figures on the
+soft-start netlists are in the README's results.
+
+Not run on this landing: `make crossings` (the twelve whole wakes and the block benches) and
+`make mismatch-wake`. Both are left for the next landing, and the rows they would print are not
+claimed.
