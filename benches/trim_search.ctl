@@ -1,9 +1,10 @@
 .control
 * TRIM SEARCH
-* Binary search on vout_1v0 at 27 C, vin 2.5 V and vka 1.2 V, at this run's own process and
-* sample. Every trial is a fresh operating point after alterparam and reset, so that Newton
-* starts from the deck's nodesets: from the previous code's solution it can fall into the
-* reference's dead state. The final reset restores the run's own supplies and temperature.
+* Search for the code that brings vout_1v0 nearest 1.000 V at 27 C, vin 2.5 V and vka 1.2 V,
+* at this run's own process and sample. Every trial is a fresh operating point after
+* alterparam and reset, so that Newton starts from the deck's nodesets: from the previous
+* code's solution it can fall into the reference's dead state. The final reset restores the
+* run's own supplies and temperature.
 * Needs vsup, vkasrc, vrefen, ven1 and ven5 in the deck, and the trim sources on trim0..3.
 *
 * The comparators' hysteresis loops and the shifters' keepers each have a second DC state, and
@@ -12,20 +13,22 @@
 * lag networks (about 0.1 ms) have settled. It holds for every analysis of the deck, and each
 * deck still voids its run when vref, the reference current or a rail is out of range.
 optran 1 1 1 100n 1m 20u
-let trim_code = 0
-let trim_step = 8
-let trim_below = -1
-let trim_pass = 0
-let trim_solved = 0
-while trim_pass < 5
-  if trim_pass < 4
-    let trim_try = trim_code + trim_step
-  else
-    let trim_try = trim_code + 1
-  end
-  if trim_try > 15
-    * code 15 is still below target, nothing above it to compare
-    let trim_try = 15
+* The first trial is code 8; the next jumps by the whole steps its error asks for at the
+* string's 1.58 % a code, and from there the search walks one code at a time toward the target
+* until two neighbouring codes bracket 1.000 V, and keeps the nearer. Three operating points
+* where the estimate lands, against five for a binary search; the same code, since a code is
+* only chosen from a neighbouring pair on either side of the target.
+let trim_unit = 0.0158
+let trim_try = 8
+let trim_prev = -1
+let trim_prev_vout = 0
+let trim_code = -1
+let trim_chosen = -1
+let trim_count = 0
+while trim_code < 0
+  if trim_count > 16
+    echo "ERROR: trim search did not settle on a code"
+    quit 1
   end
   let trim_b3 = floor(trim_try / 8)
   let trim_b2 = floor(trim_try / 4) - 2 * floor(trim_try / 8)
@@ -62,21 +65,44 @@ while trim_pass < 5
     echo "ERROR: 1.0 V rail out of range during trim search, $&trim_vout V"
     quit 1
   end
-  if trim_pass < 4
-    if trim_vout <= 1.0
-      let trim_code = trim_try
-      let trim_below = trim_vout
+  let trim_count = trim_count + 1
+  * one code toward the target
+  let trim_next = trim_try - 1
+  if trim_vout <= 1.0
+    let trim_next = trim_try + 1
+  end
+  if trim_prev < 0
+    let trim_jump = floor((1.0 - trim_vout) / (trim_unit * trim_vout) + 0.5)
+    if trim_jump <> 0
+      let trim_next = trim_try + trim_jump
     end
-    let trim_step = trim_step / 2
   else
-    * nearer of the last code below target and the next one up
-    let trim_chosen = trim_below
-    if trim_below > 0 & abs(trim_vout - 1.0) < abs(trim_below - 1.0)
+    if abs(trim_try - trim_prev) = 1 & (trim_vout - 1.0) * (trim_prev_vout - 1.0) <= 0
+      * a neighbouring pair brackets the target: the nearer of the two
+      let trim_code = trim_try
+      let trim_chosen = trim_vout
+      if abs(trim_prev_vout - 1.0) < abs(trim_vout - 1.0)
+        let trim_code = trim_prev
+        let trim_chosen = trim_prev_vout
+      end
+    end
+  end
+  if trim_code < 0
+    if trim_next > 15 | trim_next < 0
+      * no code beyond this end of the range
       let trim_code = trim_try
       let trim_chosen = trim_vout
     end
+    if trim_next > 15
+      let trim_next = 15
+    end
+    if trim_next < 0
+      let trim_next = 0
+    end
   end
-  let trim_pass = trim_pass + 1
+  let trim_prev = trim_try
+  let trim_prev_vout = trim_vout
+  let trim_try = trim_next
 end
 
 * APPLY CODE
@@ -90,7 +116,7 @@ alterparam trim1=$&trim_b1
 alterparam trim0=$&trim_b0
 reset
 echo "trim_code = $&trim_code"
-* residual of the chosen code at the trim condition; no code below target reads as -1 V
+* residual of the chosen code at the trim condition
 let trim_err_pct = abs(trim_chosen - 1.0) * 100
 echo "trim_err_pct = $&trim_err_pct"
 .endc

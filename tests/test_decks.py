@@ -125,7 +125,8 @@ def subckt_lines(text, name):
 
 class OpenLoopCopies(unittest.TestCase):
     """The ac benches carry their own copy of one rail's parent cell with the loop opened;
-    it must differ from the netlist only at the OTA input and by the break itself."""
+    it must differ from the netlist only at the OTA input, at the soft start's clamp gate, which
+    hangs from the same input, and by the break itself (1 nH until the AC analysis sets it)."""
 
     def check(self, deck, cell, feedback):
         with open(os.path.join(ROOT, "netlist", f"{cell}.sp")) as handle:
@@ -133,8 +134,10 @@ class OpenLoopCopies(unittest.TestCase):
         with open(os.path.join(ROOT, "benches", deck)) as handle:
             opened = subckt_lines(handle.read(), cell)
         expected = [
-            re.sub(r"^(xota \S+ \S+) \S+ ", r"\1 loop_in ", line) for line in drawn
-        ] + [f"ebuffer loop_return 0 {feedback} 0 1", "lbreak loop_return loop_in 1e6"]
+            re.sub(r"^(xss \S+ \S+ \S+ \S+) \S+ ", r"\1 loop_in ",
+                   re.sub(r"^(xota \S+ \S+) \S+ ", r"\1 loop_in ", line))
+            for line in drawn
+        ] + [f"ebuffer loop_return 0 {feedback} 0 1", "lbreak loop_return loop_in 1n"]
         self.assertEqual(opened, expected)
 
     def test_1v0(self):

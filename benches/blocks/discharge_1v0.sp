@@ -40,13 +40,15 @@ creg vreg vss 100n
 * SWEPT RAIL
 * A slow ramp up through the set level and down through the release, at the rate the bleed and
 * the dividers alone move the rail (5 uA on 100 nF), with fast steps between. The levels are read
-* at the source.
+* at the source. The ramps reach from +0.3 to +2.2 % and from +1.6 to -0.5 % of the target:
+* with the narrower +0.5 to +1.7 % and +1.1 to +0.3 % four samples of thirty at ss and ff set
+* or released outside them and gave no figure.
 .param rate=50
 .param vt={2 * vr}
-.param t_a=20u t_b={t_a + 0.012 * vt / rate} t_c={t_b + 10u} t_d={t_c + 0.005 * vt / rate}
-.param t_e={t_d + 20u} t_f={t_e + 0.008 * vt / rate}
-vrail rail_src 0 pwl(0 {0.995 * vt} 10u {0.995 * vt} {t_a} {1.005 * vt} {t_b} {1.017 * vt}
-+ {t_c} {1.017 * vt} {t_d} {1.012 * vt} {t_e} {1.011 * vt} {t_f} {1.003 * vt})
+.param t_a=20u t_b={t_a + 0.019 * vt / rate} t_c={t_b + 10u} t_d={t_c + 20u}
+.param t_e={t_d} t_f={t_e + 0.021 * vt / rate}
+vrail rail_src 0 pwl(0 {0.99 * vt} 10u {0.99 * vt} {t_a} {1.003 * vt} {t_b} {1.022 * vt}
++ {t_c} {1.022 * vt} {t_d} {1.016 * vt} {t_f} {0.995 * vt})
 rrail rail_src rail 1
 crail rail vss 100n
 .csparam vt={vt} half={vka / 2} t_a={t_a} t_b={t_b} t_c={t_c} t_d={t_d} t_e={t_e} t_f={t_f}

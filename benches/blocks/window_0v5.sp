@@ -1,5 +1,7 @@
 0.5 V rail power-good window and discharge trip levels
-.options method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3: against 1e-4 every trip at tt moved by under 0.0005 % of vref, and the run took
+* three quarters of the time
+.options method=gear reltol=1e-3 rshunt=1e12
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND BIAS
