@@ -9,11 +9,12 @@
 * The soft start's clamp has its gate on the feedback node as well, so it hangs from loop_in:
 * on the return side it closes a second, positive loop through xmp_ss that the break leaves
 * whole, and with 100 dB around the main loop that turned the phase at 1 mHz to -180 degrees.
-* lbreak and cinj are small for every operating point and grow to 1 MH and 1 F for the AC
-* analysis alone: ngspice's transient fallback for an operating point runs with them, and with
-* 1 MH the loop stayed open through its 1 ms, which left the 1.0 V rail at vin at ff.
-* lbreak closes the loop at DC, and cinj drives loop_in alone at AC. ebuffer keeps the
-* inductor's current off the return node, which would otherwise load it below a few Hz.
+* The loop is broken by voltage injection: vinj, in series from the feedback node to loop_in,
+* carries no DC, so the operating point is the closed loop's own, and at AC the loop gain is
+* -v(return)/v(loop_in). The OTA and clamp gates behind it draw nothing against the divider's
+* 250 kohm below tens of MHz. A 1 MH inductor with a 1 F injection capacitor broke the loop
+* before; ngspice's transient fallback for an operating point could not close the loop through
+* it, and left the 1.0 V rail at vin at ff.
 .global loop_in
 .subckt ldo_1v0 vin vss vref vout vfb en_h ib_ota ib_pass tap
 xota vin vss loop_in vref gate en_h ib_ota ss ota
@@ -24,8 +25,7 @@ cvfb vfb vss 10f
 * wiring estimates of the OTA's bias input and output, moved up from ota.sp
 cib_ota ib_ota vss 3f
 cgate gate vss 3f
-ebuffer loop_return 0 vfb 0 1
-lbreak loop_return loop_in 1n
+vinj loop_in vfb dc 0 ac 1
 .ends ldo_1v0
 
 xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 over_1v0 over_0v5 witra_core
@@ -35,14 +35,10 @@ cpg1 pg_1v0 0 5f
 cpg5 pg_0v5 0 5f
 cov1 over_1v0 0 5f
 cov5 over_0v5 0 5f
-cinj loop_in ac_src 1p
-vac ac_src 0 dc 0 ac 1
 .include $ROOT/benches/trim_search.ctl
 
 .control
 foreach load 0 500u
-  alter l.xdut.xldo1.lbreak = 1n
-  alter cinj = 1p
   alter vload1 dc = $load
   op
   let vref_op = v(xdut.vref)
@@ -53,8 +49,6 @@ foreach load 0 500u
     quit 1
   end
 
-  alter l.xdut.xldo1.lbreak = 1e6
-  alter cinj = 1
   ac dec 40 1m 100meg
   let loop = -v(xdut.vfb) / v(loop_in)
 

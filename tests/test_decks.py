@@ -126,7 +126,7 @@ def subckt_lines(text, name):
 class OpenLoopCopies(unittest.TestCase):
     """The ac benches carry their own copy of one rail's parent cell with the loop opened;
     it must differ from the netlist only at the OTA input, at the soft start's clamp gate, which
-    hangs from the same input, and by the break itself (1 nH until the AC analysis sets it)."""
+    hangs from the same input, and by the injection source that breaks the loop."""
 
     def check(self, deck, cell, feedback):
         with open(os.path.join(ROOT, "netlist", f"{cell}.sp")) as handle:
@@ -137,7 +137,7 @@ class OpenLoopCopies(unittest.TestCase):
             re.sub(r"^(xss \S+ \S+ \S+ \S+) \S+ ", r"\1 loop_in ",
                    re.sub(r"^(xota \S+ \S+) \S+ ", r"\1 loop_in ", line))
             for line in drawn
-        ] + [f"ebuffer loop_return 0 {feedback} 0 1", "lbreak loop_return loop_in 1n"]
+        ] + [f"vinj loop_in {feedback} dc 0 ac 1"]
         self.assertEqual(opened, expected)
 
     def test_1v0(self):

@@ -19,19 +19,16 @@ fota ib_ota 0 vstr_sense {0.5u / istr_tt}
 bpass ib_pass 0 i = 0.25u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 0) / 0.05))
 
 * LOOP
-* The OTA input sees the AC drive through cinj and the DC loop through lbreak. A dummy OTA
-* loads vout in place of the broken input.
+* Voltage injection: vinj in series from vout to the OTA input carries no DC, so the operating
+* point is the closed loop's own, and the loop gain is -v(vout)/v(inp). The OTA and clamp gates
+* behind it are the feedback node's real load, so no dummy OTA stands in for them.
 xota vin 0 inp vref gate en_h ib_ota ss ota
 xss vin 0 en_h ss inp softstart side=31
 * wiring estimates of the OTA's bias input and output, as in the rail's netlist
 cib_ota ib_ota 0 3f
 cgate gate 0 3f
 xpass vin 0 gate vout en_h ib_pass tap pass_0v5
-lbreak vout inp 1e6
-cinj inp ac_src 1
-vac ac_src 0 dc 0 ac 1
-xdummy vin 0 vout vref gate_dummy en_h ib_dummy vin ota
-fdummy ib_dummy 0 vstr_sense {0.5u / istr_tt}
+vinj inp vout dc 0 ac 1
 
 * LOAD
 iload vout 0 0

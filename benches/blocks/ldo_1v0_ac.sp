@@ -21,8 +21,9 @@ bpass ib_pass 0 i = 0.5u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(ib_pass), 0
 bbleed vout 0 i = 4u * i(vstr_sense) / istr_tt * (1 - exp(-max(v(vout), 0) / 0.05))
 
 * LOOP
-* The OTA input sees the AC drive through cinj and the DC loop through lbreak. A dummy OTA
-* loads vfb so that the divider pole stays in the loop.
+* Voltage injection: vinj in series from vfb to the OTA input carries no DC, so the operating
+* point is the closed loop's own, and the loop gain is -v(vfb)/v(inp). The OTA and clamp gates
+* behind it are the feedback node's real load, so no dummy OTA stands in for them.
 xota vin 0 inp vref gate en_h ib_ota ss ota
 xss vin 0 en_h ss inp softstart side=76
 * wiring estimates of the OTA's bias input and output, as in the rail's netlist
@@ -32,11 +33,7 @@ xpass vin 0 gate vout en_h ib_pass tap pass_1v0
 xdiv vout vfb 0 div
 * wiring estimate of vfb between the divider and the OTA input, as in the rail's netlist
 cvfb vfb 0 10f
-lbreak vfb inp 1e6
-cinj inp ac_src 1
-vac ac_src 0 dc 0 ac 1
-xdummy vin 0 vfb vref gate_dummy en_h ib_dummy vin ota
-fdummy ib_dummy 0 vstr_sense {1u / istr_tt}
+vinj inp vfb dc 0 ac 1
 
 * LOAD
 iload vout 0 0
