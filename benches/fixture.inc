@@ -27,8 +27,8 @@ ren5 en_0v5_s en_0v5 1k
 * LOADS
 * 100 nF with 50 mohm ESR on the 1.0 V rail, 10 nF on the 0.5 V rail. Each load current fades
 * out below 50 mV, as a real load does, and is set by alter on vload1 and vload5 (1 V per A).
-* An ideal sink pulled the 0.5 V rail below ground during gmin stepping, where the soft-start
-* hold switch then tied ss to the rail, and ac_0v5's full-load operating point at ss failed.
+* An ideal sink pulled the 0.5 V rail below ground during gmin stepping, where the soft start's
+* hold, as it was then, tied ss to the rail, and ac_0v5's full-load operating point at ss failed.
 .param iload1=0 iload5=0
 cout1 vout_1v0 esr1 100n
 resr1 esr1 0 50m

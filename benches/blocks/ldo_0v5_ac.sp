@@ -31,7 +31,10 @@ xpass vin 0 gate vout en_h ib_pass tap pass_0v5
 vinj inp vout dc 0 ac 1
 
 * LOAD
-iload vout 0 0
+* The load fades out below 50 mV, as the macro fixture's does: in the 1.0 V loop bench a plain
+* source let Newton carry the rail to -2 V, where no operating point was found at three crossings.
+vload lsrc 0 0
+bload vout 0 i = v(lsrc) * (1 - exp(-max(v(vout), 0) / 0.05))
 cload vout 0 10n
 
 * CONVERGENCE
@@ -46,7 +49,7 @@ let loads[1] = 50u
 let k = 0
 while k < 2
   let il = loads[k]
-  alter iload dc = il
+  alter vload dc = il
   op
   let vo = v(vout)
   let vr = v(vref)

@@ -36,7 +36,10 @@ cvfb vfb 0 10f
 vinj inp vfb dc 0 ac 1
 
 * LOAD
-iload vout 0 0
+* The load fades out below 50 mV, as the macro fixture's does: a plain 500 uA source let
+* Newton carry the rail to -2 V, where no operating point was found at three crossings.
+vload lsrc 0 0
+bload vout 0 i = v(lsrc) * (1 - exp(-max(v(vout), 0) / 0.05))
 cload vout esr 100n
 resr esr 0 50m
 
@@ -52,7 +55,7 @@ let loads[1] = 500u
 let k = 0
 while k < 2
   let il = loads[k]
-  alter iload dc = il
+  alter vload dc = il
   op
   let vo = v(vout)
   let vr = v(vref)

@@ -17,9 +17,19 @@ fallback ended with the rail at vin. A nodeset on the break's nodes did not help
 
 ## Fix
 
-The inductor is 1 nH and the injection capacitor 1 pF for every operating point, and the deck
-sets them to 1 MH and 1 F just before the AC analysis (`alter`), and back before the next
-operating point. The DC circuit is the same, and the fallback now closes the loop.
+A first mend kept the inductor at 1 nH for every operating point and set it to 1 MH only before
+the AC analysis. ngspice computes an operating point again before AC, and where that one also
+fell back to the transient (ac_0v5 at ff, /work/runs/me/v1/ac5), it ran with the 1 MH inductor
+and the loop read -300 dB.
 
-`signoff sim signoff/witra.toml ac_1v0 --corner tt,ss,ff` (run folder /work/runs/me/ac1d):
-phase margin 64.9 to 74.4 degrees; ac_0v5 (/work/runs/me/ac5d): 71.3 to 73.1 degrees.
+The benches now break the loop by voltage injection: a source in series from the feedback node
+to the OTA input, 0 V at DC and 1 V at AC. It carries no DC current, so every operating point,
+the fallback's too, is the closed loop's own, and the loop gain is -v(feedback)/v(OTA input).
+The gates behind the source (the OTA input and the soft start's clamp) are high-impedance
+against the divider's 250 kohm well past the crossover, which is what the injection needs. The
+block loop benches (benches/blocks/ldo_*_ac.sp, run by make crossings) changed the same way and
+lost their dummy OTA, since the real gates now load the feedback node.
+
+`signoff sim signoff/witra.toml ac_1v0 --corner tt,ss,ff` (run folder /work/runs/me/v2ac1,
+reference, OTA and divider extracted): phase margin 64.8 to 74.3 degrees, 64.8 at ff where the
+inductor break gave 64.9; ac_0v5 (/work/runs/me/v2ac5): 71.3 to 73.1 degrees.
