@@ -383,7 +383,7 @@ and stay open.
        both OTA offsets and the divider, and the 0.5 V discharge's release add to 3.4 % at ff.
      - risks function and wake_rails under mismatch
      - The reference's core mirrors and NMOS pair grew at the same W/L, which cuts the sigma of vref from 3.3 to 1.3 % at tt (extracted), and the trim step narrowed from 2.4 to 1.58 %, so half a step is 0.79 % (doc/notes/ref-trim-step.md).
-     - trim_residual and trim_residual_mismatch (within 0.8 % at the trim condition), trim_code_inside and its mismatch row. The mismatch run of the whole wake (make mismatch-wake) was not run on this landing.
+     - trim_residual and trim_residual_mismatch (within 0.8 % at the trim condition), trim_code_inside and its mismatch row; the mismatch run of the whole wake (doc/mismatch-wake.md, run /work/runs/me/mw_cycle): every error at power_good within 3 %, at most 2.12 %, 28 of 30 samples with values
    * - S3
      - At tt the 1.0 V rail reads 2.8 to 3.0 % high at power_good in several wakes: trim
        residual plus a wake overshoot that bleeds at 0.05 mV/us.
@@ -398,14 +398,14 @@ and stay open.
      - Mended with S1 to S3. The whole wake runs at every process corner and both ends of vin
        and temperature (make crossings), and this crossing is kept in CI as rows
        wake_up_slow_hot and wake_rails_slow_hot.
-     - wake_up_slow_hot and wake_rails_slow_hot on the cycle at ss with 70 C; the twelve whole-wake crossings of make crossings were not run on this landing
+     - wake_up_slow_hot and wake_rails_slow_hot on the cycle at ss with 70 C; the twelve whole-wake crossings of make crossings (doc/crossings.md)
    * - S8
      - In one of nine ff mismatch samples the 1.0 V rail overshot to 1.084 V at the end of its
        open-loop ramp, the race between the limit detector and C_z going the wrong way.
      - blocks vout_1v0 and wake_up in that sample
      - The closed-loop soft start: the loop follows a ramped reference, so the current limit
        no longer sets the ramp and no catch at the top is needed.
-     - wake_peak_1v0 at the locked corners; the mismatch run of the wake (make mismatch-wake) was not run on this landing, so the ff sample that overshot has not been rerun
+     - wake_peak_1v0 at the locked corners; the mismatch run of the wake (doc/mismatch-wake.md, run /work/runs/me/mw_cycle): the 1.0 V rail peaks at most +1.69 % in the 28 samples with values; the 0.5 V rail's wake peak reaches +4.00 % and is listed in signoff/pending (wake_peak_0v5)
 
 Review of the closed-loop wake plan
 -----------------------------------

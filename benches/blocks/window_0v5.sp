@@ -1,7 +1,9 @@
 0.5 V rail power-good window and discharge trip levels
 * reltol 1e-3: against 1e-4 every trip at tt moved by under 0.0005 % of vref, and the run took
 * three quarters of the time
-.options method=gear reltol=1e-3 rshunt=1e12
+* cshunt: 1 fF from every node to ground, under every wire estimate, for ngspice's timestep
+* control and its transient fallback for an operating point (doc/notes/bench-convergence.md)
+.options method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-15
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND BIAS
@@ -32,10 +34,14 @@ ren en_src en 10k
 * in a wake. Each comparator's delay then moves its trip by about 0.05 % against a static
 * sweep (outward, so the hysteresis reads about 0.1 % wider). The trips are read at
 * the source.
-.param rate=50
-.param t_a=20u t_b=30u t_c={t_b + 0.05 * vr / rate} t_d={t_c + 10u} t_e={t_d + 0.032 * vr / rate}
+* The two ramps through the 95 % tap, whose trips (pg_rise_pct, pg_fall_pct) no row judges, run
+* four times as fast, which moved those two readings outward by 0.06 % at tt and takes 0.7 ms
+* off the run; the over-voltage and discharge ramps keep the bleed's rate.
+.param rate=50 rate_tap={4 * rate}
+.param t_a=20u t_b=30u t_c={t_b + 0.05 * vr / rate_tap} t_d={t_c + 10u}
+.param t_e={t_d + 0.032 * vr / rate}
 .param t_top={t_e + 5u} t_f={t_e + 20u} t_g={t_f + 0.03 * vr / rate} t_h={t_g + 10u}
-.param t_i={t_h + 0.044 * vr / rate}
+.param t_i={t_h + 0.044 * vr / rate_tap}
 vrail rail_src 0 pwl(0 {0.91 * vr} {t_a} {0.91 * vr} {t_b} {0.926 * vr} {t_c} {0.976 * vr}
 + {t_d} {1.006 * vr} {t_e} {1.038 * vr} {t_top} {1.045 * vr} {t_top + 10u} {1.045 * vr}
 + {t_f} {1.032 * vr} {t_g} {1.002 * vr} {t_h} {0.95 * vr} {t_i} {0.906 * vr})

@@ -34,8 +34,11 @@ drives a rail above +3 % in ON, which keeps power_good high for up to the 24-cyc
 
 Both rails wake under a soft start. A third input of each OTA follows a ramp on a MIM capacitor
 (the softstart cell), so after a discharged rail has risen on its current limit the loop takes
-it over near 90 % and follows the ramp to vref. The 1.0 V rail has a discharge of its own, about
-70 uA from +1.2 % of its target down to +0.75 % (doc/notes/loop-soft-start.md).
+it over near 90 % and follows the ramp to vref. While a rail is disabled its ramp capacitor is
+switched off the OTA and follows the rail's feedback node through 10 Mohm, and in ON a PMOS clamp
+holds it about 0.9 V above that node, so that disabling the 1.0 V rail does not kick vref
+through that node (doc/notes/softstart-hold-kick.md). The 1.0 V rail has a discharge of its
+own, about 70 uA from +1.2 % of its target down to +0.75 % (doc/notes/loop-soft-start.md).
 
 The core (ref, the OTA used by both rails, and the 1.0 V divider) is drawn by layout/core.py on
 the kit's PCells, with the OTA's input pair and the divider in common centroid. signoff/core.toml

@@ -152,6 +152,33 @@ waiting for the 1.0 V rail's overshoot to bleed back under its over-voltage clea
 crossing is kept in CI as rows wake_up_slow_hot and wake_rails_slow_hot; their figures on the
 soft-start netlists are in the README's results.
 
+## Block benches on the soft start with its switch and clamp
+
+`make crossings`' block benches, run one at a time with `signoff sim crossings/witra.toml BENCH
+--corner CROSSING -j 1` on commit aaf189a (the loop benches after their change to voltage
+injection and a load that fades out below 50 mV; run folders
+/work/runs/me/mw/build/crossings/BENCH.CROSSING). The reference is extracted; the loop benches
+use bench sources for vref and the bias sinks, and simulate the OTA and divider from their
+extraction and the rest from the schematic.
+
+| Crossing | PM 1.0 V, lower / higher of both loads | PM 0.5 V, lower / higher | vref at ready, lowest / highest | pgcmp trips, rise / fall | lvlshift delay |
+|---|---|---|---|---|---|
+| slow_cold | 71.47 / 74.32 deg | 73.04 / 73.20 deg | 0.543 / 0.560 V | -0.63 / -2.71 % | 5.6 ns |
+| fast_hot_low | 64.95 / 67.28 deg | 71.13 / 72.41 deg | 0.447 / 0.515 V | +1.15 / -1.58 % | 5.2 ns |
+| fast_mos_slow_passives | 63.00 / 72.43 deg | 72.87 / 73.10 deg | 0.433 / 0.475 V | -0.05 / -2.49 % | 1.9 ns |
+| slow_mos_fast_passives | 66.68 / 69.97 deg | 71.86 / 73.63 deg | 0.433 / 0.603 V | -0.39 / -3.12 % | 6.8 ns |
+| shifter_worst | 65.93 / 73.92 deg | 73.26 / 73.47 deg | 0.543 / 0.560 V | -0.63 / -2.71 % | 2.3 ns |
+
+- Every loop keeps at least 63 degrees.
+- reference_startup misses at slow_mos_fast_passives: vref at ready reads 0.603 V, over its
+  0.6 V, and two of the bench's three runs are outside (the landing of c3b33c0 read 0.582 V
+  there, before the core mirrors and pair grew for the narrower trim step). It is listed in
+  signoff/pending (crossing_reference_startup) and is not a CI row.
+- The first runs of this landing's block loop benches found no operating point for the 1.0 V
+  loop at full load at slow_cold, fast_hot_low and slow_mos_fast_passives: the bench's plain
+  500 uA source carried the rail to -2 V in Newton's iterations. With the fixture's load, which
+  fades out below 50 mV, all five give values.
+
 Not run on this landing: `make crossings` (the twelve whole wakes and the block benches) and
 `make mismatch-wake`. Both are left for the next landing, and the rows they would print are not
 claimed.

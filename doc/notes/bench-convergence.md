@@ -92,3 +92,26 @@ point, so every deck still voids its run when vref, the reference current or an 
 is out of range, and the trim search stops at any trial without an operating point. With it,
 `signoff sim signoff/witra.toml ac_0v5 --corner ff` gives 72.8 deg at code 9 (schematic), where
 the fresh solve had failed at code 10.
+
+## The soft start's switch and clamp, and a shunt capacitance
+
+After the soft start gained its switch, tie, clamp and hold (softstart-hold-kick.md), the
+clean-clone `.ci/run` of aaf189a (build/signoff/witra in /work/ci/witra) gave no value in nine
+runs, each on a numerical stop: the cycle at ss and 70 C and repower at tt stopped on "timestep
+too small" at 364 and 237 us; dc at ff, 0 C, 1.8 V, vka 1.26 V ended its full-load operating
+point in the all-zero state after the transient fallback, and dc on two tt mismatch samples at
+0 C and 3.3 V failed the fallback itself; window_0v5 stopped on a timestep at ib_pg in tt
+sample 1 and on_events found no operating point in ff sample 7. The same netlists with a
+slightly different clamp had run the cycle and repower through, so the stops track small
+changes of the matrix, not a failure of the circuit.
+
+Fix: the decks of dc, window_0v5, cycle and repower add `.options cshunt=1e-15`, 1 fF from every
+node to ground, under every wire estimate of the netlists. With it, as a [spice] option of
+signoff/witra.toml for a first try, each of the cases above ran (`signoff sim
+signoff/witra.toml BENCH --corner C` with the case's --at and --samples, run folders
+/work/runs/me/v3): cycle at ss 187.8 us and 1.78 % (at 70 C 166.7 us and 0.14 %, against
+164.3 us and 0.11 % without the shunt on the earlier clamp), repower at tt 0.27 %, dc at ff
+0 C 1.8 V 1.26 V 0.9990 V, dc tt samples 1 to 4 at 0 C and 3.3 V 0.994 to 1.009 V, window_0v5
+tt samples 1 and 2. It is not global, because on_events with it stopped at ff on its nominal
+run and on two of seven samples ("timestep too small ... trouble with node vin"): 1 fF beside
+the input source's 1 ohm is a time constant of a femtosecond.

@@ -4,10 +4,13 @@ Each rail's OTA has a third input PMOS, xmp_ss, in parallel with the reference s
 (drain f2, source and well on the tail, gate on the port ss). The side that takes more current
 is the one with the lower gate, so the loop holds its feedback node near the lower of ss and
 vref. A PMOS mirror from the OTA's bias diode sources ib/16 into ss, where a softstart cell
-(netlist/softstart.sp) holds C_ss. While the rail is disabled an hv NMOS, driven from the cell's
-own enable inverter on vin, ties ss to the rail's feedback node (vfb on 1.0 V, vout_0v5 on
-0.5 V), so a rail that is still charged restarts its ramp from where it sits. Once enabled, ss
-rises linearly and tops out near vin, far above vref, where xmp_ss is off.
+(netlist/softstart.sp) holds C_ss. While the rail is disabled C_ss is switched off ss and
+follows the rail's feedback node (vfb on 1.0 V, vout_0v5 on 0.5 V) through 10 Mohm, so a rail
+that is still charged restarts its ramp from where it sits, and ss itself is tied to vss. Once
+enabled, ss rises linearly and is clamped about 0.9 V above the feedback node, far above vref,
+where xmp_ss is off. (Until this landing the hold was a plain switch from ss to the feedback
+node and ss topped out near vin; softstart-hold-kick.md has why that changed. The figures below
+were taken on that earlier cell.)
 
 ## What sets the ramp
 
