@@ -1,5 +1,7 @@
 * witra plot wake: the cycle bench's enable and light-load wake, with its waveforms written out
-.options method=gear reltol=1e-3
+* cshunt: 1 fF from every node to ground, under every wire estimate, for ngspice's timestep
+* control and its transient fallback for an operating point (doc/notes/bench-convergence.md)
+.options method=gear reltol=1e-3 cshunt=1e-15
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp
