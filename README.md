@@ -27,7 +27,8 @@ brings back does not drop it (doc/notes/witra_seq-ov-filter.md).
 power_good reports both rails within 3 % in the cases that CI runs: a wake at light and at full
 load (cycle, wake_full), vin arriving after en (vin_late), a re-enable with both outputs still
 charged (repower), and in ON through load steps and releases on both rails and vin stepping
-between 1.8 and 3.3 V (on_events, nominal and 10 mismatch samples at tt, ss and ff). The cycle
+between 1.8 and 3.3 V (on_events, nominal and 10 mismatch samples at tt, ss and ff, where ff
+sample 7 gives no value and stands in signoff/pending). The cycle
 also reads that power_good stays high from its first rise until en falls (pg_held). It is not
 shown for the keep-alive rail lost in ON, for a dip of vin below the lockout, or for a fault that
 drives a rail above +3 % in ON, which keeps power_good high for up to the 24-cycle filter.
@@ -66,66 +67,77 @@ the drawn cells from their extraction and the other cells from their schematic (
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V), from the `.ci/run` of
-commit f50d0fc in a clean clone with an empty HOME (CI). "Core extracted" means ref, ota and div
+commit 2001142 in a clean clone with an empty HOME (CI). "Core extracted" means ref, ota and div
 simulated from their extracted layout (reduced as doc/notes/extracted-coupling.md describes) and
 every other cell from its schematic with junction areas and estimated wire loads; signoff labels
 such rows "on the schematic", since some cells are still schematics. doc/datasheet.md has the
-same figures with each row's margin, and the rows on the drawn cells alone (signoff/core.toml,
-SIGNOFF PASS in the same run).
+datasheet's curves and tables, some of them from earlier runs that it names; signoff/core.toml
+gave SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| function_tt, settled error of either rail | at most 3 % | 2.45 % | tt | core extracted |
-| function, settled error of either rail | at most 3 % | 2.51 % | ff | core extracted |
-| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.997 to 1.014 V | ss, tt | core extracted |
-| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.989 to 1.012 V | tt | core extracted |
+| function_tt, settled error of either rail | at most 3 % | 0.88 % | tt | core extracted |
+| function, settled error of either rail | at most 3 % | 1.78 % | ss | core extracted |
+| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.995 to 1.008 V | ss | core extracted |
+| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.991 to 1.009 V | tt | core extracted |
 | line_regulation | at most 10 mV/V | 0.18 mV/V | ss | core extracted |
-| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.4 mV | ff | core extracted |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.7 mV | ff | core extracted |
 | phase_margin_1v0, zero and full load | at least 55 deg | 64.8 deg | ff | core extracted |
-| phase_margin_0v5, zero and full load | at least 55 deg | 71.4 deg | ff | core extracted |
-| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.458 to 0.550 V | tt, ss | ref extracted, alone |
-| wake_up, en to power_good | at most 200 us | 162.8 us | ss | core extracted |
-| wake_rails, error at power_good | at most 3 % | 2.76 % | tt | core extracted |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA, sequencer cells by a stand-in (pending) | tt | core extracted |
-| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.19 nA | tt | core extracted |
-| model_wake_up, model against transistors | at most 10 % | 1.81 % (1.44 to 1.81 %) | tt | model |
+| phase_margin_0v5, zero and full load | at least 55 deg | 71.3 deg | ff | core extracted |
+| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.464 to 0.560 V | ss | ref extracted, alone |
+| wake_up, en to power_good | at most 200 us | 187.8 us | ss | core extracted |
+| wake_rails, error at power_good | at most 3 % | 1.78 % | ss | core extracted |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 16.73 uA, sequencer cells by a stand-in (pending) | tt | core extracted |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.29 nA | tt | core extracted |
+| model_wake_up, model against transistors | at most 10 % | 2.06 % | ff | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus | RTL |
-| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | slow and fast corners | sequencer layout |
-| wake_inrush (stretch) | at most 5 mA | 4.74 mA | ff | core extracted |
-| psrr at 100 kHz (stretch) | at least 40 dB | 46.1 dB | ss, full load | core extracted |
-| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.094 V at +3 sigma | tt | core extracted |
+| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 622.9 ns, 0.117 ns | slow and fast corners | sequencer layout |
+| wake_inrush (stretch) | at most 5 mA | 4.73 mA | ff | core extracted |
+| psrr at 100 kHz (stretch) | at least 40 dB | 46.3 dB | ss, full load | core extracted |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.050 V at +3 sigma | tt | core extracted |
 
 The project's own rows add cases from the design reviews:
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.494 to 0.507 V | tt | core extracted |
+| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.493 to 0.505 V | tt | core extracted |
 | vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV | ff | core extracted |
 | pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles | tt | core extracted |
-| trim_code_inside, with and without mismatch | codes 1 to 14 | codes 5 to 10 | ss, ff | core extracted |
-| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.66 %, 0.44 % | ss | core extracted |
-| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.56 % | ss | core extracted |
-| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.40 %, 0.05 % | ff | core extracted |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 160.4 us | ss | model |
-| wake_up_full_load | at most 200 us | 150.3 us | ss | core extracted |
-| wake_rails_full_load | at most 3 % | 1.76 % | ff | core extracted |
-| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 2.57 % | ff | core extracted |
-| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 3.16 %, 4.29 to 5.50 %, missed at every corner (pending) | tt, ss | core extracted |
-| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 1.84 % | ff | core extracted |
-| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.92 %, 1.63 % | ff | core extracted |
-| pg_window_high, the 0.5 V rail where power_good falls, against vref | at most 3 % | 2.31 % | ff | schematic |
-| the same, and the discharge's set, release and margin, 10 mismatch samples a corner | at most 3 %; at least 0.7 %, at most 1.8 %, at least 0 | 2.63 % (ff); 0.84 % (ss), 1.34 % (ff), 0.71 % | | schematic |
+| trim_residual, trim_residual_mismatch, at the trim condition | at most 0.8 % | 0.28 %, 0.70 % | ss, tt | core extracted |
+| trim_code_inside, with and without mismatch | codes 1 to 14 | codes 4 to 11 | ss, ff | core extracted |
+| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.65 %, 0.53 % | ss, tt | core extracted |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.55 % | ss | core extracted |
+| ref_tc, reference drift at code 8, 0 to 70 C | at most 40 ppm/C | 159.5 ppm/C, missed at every corner (pending) | ss | core extracted |
+| vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.59 %, 0.05 % | ff | core extracted |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 187.0 us | ss | model |
+| pg_held, power_good from its first rise until en falls | at least 0.5 of vka | 1.00 | all | core extracted |
+| wake_peak_1v0, 1.0 V rail's highest in the wake | at most 4 % | 1.10 % | ss | core extracted |
+| wake_rails_margin, wake_rails_full_load_margin | at most 2 % | 1.78 %, 0.65 % | ss | core extracted |
+| wake_up_slow_hot, wake_rails_slow_hot, ss at 1.8 V and 70 C | at most 200 us, 3 % | 166.7 us, 0.14 % | ss, 70 C | core extracted |
+| wake_up_full_load, wake_rails_full_load | at most 200 us, 3 % | 194.8 us, 0.65 % | ss | core extracted |
+| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 1.71 % | ss | core extracted |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 1.13 %, 2.46 % | ss, ff | core extracted |
+| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 0.69 % | ss | core extracted |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.14 %, 1.56 % | ss | core extracted |
+| pg_window_high, the 0.5 V rail where power_good falls, against vref | at most 3 % | 2.64 % | ff | schematic |
+| the same, and the discharge's set, release and margin, 10 mismatch samples a corner | at most 3 %; at least 0.7 %, at most 1.8 %, at least 0 | 2.96 % (ff); 0.90 % (ss), 1.38 % (ff), 0.60 % (ff) | | schematic |
+| discharge_1v0 release margin and set, 10 mismatch samples a corner | at least 0; at most 2 % | 0.35 % (tt); 1.97 % (ff) | | core extracted |
+| on_events_under, on_events_over, ON events | 0 us; at most 18.75 us | 0 us, 3.9 us | ss | core extracted |
+| the same, 10 mismatch samples a corner | 0 us; at most 18.75 us | no value for ff sample 7 (pending); 0 us and at most 6.5 us in the other 29 | | core extracted |
 
-Every row that is still missed stands in signoff/pending with its figures and the reason. The
-thinnest margins are wake_rails at tt (0.24 %) and function at ff (0.49 %), both set by the
-1.0 V rail while an overshoot bleeds off through its divider (after the wake at tt, after the
-load release at ff); that rail has no discharge of its own, and the trim leaves vref 1.2 % high
-at tt.
+Every row that is still missed stands in signoff/pending with its figures and the reason, with
+the items of the specification not built yet. The thinnest margins are pg_window_high_mismatch
+at ff (2.96 % against 3 %), discharge_1v0_set_mismatch at ff (1.97 % against 2 %) and
+wake_up_full_load at ss (194.8 us against 200). Outside CI, the mismatch run of the wake
+(doc/mismatch-wake.md) and the crossings (doc/crossings.md) are recorded with their misses: the
+0.5 V rail's wake peak reaches +4.0 % in mismatch samples and +3.1 % at ff, 1.8 V, 70 C, and
+reference_startup reads 0.603 V at ss MOS with fast passives (both in signoff/pending).
 
-CI time. The clean-clone `.ci/run` of f50d0fc took 2954 s (49 minutes) on 8 cores, against the
-specification's aim of 30 minutes and its limit of 120, with nothing else running.
-signoff/core.toml gave SIGNOFF PASS in under 2 minutes. doc/notes/ci-time.md has what the drawn
-core cost.
+CI time. The clean-clone `.ci/run` of 2001142 (empty HOME, nothing else running) took 30 min
+51 s on 8 cores and 204 CPU minutes (12164 s user and 63 s system), SIGNOFF OPEN with only
+pending rows open. The CPU time misses the aim of 180 minutes: a 2-core machine would need about
+102 minutes, under the limit of 120 but with little to spare. doc/notes/ci-time.md has where
+the time goes.
 
 ## Ports
 

@@ -179,6 +179,38 @@ extraction and the rest from the schematic.
   500 uA source carried the rail to -2 V in Newton's iterations. With the fixture's load, which
   fades out below 50 mV, all five give values.
 
-Not run on this landing: `make crossings` (the twelve whole wakes and the block benches) and
-`make mismatch-wake`. Both are left for the next landing, and the rows they would print are not
-claimed.
+### Whole wake at the twelve crossings
+
+`make crossings`' whole wakes, one `signoff sim crossings/witra.toml cycle --corner CROSSING
+--samples 0 -j 1` each, four at a time (run folders /work/runs/me/mw/build/crossings/cycle.*),
+reference, OTA and divider extracted. Ten ran on commit aaf189a; the cycle deck then had no node
+shunt, and ss at 1.8 V and 70 C and ss at 3.3 V and 0 C stopped on it. ss at 1.8 V and 70 C
+ran again with the 1 fF node shunt that the cycle deck now carries (bench-convergence.md).
+
+| Crossing | Code | Wake | At power_good | Settled | 1.0 V wake peak | Either rail's wake peak | Release peak | power_good held | Inrush |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 0 C | 8 | 142.4 us | 1.08 % | 1.00 % | +0.90 % | +1.60 % | +2.00 % | 1.00 | 3.67 mA |
+| tt, 1.8 V, 70 C | 8 | 144.8 us | 1.08 % | 0.88 % | +0.76 % | +2.54 % | +1.90 % | 1.00 | 3.82 mA |
+| tt, 3.3 V, 0 C | 8 | 140.1 us | 0.93 % | 0.97 % | +0.93 % | +1.69 % | +2.03 % | 1.00 | 3.65 mA |
+| tt, 3.3 V, 70 C | 8 | 141.7 us | 1.08 % | 0.82 % | +0.77 % | +2.41 % | +1.91 % | 1.00 | 3.89 mA |
+| ss, 1.8 V, 0 C | 4 | 187.8 us | 1.78 % | 1.77 % | +1.10 % | +1.78 % | +2.45 % | 1.00 | 3.17 mA |
+| ss, 1.8 V, 70 C (shunt) | 4 | 166.7 us | 0.14 % | 0.66 % | +0.31 % | +0.72 % | +1.67 % | 1.00 | 3.33 mA |
+| ss, 3.3 V, 0 C | | no value | | | | | | | |
+| ss, 3.3 V, 70 C | 4 | 163.5 us | 0.25 % | 0.68 % | +0.34 % | +0.90 % | +1.73 % | 1.00 | 3.39 mA |
+| ff, 1.8 V, 0 C | 11 | 110.4 us | 0.95 % | 0.50 % | +0.60 % | +1.62 % | +1.48 % | 1.00 | 4.47 mA |
+| ff, 1.8 V, 70 C | 11 | 121.3 us | 0.81 % | 0.50 % | +0.64 % | +3.13 % | +1.53 % | 1.00 | 4.58 mA |
+| ff, 3.3 V, 0 C | 11 | 105.7 us | 0.92 % | 0.47 % | +0.62 % | +1.88 % | +1.50 % | 1.00 | 4.46 mA |
+| ff, 3.3 V, 70 C | 11 | 113.5 us | 0.94 % | 0.48 % | +0.66 % | +2.32 % | +1.54 % | 1.00 | 4.72 mA |
+
+- Every crossing that ran meets wake_up (at most 187.8 us), wake_rails (at most 1.78 %) and
+  the 2 % margin row, function, the 1.0 V wake peak and power_good held, and the inrush stays
+  under the 5 mA stretch figure. ss at 1.8 V and 70 C, the crossing that missed on c3b33c0
+  (208.1 us, 3.67 %), now reads 166.7 us and 0.14 %, and stays in CI as wake_up_slow_hot and
+  wake_rails_slow_hot.
+- ff at 1.8 V and 70 C takes the 0.5 V rail to +3.13 % while it wakes, past its 3 % range
+  before it settles, as some mismatch samples do (doc/mismatch-wake.md; pending row
+  wake_peak_0v5).
+- ss at 3.3 V and 0 C gave no value: the cycle deck's operating point failed ("The operating
+  point could not be simulated successfully"), without the shunt and, in a second run, with it.
+  It is a miss of this record, not a reading.
+

@@ -95,3 +95,37 @@ tt, took 2443 s (41 minutes) but gave no value for the model rows at ss. The win
 33 runs of about 2.3 minutes each (nominal and ten mismatch samples at each corner), and they
 were among the last runs of the spec check; the reduced extraction with its larger couplings
 kept ran the cycle at tt in the same time as before (4 min 53 s against 4 min 50 s).
+
+## The trim search and the window bench
+
+The landing CI of 8f2651a took 5030 s. A run of that commit here (`signoff run
+signoff/witra.toml` in a clone, other simulations beside it, run folder /work/runs/me/full)
+took 2051 s for the spec check, and the ages of its run files added to 259 CPU minutes: dc 66
+(77 runs), window_0v5 53 (33 runs), on_events 40 (33 runs), the whole-macro transients and
+the rest about 100.
+
+- The trim search was a binary search of five operating points. It now takes code 8, jumps by
+  the whole steps that its error asks for at 1.58 % a code, and walks one code at a time until
+  two neighbouring codes bracket 1.000 V: three operating points where the estimate lands. It
+  chose the same code as the binary search in all 77 dc runs (run folders /work/runs/me/full,
+  binary search on 8f2651a, and /work/runs/me/v4/dc, this search on d1b563c). dc took 1871 s in the clean-clone run of aaf189a.
+- window_0v5 runs at reltol 1e-3 (every trip at tt within 0.0005 % of vref of the 1e-4 run),
+  and its two ramps through the 95 % tap, which no row judges, run at four times the bleed's
+  rate: 2491 s in the clean-clone run of aaf189a, 1523 s for the same 33 runs afterwards
+  (/work/runs/me/v4/win, beside other runs).
+- discharge_1v0's ramps grew from 1.2 and 0.8 % to 1.9 and 2.1 % of the target so that every
+  mismatch sample switches on them: 701 s for 30 runs.
+
+The clean-clone `.ci/run` of aaf189a (empty HOME, 8 cores, the last 7 of its 30 minutes beside
+four whole-macro crossings) took 30 min 25 s and 201 CPU minutes (11992 s user, 62 s system).
+The README has the figures of the landing's own run.
+
+The clean-clone `.ci/run` of 2001142, with nothing else running, took 30 min 51 s and 204 CPU
+minutes (12164 s user, 63 s system): SIGNOFF PASS for core, SIGNOFF OPEN for witra with only
+pending rows open. By the ages of its run files the spec check's runs took dc 2038 s (77 runs),
+on_events 2009 s (33), window_0v5 1530 s (33), cycle 771 s (4), discharge_1v0 727 s (30), model
+645 s, vin_late 607 s, repower 560 s, kick 478 s, wake_full 405 s, model_predict 385 s and the
+rest under 350 s each; the three faults 276 s of wall time. This misses the aim of 180 CPU
+minutes. What is left to cut is in the mismatch benches of the project's own rows (on_events,
+window_0v5 and discharge_1v0, 4266 s together), whose samples were not reduced, since that
+would ease their gates.

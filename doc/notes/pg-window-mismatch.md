@@ -103,6 +103,16 @@ in model-window.md). The release stayed under the window's own clear level in ev
 by 0.64 % or more, so the discharge always brings the rail back inside the window before it
 lets go.
 
+The sum above left out two terms. The trim nulls the 1.0 V rail, so vref after trim also
+carries the 1.0 V OTA's offset and the divider's mismatch, and the 0.5 V rail follows that vref.
+With the narrower trim step of this landing the sum at ff reads, term by term at its worst:
+release level +1.38 % against vref (window_0v5, 30 samples, run /work/runs/me/v4/win), the
+trim residual up to 0.79 % (half a 1.58 % step; at most 0.70 % in the 40 dc mismatch runs,
+/work/runs/me/v4/dc), and the 1.0 V OTA's offset with the divider, which the design review puts
+with the 0.5 V OTA's offset at 0.74 % at three sigma for all three. Added linearly that is
+2.91 %, under 3 % with little to spare; the release rows of window_0v5 hold the first term
+and trim_residual_mismatch the second, and no row holds the sum.
+
 ## Change
 
 xmn_main in ovcmp went from 3.82 to 3.68 um (same length), so main plus leg is 0.96 of the

@@ -29,11 +29,12 @@ netlist/softstart.sp now keeps C_ss away from the feedback node's charge:
 - the hold reaches the feedback node through 10 Mohm (87 us with 8.7 pF), so what C_ss holds at
   disable lifts that node by tens of millivolts, not by 0.8 V.
 
-Figures with the fix (kick, schematic soft start; run folder /work/runs/me/v1/kick):
-vref_kick 0.52, 0.37 and 0.59 % at tt, ss and ff, rail_kick at most 0.054 %. The whole-macro
-wake did not move: cycle at tt gave 135.4 us and 0.77 % (/work/runs/me/cycle_tt), at ss 187.8 us
-and 1.78 %, at ff 113.5 us and 0.94 %, at ss and 70 C 164.3 us and 0.11 % (/work/runs/me/v1/cycle),
-against 135.4, 185.4, 112.0 and 163.5 us in the CI of a13ee60. repower at tt: 0.27 %.
+Figures with the fix, from the clean-clone `.ci/run` of 2001142 (reference, OTA and divider
+extracted, the soft start from its schematic): vref_kick 0.51, 0.37 and 0.59 % at tt, ss and ff,
+rail_kick at most 0.054 %. The whole-macro wake barely moved: the cycle gave 137.0, 187.8 and
+114.3 us with 0.79, 1.78 and 0.94 % at power_good at tt, ss and ff, and 166.7 us with 0.14 % at
+ss and 70 C, against 135.4, 185.4, 112.0 and 163.5 us in the CI of a13ee60; repower 0.27 to
+0.69 %.
 
 ## On the way
 
@@ -45,6 +46,9 @@ against 135.4, 185.4, 112.0 and 163.5 us in the CI of a13ee60. repower at tt: 0.
   it converged; the body effect raises the clamp to about 0.9 V above the feedback node.
 - Tie to the feedback node instead of vss: the charge on ss itself, some 70 fF, still reached
   the node at disable, and vref_kick read 0.96 % at ff.
+- Clamp at 2/1 um in place of 0.5/2 um: vref_kick 0.59 % at ff as well, but ac_0v5 at ff lost
+  its operating point while its loop was still broken by a 1 MH inductor
+  (ac-break-fallback.md), and the smaller clamp was kept.
 
 ## The loop-gain benches
 
