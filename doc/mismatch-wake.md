@@ -74,7 +74,14 @@ first rise until en falls, as a fraction of vka.
 - Two samples gave no value, and are kept as misses: tt 3, whose operating point failed gmin and
   source stepping in the cycle deck ("The operating point could not be simulated
   successfully"), and ff 8, whose transient stopped on a timestep at 103.9 us ("Timestep too
-  small"). Neither was run again with other settings.
+  small"). Both were run again after the cycle deck took its 1 fF node shunt
+  (doc/notes/bench-convergence.md; `signoff sim crossings/witra.toml cycle --corner tt --samples
+  3` and `--corner ff --samples 8`, run folders /work/runs/me/mw2_tt and /work/runs/me/mw2_ff):
+  ff 8 then ran, code 12, wake 120.6 us, 0.54 % at power_good, 0.85 % settled, 1.0 V peak
+  +0.58 %, either rail's wake peak +2.19 %, release peak +1.45 %, power_good held; tt 3 failed
+  its operating point again.
+- The inrush, a stretch figure that gates nothing, passed its 5 mA in ff 6 (5.22 mA here, 5.23
+  mA in the rerun with the shunt, where ff 2 read 5.01 mA).
 
 The rows of crossings/witra.toml on this run: wake_up_mismatch, wake_rails_mismatch,
 wake_peak_1v0_mismatch, release_peak_mismatch, pg_held_mismatch and function_mismatch each

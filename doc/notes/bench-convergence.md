@@ -115,3 +115,15 @@ signoff/witra.toml BENCH --corner C` with the case's --at and --samples, run fol
 tt samples 1 and 2. It is not global, because on_events with it stopped at ff on its nominal
 run and on two of seven samples ("timestep too small ... trouble with node vin"): 1 fF beside
 the input source's 1 ohm is a time constant of a femtosecond.
+
+## on_events at ff, sample 7
+
+In the clean-clone run of 2001142 on_events gave no value in ff mismatch sample 7 alone: the
+trim search's trial at code 10 failed Newton, gmin and source stepping, and then the transient
+fallback on "timestep too small". Attempts, each `signoff sim signoff/witra.toml on_events
+--corner ff --samples 7` or 10 on a copy of the deck: reltol 1e-3 stopped the nominal ff run and
+two samples on "timestep too small ... trouble with node vin" (/work/runs/me/v4/onev_ff); the
+1 fF node shunt did the same (/work/runs/me/v3/onev); the fallback's supply ramp at 100 us in
+place of 20 us, and `itl1=400` in the deck, each left sample 7 failing at the same point and ran
+the others (/work/runs/me/v5/onD, /work/runs/me/v5/onE). The sample stays open in
+signoff/pending; the cause was not found.
