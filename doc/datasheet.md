@@ -20,7 +20,7 @@ when a listed cell has no extraction.
 ## Sign-off figures
 
 Every row of the specification and every row the project added, worst over the corners it is
-judged at, from the clean-clone `.ci/run` of commit f50d0fc (empty HOME, 8 cores). The Netlist
+judged at, from the clean-clone `.ci/run` of commit 2001142 (empty HOME, 8 cores). The Netlist
 column says what was simulated:
 
 - core extracted: ref, ota and div from their reduced extraction (doc/notes/extracted-coupling.md),
@@ -36,62 +36,65 @@ Margins are to the nearer limit. Stretch rows are the specification's goals beyo
 
 | Row | Limit | Worst figure | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| function_tt, settled error at light load | at most 3 % | 2.45 % | tt | 0.55 % | core extracted |
-| function | at most 3 % | 2.51 % | ff | 0.49 % | core extracted |
-| vout_1v0 after trim, 0 and 500 uA, vin, vka, 0 and 70 C | 0.96 to 1.04 V | 0.9968 to 1.0138 V | ss 70 C, tt 0 C | 26.2 mV | core extracted |
-| vout_1v0_mismatch, 10 samples | 0.96 to 1.04 V | 0.9893 to 1.0116 V | tt | 28.4 mV | core extracted |
-| vout_untrimmed, 3 sigma of 10 samples (stretch) | 0.9 to 1.1 V | 1.0935 V | tt | 6.5 mV | core extracted |
-| line_regulation | at most 10 mV/V | 0.18 mV/V | ss, 500 uA | 9.8 mV/V | core extracted |
-| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.4 mV | ff | 15.6 mV | core extracted |
+| function_tt, settled error at light load | at most 3 % | 0.88 % | tt | 2.12 % | core extracted |
+| function | at most 3 % | 1.78 % | ss | 1.22 % | core extracted |
+| vout_1v0 after trim, 0 and 500 uA, vin, vka, 0 and 70 C | 0.96 to 1.04 V | 0.9953 to 1.0084 V | ss | 31.6 mV | core extracted |
+| vout_1v0_mismatch, 10 samples | 0.96 to 1.04 V | 0.9914 to 1.0090 V | tt | 31.0 mV | core extracted |
+| vout_untrimmed, 3 sigma of 10 samples (stretch) | 0.9 to 1.1 V | 1.0495 V | tt | 50.5 mV | core extracted |
+| line_regulation | at most 10 mV/V | 0.18 mV/V | ss | 9.8 mV/V | core extracted |
+| load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.7 mV | ff | 15.3 mV | core extracted |
 | phase_margin_1v0, 0 and 500 uA | at least 55 deg | 64.8 deg | ff | 9.8 deg | core extracted |
-| phase_margin_0v5, 0 and 50 uA | at least 55 deg | 71.4 deg | ff | 16.4 deg | core extracted |
-| reference_startup, vref when ready rises, three start cases | 0.4 to 0.6 V | 0.458 to 0.550 V | tt, ss | 50 mV | ref extracted (reduced), alone |
-| wake_up, en to power_good | at most 200 us | 162.8 us | ss | 37.2 us | core extracted |
-| wake_rails, error at power_good | at most 3 % | 2.76 % | tt | 0.24 % | core extracted |
-| wake_inrush (stretch) | at most 5 mA | 4.74 mA | ff | 0.26 mA | core extracted |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 15.77 uA | tt | 4.23 uA | core extracted, sequencer cells by stand-in (pending iq_sequencer_cells) |
-| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.19 nA | tt | 0.199 uA | core extracted |
-| psrr at 100 kHz (stretch) | at least 40 dB | 46.1 dB | ss, full load | 6.1 dB | core extracted |
-| model_wake_up, model against transistors | at most 10 % | 1.81 % (1.44 to 1.81 %) | tt | 8.19 % | model and core extracted |
+| phase_margin_0v5, 0 and 50 uA | at least 55 deg | 71.3 deg | ff | 16.3 deg | core extracted |
+| reference_startup, vref when ready rises, three start cases | 0.4 to 0.6 V | 0.464 to 0.560 V | ss | 40 mV | ref extracted (reduced), alone |
+| wake_up, en to power_good | at most 200 us | 187.8 us | ss | 12.2 us | core extracted |
+| wake_rails, error at power_good | at most 3 % | 1.78 % | ss | 1.22 % | core extracted |
+| wake_inrush (stretch) | at most 5 mA | 4.73 mA | ff | 0.27 mA | core extracted |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 16.73 uA | tt | 3.27 uA | core extracted, sequencer cells by stand-in (pending iq_sequencer_cells) |
+| power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.29 nA | tt | 0.199 uA | core extracted |
+| psrr at 100 kHz (stretch) | at least 40 dB | 46.3 dB | ss, full load | 6.3 dB | core extracted |
+| model_wake_up, model against transistors | at most 10 % | 2.06 % | ff | 7.94 % | model and core extracted |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | 0 | RTL |
-| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 623.3 ns, 0.126 ns | slow and fast | 0.126 ns of hold | sequencer layout |
-| vout_0v5_mismatch, 10 samples | 0.485 to 0.515 V | 0.4935 to 0.5070 V | tt | 8.0 mV | core extracted |
+| flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 622.9 ns, 0.117 ns | slow and fast | 0.117 ns of hold | sequencer layout |
+| vout_0v5_mismatch, 10 samples | 0.485 to 0.515 V | 0.4931 to 0.5045 V | tt | 8.1 mV | core extracted |
 | vout_0v5_power_down | at most 50 mV | 0.06 mV | ff | 49.9 mV | core extracted |
 | pg_after_ref_off | at most 1 cycle | 0.001 cycles | tt, ss | 1.0 cycle | core extracted |
-| model_wake_predicted | at most 200 us | 160.4 us | ss | 39.6 us | model |
-| wake_up_full_load | at most 200 us | 150.3 us | ss | 49.7 us | core extracted |
-| wake_rails_full_load | at most 3 % | 1.76 % | ff | 1.24 % | core extracted |
-| trim_code_inside, and with 10 samples | codes 1 to 14 | codes 5 to 10, 6 to 9 with mismatch | ss, ff | 4 codes | core extracted |
-| settle_1v0_step, settle_1v0_release | at most 1 % | 0.66 %, 0.44 % | ss | 0.34 % | core extracted |
-| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.56 % | ss | 0.44 % | core extracted |
-| vref_kick, rail_kick | at most 1 % | 0.40 %, 0.05 % | ff | 0.60 % | core extracted |
-| vin_late_pg | at most 3 % | 2.57 % | ff | 0.43 % | core extracted |
-| vin_late_range_1v0 | at most 4 % | 3.16 % | tt | 0.84 % | core extracted |
-| vin_late_range_0v5 | at most 3 % | 4.29 to 5.50 %, missed at every corner | ss | -2.50 % (pending) | core extracted |
-| repower_pg | at most 3 % | 1.84 % | ff | 1.16 % | core extracted |
-| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.92 %, 1.63 % | ff | 2.08 %, 1.37 % | core extracted |
-| pg_window_high, the 0.5 V rail where pg falls, against vref | at most 3 % | 2.31 % | ff | 0.69 % | schematic |
-| pg_window_high_mismatch, 10 samples a corner | at most 3 % | 2.63 % | ff | 0.37 % | schematic |
-| discharge_set_mismatch | at least 0.7 % | 0.84 % | ss | 0.14 % | schematic |
-| discharge_release_mismatch | at most 1.8 % | 1.34 % | ff | 0.46 % | schematic |
-| discharge_release_margin_mismatch | at least 0 % | 0.71 % | tt, ss, ff | 0.71 % | schematic |
+| pg_held, power_good in ON as a fraction of vka | at least 0.5 | 1.00 | every corner | 0.5 | core extracted |
+| wake_peak_1v0 | at most 4 % | 1.10 % | ss | 2.90 % | core extracted |
+| wake_rails_margin, wake_rails_full_load_margin | at most 2 % | 1.78 %, 0.65 % | ss | 0.22 % | core extracted |
+| wake_up_slow_hot, wake_rails_slow_hot (ss, 1.8 V, 70 C) | at most 200 us, 3 % | 166.7 us, 0.14 % | ss 70 C | 33.3 us | core extracted |
+| model_wake_predicted | at most 200 us | 187.0 us | ss | 13.0 us | model |
+| wake_up_full_load | at most 200 us | 194.8 us | ss | 5.2 us | core extracted |
+| wake_rails_full_load | at most 3 % | 0.65 % | ss | 2.35 % | core extracted |
+| trim_residual, and with 10 samples | at most 0.8 % | 0.28 %, 0.70 % | ss, tt | 0.10 % | core extracted |
+| trim_code_inside, and with 10 samples | codes 1 to 14 | codes 4 to 11, 6 to 9 with mismatch | ss, ff | 3 codes | core extracted |
+| settle_1v0_step, settle_1v0_release | at most 1 % | 0.65 %, 0.53 % | ss, tt | 0.35 % | core extracted |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.55 % | ss | 0.45 % | core extracted |
+| ref_tc, reference drift at code 8, 0 to 70 C | at most 40 ppm/C | 44.3 to 159.5 ppm/C, missed at every corner | ss | -119.5 ppm/C (pending) | core extracted |
+| vref_kick, rail_kick | at most 1 % | 0.59 %, 0.05 % | ff | 0.41 % | core extracted |
+| vin_late_pg | at most 3 % | 1.71 % | ss | 1.29 % | core extracted |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 1.13 %, 2.46 % | ss, ff | 2.87 %, 0.54 % | core extracted |
+| repower_pg | at most 3 % | 0.69 % | ss | 2.31 % | core extracted |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.14 %, 1.56 % | ss | 2.86 %, 1.44 % | core extracted |
+| pg_window_high, the 0.5 V rail where pg falls, against vref | at most 3 % | 2.64 % | ff | 0.36 % | schematic |
+| pg_window_high_mismatch, 10 samples a corner | at most 3 % | 2.96 % | ff | 0.04 % | schematic |
+| discharge_set_mismatch | at least 0.7 % | 0.90 % | ss | 0.20 % | schematic |
+| discharge_release_mismatch | at most 1.8 % | 1.38 % | ff | 0.42 % | schematic |
+| discharge_release_margin_mismatch | at least 0 % | 0.60 % | ff | 0.60 % | schematic |
+| discharge_1v0_release_mismatch, 10 samples a corner | at least 0 % | 0.35 % | tt | 0.35 % | core extracted |
+| discharge_1v0_set_mismatch, 10 samples a corner | at most 2 % | 1.97 % | ff | 0.03 % | core extracted |
+| on_events_under, on_events_over | 0 us, at most 18.75 us | 0 us, 3.9 us | ss | 14.9 us | core extracted |
+| on_events_under_mismatch, on_events_over_mismatch | 0 us, at most 18.75 us | no value for ff sample 7; 0 us and at most 6.5 us in the other 29 | ff | (pending) | core extracted |
 | div_ratio_err, at the operating point | at most 0.02 % | -0.8 ppm | tt, ss, ff | 0.0199 % | cell extracted |
 | div_ratio_mismatch, 3 sigma of 30 samples | at most 0.3 % | -0.28 to +0.23 % | tt | 0.02 % | cell extracted |
-| ota_offset_mismatch, 3 sigma of 30 samples | at most 3.8 mV | 3.44 mV | ff | 0.36 mV | cell extracted |
+| ota_offset_mismatch, 3 sigma of 30 samples | at most 3.8 mV | 3.55 mV | tt | 0.25 mV | cell extracted |
 | ota_gain, at 1 uA | at least 80 dB | 87.8 dB | ff | 7.8 dB | cell extracted |
 | ref_vref_code8 | 0.455 to 0.558 V | 0.4753 to 0.5361 V | ff, ss | 20.3 mV | cell extracted |
 | ref_trim_step, mean from code 0 to 15 | 1.55 to 1.60 % | 1.582 to 1.587 % | | 0.013 % | cell extracted |
 
-The six cell rows are those of doc/layout.md's check table. The two ref rows are from `signoff run
-signoff/core.toml` (SIGNOFF PASS) after the reference's mismatch and trim step change
-(doc/notes/ref-trim-step.md), the others from the same run as the macro rows. The thinnest margins
-are wake_rails at tt (0.24 %) and function at ff (0.49 %), and both are the 1.0 V rail sitting
-above its dc level while an overshoot bleeds off through the divider, since that rail has no
-discharge of its own: at tt after the wake (1.0245 V at 199.5 us, where function reads it, against
-1.0114 V at its dc operating point), at ff 100 us after the 500 uA load is released (1.0251 V
-against 1.0136 V). In that run the trim left vref 1.2 % high at tt, half of its 2.4 % step, which
-adds to both. The step is now 1.58 %, so at most 0.8 %, and the macro rows have not been run again
-since.
+The six cell rows are those of doc/layout.md's check table, from signoff/core.toml in the same
+run (SIGNOFF PASS). The thinnest margins are pg_window_high_mismatch at ff (0.04 %),
+discharge_1v0_set_mismatch at ff (0.03 %) and wake_up_full_load at ss (5.2 us). The curves below
+were made on earlier netlists and name their runs; they have not been made again on this one.
 
 ## Reference
 
