@@ -93,8 +93,9 @@ Margins are to the nearer limit. Stretch rows are the specification's goals beyo
 
 The six cell rows are those of doc/layout.md's check table, from signoff/core.toml in the same
 run (SIGNOFF PASS). The thinnest margins are pg_window_high_mismatch at ff (0.04 %),
-discharge_1v0_set_mismatch at ff (0.03 %) and wake_up_full_load at ss (5.2 us). The curves below
-were made on earlier netlists and name their runs; they have not been made again on this one.
+discharge_1v0_set_mismatch at ff (0.03 %) and wake_up_full_load at ss (5.2 us). The curves and
+tables below were made on earlier netlists, on the runs they name where they name one, and have
+not been made again on these.
 
 ## Reference
 
