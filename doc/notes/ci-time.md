@@ -129,3 +129,7 @@ rest under 350 s each; the three faults 276 s of wall time. This misses the aim 
 minutes. What is left to cut is in the mismatch benches of the project's own rows (on_events,
 window_0v5 and discharge_1v0, 4266 s together), whose samples were not reduced, since that
 would ease their gates.
+
+The clean-clone run of f4afcb1 (documents and pending text changed since 2001142), nothing else
+running, took 29 min 52 s and 201 CPU minutes (11978 s user, 64 s system), with the same open
+rows.
