@@ -87,18 +87,10 @@ while trim_code < 0
       end
     end
   end
-  if trim_code < 0
-    if trim_next > 15 | trim_next < 0
-      * no code beyond this end of the range
-      let trim_code = trim_try
-      let trim_chosen = trim_vout
-    end
-    if trim_next > 15
-      let trim_next = 15
-    end
-    if trim_next < 0
-      let trim_next = 0
-    end
+  if trim_code < 0 & (trim_next > 15 | trim_next < 0)
+    * no code beyond this end of the range
+    let trim_code = trim_try
+    let trim_chosen = trim_vout
   end
   let trim_prev = trim_try
   let trim_prev_vout = trim_vout
