@@ -134,7 +134,8 @@ wake_up_full_load at ss (194.8 us against 200). Outside CI, the mismatch run of 
 reference_startup reads 0.603 V at ss MOS with fast passives (both in signoff/pending).
 
 CI time. The clean-clone `.ci/run` of f4afcb1 (empty HOME, 8 cores, nothing else running; the
-commits after it change documents only) took 29 min 52 s and 201 CPU minutes (11978 s user and
+commits after it change documents, and one drops dead lines from the trim search without a CI
+run of its own) took 29 min 52 s and 201 CPU minutes (11978 s user and
 64 s system), with core SIGNOFF PASS and witra SIGNOFF OPEN, only pending rows open; the run of
 2001142, whose figures are in the tables above, took 30 min 51 s and 204 CPU minutes. The CPU
 time misses the aim of 180 minutes: a 2-core machine would need about 100 minutes, under the
