@@ -76,6 +76,13 @@ while trim_code < 0
     if trim_jump <> 0
       let trim_next = trim_try + trim_jump
     end
+    * a jump past either end of the range tries that end first
+    if trim_next > 15
+      let trim_next = 15
+    end
+    if trim_next < 0
+      let trim_next = 0
+    end
   else
     if abs(trim_try - trim_prev) = 1 & (trim_vout - 1.0) * (trim_prev_vout - 1.0) <= 0
       * a neighbouring pair brackets the target: the nearer of the two

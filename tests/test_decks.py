@@ -160,5 +160,66 @@ class IncludedControl(unittest.TestCase):
                         self.assertIsNone(re.search(r"\balter(param)?\b.*\s=\s*\$&", line))
 
 
+class TrimSearch(unittest.TestCase):
+    """benches/trim_search.ctl on a rail of base x law^(code - 8), whose nearest code is known."""
+
+    def run_case(self, base, law, alive=1):
+        if shutil.which("ngspice") is None:
+            self.fail("ngspice missing")
+        with open(os.path.join(ROOT, "tests", "cases", "trim_search.sp")) as handle:
+            template = handle.read()
+        deck, count = re.subn(r"base=1\.0 law=1\.0158 alive=1$", f"base={base} law={law} alive={alive}",
+                              template, count=1, flags=re.MULTILINE)
+        self.assertEqual(count, 1)
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(ROOT, "benches", "trim_search.ctl"), folder)
+            path = os.path.join(folder, "trim_search.sp")
+            with open(path, "w") as handle:
+                handle.write(deck)
+            result = subprocess.run(
+                ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                timeout=300, check=False,
+            )
+        log = result.stdout + result.stderr
+        figures = dict(re.findall(r"^(trim_code|trim_err_pct) = (\S+)$", log, re.MULTILINE))
+        return result.returncode, log, {name: float(value) for name, value in figures.items()}
+
+    @staticmethod
+    def nearest(base, law):
+        return min(range(16), key=lambda code: abs(base * law ** (code - 8) - 1.0))
+
+    def check(self, base, law):
+        code, log, figures = self.run_case(base, law)
+        self.assertEqual(code, 0, log[-2000:])
+        expected = self.nearest(base, law)
+        self.assertEqual(figures["trim_code"], expected)
+        error = abs(base * law ** (expected - 8) - 1.0) * 100
+        self.assertAlmostEqual(figures["trim_err_pct"], error, delta=1e-3)
+        return expected
+
+    def test_typical_part_stays_on_code_8(self):
+        self.assertEqual(self.check(1.0, 1.0158), 8)
+
+    def test_inside_the_range_both_ways(self):
+        self.assertEqual(self.check(0.95, 1.0158), 11)
+        self.assertEqual(self.check(1.06, 1.0158), 4)
+
+    def test_jump_past_the_top_ends_on_code_15(self):
+        self.assertEqual(self.check(0.853, 1.0158), 15)
+
+    def test_jump_past_the_bottom_ends_on_code_0(self):
+        self.assertEqual(self.check(1.168, 1.0158), 0)
+
+    def test_steeper_step_than_estimated_walks_to_the_nearest(self):
+        self.assertEqual(self.check(0.9, 1.02), 13)
+        self.assertEqual(self.check(1.1, 1.02), 3)
+
+    def test_dead_reference_fails(self):
+        code, log, figures = self.run_case(1.0, 1.0158, alive=0)
+        self.assertNotEqual(code, 0)
+        self.assertIn("reference dead", log)
+        self.assertNotIn("trim_code", figures)
+
+
 if __name__ == "__main__":
     unittest.main()
