@@ -37,6 +37,9 @@ echo "vout_0v5 = $&v5"
 * A fresh operating point from the deck's nodesets, as the trim search takes it. A sweep up
 * from no load lost one mismatch sample (tt, 0 C, 1.8 V, sample 9): its third point failed
 * gmin and source stepping, and the sweep ended with zeros after the transient fallback.
+* The reset matters after such a fallback too, because the next op would otherwise run with
+* every source held at the start of its ramp and return 0 V everywhere.
+reset
 alter vload1 dc = 500u
 alter vload5 dc = 50u
 op

@@ -51,8 +51,8 @@ bout5 vout_0v5 0 i = v(load5) * (1 - exp(-max(v(vout_0v5), 0) / 0.05))
 * start-up injector is released by a node that only a transient pulls low. Every deck that
 * takes an operating point therefore starts Newton near the running core and the regulated
 * rails, and voids its run if it still lands in the dead state.
-.nodeset v(xdut.xref.nbias)=0.56 v(xdut.xref.pbias)=0.86 v(xdut.xref.kick)=1.2 v(xdut.xref.idle)=0
-.nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36
+.nodeset v(xdut.xref.nbias)=0.49 v(xdut.xref.pbias)=0.86 v(xdut.xref.kick)=1.2 v(xdut.xref.idle)=0
+.nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36 v(xdut.xref.vbias)=0.58
 .nodeset v(xdut.vref)=0.5
 .nodeset v(vout_1v0)=1 v(vout_0v5)=0.5
 * Every other node of the core starts from one operating point at tt, generated into

@@ -37,7 +37,7 @@ rsink12 d_ota1 d_cmp7 1
 
 * The operating point has a zero-current solution as well. Start the solver in the running state
 * and reject any point where the core is not running.
-.nodeset v(xref.nbias)=0.55 v(xref.pbias)=0.85 v(xref.kick)=1.2 v(xref.idle)=0 v(xref.delay)=1.2 v(xref.ready_b)=0
+.nodeset v(xref.nbias)=0.49 v(xref.pbias)=0.85 v(xref.kick)=1.2 v(xref.idle)=0 v(xref.delay)=1.2 v(xref.ready_b)=0 v(xref.vbias)=0.58
 .options method=gear reltol=1e-4 vntol=1e-7
 
 .control

@@ -492,3 +492,48 @@ revised before anything was built.
        every cycle; en takes priority. The sequencer testbench covers each case.
      - sequencer_bench
 
+
+Review of the reference's thick-oxide bias plan
+-----------------------------------------------
+
+The trim ran out of codes where the passives run against the MOS corner (X1). The change that
+answers it (a thick-oxide CTAT diode, its bias voltage scaled to the buffer's level by a
+divider, and the core pair at four times the W/L) was planned on one page and given to a
+reviewer with only the specification and that page, who worked the cases below by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - X1
+     - MOS against passives corners: the trim ends on codes 15 and 0, and power_good rises
+       with a rail 7 % off.
+     - blocks vout_1v0, wake_rails
+     - Thick-oxide CTAT diode (doc/notes/ref-trim-crossings.md).
+     - signoff/passives.toml
+   * - T1
+     - The core pair's W/L grows four times, so every mirror of xmn1 drops to a quarter of its
+       current; xmtail at 6/3 um copies a 12/6 um device at another length.
+     - risks the buffer and anything else on nbias
+     - Only xmtail mirrors nbias (the sinks mirror the buffer output through sink_gate). xmtail
+       is one more 12/6 um unit of xmn1, in the same row.
+     - startup, cycle and kick at tt, ss and ff
+   * - T2
+     - vcore follows the hv threshold while the buffer pair's Vgs follows the lv one, so the
+       buffer tail loses 10 to 33 mV of Vds at ss against the landed design.
+     - risk
+     - Measured on the schematic at vka 1.14 V: the tail keeps at least 0.193 V (ss, bcs, 0 C)
+       against 0.211 V before, twice the 4 Vt it needs. No change.
+     - reference_startup, vref_kick
+   * - T3
+     - fast_mos_slow_passives lands near code 13, one code from the end, so mismatch at that
+       crossing would push 6 to 9 % of parts to code 15.
+     - low
+     - The crossings run nominal in signoff/passives.toml, as the specification's crossing
+       check asks; the locked corners carry the mismatch rows. Stated in the datasheet.
+     - trim_code_inside in signoff/passives.toml

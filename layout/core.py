@@ -379,7 +379,7 @@ REF_CHANNEL = [
     "vka", "vss", "en", "trim0", "trim1", "trim2", "trim3", "vref", "vhi", "vtap", "ready",
     "ib_ota1", "ib_ota2", "ib_pass1", "ib_pass2", "ib_bleed",
     "ib_cmp1", "ib_cmp2", "ib_cmp3", "ib_cmp4", "ib_cmp5", "ib_cmp6", "ib_cmp7",
-    "en_b", "pbias", "nbias", "core_src", "kick", "idle", "vcore", "core_diode", "amp_tail",
+    "en_b", "pbias", "nbias", "core_src", "kick", "idle", "vcore", "vbias", "core_diode", "amp_tail",
     "amp_mirror", "amp_out", "fb", "ready_tap"] + [f"tap{code}" for code in range(16)] + [
     "trim0_b", "trim1_b", "trim2_b", "trim3_b", "sink_gate", "cmp_tail", "cmp_a", "cmp_b",
     "settle_b", "dly_src", "delay", "ready_b"]
@@ -448,6 +448,13 @@ MUX = [
 ]
 
 
+# Bias divider in slot order, as (length, segments, upper net, lower net)
+DIVIDER_NETS = ["vbias"] + [f"div_{index}" for index in range(1, 6)] + ["vcore"] + [
+    f"div_{index}" for index in range(7, 16)] + ["vss"]
+DIVIDER_SLOTS = [7, 8, 1, 9, 10, 2, 11, 3, 4, 12, 5, 13, 14, 6, 15, 16]  # xrd of each slot
+DIVIDER = [(87.5, 2, DIVIDER_NETS[unit - 1], DIVIDER_NETS[unit]) for unit in DIVIDER_SLOTS]
+
+
 def fingers(source, drain, count):
     """Source and drain columns of a multi-finger device, source at both ends for even count."""
     return [source if index % 2 == 0 else drain for index in range(count + 1)]
@@ -505,8 +512,8 @@ def draw_ref(layout):
 
     # RESISTORS
     below = ["vss", "vhi", "vref", "vtap", "ready_tap"] + [f"tap{code}" for code in range(16)] + [
-        "amp_out", "comp_mid", "vcore", "bias_1", "bias_2", "bias_3", "bias_4", "core_diode",
-        "core_src", "core_mid", "kick", "delay"]
+        "amp_out", "comp_mid", "vbias", "bias_1", "core_diode", "vcore"] + [
+        f"div_{index}" for index in range(1, 16)] + ["core_src", "core_mid", "kick", "delay"]
     y = TRACK * len(below) + 1.0
     row = Row(cell, rails, y, below, [], 0, REF_CHANNEL)
     place(cell, "ptap1", REF_X, y, w="1u", l="20u")
@@ -529,21 +536,27 @@ def draw_ref(layout):
     x = resistor(row, x, 3086.0, 52, "kick", "vss")               # xrkick
     x = resistor(row, x, 200.0, 4, "core_src", "core_mid")        # xrc1
     x = resistor(row, x, 200.0, 4, "core_mid", "vss")             # xrc2
-    x = resistor(row, x, 237.0, 4, "vcore", "bias_1")             # xrb1
-    x = resistor(row, x, 237.0, 4, "bias_1", "bias_2")            # xrb2
-    x = resistor(row, x, 237.0, 4, "bias_2", "bias_3")            # xrb3
-    x = resistor(row, x, 237.0, 4, "bias_3", "bias_4")            # xrb4
-    x = resistor(row, x, 237.0, 4, "bias_4", "core_diode")        # xrb5
+    x = resistor(row, x, 116.0, 4, "vbias", "bias_1")             # xrb1
+    x = resistor(row, x, 116.0, 4, "bias_1", "core_diode")        # xrb2
+
+    # The divider's units sit side by side at the string's pitch, the six above vcore in
+    # slots 2, 5, 7, 8, 10 and 13 of the sixteen, so both parts share one centroid, and a
+    # shorted unit closes each end.
+    x = resistor(row, x, 87.5, 2, "vss", "vss", gap=0)
+    for length, segments, upper, lower in DIVIDER:
+        x = resistor(row, x, length, segments, upper, lower, gap=0)
+    x = resistor(row, x, 87.5, 2, "vss", "vss")
     row.tracks()
     top = y + 60.0  # above the 59.35 um segments of xrkick
     start = REF_X
 
     # PMOS MIRRORS
     # Every pbias and amp_out mirror sits in this row in one orientation, between shorted
-    # dummies, so the core's currents and their copies track. The core mirrors xmp1 to xmp3 are
-    # 6 x 12 um, because their mismatch sets much of the spread of vref. The row lies right
-    # above the resistors, with xmout next to the channel, to keep vhi light.
-    below = ["vka", "nbias", "pbias", "vcore", "kick", "cmp_tail", "dly_src", "settle_b",
+    # dummies, so the core's currents and their copies track. The core mirrors are 6 x 12 um,
+    # because their mismatch sets much of the spread of vref, and the four units of xmp3 sit two
+    # on either side of xmp2 and xmp1. The row lies right above the resistors, with xmout next
+    # to the channel, to keep vhi light.
+    below = ["vka", "nbias", "pbias", "vbias", "kick", "cmp_tail", "dly_src", "settle_b",
              "amp_mirror", "amp_out", "sink_gate", "vhi"]
     above = ["vka", "pbias", "amp_mirror", "amp_out"]
     y = next_y(top, below)
@@ -557,10 +570,14 @@ def draw_ref(layout):
         ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_out"]),     # xmload_b
         ("pmos", 2.0, 4.0, 1, "amp_mirror", ["vka", "amp_mirror"]),  # xmload_a
         "tap",
-        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "vcore"]),        # xmp3
-        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "pbias"]),        # xmp2
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "vbias"]),        # xmp3a
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "vbias"]),        # xmp3b
         "tap",
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "pbias"]),        # xmp2
         ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "nbias"]),        # xmp1
+        "tap",
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "vbias"]),        # xmp3c
+        ("pmos", 6.0, 12.0, 1, "pbias", ["vka", "vbias"]),        # xmp3d
         "tap",
         ("pmos", 8.0, 4.0, 2, "pbias", ["vka", "kick", "vka"]),   # xmkick_up
         "tap",
@@ -613,10 +630,10 @@ def draw_ref(layout):
 
     # LV NMOS
     below = ["vss", "en_b", "nbias", "kick", "sink_gate", "cmp_b", "idle", "vhi", "trim0_b",
-             "trim1_b", "trim2_b", "trim3_b", "core_diode", "amp_tail", "amp_mirror", "amp_out",
+             "trim1_b", "trim2_b", "trim3_b", "amp_tail", "amp_mirror", "amp_out",
              "cmp_a", "settle_b", "delay", "ready_b", "ready"]
     above = ["en", "en_b", "vss", "kick", "idle", "trim0", "trim1", "trim2", "trim3",
-             "core_diode", "fb", "vcore", "cmp_a", "cmp_b", "settle_b", "delay", "ready_b"]
+             "fb", "vcore", "cmp_a", "cmp_b", "settle_b", "delay", "ready_b"]
     y = next_y(top, below)
     row = Row(cell, rails, y, below, above, 2.0, REF_CHANNEL)
     # The ready detector comes first, next to the channel, to keep the delay node light.
@@ -641,8 +658,6 @@ def draw_ref(layout):
         ("nmos", 0.3, 0.13, 1, "trim1", ["trim1_b", "vss"]),      # xmtinv1_n
         ("nmos", 0.3, 0.13, 1, "trim2", ["trim2_b", "vss"]),      # xmtinv2_n
         ("nmos", 0.3, 0.13, 1, "trim3", ["trim3_b", "vss"]),      # xmtinv3_n
-        "tap",
-        ("nmos", 2.0, 4.0, 1, "core_diode", ["core_diode", "vss"]),  # xmn3
         "tap",
         # Buffer input pair side by side in one orientation, between shorted dummies, so both
         # halves see the same neighbours and a gradient along the row moves them alike.
@@ -674,34 +689,35 @@ def draw_ref(layout):
     top = rows_top(row, 1.0)
 
     # HV NMOS
-    # Four rows under one ThickGateOx each: the core pair with the buffer tail, one half of
-    # xmbleed, the other sinks, and the other half of xmbleed. Every sink is built from the
-    # 1 x 4 um finger of xmsink_ref, in pieces of at most five between ties (LU.b), all in one
-    # orientation, so the mirror ratios are finger counts. xmsink_ref sits in the middle of the
-    # sink row with the pieces of each larger sink split evenly to both sides, and the bleed
-    # halves lie below and above, so every sink's centroid falls near xmsink_ref. Shorted
-    # dummies close each row.
+    # Four rows under one ThickGateOx each: the core pair with the buffer tail and the CTAT
+    # diode, one half of xmbleed, the other sinks, and the other half of xmbleed. Every sink is
+    # built from the 1 x 4 um finger of xmsink_ref, in pieces of at most five between ties
+    # (LU.b), all in one orientation, so the mirror ratios are finger counts. xmsink_ref sits in
+    # the middle of the sink row with the pieces of each larger sink split evenly to both sides,
+    # and the bleed halves lie below and above, so every sink's centroid falls near xmsink_ref.
+    # Shorted dummies close each row.
     sink_dummy = ("nmosHV", 1.0, 4.0, 1, "vss", ["vss", "vss"])
 
-    below = ["vss", "nbias", "pbias", "core_src", "amp_tail"]
-    above = ["nbias", "vss"]
+    below = ["vss", "nbias", "pbias", "core_src", "amp_tail", "core_diode"]
+    above = ["nbias", "vss", "core_diode"]
     y = next_y(top, below)
-    row = Row(cell, rails, y, below, above, 3.0, REF_CHANNEL)
-    # xmn1 is two 3 x 12 um fingers and xmn2 eight pieces of two such fingers (LU.b), with xmn1
-    # in the middle, so the 1:8 pair shares one centroid. Their mismatch sets most of the spread
-    # of vref, hence the long fingers.
-    xmn2 = ("nmosHV", 6.0, 12.0, 2, "nbias", ["core_src", "pbias", "core_src"])
-    dummy = ("nmosHV", 3.0, 12.0, 1, "vss", ["vss", "vss"])
+    row = Row(cell, rails, y, below, above, 6.0, REF_CHANNEL)
+    # xmn1 is two 6 x 6 um fingers and xmn2 eight pieces of two such fingers (LU.b), with xmn1
+    # in the middle, so the 1:8 pair shares one centroid. xmtail is one more such piece.
+    xmn2 = ("nmosHV", 12.0, 6.0, 2, "nbias", ["core_src", "pbias", "core_src"])
+    dummy = ("nmosHV", 6.0, 6.0, 1, "vss", ["vss", "vss"])
     x = lay(row, start, [
         "tap", dummy, "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap",
-        ("nmosHV", 6.0, 12.0, 2, "nbias", ["vss", "nbias", "vss"]),  # xmn1
+        ("nmosHV", 12.0, 6.0, 2, "nbias", ["vss", "nbias", "vss"]),  # xmn1
         "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap", xmn2, "tap", dummy, "tap",
-        ("nmosHV", 2.0, 4.0, 1, "nbias", ["vss", "amp_tail"]),    # xmtail
+        ("nmosHV", 12.0, 6.0, 2, "nbias", ["vss", "amp_tail", "vss"]),         # xmtail
         "tap",
-    ], "ptap1", "vss", 3.0, 1.0) - 1.0
-    oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 3.6)
+        ("nmosHV", 6.0, 12.0, 2, "core_diode", ["vss", "core_diode", "vss"]),  # xmn3
+        "tap",
+    ], "ptap1", "vss", 6.0, 1.0) - 1.0
+    oxide(cell, start - 0.5, y - 0.6, x + 0.5, y + 6.6)
     row.tracks()
-    top = rows_top(row, 3.0)
+    top = rows_top(row, 6.0)
 
     below = ["vss", "ib_bleed"]
     above = ["sink_gate", "vss"]

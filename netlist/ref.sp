@@ -9,8 +9,8 @@ xmoff_n nbias en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.
 * CORE
 xmp1 nbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmp2 pbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmn1 nbias nbias vss vss sg13_hv_nmos w=6u l=12u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ thick oxide for low leakage
-xmn2 pbias nbias core_src vss sg13_hv_nmos w=48u l=12u ng=16 ad=9.12p as=10.02p pd=54.08u ps=60.68u $ 8 units of mn1
+xmn1 nbias nbias vss vss sg13_hv_nmos w=12u l=6u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ thick oxide for low leakage, W/L 2 for weak inversion
+xmn2 pbias nbias core_src vss sg13_hv_nmos w=96u l=6u ng=16 ad=18.24p as=32.64p pd=102.08u ps=202.88u $ 8 units of mn1
 xrc1 core_src core_mid vss rhigh w=0.5u l=200u $ 2 units, about 1.3 Mohm
 xrc2 core_mid vss vss rhigh w=0.5u l=200u
 xmleak nbias vss vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ sinks the pmos leakage so that the zero-current state holds
@@ -26,16 +26,37 @@ xmidle_n idle kick vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.
 xmclamp vhi idle vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the string low until the core runs
 
 * BIAS VOLTAGE
-xmp3 vcore pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xrb1 vcore bias_1 vss rhigh w=0.5u l=237u $ 5 units, ptat term
-xrb2 bias_1 bias_2 vss rhigh w=0.5u l=237u
-xrb3 bias_2 bias_3 vss rhigh w=0.5u l=237u
-xrb4 bias_3 bias_4 vss rhigh w=0.5u l=237u
-xrb5 bias_4 core_diode vss rhigh w=0.5u l=237u
-xmn3 core_diode core_diode vss vss sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ctat term
+* The CTAT diode is thick oxide, because its threshold spreads about half as far over the process
+* corners as an lv diode's, and the trim's 16 codes must also hold each MOS corner against either
+* end of the resistors. It carries what the divider leaves of four core currents, which rises
+* about 1.5 %/K and balances its slope with a small PTAT drop. The divider brings vcore down to
+* the buffer's 0.36 V.
+xmp3a vbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 4 units of mp2
+xmp3b vbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp3c vbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmp3d vbias pbias vka vka sg13_lv_pmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xrb1 vbias bias_1 vss rhigh w=0.5u l=116u $ 2 units, ptat term
+xrb2 bias_1 core_diode vss rhigh w=0.5u l=116u
+xmn3 core_diode core_diode vss vss sg13_hv_nmos w=6u l=12u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u $ ctat term
+xrd1 vbias div_1 vss rhigh w=0.5u l=87.5u $ 16 units, vcore at 10/16 of vbias
+xrd2 div_1 div_2 vss rhigh w=0.5u l=87.5u
+xrd3 div_2 div_3 vss rhigh w=0.5u l=87.5u
+xrd4 div_3 div_4 vss rhigh w=0.5u l=87.5u
+xrd5 div_4 div_5 vss rhigh w=0.5u l=87.5u
+xrd6 div_5 vcore vss rhigh w=0.5u l=87.5u
+xrd7 vcore div_7 vss rhigh w=0.5u l=87.5u
+xrd8 div_7 div_8 vss rhigh w=0.5u l=87.5u
+xrd9 div_8 div_9 vss rhigh w=0.5u l=87.5u
+xrd10 div_9 div_10 vss rhigh w=0.5u l=87.5u
+xrd11 div_10 div_11 vss rhigh w=0.5u l=87.5u
+xrd12 div_11 div_12 vss rhigh w=0.5u l=87.5u
+xrd13 div_12 div_13 vss rhigh w=0.5u l=87.5u
+xrd14 div_13 div_14 vss rhigh w=0.5u l=87.5u
+xrd15 div_14 div_15 vss rhigh w=0.5u l=87.5u
+xrd16 div_15 vss vss rhigh w=0.5u l=87.5u
 
 * BUFFER
-xmtail amp_tail nbias vss vss sg13_hv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmtail amp_tail nbias vss vss sg13_hv_nmos w=12u l=6u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ one unit of mn1
 xmin_fb amp_mirror fb amp_tail vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmin_ref amp_out vcore amp_tail vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmload_a amp_mirror amp_mirror vka vka sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -48,9 +69,8 @@ xcc comp_mid vhi cap_cmim w=25u l=25u $ about 0.95 pF
 
 * STRING
 * The buffer drives vhi, which sits at 102.5 % of vref. vtap at 95 %, ready tap at 90 %, and the
-* feedback tap of code k at 0.5 V x 1.01575^(k - 7.89) for the tt core, so that the slow and fast
-* corners with three sigma of mismatch land equally far inside codes 1 and 14. The ready tap must
-* stay above tap0, or ready never rises at code 0.
+* feedback taps 1.575 % apart, which put the tt core at code 7.4, the middle of codes 1 to 14.
+* The ready tap must stay above tap0, or ready never rises at code 0.
 xrs_top vhi vref vss rhigh w=0.5u l=38.56u
 xrs0 vref vtap vss rhigh w=0.5u l=77.11u
 xrs1 vtap ready_tap vss rhigh w=0.5u l=77.11u

@@ -36,8 +36,8 @@ cout5 vout_0v5 0 10n
 
 * CONVERGENCE
 .options method=gear reltol=1e-4 rshunt=1e12 vntol=1e-4
-.nodeset v(xdut.xref.nbias)=0.56 v(xdut.xref.pbias)=0.86 v(xdut.xref.kick)=1.2 v(xdut.xref.idle)=0
-.nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36
+.nodeset v(xdut.xref.nbias)=0.49 v(xdut.xref.pbias)=0.86 v(xdut.xref.kick)=1.2 v(xdut.xref.idle)=0
+.nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36 v(xdut.xref.vbias)=0.58
 .nodeset v(xdut.vref)=0.5 v(vout_1v0)=1
 
 .control

@@ -31,8 +31,8 @@ ren5 en_0v5_s en_0v5 1k
 * MACRO CORE
 xdut vin vka 0 vout_1v0 vout_0v5 ref_en en_1v0 en_0v5 trim0 trim1 trim2 trim3 ready vin_ok pg_1v0 pg_0v5 over_1v0 over_0v5 witra_core
 * the reference's zero-current state is a DC solution too, so start Newton at the running core
-.nodeset v(xdut.xref.nbias)=0.56 v(xdut.xref.pbias)=0.86 v(xdut.xref.kick)=1.2 v(xdut.xref.idle)=0
-.nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36
+.nodeset v(xdut.xref.nbias)=0.49 v(xdut.xref.pbias)=0.86 v(xdut.xref.kick)=1.2 v(xdut.xref.idle)=0
+.nodeset v(xdut.xref.vcore)=0.36 v(xdut.xref.amp_out)=0.87 v(xdut.xref.fb)=0.36 v(xdut.xref.vbias)=0.58
 cready ready 0 5f
 cvin_ok vin_ok 0 5f
 cpg1 pg_1v0 0 5f
