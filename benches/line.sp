@@ -14,6 +14,9 @@ cov5 over_0v5 0 5f
 .include $ROOT/benches/trim_search.ctl
 
 .control
+* A fallback of the operating point steps the supplies on instead of ramping them, because after
+* a ramped fallback ngspice runs the sweep that follows with every source at its ramp's start.
+optran 1 1 1 100n 1m 0
 foreach load 0 500u
   alter vload1 dc = $load
   op

@@ -127,3 +127,23 @@ two samples on "timestep too small ... trouble with node vin" (/work/runs/me/v4/
 place of 20 us, and `itl1=400` in the deck, each left sample 7 failing at the same point and ran
 the others (/work/runs/me/v5/onD, /work/runs/me/v5/onE). The sample stays open in
 signoff/pending; the cause was not found.
+
+On the thick-oxide reference (ref-trim-crossings.md) the same sample gives a value, and so do
+the other 29 at tt, ss and ff (`signoff sim signoff/witra.toml on_events --corner ff --samples
+10` and `--corner tt,ss --samples 10`, run folders /work/runs/i18/x3/ev and /work/runs/i18/x5/ev):
+0 us under either window, the longest over-voltage stretch 12.3 us (ss sample 1). The cause on
+the earlier reference stays unknown.
+
+## After a ramped fallback
+
+The transient fallback ramps every supply in 20 us (`optran 1 1 1 100n 1m 20u` in
+benches/trim_search.ctl). After such a fallback ngspice runs the next analysis of the deck with
+every source still at the start of its ramp, unless the circuit is reset: an op returns 0 V
+everywhere and a DC sweep gives 0 V at every point. The benches' range checks caught both on the
+thick-oxide reference, whose operating points needed the fallback more often: dc.sp's full-load
+point at 1.8 V (ss at 0 and 70 C, fast_mos_slow_passives at 70 C) and line.sp's sweep at full
+load at tt. dc.sp now resets before its full-load point, which then converges by gmin stepping,
+and line.sp (with its plot copy) sets the fallback to step the supplies on instead, since its
+full-load point needs the fallback at tt and the sweep must start from that point. Copies of
+the failing runs are in /work/runs/i18/dcf (c.sp, two ops; d.sp, the same with a reset) and
+/work/runs/i18/linef (e.sp, the fallback without a ramp).

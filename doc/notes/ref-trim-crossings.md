@@ -79,6 +79,6 @@ FIGURES
   code 8 instead of trying the end of the range. On the landed reference the crossings' dc runs
   then reported code 8 and a residual of 14.7 and 16.8 %, which trim_code_inside read as met.
   The search now tries the end code first (tests/cases/trim_search.sp).
-- dc.sp's full-load operating point came back as 0 V everywhere on three runs at 1.8 V, each
-  after the no-load point had needed the transient fallback: ngspice ran the next op with every
-  source still at the start of its ramp. A reset before it starts that point afresh.
+- The new reference's operating points needed the transient fallback more often, and after
+  that fallback dc.sp's full-load point and line.sp's sweep came back at 0 V
+  (bench-convergence.md, After a ramped fallback).
