@@ -1,7 +1,7 @@
 * witra dc: both rails after trim at no load and full load
 * cshunt: 1 fF from every node to ground, under every wire estimate, for ngspice's timestep
 * control and its transient fallback for an operating point (doc/notes/bench-convergence.md)
-.options method=gear reltol=1e-4 cshunt=1e-15
+.options method=gear reltol=1e-4 cshunt=1e-15 klu
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp
@@ -16,6 +16,11 @@ cov5 over_0v5 0 5f
 .include $ROOT/benches/trim_search.ctl
 
 .control
+* A fallback of the operating point steps the supplies on instead of ramping them, because after
+* a ramped fallback ngspice runs the next op with every source at its ramp's start. The 1 us
+* step and KLU cut the bench's time by a third (doc/notes/bench-convergence.md).
+optran 1 1 1 1u 1m 0
+
 * NO LOAD
 op
 let vref_op = v(xdut.vref)
@@ -34,12 +39,10 @@ echo "vout_1v0 = $&v1"
 echo "vout_0v5 = $&v5"
 
 * FULL LOAD
-* A fresh operating point from the deck's nodesets, as the trim search takes it. A sweep up
-* from no load lost one mismatch sample (tt, 0 C, 1.8 V, sample 9): its third point failed
-* gmin and source stepping, and the sweep ended with zeros after the transient fallback.
-* The reset matters after such a fallback too, because the next op would otherwise run with
-* every source held at the start of its ramp and return 0 V everywhere.
-reset
+* Both full loads are set at once, with no reset. A sweep up from no load lost one mismatch
+* sample (tt, 0 C, 1.8 V, sample 9): its third point failed gmin and source stepping, and the
+* sweep ended with zeros after the transient fallback. A reset before this point made about a
+* third of the runs need the fallback on the thick-oxide reference.
 alter vload1 dc = 500u
 alter vload5 dc = 50u
 op

@@ -1,5 +1,5 @@
 * witra plot line: the line bench, with the 1.0 V rail against vin written out at each load
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .include $ROOT/netlist/ldo_1v0.sp
 .include $ROOT/netlist/ldo_0v5.sp
 .include $ROOT/netlist/witra_core.sp
@@ -16,7 +16,8 @@ cov5 over_0v5 0 5f
 .control
 * A fallback of the operating point steps the supplies on instead of ramping them, because after
 * a ramped fallback ngspice runs the sweep that follows with every source at its ramp's start.
-optran 1 1 1 100n 1m 0
+* The 1 us step and KLU keep such a fallback short (doc/notes/bench-convergence.md).
+optran 1 1 1 1u 1m 0
 foreach load 0 500u
   alter vload1 dc = $load
   op

@@ -8,7 +8,13 @@ reference and the rails in order and reports power_good.
 
 Both rails share the one nanopower reference. The 1.0 V rail is trimmed to 1.000 V within half
 a 1.58 % step, and the 0.5 V rail follows the same vref with unity feedback, so one 4-bit code
-sets both. Each OTA takes vref through its own RC filter and keeps its bias running whenever the
+sets both. The reference's bias voltage rests on a thick-oxide (sg13_hv) NMOS diode, whose
+threshold spreads about half as far over the process corners as an lv device's. The 16 codes
+therefore hold every MOS corner against either end of the passives: the trim search picks codes
+8, 5 and 10 at tt, ss and ff, and 13 and 3 where fast MOS meets slow passives and the reverse
+(signoff/passives.toml). Unlike the specification's all-lv reference, its core pair and CTAT
+diode are thick-oxide devices, for leakage and for this spread, while its mirrors, buffer and
+logic are sg13_lv (doc/notes/ref-trim-crossings.md). Each OTA takes vref through its own RC filter and keeps its bias running whenever the
 reference is on, so enabling one rail does not move the other. Each loop's lag resistor is
 shunted by a PMOS channel whose conductance follows a copy of the load current, so the lag
 network settles in tens of microseconds at full load and keeps a low zero at light load.
@@ -27,8 +33,8 @@ brings back does not drop it (doc/notes/witra_seq-ov-filter.md).
 power_good reports both rails within 3 % in the cases that CI runs: a wake at light and at full
 load (cycle, wake_full), vin arriving after en (vin_late), a re-enable with both outputs still
 charged (repower), and in ON through load steps and releases on both rails and vin stepping
-between 1.8 and 3.3 V (on_events, nominal and 10 mismatch samples at tt, ss and ff, where ff
-sample 7 gives no value and stands in signoff/pending). The cycle
+between 1.8 and 3.3 V (on_events, nominal and 10 mismatch samples at tt, ss and ff), and at the
+two passives crossings (cycle in signoff/passives.toml). The cycle
 also reads that power_good stays high from its first rise until en falls (pg_held). It is not
 shown for the keep-alive rail lost in ON, for a dip of vin below the lockout, or for a fault that
 drives a rail above +3 % in ON, which keeps power_good high for up to the 24-cycle filter.
@@ -153,7 +159,7 @@ limit of 120 but with little to spare. doc/notes/ci-time.md has where the time g
 | en | input | vka | wake when high, orderly power-down when low |
 | clk | input | vka | 1.28 MHz clock |
 | rst_n | input | vka | asynchronous reset, active low |
-| trim[3:0] | input | vka | static reference trim, 1.58 % a code; the typical part sits near code 8 |
+| trim[3:0] | input | vka | static reference trim, 1.58 % a code; the typical part sits between codes 7 and 8 |
 | power_good | output | vka | both rails inside their power-good window after the settling count, and vin above the lockout; in ON, a rail above its window for less than 18.75 us is filtered |
 
 ## Layout of the repository
@@ -165,7 +171,7 @@ limit of 120 but with little to spare. doc/notes/ci-time.md has where the time g
 | benches/ | the ngspice testbenches that signoff runs, the shared fixtures (fixture.inc for operating-point benches with its generated operating-point guess op_guess.inc, macro.inc for whole-macro transients) and the trim search; benches/blocks/ holds the block benches used while designing |
 | layout/ | core.py, the klayout.db script that draws ref, ota and div on the kit's PCells |
 | scripts/ | benchrun.py, the command benches (trim search, then a whole-macro transient, or for iq the core's settled operating point and the sequencer's cells); model.py, the model bench; op_guess.py, which writes benches/op_guess.inc; reduce_extraction.py and netlists.py, the reduced extraction of the drawn cells and the choice of netlist for each cell; the plot generators and device_area.py |
-| signoff/ | witra.toml, the locked limits it includes, core.toml for the drawn cells, and the pending list |
+| signoff/ | witra.toml, the locked limits it includes, core.toml for the drawn cells, passives.toml for the two passives crossings, and the pending list |
 | tests/ | unit tests of the project's own measurement code, the sequencer testbench, planted faults, test cases |
 | doc/ | datasheet, layout notes, design review table and the notes on each design failure |
 
@@ -189,8 +195,8 @@ Verilog, Yosys, KLayout and signoff. The kit is found through PDK_ROOT (default 
 
 Block benches outside signoff run with `scripts/sim.sh CORNER DECK RUNDIR NETLIST...` (with
 `MISMATCH=1 SEED=N` for one mismatch sample), and
-`make crossings` runs the block benches and two whole-macro cycles at the crossings of the
-ranges (doc/crossings.md).
+`make crossings` runs the block benches at five crossings of the ranges and the whole-macro
+cycle at every process corner with both ends of vin and of temperature (doc/crossings.md).
 `make model-check CORNER=ss` compares the real-number model (model/witra_model.sv) with the
 transistors at one corner (tt, ss or ff, tt by default), `make sweep-temp` runs the model alone
 from 0 to 70 C, and `make plots` remakes the datasheet's plots in about 7 minutes

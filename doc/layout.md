@@ -97,17 +97,17 @@ The reference is drawn in the style of the OTA. Its rows are, bottom to top:
 
 | Row | Devices, left to right |
 |---|---|
-| resistors | xcdly, xcc, xrz, the tap string, xrkick, xrc1, xrc2, xrb1 to xrb5 |
-| lv PMOS mirrors | xmout, xmmir, xmload_b, xmload_a, xmp3, xmp2, xmp1, xmkick_up, xmcmp_tail, xmdly_src, xmlow_p |
+| resistors | xcdly, xcc, xrz, the tap string, xrkick, xrc1, xrc2, xrb1, xrb2, the bias divider xrd1 to xrd16 |
+| lv PMOS mirrors | xmout, xmmir, xmload_b, xmload_a, xmp3a, xmp3b, xmp2, xmp1, xmp3c, xmp3d, xmkick_up, xmcmp_tail, xmdly_src, xmlow_p |
 | lv PMOS switches | delay switch and ready buffers, enable and start-up switches, trim inverters, the ready pair |
-| lv NMOS | ready detector, enable and start-up switches, xmleak, clamp, trim inverters, xmn3, the buffer pair, the ready mirror |
+| lv NMOS | ready detector, enable and start-up switches, xmleak, clamp, trim inverters, the buffer pair, the ready mirror |
 | trim mux | the 30 switches xmsel* |
-| hv NMOS 1 | xmn1 and xmn2, xmtail |
+| hv NMOS 1 | xmn1 and xmn2, xmtail, the CTAT diode xmn3 |
 | hv NMOS 2 | one half of xmbleed |
 | hv NMOS 3 | xmsink_ref and the other sinks |
 | hv NMOS 4 | the other half of xmbleed |
 
-Each row has its own Metal2 tracks, and the Metal3 channel at the left edge (62 nets) joins the
+Each row has its own Metal2 tracks, and the Metal3 channel at the left edge (65 nets) joins the
 tracks of a net across rows. A net that stays on one track, such as the string's inner nodes and
 the mux's inner nodes, gets no channel slot. Every port is labelled on Metal2 where its lowest
 track meets the channel.
@@ -128,15 +128,19 @@ Matching:
 - The string's units (xrs_top, xrs0 to xrs18) are side by side at one 1.5 um pitch, every segment
   0.5 um wide and in the same direction, so the tap ratios depend on the lengths alone. A shorted
   pair of segments at each end gives the end units the same neighbours as the inner ones.
-- xmn2 is drawn as eight pieces of two 3 um by 12 um fingers, the finger of xmn1, with xmn1 in
-  the middle and a shorted dummy at each end. The 1:8 pair has one centroid. The pair has a row
-  of its own because its long fingers set the spread of vref (doc/notes/ref-trim-step.md).
+- xmn2 is drawn as eight pieces of two 6 um by 6 um fingers, the finger of xmn1, with xmn1 in
+  the middle and a shorted dummy at each end. The 1:8 pair has one centroid. xmtail is one more
+  such piece, and the thick-oxide CTAT diode xmn3 (two 3 um by 12 um fingers) closes the row.
+- The bias divider's sixteen 87.5 um units sit side by side at the string's pitch, the six
+  above vcore in slots 2, 5, 7, 8, 10 and 13, so both parts of the 10/16 ratio share one
+  centroid, with a shorted unit at each end.
 - Every sink is made of the 1 um by 4 um finger of xmsink_ref, in pieces of at most five fingers
   between ties, all in one orientation. xmsink_ref is in the middle of the sink row. The pieces of
   xmota1, xmota2 and xmpass1 are split evenly to both sides of it, and the two halves of xmbleed
   lie in the rows below and above, so each sink's centroid is near xmsink_ref.
 - The PMOS mirrors share one row and one orientation, between shorted dummies. The core mirrors
-  xmp1 to xmp3 are 6 um by 12 um, the others keep the 4 um length.
+  are 6 um by 12 um, the others keep the 4 um length. The four units of xmp3 sit two on either
+  side of xmp2 and xmp1, so the 4:1 copy shares their centroid.
 - The buffer pair xmin_fb and xmin_ref is side by side between shorted dummies. The ready pair
   xmcmp_tap and xmcmp_core is side by side.
 
@@ -149,11 +153,12 @@ every unit within 0.02 % of the schematic.
 |---|---|---|
 | xrs_top | 38.56 um | 2 x 19.28 um |
 | xrs0, xrs1 | 77.11 um | 2 x 38.55 um |
-| xrs2 | 54.17 um | 2 x 27.09 um |
-| xrs3 to xrs17 | 31.26 to 22.43 um | 2 each |
-| xrs18 | 934.55 um | 24 x 38.94 um |
+| xrs2 | 124.52 um | 2 x 62.26 um |
+| xrs3 to xrs17 | 19.60 to 15.74 um | 2 each |
+| xrs18 | 999.36 um | 24 x 41.64 um |
 | xrz | 400 um | 8 x 50 um |
-| xrb1 to xrb5 | 237 um | 4 x 59.25 um |
+| xrb1, xrb2 | 116 um | 4 x 29 um |
+| xrd1 to xrd16 | 87.5 um | 2 x 43.75 um |
 | xrc1, xrc2 | 200 um | 4 x 50 um |
 | xrkick | 3086 um | 52 x 59.35 um |
 
@@ -164,8 +169,8 @@ The wiring estimates cw1 to cw15 left ref.sp. The three on port nets (30 fF on v
 vref, 5 fF on ready) stand for wiring outside the cell, so they now sit beside xref in
 witra_core.sp and in every testbench that places ref (ref_trim, ref_vref, startup, blocks/ref_kick
 and model/ref). The extracted cell carries its own wiring. Its long Metal2 tracks make it much
-larger than the old estimates on internal nets, for example 109 fF on nbias against 10 fF and
-372 fF on sink_gate against 60 fF (sums over every capacitor on the net in
+larger than the old estimates on internal nets, for example 219 fF on nbias against 10 fF and
+369 fF on sink_gate against 60 fF (sums over every capacitor on the net in
 build/extracted/ref.spice).
 
 | Port | Layer | Net |
@@ -187,16 +192,16 @@ build/extracted/ref.spice).
 | DRC, kit deck, main and maximal rules, one thread, no density | `make drc` | 0 errors |
 | LVS, Magic and netgen through signoff | `make lvs` | div: 7 devices and 3 ports match |
 | DRC of ota, as above | `make drc` | 0 errors |
-| LVS of ota | `make lvs` | 20 devices and 7 ports match |
+| LVS of ota | `make lvs` | 22 devices and 8 ports match |
 | OTA offset under mismatch, 3 sigma of 30 samples at 1 uA, extracted (limit 3.8 mV) | `signoff sim signoff/core.toml ota_cell` | 3.39 mV tt, 3.35 mV ss, 3.44 mV ff |
 | OTA DC gain at 1 uA, extracted (at least 80 dB) | same | 105.9 dB tt, 103.4 dB ss, 87.8 dB ff |
 | DRC of ref, as above | `make drc` | 0 errors |
-| LVS of ref | `make lvs` | 126 devices and 23 ports match |
-| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1053 fF, ref 3691 fF |
-| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 28352 um2, ref 120640 um2 |
+| LVS of ref | `make lvs` | 142 devices and 23 ports match |
+| Wiring capacitance, Magic, C only | `make pex` | div 527 fF, ota 1084 fF, ref 3906 fF |
+| Area (signoff's figure) | `make lvs` | div 8356 um2, ota 30620 um2, ref 127458 um2 |
 | Ratio error at the operating point, extracted, tt ss ff (limit 0.02 %) | `signoff run signoff/core.toml` | -0.8 ppm |
 | Ratio error under mismatch, 3 sigma about the mean of 30 samples, tt (limit 0.3 %) | `signoff run signoff/core.toml` | -0.28 to +0.23 % |
-| vref at trim code 8, extracted, tt ss ff (limits 0.455 and 0.558 V) | `signoff run signoff/core.toml` | 0.4753 to 0.5361 V |
+| vref at trim code 8, extracted, tt ss ff (limits 0.455 and 0.558 V) | `signoff run signoff/core.toml` | 0.4820 to 0.5206 V |
 | Mean trim step from code 0 to 15, extracted, tt ss ff (limits 1.55 and 1.60 %) | `signoff run signoff/core.toml` | 1.582 to 1.587 % |
 
 The ratio bench is benches/div_ratio.sp. It drives top at 1.0 V rather than from vdd, because the

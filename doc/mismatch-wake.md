@@ -11,7 +11,8 @@ its schematic.
 `signoff sim crossings/witra.toml cycle --corner tt,ss,ff --samples 10 -j 3` (the command of
 `make mismatch-wake` with three jobs), on the netlists of commit 7963f60, which the later
 commits up to aaf189a leave as they are for this bench; run folder /work/runs/me/mw_cycle,
-2026-12-22. Thirty samples and the three nominal runs.
+2026-12-22. Thirty samples and the three nominal runs. The reference has changed since, to the
+thick-oxide CTAT diode of doc/notes/ref-trim-crossings.md, and this run was not repeated on it.
 
 Columns: the trim code the sample chose, the wake (en to power_good), the worst rail error at
 power_good, the worst rail error settled at light load, the 1.0 V rail's highest point from

@@ -142,8 +142,26 @@ every source still at the start of its ramp, unless the circuit is reset: an op 
 everywhere and a DC sweep gives 0 V at every point. The benches' range checks caught both on the
 thick-oxide reference, whose operating points needed the fallback more often: dc.sp's full-load
 point at 1.8 V (ss at 0 and 70 C, fast_mos_slow_passives at 70 C) and line.sp's sweep at full
-load at tt. dc.sp now resets before its full-load point, which then converges by gmin stepping,
-and line.sp (with its plot copy) sets the fallback to step the supplies on instead, since its
-full-load point needs the fallback at tt and the sweep must start from that point. Copies of
-the failing runs are in /work/runs/i18/dcf (c.sp, two ops; d.sp, the same with a reset) and
-/work/runs/i18/linef (e.sp, the fallback without a ramp).
+load at tt. Copies of the failing runs are in /work/runs/i18/dcf (c.sp, two ops; d.sp, the same
+with a reset) and /work/runs/i18/linef (e.sp, the fallback without a ramp).
+
+dc.sp and line.sp therefore set their own fallback, after the trim search: the supplies are
+stepped on instead of ramped, with a 1 us step instead of 100 ns, and the matrix is solved by
+KLU. A reset before the full-load point also cured it, but every fresh full-load point then
+needed the fallback in about a third of the runs, and the clean-clone CI's dc bench took 3905 s
+and lost tt sample 6 to a fallback that stopped on its timestep. On the 59 dc runs at tt with
+ten mismatch samples (`signoff sim signoff/witra.toml dc --corner tt --samples 10 -j 8`, run
+folders /work/runs/i18/x7, x11 and x15):
+
+| dc.sp | Runs with a fallback | CPU |
+|---|---|---|
+| Sparse 1.3, stepped fallback at 100 ns | 12 | 51 min |
+| KLU, the same fallback | 11 | 37 min |
+| KLU, stepped fallback at 1 us | 11 | 32.5 min |
+
+Every figure of the three agreed to the digits that signoff prints. KLU stayed out of
+fixture.inc: with it the step bench's light-load operating point at tt came back with the 1.0 V
+rail at -0.44 V (/work/runs/i18/x13/step), and on_events took longer. A fallback stepped at
+10 us stopped on its timestep in four of the 59 runs (/work/runs/i18/x8), and a no-load point
+reached from the trim condition in one step of supplies and temperature needed the fallback more
+often, not less (/work/runs/i18/x16).

@@ -6,6 +6,8 @@ codes stay. The narrower step only covers the corners and three sigma of mismatc
 to 14 because the mismatch spread of vref was cut by 2.6 times first.
 The longer core mirrors moved the drift at every corner toward CTAT, and no balance of the
 PTAT and CTAT terms that we could land brought every corner under 40 ppm/C (see the end).
+The figures below are those of the lv CTAT diode. Its thick-oxide successor, with the core pair
+at 12/6 and 96/6 um, is in ref-trim-crossings.md.
 
 ## What set the spread
 
