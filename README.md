@@ -14,8 +14,9 @@ therefore hold every MOS corner against either end of the passives: the trim sea
 8, 5 and 10 at tt, ss and ff, and 13 and 3 where fast MOS meets slow passives and the reverse
 (signoff/passives.toml). Unlike the specification's all-lv reference, its core pair and CTAT
 diode are thick-oxide devices, for leakage and for this spread, while its mirrors, buffer and
-logic are sg13_lv (doc/notes/ref-trim-crossings.md). Each OTA takes vref through its own RC filter and keeps its bias running whenever the
-reference is on, so enabling one rail does not move the other. Each loop's lag resistor is
+logic are sg13_lv (doc/notes/ref-trim-crossings.md). Each OTA takes vref through its own RC
+filter and keeps its bias running whenever the reference is on, so enabling one rail does not
+move the other. Each loop's lag resistor is
 shunted by a PMOS channel whose conductance follows a copy of the load current, so the lag
 network settles in tens of microseconds at full load and keeps a low zero at light load.
 
@@ -73,79 +74,92 @@ the drawn cells from their extraction and the other cells from their schematic (
 
 The table gives the worst figure of each row over the locked corners (tt 2.5 V 27 C, ss 1.8 V
 0 C, ff 3.3 V 70 C, with the keep-alive rail at 1.2, 1.14 and 1.26 V), from the `.ci/run` of
-commit 2001142 in a clean clone with an empty HOME (CI). "Core extracted" means ref, ota and div
+commit a872595 in a clean clone with an empty HOME (CI). "Core extracted" means ref, ota and div
 simulated from their extracted layout (reduced as doc/notes/extracted-coupling.md describes) and
 every other cell from its schematic with junction areas and estimated wire loads; signoff labels
 such rows "on the schematic", since some cells are still schematics. doc/datasheet.md has the
-datasheet's curves and tables, some of them from earlier runs that it names; signoff/core.toml
-gave SIGNOFF PASS in the same run.
+datasheet's curves and tables; signoff/core.toml and signoff/passives.toml gave SIGNOFF PASS in
+the same run.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| function_tt, settled error of either rail | at most 3 % | 0.88 % | tt | core extracted |
-| function, settled error of either rail | at most 3 % | 1.78 % | ss | core extracted |
-| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.995 to 1.008 V | ss | core extracted |
-| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.991 to 1.009 V | tt | core extracted |
-| line_regulation | at most 10 mV/V | 0.18 mV/V | ss | core extracted |
+| function_tt, settled error of either rail | at most 3 % | 1.50 % | tt | core extracted |
+| function, settled error of either rail | at most 3 % | 1.50 % | tt | core extracted |
+| vout_1v0 after trim, 0 and 500 uA, over vin, vka and 0 to 70 C | 0.96 to 1.04 V | 0.993 to 1.007 V | ss, tt | core extracted |
+| vout_1v0 after trim, 10 mismatch samples | 0.96 to 1.04 V | 0.988 to 1.007 V | tt | core extracted |
+| line_regulation | at most 10 mV/V | 0.19 mV/V | ss | core extracted |
 | load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.7 mV | ff | core extracted |
-| phase_margin_1v0, zero and full load | at least 55 deg | 64.8 deg | ff | core extracted |
-| phase_margin_0v5, zero and full load | at least 55 deg | 71.3 deg | ff | core extracted |
-| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.464 to 0.560 V | ss | ref extracted, alone |
-| wake_up, en to power_good | at most 200 us | 187.8 us | ss | core extracted |
-| wake_rails, error at power_good | at most 3 % | 1.78 % | ss | core extracted |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 16.73 uA, sequencer cells by a stand-in (pending) | tt | core extracted |
+| phase_margin_1v0, zero and full load | at least 55 deg | 64.7 deg | ff | core extracted |
+| phase_margin_0v5, zero and full load | at least 55 deg | 71.2 deg | ff | core extracted |
+| reference_startup, vref when ready rises | 0.4 to 0.6 V | 0.467 to 0.560 V | ss | ref extracted, alone |
+| wake_up, en to power_good | at most 200 us | 187.0 us | ss | core extracted |
+| wake_rails, error at power_good | at most 3 % | 1.42 % | tt | core extracted |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 16.94 uA, sequencer cells by a stand-in (pending) | tt | core extracted |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.29 nA | tt | core extracted |
-| model_wake_up, model against transistors | at most 10 % | 2.06 % | ff | model |
+| model_wake_up, model against transistors | at most 10 % | 1.34 % | ff | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | Icarus | RTL |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 622.9 ns, 0.117 ns | slow and fast corners | sequencer layout |
 | wake_inrush (stretch) | at most 5 mA | 4.73 mA | ff | core extracted |
 | psrr at 100 kHz (stretch) | at least 40 dB | 46.3 dB | ss, full load | core extracted |
-| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.050 V at +3 sigma | tt | core extracted |
+| vout_untrimmed, 3 sigma (stretch) | 0.9 to 1.1 V | 1.033 V at +3 sigma | tt | core extracted |
 
 The project's own rows add cases from the design reviews:
 
 | Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.493 to 0.505 V | tt | core extracted |
+| vout_0v5_mismatch, 0.5 V rail after trim with mismatch | 0.485 to 0.515 V | 0.495 to 0.505 V | tt | core extracted |
 | vout_0v5_power_down, leakage-settled 0.5 V rail | at most 50 mV | 0.06 mV | ff | core extracted |
 | pg_after_ref_off, comparators low after ref_en falls | at most 1 cycle | 0.001 cycles | tt | core extracted |
-| trim_residual, trim_residual_mismatch, at the trim condition | at most 0.8 % | 0.28 %, 0.70 % | ss, tt | core extracted |
-| trim_code_inside, with and without mismatch | codes 1 to 14 | codes 4 to 11 | ss, ff | core extracted |
-| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.65 %, 0.53 % | ss, tt | core extracted |
-| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.55 % | ss | core extracted |
-| ref_tc, reference drift at code 8, 0 to 70 C | at most 40 ppm/C | 159.5 ppm/C, missed at every corner (pending) | ss | core extracted |
+| trim_residual, trim_residual_mismatch, at the trim condition | at most 0.8 % | 0.74 %, 0.79 % | tt | core extracted |
+| trim_code_inside, with and without mismatch | codes 1 to 14 | codes 5 to 10, 7 to 9 with mismatch | ss, ff, tt | core extracted |
+| settle_1v0_step, settle_1v0_release, 100 us after each edge | at most 1 % | 0.67 %, 0.54 % | ss | core extracted |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.51 %, 0.57 % | ss | core extracted |
+| ref_tc, reference drift at code 8, 0 to 70 C | at most 40 ppm/C | 76.5 ppm/C, missed at every corner (pending) | ss | core extracted |
 | vref_kick, rail_kick, either rail enabled or disabled | at most 1 % | 0.59 %, 0.05 % | ff | core extracted |
-| model_wake_predicted, the model's own wake-up | at most 200 us | 187.0 us | ss | model |
+| model_wake_predicted, the model's own wake-up | at most 200 us | 186.2 us | ss | model |
 | pg_held, power_good from its first rise until en falls | at least 0.5 of vka | 1.00 | all | core extracted |
-| wake_peak_1v0, 1.0 V rail's highest in the wake | at most 4 % | 1.10 % | ss | core extracted |
-| wake_rails_margin, wake_rails_full_load_margin | at most 2 % | 1.78 %, 0.65 % | ss | core extracted |
-| wake_up_slow_hot, wake_rails_slow_hot, ss at 1.8 V and 70 C | at most 200 us, 3 % | 166.7 us, 0.14 % | ss, 70 C | core extracted |
-| wake_up_full_load, wake_rails_full_load | at most 200 us, 3 % | 194.8 us, 0.65 % | ss | core extracted |
-| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 1.71 % | ss | core extracted |
-| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 1.13 %, 2.46 % | ss, ff | core extracted |
-| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 0.69 % | ss | core extracted |
-| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.14 %, 1.56 % | ss | core extracted |
+| wake_peak_1v0, 1.0 V rail's highest in the wake | at most 4 % | 1.43 % | tt | core extracted |
+| wake_rails_margin, wake_rails_full_load_margin | at most 2 % | 1.42 %, 1.40 % | tt, ss | core extracted |
+| wake_up_slow_hot, wake_rails_slow_hot, ss at 1.8 V and 70 C | at most 200 us, 3 % | 168.2 us, 0.27 % | ss, 70 C | core extracted |
+| wake_up_full_load, wake_rails_full_load | at most 200 us, 3 % | 194.0 us, 1.40 % | ss | core extracted |
+| vin_late_pg, rails at power_good with vin arriving after en | at most 3 % | 1.61 % | tt | core extracted |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 1.38 %, 2.27 % | tt, ff | core extracted |
+| repower_pg, rails at power_good after en low for 3 us | at most 3 % | 0.89 % | tt | core extracted |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.13 %, 1.30 % | tt | core extracted |
 | pg_window_high, the 0.5 V rail where power_good falls, against vref | at most 3 % | 2.64 % | ff | schematic |
 | the same, and the discharge's set, release and margin, 10 mismatch samples a corner | at most 3 %; at least 0.7 %, at most 1.8 %, at least 0 | 2.96 % (ff); 0.90 % (ss), 1.38 % (ff), 0.60 % (ff) | | schematic |
 | discharge_1v0 release margin and set, 10 mismatch samples a corner | at least 0; at most 2 % | 0.35 % (tt); 1.97 % (ff) | | core extracted |
-| on_events_under, on_events_over, ON events | 0 us; at most 18.75 us | 0 us, 3.9 us | ss | core extracted |
-| the same, 10 mismatch samples a corner | 0 us; at most 18.75 us | no value for ff sample 7 (pending); 0 us and at most 6.5 us in the other 29 | | core extracted |
+| on_events_under, on_events_over, ON events | 0 us; at most 18.75 us | 0 us, 4.9 us | ss | core extracted |
+| the same, 10 mismatch samples a corner | 0 us; at most 18.75 us | 0 us, 12.3 us | ss | core extracted |
+
+signoff/passives.toml holds the same limits where fast MOS meets slow passives (ff, wcs, 3.3 V,
+vka 1.26 V) and the reverse (ss, bcs, 1.8 V, vka 1.14 V), both at 70 C, in the same run:
+
+| Row | Limit | fast_mos_slow_passives | slow_mos_fast_passives | Netlist |
+|---|---|---|---|---|
+| trim_code_inside, trim_residual | codes 1 to 14; at most 0.8 % | code 13, 0.19 % | code 3, 0.33 % | core extracted |
+| vout_1v0 after trim, 0 and 500 uA, vin 1.8 and 3.3 V, 0 and 70 C | 0.96 to 1.04 V | 0.981 to 1.005 V | 0.992 to 1.011 V | core extracted |
+| vout_0v5 after trim, 0 and 50 uA, the same | 0.485 to 0.515 V | 0.490 to 0.503 V | 0.495 to 0.505 V | core extracted |
+| reference_startup | 0.4 to 0.6 V | 0.452 to 0.468 V | 0.446 to 0.555 V | ref extracted, alone |
+| wake_up, wake_rails, function | at most 200 us, 3 %, 3 % | 158.8 us, 1.10 %, 1.99 % | 137.8 us, 2.10 %, 1.92 % | core extracted |
 
 Every row that is still missed stands in signoff/pending with its figures and the reason, with
-the items of the specification not built yet. The thinnest margins are pg_window_high_mismatch
-at ff (2.96 % against 3 %), discharge_1v0_set_mismatch at ff (1.97 % against 2 %) and
-wake_up_full_load at ss (194.8 us against 200). Outside CI, the mismatch run of the wake
-(doc/mismatch-wake.md) and the crossings (doc/crossings.md) are recorded with their misses: the
-0.5 V rail's wake peak reaches +4.0 % in mismatch samples and +3.1 % at ff, 1.8 V, 70 C, and
-reference_startup reads 0.603 V at ss MOS with fast passives (both in signoff/pending).
+the items of the specification not built yet. The thinnest margins are
+discharge_1v0_set_mismatch at ff (1.97 % against 2 %), trim_residual_mismatch at tt (0.79 %
+against 0.8 %, a sample that sits half a step from two codes), pg_window_high_mismatch at ff
+(2.96 % against 3 %) and wake_up_full_load at ss (194.0 us against 200). Outside CI, the
+crossings (doc/crossings.md) are recorded with their misses: ss at 3.3 V and 0 C gives no
+operating point for the whole wake, and the 0.5 V rail's wake peak reaches +3.3 % at tt, 1.8 V,
+70 C and +5.5 % at slow_mos_fast_passives (pending wake_peak_0v5). The mismatch run of the wake
+(doc/mismatch-wake.md) predates the thick-oxide reference.
 
-CI time. The clean-clone `.ci/run` of f4afcb1 (empty HOME, 8 cores, nothing else running; the
-commits after it change documents, and one drops dead lines from the trim search without a CI
-run of its own) took 29 min 52 s and 201 CPU minutes (11978 s user and
-64 s system), with core SIGNOFF PASS and witra SIGNOFF OPEN, only pending rows open; the run of
-2001142, whose figures are in the tables above, took 30 min 51 s and 204 CPU minutes. The CPU
-time misses the aim of 180 minutes: a 2-core machine would need about 100 minutes, under the
-limit of 120 but with little to spare. doc/notes/ci-time.md has where the time goes.
+CI time. The clean-clone `.ci/run` of a872595 (empty HOME, 8 cores) took 49 min 32 s and 307 CPU
+minutes (18340 s user and 74 s system), with core and passives SIGNOFF PASS and witra SIGNOFF
+OPEN, only ref_tc open. The machine ran slower than for the run of 15acbee earlier the same day:
+window_0v5 and discharge_1v0, whose cells did not change, took 32 % longer. Scaled by that, the
+run is about 232 CPU minutes against 201 for f4afcb1, so a 2-core machine would need about
+116 minutes, just under the limit of 120. The CPU time misses the aim of 180 minutes.
+doc/notes/ci-time.md has where the time goes.
 
 ## Ports
 

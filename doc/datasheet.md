@@ -20,7 +20,7 @@ when a listed cell has no extraction.
 ## Sign-off figures
 
 Every row of the specification and every row the project added, worst over the corners it is
-judged at, from the clean-clone `.ci/run` of commit 2001142 (empty HOME, 8 cores). The Netlist
+judged at, from the clean-clone `.ci/run` of commit a872595 (empty HOME, 8 cores). The Netlist
 column says what was simulated:
 
 - core extracted: ref, ota and div from their reduced extraction (doc/notes/extracted-coupling.md),
@@ -36,45 +36,45 @@ Margins are to the nearer limit. Stretch rows are the specification's goals beyo
 
 | Row | Limit | Worst figure | Where | Margin | Netlist |
 |---|---|---|---|---|---|
-| function_tt, settled error at light load | at most 3 % | 0.88 % | tt | 2.12 % | core extracted |
-| function | at most 3 % | 1.78 % | ss | 1.22 % | core extracted |
-| vout_1v0 after trim, 0 and 500 uA, vin, vka, 0 and 70 C | 0.96 to 1.04 V | 0.9953 to 1.0084 V | ss | 31.6 mV | core extracted |
-| vout_1v0_mismatch, 10 samples | 0.96 to 1.04 V | 0.9914 to 1.0090 V | tt | 31.0 mV | core extracted |
-| vout_untrimmed, 3 sigma of 10 samples (stretch) | 0.9 to 1.1 V | 1.0495 V | tt | 50.5 mV | core extracted |
-| line_regulation | at most 10 mV/V | 0.18 mV/V | ss | 9.8 mV/V | core extracted |
+| function_tt, settled error at light load | at most 3 % | 1.50 % | tt | 1.50 % | core extracted |
+| function | at most 3 % | 1.50 % | tt | 1.50 % | core extracted |
+| vout_1v0 after trim, 0 and 500 uA, vin, vka, 0 and 70 C | 0.96 to 1.04 V | 0.9927 to 1.0071 V | ss, tt | 32.7 mV | core extracted |
+| vout_1v0_mismatch, 10 samples | 0.96 to 1.04 V | 0.9883 to 1.0072 V | tt | 28.3 mV | core extracted |
+| vout_untrimmed, 3 sigma of 10 samples (stretch) | 0.9 to 1.1 V | 1.0335 V | tt | 66.5 mV | core extracted |
+| line_regulation | at most 10 mV/V | 0.19 mV/V | ss | 9.8 mV/V | core extracted |
 | load_step_dip, 10 to 500 uA in 100 ns | at most 40 mV | 24.7 mV | ff | 15.3 mV | core extracted |
-| phase_margin_1v0, 0 and 500 uA | at least 55 deg | 64.8 deg | ff | 9.8 deg | core extracted |
-| phase_margin_0v5, 0 and 50 uA | at least 55 deg | 71.3 deg | ff | 16.3 deg | core extracted |
-| reference_startup, vref when ready rises, three start cases | 0.4 to 0.6 V | 0.464 to 0.560 V | ss | 40 mV | ref extracted (reduced), alone |
-| wake_up, en to power_good | at most 200 us | 187.8 us | ss | 12.2 us | core extracted |
-| wake_rails, error at power_good | at most 3 % | 1.78 % | ss | 1.22 % | core extracted |
+| phase_margin_1v0, 0 and 500 uA | at least 55 deg | 64.7 deg | ff | 9.7 deg | core extracted |
+| phase_margin_0v5, 0 and 50 uA | at least 55 deg | 71.2 deg | ff | 16.2 deg | core extracted |
+| reference_startup, vref when ready rises, three start cases | 0.4 to 0.6 V | 0.467 to 0.560 V | ss | 40 mV | ref extracted (reduced), alone |
+| wake_up, en to power_good | at most 200 us | 187.0 us | ss | 13.0 us | core extracted |
+| wake_rails, error at power_good | at most 3 % | 1.42 % | tt | 1.58 % | core extracted |
 | wake_inrush (stretch) | at most 5 mA | 4.73 mA | ff | 0.27 mA | core extracted |
-| quiescent_current, 2.0 V, 27 C | at most 20 uA | 16.73 uA | tt | 3.27 uA | core extracted, sequencer cells by stand-in (pending iq_sequencer_cells) |
+| quiescent_current, 2.0 V, 27 C | at most 20 uA | 16.94 uA | tt | 3.06 uA | core extracted, sequencer cells by stand-in (pending iq_sequencer_cells) |
 | power_down_current, 3.3 V, 27 C | at most 0.2 uA | 1.29 nA | tt | 0.199 uA | core extracted |
 | psrr at 100 kHz (stretch) | at least 40 dB | 46.3 dB | ss, full load | 6.3 dB | core extracted |
-| model_wake_up, model against transistors | at most 10 % | 2.06 % | ff | 7.94 % | model and core extracted |
+| model_wake_up, model against transistors | at most 10 % | 1.34 % | ff | 8.66 % | model and core extracted |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown | 0, 0 | | 0 | RTL |
 | flow_violations, setup and hold slack (5 % derate) | 0, at least 0, at least 0 | 0, 622.9 ns, 0.117 ns | slow and fast | 0.117 ns of hold | sequencer layout |
-| vout_0v5_mismatch, 10 samples | 0.485 to 0.515 V | 0.4931 to 0.5045 V | tt | 8.1 mV | core extracted |
+| vout_0v5_mismatch, 10 samples | 0.485 to 0.515 V | 0.4949 to 0.5053 V | tt | 9.7 mV | core extracted |
 | vout_0v5_power_down | at most 50 mV | 0.06 mV | ff | 49.9 mV | core extracted |
 | pg_after_ref_off | at most 1 cycle | 0.001 cycles | tt, ss | 1.0 cycle | core extracted |
 | pg_held, power_good in ON as a fraction of vka | at least 0.5 | 1.00 | every corner | 0.5 | core extracted |
-| wake_peak_1v0 | at most 4 % | 1.10 % | ss | 2.90 % | core extracted |
-| wake_rails_margin, wake_rails_full_load_margin | at most 2 % | 1.78 %, 0.65 % | ss | 0.22 % | core extracted |
-| wake_up_slow_hot, wake_rails_slow_hot (ss, 1.8 V, 70 C) | at most 200 us, 3 % | 166.7 us, 0.14 % | ss 70 C | 33.3 us | core extracted |
-| model_wake_predicted | at most 200 us | 187.0 us | ss | 13.0 us | model |
-| wake_up_full_load | at most 200 us | 194.8 us | ss | 5.2 us | core extracted |
-| wake_rails_full_load | at most 3 % | 0.65 % | ss | 2.35 % | core extracted |
-| trim_residual, and with 10 samples | at most 0.8 % | 0.28 %, 0.70 % | ss, tt | 0.10 % | core extracted |
-| trim_code_inside, and with 10 samples | codes 1 to 14 | codes 4 to 11, 6 to 9 with mismatch | ss, ff | 3 codes | core extracted |
-| settle_1v0_step, settle_1v0_release | at most 1 % | 0.65 %, 0.53 % | ss, tt | 0.35 % | core extracted |
-| settle_0v5_step, settle_0v5_release | at most 1 % | 0.50 %, 0.55 % | ss | 0.45 % | core extracted |
-| ref_tc, reference drift at code 8, 0 to 70 C | at most 40 ppm/C | 44.3 to 159.5 ppm/C, missed at every corner | ss | -119.5 ppm/C (pending) | core extracted |
+| wake_peak_1v0 | at most 4 % | 1.43 % | tt | 2.57 % | core extracted |
+| wake_rails_margin, wake_rails_full_load_margin | at most 2 % | 1.42 %, 1.40 % | tt, ss | 0.58 % | core extracted |
+| wake_up_slow_hot, wake_rails_slow_hot (ss, 1.8 V, 70 C) | at most 200 us, 3 % | 168.2 us, 0.27 % | ss 70 C | 31.8 us | core extracted |
+| model_wake_predicted | at most 200 us | 186.2 us | ss | 13.8 us | model |
+| wake_up_full_load | at most 200 us | 194.0 us | ss | 6.0 us | core extracted |
+| wake_rails_full_load | at most 3 % | 1.40 % | ss | 1.60 % | core extracted |
+| trim_residual, and with 10 samples | at most 0.8 % | 0.74 %, 0.79 % | tt | 0.01 % | core extracted |
+| trim_code_inside, and with 10 samples | codes 1 to 14 | codes 5 to 10, 7 to 9 with mismatch | ss, ff, tt | 4 codes | core extracted |
+| settle_1v0_step, settle_1v0_release | at most 1 % | 0.67 %, 0.54 % | ss | 0.33 % | core extracted |
+| settle_0v5_step, settle_0v5_release | at most 1 % | 0.51 %, 0.57 % | ss | 0.43 % | core extracted |
+| ref_tc, reference drift at code 8, 0 to 70 C | at most 40 ppm/C | 68.5 to 76.5 ppm/C, missed at every corner | ss | -36.5 ppm/C (pending) | core extracted |
 | vref_kick, rail_kick | at most 1 % | 0.59 %, 0.05 % | ff | 0.41 % | core extracted |
-| vin_late_pg | at most 3 % | 1.71 % | ss | 1.29 % | core extracted |
-| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 1.13 %, 2.46 % | ss, ff | 2.87 %, 0.54 % | core extracted |
-| repower_pg | at most 3 % | 0.69 % | ss | 2.31 % | core extracted |
-| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.14 %, 1.56 % | ss | 2.86 %, 1.44 % | core extracted |
+| vin_late_pg | at most 3 % | 1.61 % | tt | 1.39 % | core extracted |
+| vin_late_range_1v0, vin_late_range_0v5 | at most 4 % and 3 % | 1.38 %, 2.27 % | tt, ff | 2.62 %, 0.73 % | core extracted |
+| repower_pg | at most 3 % | 0.89 % | tt | 2.11 % | core extracted |
+| repower_range_1v0, repower_range_0v5 | at most 4 % and 3 % | 1.13 %, 1.30 % | tt | 2.87 %, 1.70 % | core extracted |
 | pg_window_high, the 0.5 V rail where pg falls, against vref | at most 3 % | 2.64 % | ff | 0.36 % | schematic |
 | pg_window_high_mismatch, 10 samples a corner | at most 3 % | 2.96 % | ff | 0.04 % | schematic |
 | discharge_set_mismatch | at least 0.7 % | 0.90 % | ss | 0.20 % | schematic |
@@ -82,20 +82,21 @@ Margins are to the nearer limit. Stretch rows are the specification's goals beyo
 | discharge_release_margin_mismatch | at least 0 % | 0.60 % | ff | 0.60 % | schematic |
 | discharge_1v0_release_mismatch, 10 samples a corner | at least 0 % | 0.35 % | tt | 0.35 % | core extracted |
 | discharge_1v0_set_mismatch, 10 samples a corner | at most 2 % | 1.97 % | ff | 0.03 % | core extracted |
-| on_events_under, on_events_over | 0 us, at most 18.75 us | 0 us, 3.9 us | ss | 14.9 us | core extracted |
-| on_events_under_mismatch, on_events_over_mismatch | 0 us, at most 18.75 us | no value for ff sample 7; 0 us and at most 6.5 us in the other 29 | ff | (pending) | core extracted |
+| on_events_under, on_events_over | 0 us, at most 18.75 us | 0 us, 4.9 us | ss | 13.8 us | core extracted |
+| on_events_under_mismatch, on_events_over_mismatch | 0 us, at most 18.75 us | 0 us, 12.3 us | ss | 6.4 us | core extracted |
 | div_ratio_err, at the operating point | at most 0.02 % | -0.8 ppm | tt, ss, ff | 0.0199 % | cell extracted |
 | div_ratio_mismatch, 3 sigma of 30 samples | at most 0.3 % | -0.28 to +0.23 % | tt | 0.02 % | cell extracted |
 | ota_offset_mismatch, 3 sigma of 30 samples | at most 3.8 mV | 3.55 mV | tt | 0.25 mV | cell extracted |
 | ota_gain, at 1 uA | at least 80 dB | 87.8 dB | ff | 7.8 dB | cell extracted |
-| ref_vref_code8 | 0.455 to 0.558 V | 0.4753 to 0.5361 V | ff, ss | 20.3 mV | cell extracted |
+| ref_vref_code8 | 0.455 to 0.558 V | 0.4820 to 0.5206 V | ff, ss | 27.1 mV | cell extracted |
 | ref_trim_step, mean from code 0 to 15 | 1.55 to 1.60 % | 1.582 to 1.587 % | | 0.013 % | cell extracted |
 
 The six cell rows are those of doc/layout.md's check table, from signoff/core.toml in the same
-run (SIGNOFF PASS). The thinnest margins are pg_window_high_mismatch at ff (0.04 %),
-discharge_1v0_set_mismatch at ff (0.03 %) and wake_up_full_load at ss (5.2 us). The curves and
-tables below were made on earlier netlists, on the runs they name where they name one, and have
-not been made again on these.
+run (SIGNOFF PASS). The two passives crossings of signoff/passives.toml (SIGNOFF PASS in the same
+run) are in the README's results: trim codes 13 and 3, vout_1v0 0.981 to 1.011 V and power_good
+rising with the rails within 2.10 %. The thinnest margins are trim_residual_mismatch at tt
+(0.01 %), discharge_1v0_set_mismatch at ff (0.03 %), pg_window_high_mismatch at ff (0.04 %) and
+wake_up_full_load at ss (6.0 us). The curves and tables below come from the runs they name.
 
 ## Reference
 
@@ -299,7 +300,8 @@ which leaves the 1.0 V rail 0.74 % high at the trim condition). The peak current
 `make sweep-temp` runs the real-number model alone at tt, vin 2.5 V and vka 1.2 V from 0 to 70 C
 in 5 C steps, with its block benches run again at every temperature on the extracted ref, ota
 and div and the schematic otherwise (build/model/sweep/results.csv, failures.txt). The run of
-commit 2d32fd0 gave:
+commit 2d32fd0, on the lv CTAT diode of the earlier reference and not repeated on the
+thick-oxide one, gave:
 
 | Temperature | Trim code | Wake-up (model) | vout_1v0 | vout_0v5 | Result |
 |---|---|---|---|---|---|

@@ -133,3 +133,25 @@ would ease their gates.
 The clean-clone run of f4afcb1 (documents and pending text changed since 2001142), nothing else
 running, took 29 min 52 s and 201 CPU minutes (11978 s user, 64 s system), with the same open
 rows.
+
+## The thick-oxide reference and the passives crossings
+
+The clean-clone `.ci/run` of 15acbee (the reference of ref-trim-crossings.md and the new
+signoff/passives.toml) failed after 39 min 11 s and 258 CPU minutes (15481 s user, 50 s system):
+dc lost tt sample 6 to a transient fallback that stopped on its timestep. By the ages of its run
+files dc took 3905 s against 2038 s for 2001142, because a reset before its full-load point
+made that point fall back in about a third of the runs; the other benches took about what they
+took before, and passives.toml about 13 CPU minutes (eight dc runs, two cycles and two start-up
+runs). dc.sp and line.sp then got KLU and a stepped 1 us fallback and lost the reset
+(bench-convergence.md).
+
+The clean-clone run of a872595 passed (core and passives SIGNOFF PASS, witra SIGNOFF OPEN with
+only ref_tc open) in 49 min 32 s and 307 CPU minutes (18340 s user, 74 s system), on a machine
+that ran slower than for 15acbee: window_0v5 took 1872 s against 1476 s and discharge_1v0 1027 s
+against 716 s, and neither bench contains a cell that changed. By the ages of its run files dc
+took 3353 s, on_events 2428 s, window_0v5 1872 s, cycle 1271 s and discharge_1v0 1027 s.
+Scaled by the two unchanged benches (1.32), the run is about 232 CPU minutes on the machine of
+15acbee: dc about 2540 s, passives.toml about 13 minutes, and the whole-macro transients about
+5 % slower than on 2001142, since the redrawn reference brings 6 % more coupling capacitors. The
+aim of 180 CPU minutes is missed by more than before, and a 2-core machine would need about
+116 minutes.

@@ -64,9 +64,25 @@ landed reference) and a box drift of 67, 75 and 83 ppm/C at tt, ss and ff.
 
 ## Figures after the fix
 
-Core extracted, `signoff sim` of each bench (run folders /work/runs/i18/x1 and x2):
+From the clean-clone CI of a872595 (core extracted), signoff/passives.toml and
+signoff/witra.toml:
 
-FIGURES
+| Figure | fast_mos_slow_passives | slow_mos_fast_passives | tt, ss, ff |
+|---|---|---|---|
+| trim code, residual | 13, 0.19 % | 3, 0.33 % | 8, 5, 10; at most 0.74 % |
+| vout_1v0 after trim, 0 to 70 C, both supplies and loads | 0.981 to 1.005 V | 0.992 to 1.011 V | 0.993 to 1.007 V |
+| vout_0v5 after trim | 0.490 to 0.503 V | 0.495 to 0.505 V | 0.495 to 0.505 V (tt, 10 samples) |
+| vref at ready, three start cases | 0.452 to 0.468 V | 0.446 to 0.555 V | 0.467 to 0.560 V |
+| cycle: wake, error at power_good | 158.8 us, 1.10 % | 137.8 us, 2.10 % | at most 187.0 us, 1.42 % |
+| trim codes with 10 mismatch samples at tt | | | 7 to 9 |
+
+vref at code 8 on the extracted cell is 0.5037 V at tt, +3.4 % at ss and -4.3 % at ff
+(signoff/core.toml). The drift box is 69.8, 76.5 and 68.5 ppm/C at tt, ss and ff, against 57.2,
+159.5 and 44.3 ppm/C before, so ref_tc stays open. The cell grew from 406.8 x 296.5 um to
+407.8 x 312.5 um (127,458 um2), the vka current from 0.55 to 0.66 uA at tt and the quiescent
+current from 16.73 to 16.94 uA. `make crossings` (doc/crossings.md) gives vref at ready within
+0.4 to 0.6 V at all five block crossings, 0.555 V at slow_mos_fast_passives where the lv diode
+gave 0.603 V.
 
 ## On the way
 
