@@ -72,6 +72,6 @@ a time, in the same run, with vka and the passives at the process corner's own v
 - ss at 3.3 V and 0 C gave no value: the transient's initial operating point (everything off,
   en low) failed gmin and source stepping, as it did on the earlier reference, and the
   whole-macro decks do not fall back to a transient operating point. The target exits non-zero
-  for it.
+  for it, and the case stands in signoff/pending (crossing_wake_ss_3v3_0c).
 - The 0.5 V rail peaks at +3.29 % at tt, 1.8 V, 70 C while it wakes, past its 3 % range before
   power_good rises. No row reads that peak yet (signoff/pending, wake_peak_0v5).
